@@ -1,0 +1,78 @@
+# ==============================================================================
+# Makefile   Generation, layout and sign-off of the downconverter
+# ==============================================================================
+
+DESIGN     ?= reference
+BUILD      := build/$(DESIGN)
+PYTHON_EXE ?= python3
+TCLSH      := tclsh
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIGS    := signoff/downconverter.toml
+LEAVES     := unit_rppd unit_cmim
+SPAQ       := $(wildcard spaq/*.tcl)
+
+.PHONY: all generate cells layout predict test unit sim clean
+
+all: layout predict
+
+# ------------------------------------------------------------------------------
+# Design point
+# ------------------------------------------------------------------------------
+
+generate: $(BUILD)/sizing.tcl
+
+$(BUILD)/sizing.tcl: designs/$(DESIGN).tcl $(SPAQ)
+	$(TCLSH) spaq/spaq.tcl generate designs/$(DESIGN).tcl
+
+predict: $(BUILD)/sizing.tcl
+	$(TCLSH) spaq/spaq.tcl predict $(DESIGN)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+cells: $(LEAVES:%=build/cells/%.gds)
+
+build/cells/%.gds: cells/%.mag spaq/write_gds.tcl spaq/extblock.py
+	@mkdir -p build/cells
+	rm -f $@
+	GDS_CELL=$* GDS_PATH=cells GDS_FILE=$@ $(MAGIC) spaq/write_gds.tcl > build/cells/$*.log 2>&1
+	$(PYTHON_EXE) spaq/extblock.py $@
+
+layout: cells $(BUILD)/gds/if_polyphase.gds
+
+$(BUILD)/layout/if_polyphase.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag)
+	rm -f $@
+	cd $(BUILD)/layout && $(MAGIC) if_polyphase.tcl > if_polyphase.log 2>&1
+	test -s $@ || { tail -20 $(BUILD)/layout/if_polyphase.log; exit 1; }
+
+$(BUILD)/gds/if_polyphase.gds: $(BUILD)/layout/if_polyphase.mag spaq/write_gds.tcl spaq/extblock.py
+	@mkdir -p $(BUILD)/gds
+	rm -f $@
+	GDS_CELL=if_polyphase GDS_PATH=$(BUILD)/layout:cells GDS_FILE=$@ \
+		$(MAGIC) spaq/write_gds.tcl > $(BUILD)/gds/if_polyphase.log 2>&1
+	$(PYTHON_EXE) spaq/extblock.py $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+# The suite and every configuration run even when one of them fails
+test: all
+	@status=0; \
+	$(TCLSH) spaq/tests/all.tcl || status=1; \
+	for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+unit: $(BUILD)/sizing.tcl
+	$(TCLSH) spaq/tests/all.tcl
+
+sim: all
+	signoff sim signoff/downconverter.toml $(BENCH)
+
+clean:
+	rm -rf build

@@ -1,0 +1,114 @@
+=======================================
+Design review findings and their cover
+=======================================
+
+1. Findings of the plan's review
+================================
+
+The plan of the downconverter was reviewed once before any design work. The
+table below lists each finding with its severity, the fix, and the test or
+run that covers it. A cover that does not exist yet is named as not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The multiplier signs formed RF times LO, so the wanted signal and the
+       image both went to 10.37 GHz and the IF gain was about -52 dB.
+     - critical
+     - IF I = II + QQ and IF Q = QI - IQ (RF times the conjugate of LO), one
+       phase order for every network, the crossing of mix_iq derived by Spaq.
+     - Not yet run: the sign-rule tcltest on the computed RF and LO phases and
+       the schematic conversion bench come with the quadrature networks.
+   * - R2
+     - The 10 um MIM unit made extraction and fault rebuilds push CI to about
+       75 minutes on 2 cores.
+     - critical
+     - unit_cmim is 20 um x 20 um, so the reference IF filter has 140 units;
+       extraction is measured and the budget kept in doc/measurements.rst.
+     - The sign-off run of section 2 of doc/measurements.rst (per-check times
+       of report.json). The extracted conversion run is not yet run.
+   * - R3
+     - The plan claimed that crossing LO I and Q swaps the bands. With the
+       right signs both bands go to the sum frequency instead.
+     - major
+     - The fault entries stand, and their patch comments state the true
+       mechanism.
+     - Not yet run: the lo_iq_crossed_irr fault comes with the top layout.
+   * - R4
+     - 1.2 mA in the shared 600 ohm load drops 0.72 V, which put the first
+       buffer's Vce at 1.651 V at fast_cold.
+     - major
+     - One 600 ohm value in both budgets and an rppd collector resistor of
+       about 0.35 V for the first buffers.
+     - Not yet run: the headroom solver's tcltest and the supply bench come
+       with the multiplier.
+   * - R5
+     - With the LO common mode referred to ground, the LO quad's Vce reached
+       about 1.61 V at slow_hot.
+     - major
+     - The LO common mode is taken from vdd through a replica of the load drop.
+     - Not yet run: the supply bench at slow_hot comes with the multiplier.
+   * - R6
+     - A halved IF resistor fails the filter's row only when it sits in stage 1
+       or 2, because a late error acts on an image already removed.
+     - major
+     - The fault names the 1 kohm resistor of phase I+ in stage 1.
+     - The predictor's tcltest (stage 1 at RC scale 0.82, 1.0 and 1.20, and
+       stage 4 kept as a documented case). The fault run is not yet run.
+   * - R7
+     - One tail at three times its width failed the current row only at
+       fast_cold.
+     - major
+     - The fault sits on the tail mirror's common reference device, at one
+       third of its width, so all four tails triple.
+     - Not yet run: the faulted-sizing tcltest comes with the bias network.
+   * - R8
+     - A compression ladder that stops below P1dB prints no figure and fails a
+       compliant design; interpolation in dB erred by 3 dB.
+     - major
+     - A fixed ladder of -50, -25, -15 and -5 dBm, interpolation in linear
+       power, and -5 dBm printed as a lower bound.
+     - Not yet run: the compression bench's test on a cubic stage.
+   * - R9
+     - The LNA has no layout in this release, so its rows block every
+       release.
+     - major
+     - Stated plainly: no release is cut while the LNA rows stand. The choice
+       to draw the LNA first is made after the hand-over views.
+     - Not yet run: `signoff run signoff/lna.toml --release`.
+   * - R10
+     - The image budget's entries were added as powers while the plan claimed
+       magnitudes, so the stretch row did not follow.
+     - minor
+     - Three entries of -66 dB, which sum to -47.3 dB as magnitudes and
+       -50.3 dB as a root sum of squares.
+     - `spaq report` prints the IF filter's predicted share; the full
+       predicted figure comes with the conversion bench.
+
+2. Cases of the second review
+=============================
+
+The cases below came from a second reading of the plan. Each line gives the
+state of the case in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Case
+     - State
+   * - S1
+     - The LNA's output sits near vdd and, DC-coupled through the RF network,
+       pulls the RF pair's bases above their collectors.
+     - Not built yet. The rule stands in the LNA's open item in
+       signoff/pending: series cap_cmim at the LNA outputs, inside the LNA and
+       its gain row, and an operating point and conversion run with the LNA
+       driving the downconverter.

@@ -1,0 +1,532 @@
+# ==============================================================================
+# tiling.tcl   Magic script writer for the tiled IF polyphase filter
+# ==============================================================================
+
+namespace eval spaq::tiling {
+
+    # Unit cells, from cells/unit_cmim.mag and cells/unit_rppd.mag
+    variable cap_pitch_um      22.4
+    variable cap_top_um        21.2
+    variable cap_stub_um       3.0
+    variable cap_bottom_x_um   {1.9 2.9}
+    variable cap_top_x_um      {15.52 16.52}
+    variable rppd_pitch_um     2.12
+    variable rppd_low_um       -0.46
+    variable rppd_high_um      4.44
+    variable rppd_flip_um      3.98
+    variable rppd_head_x_um    {0.63 1.49}
+    variable rppd_head_a_um    {0.565 0.935}
+    variable rppd_head_b_um    {3.045 3.415}
+
+    # Channels and trunks
+    variable bus_width_um      0.6
+    variable bus_pitch_um      1.6
+    variable channel_margin_um 1.0
+    variable row_gap_um        1.0
+    variable trunk_pitch_um    1.6
+    variable trunk_width_um    0.6
+    variable via_inset_um      0.05
+
+    # Rows
+    variable caps_per_row      3
+    variable rppd_row_um       300.0
+
+    variable phases {i_p q_p i_n q_n}
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable lines {}
+    variable vias {}
+}
+
+# ------------------------------------------------------------------------------
+# Geometry output
+# ------------------------------------------------------------------------------
+
+proc spaq::tiling::fmt {value} {
+    return [format %.3f $value]
+}
+
+proc spaq::tiling::rect {layer x1 y1 x2 y2} {
+    variable lines
+    lappend lines "box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um" "paint $layer"
+}
+
+proc spaq::tiling::via {layer x1 y1 x2 y2} {
+    variable vias
+    lappend vias "box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um" "paint $layer"
+}
+
+proc spaq::tiling::place {cell name x y {orientation ""}} {
+    variable lines
+    set command "getcell $cell"
+    if {$orientation ne ""} {
+        append command " $orientation"
+    }
+    append command " child 0 0 parent [fmt $x]um [fmt $y]um"
+    lappend lines $command "identify $name"
+}
+
+# Via where a vertical feeder crosses a horizontal bus
+proc spaq::tiling::crossing {layer xrange yrange} {
+    variable via_inset_um
+    lassign $xrange x1 x2
+    lassign $yrange y1 y2
+    via $layer [expr {$x1 + $via_inset_um}] [expr {$y1 + $via_inset_um}] \
+        [expr {$x2 - $via_inset_um}] [expr {$y2 - $via_inset_um}]
+}
+
+# ------------------------------------------------------------------------------
+# Common-centroid order
+# ------------------------------------------------------------------------------
+
+# Rows of phase indices: ABCD DCBA along a row, the next row reversed
+proc spaq::tiling::centroid_rows {count per_row} {
+    set rows {}
+    set left $count
+    set row 0
+    while {$left > 0} {
+        set here [expr {min($left, $per_row)}]
+        set order {}
+        for {set group 0} {$group < $here} {incr group} {
+            if {$group % 2 == 0} {
+                lappend order 0 1 2 3
+            } else {
+                lappend order 3 2 1 0
+            }
+        }
+        if {$row % 2 == 1} {
+            set order [lreverse $order]
+        }
+        lappend rows $order
+        set left [expr {$left - $here}]
+        incr row
+    }
+    return $rows
+}
+
+# Units of each phase in a row: the largest divisor of count up to limit, so
+# that every row is full
+proc spaq::tiling::row_length {count limit} {
+    for {set length [expr {min($count, $limit)}]} {$length > 1} {incr length -1} {
+        if {$count % $length == 0} {
+            return $length
+        }
+    }
+    return 1
+}
+
+# ------------------------------------------------------------------------------
+# Nets
+# ------------------------------------------------------------------------------
+
+proc spaq::tiling::stage_nets {stage stages} {
+    variable phases
+    if {$stage == 0} {
+        return [lmap phase $phases {string cat if_ $phase}]
+    }
+    if {$stage == $stages} {
+        return {if_out_p if_out_p if_out_n if_out_n}
+    }
+    return [lmap phase $phases {string cat if $stage _ $phase}]
+}
+
+# Channel buses from the row downwards: vss, then the unique nets
+proc spaq::tiling::channel_buses {inputs outputs} {
+    set buses {vss}
+    foreach net [concat $inputs $outputs] {
+        if {$net ni $buses} {
+            lappend buses $net
+        }
+    }
+    return $buses
+}
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+# Draws the buses of one channel whose top edge is top_um, and returns a dict
+# of net to bus y range; the buses span x_left to x_right.
+proc spaq::tiling::channel {buses top_um x_left x_right} {
+    variable bus_width_um
+    variable bus_pitch_um
+    variable channel_margin_um
+    variable channel_y
+    set ranges [dict create]
+    set y [expr {$top_um - $channel_margin_um - $bus_width_um}]
+    foreach net $buses {
+        rect metal3 $x_left $y $x_right [expr {$y + $bus_width_um}]
+        dict set ranges $net [list $y [expr {$y + $bus_width_um}]]
+        lappend channel_y($net) [list $y [expr {$y + $bus_width_um}]]
+        set y [expr {$y - $bus_pitch_um}]
+    }
+    return $ranges
+}
+
+proc spaq::tiling::channel_height {buses} {
+    variable bus_pitch_um
+    variable bus_width_um
+    variable channel_margin_um
+    return [expr {2 * $channel_margin_um + ([llength $buses] - 1) * $bus_pitch_um \
+        + $bus_width_um}]
+}
+
+# Vertical feeder from y_top down to the bus of net, with the via on it
+proc spaq::tiling::feeder {layer via_layer xrange y_top ranges net} {
+    lassign $xrange x1 x2
+    lassign [dict get $ranges $net] y1 y2
+    rect $layer $x1 $y1 $x2 $y_top
+    crossing $via_layer $xrange [list $y1 $y2]
+}
+
+# ------------------------------------------------------------------------------
+# Capacitor row
+# ------------------------------------------------------------------------------
+
+# Caps of one row and their feeders; a turned row lies below its channel
+proc spaq::tiling::cap_units {stage order inputs outputs x_center y_cell flipped ranges} {
+    variable cap_pitch_um
+    variable cap_stub_um
+    variable cap_top_um
+    variable cap_bottom_x_um
+    variable cap_top_x_um
+    variable counter
+    variable phases
+    set units [expr {[llength $order] + 2}]
+    set x [expr {$x_center - $units * $cap_pitch_um / 2.0}]
+    foreach slot [concat dummy $order dummy] {
+        if {$slot eq "dummy"} {
+            set bottom_net vss
+            set top_net vss
+            set name "xc${stage}_dummy_[incr counter(dummy)]"
+        } else {
+            set bottom_net [lindex $inputs [expr {($slot + 3) % 4}]]
+            set top_net [lindex $outputs $slot]
+            set name "xc${stage}_[lindex $phases $slot]_[incr counter(c$stage,$slot)]"
+        }
+        if {$flipped} {
+            # Turned by 180 degrees, so that its stubs miss the row above
+            set x_turn [expr {$x + $cap_top_um}]
+            place unit_cmim $name $x_turn $y_cell 180
+            set stub [expr {$y_cell + $cap_stub_um}]
+            rising_feeder [lreverse [lmap v $cap_bottom_x_um {expr {$x_turn - $v}}]] $stub $ranges $bottom_net
+            rising_feeder [lreverse [lmap v $cap_top_x_um {expr {$x_turn - $v}}]] $stub $ranges $top_net
+        } else {
+            place unit_cmim $name $x $y_cell
+            set stub [expr {$y_cell - $cap_stub_um}]
+            feeder metal4 via3 [lmap v $cap_bottom_x_um {expr {$x + $v}}] $stub $ranges $bottom_net
+            feeder metal4 via3 [lmap v $cap_top_x_um {expr {$x + $v}}] $stub $ranges $top_net
+        }
+        set x [expr {$x + $cap_pitch_um}]
+    }
+    return [expr {$x_center + $units * $cap_pitch_um / 2.0}]
+}
+
+# Metal4 feeder from a flipped row's stub up to its bus
+proc spaq::tiling::rising_feeder {xrange y_bottom ranges net} {
+    lassign $xrange x1 x2
+    lassign [dict get $ranges $net] y1 y2
+    rect metal4 $x1 $y_bottom $x2 $y2
+    crossing via3 $xrange [list $y1 $y2]
+}
+
+# One or two rows of caps around a shared channel: the first row flipped
+# below it, the second above it
+proc spaq::tiling::cap_rows {stage orders inputs outputs y_um x_center trunk_right x_right} {
+    variable cap_top_um
+    variable cap_stub_um
+    variable row_gap_um
+    set buses [channel_buses $inputs $outputs]
+    set height [channel_height $buses]
+    if {[llength $orders] == 2} {
+        set y_flip [expr {$y_um + $cap_top_um}]
+        set channel_top [expr {$y_flip + $cap_stub_um + $height}]
+        set ranges [channel $buses $channel_top $trunk_right $x_right]
+        cap_units $stage [lindex $orders 0] $inputs $outputs $x_center $y_flip 1 $ranges
+    } else {
+        set channel_top [expr {$y_um + $height}]
+        set ranges [channel $buses $channel_top $trunk_right $x_right]
+    }
+    set y_cell [expr {$channel_top + $cap_stub_um}]
+    cap_units $stage [lindex $orders end] $inputs $outputs $x_center $y_cell 0 $ranges
+    return [expr {$y_cell + $cap_top_um + $row_gap_um}]
+}
+
+# ------------------------------------------------------------------------------
+# Resistor row
+# ------------------------------------------------------------------------------
+
+# One rppd unit; odd units of a string are flipped so that heads meet
+proc spaq::tiling::rppd_unit {name x y flipped} {
+    variable rppd_flip_um
+    if {$flipped} {
+        place unit_rppd $name $x [expr {$y + $rppd_flip_um}] v
+    } else {
+        place unit_rppd $name $x $y
+    }
+}
+
+# Head of a placed unit: a or b, at the bottom or the top of the row
+proc spaq::tiling::head_y {head flipped y} {
+    variable rppd_head_a_um
+    variable rppd_head_b_um
+    variable rppd_flip_um
+    set range [expr {$head eq "a" ? $rppd_head_a_um : $rppd_head_b_um}]
+    if {$flipped} {
+        set range [lreverse [lmap v $range {expr {$rppd_flip_um - $v}}]]
+    }
+    return [lmap v $range {expr {$y + $v}}]
+}
+
+# Feeder from a head to the channel below: Metal2 from a bottom head, and
+# Metal4 through a Via2 and Via3 stack from a top head
+proc spaq::tiling::head_feeder {x head_range y_row ranges net} {
+    variable rppd_head_x_um
+    set xrange [lmap v $rppd_head_x_um {expr {$x + $v}}]
+    lassign $head_range h1 h2
+    if {$h1 < $y_row + 2.0} {
+        feeder metal2 via2 $xrange $h2 $ranges $net
+        return
+    }
+    lassign $xrange x1 x2
+    set top [expr {$h2 + 0.6}]
+    rect metal2 $x1 $h1 $x2 $top
+    rect metal3 $x1 $h1 $x2 $top
+    via via2 [expr {$x1 + 0.1}] [expr {$h1 + 0.05}] [expr {$x2 - 0.1}] [expr {$h1 + 0.4}]
+    via via3 [expr {$x1 + 0.1}] [expr {$top - 0.45}] [expr {$x2 - 0.1}] [expr {$top - 0.05}]
+    feeder metal4 via3 $xrange $top $ranges $net
+}
+
+proc spaq::tiling::rppd_row {stage order series inputs outputs y_um x_center trunk_right x_right} {
+    variable rppd_pitch_um
+    variable rppd_low_um
+    variable rppd_high_um
+    variable rppd_head_x_um
+    variable row_gap_um
+    variable counter
+    variable phases
+
+    set buses [channel_buses $inputs $outputs]
+    set height [channel_height $buses]
+    set units [expr {[llength $order] * $series + 2}]
+    set x0 [expr {$x_center - $units * $rppd_pitch_um / 2.0}]
+    set ranges [channel $buses [expr {$y_um + $height}] $trunk_right $x_right]
+    set y_row [expr {$y_um + $height - $rppd_low_um + 0.5}]
+
+    set x $x0
+    set slots [concat dummy $order dummy]
+    foreach slot $slots {
+        if {$slot eq "dummy"} {
+            rppd_unit "xr${stage}_dummy_[incr counter(dummy)]" $x $y_row 0
+            dummy_ties $x $y_row $ranges
+            set x [expr {$x + $rppd_pitch_um}]
+            continue
+        }
+        set string [incr counter(r$stage,$slot)]
+        set start_x $x
+        for {set unit 1} {$unit <= $series} {incr unit} {
+            set flipped [expr {($unit - 1) % 2}]
+            rppd_unit "xr${stage}_[lindex $phases $slot]_${string}_$unit" $x $y_row $flipped
+            if {$unit < $series} {
+                # Series strap where this unit's b meets the next unit's a
+                set strap [head_y b $flipped $y_row]
+                set x1 [expr {$x + [lindex $rppd_head_x_um 0]}]
+                set x2 [expr {$x + $rppd_pitch_um + [lindex $rppd_head_x_um 1]}]
+                rect metal2 $x1 [lindex $strap 0] $x2 [lindex $strap 1]
+            }
+            set last_flipped $flipped
+            set last_x $x
+            set x [expr {$x + $rppd_pitch_um}]
+        }
+        head_feeder $start_x [head_y a 0 $y_row] $y_row $ranges [lindex $inputs $slot]
+        head_feeder $last_x [head_y b $last_flipped $y_row] $y_row $ranges [lindex $outputs $slot]
+    }
+    return [expr {$y_row + $rppd_high_um + $row_gap_um}]
+}
+
+# A dummy's heads and its ring tied to the vss bus
+proc spaq::tiling::dummy_ties {x y_row ranges} {
+    variable rppd_head_x_um
+    lassign [lmap v $rppd_head_x_um {expr {$x + $v}}] x1 x2
+    set top [lindex [head_y b 0 $y_row] 1]
+    rect metal1 [expr {$x + 0.5}] [expr {$y_row - 0.2}] [expr {$x + 1.62}] [expr {$y_row + 0.2}]
+    via via1 [expr {$x1 + 0.1}] [expr {$y_row - 0.15}] [expr {$x2 - 0.1}] [expr {$y_row + 0.15}]
+    rect metal2 $x1 [expr {$y_row - 0.2}] $x2 $top
+    feeder metal2 via2 [list $x1 $x2] $top $ranges vss
+}
+
+# ------------------------------------------------------------------------------
+# Trunks and ports
+# ------------------------------------------------------------------------------
+
+# Metal2 trunks left of the rows join each net's buses in every channel
+proc spaq::tiling::trunks {trunk_left} {
+    variable channel_y
+    variable trunk_pitch_um
+    variable trunk_width_um
+    variable via_inset_um
+    set columns {}
+    set nets [lsort [array names channel_y]]
+    set placed [dict create]
+    foreach net $nets {
+        set ys [lsort -real -index 0 $channel_y($net)]
+        set low [lindex $ys 0 0]
+        set high [lindex $ys end 1]
+        # Greedy column: the first whose nets do not overlap this span
+        set column 0
+        while {1} {
+            set free 1
+            foreach span [dict get [dict merge [dict create $column {}] $placed] $column] {
+                lassign $span a b
+                if {!($high + 2.0 < $a || $low - 2.0 > $b)} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                break
+            }
+            incr column
+        }
+        dict lappend placed $column [list $low $high]
+        set x1 [expr {$trunk_left + $column * $trunk_pitch_um}]
+        set x2 [expr {$x1 + $trunk_width_um}]
+        rect metal2 $x1 $low $x2 $high
+        foreach span $ys {
+            crossing via2 [list $x1 $x2] $span
+        }
+        dict set columns $net [list $x1 $x2 $low $high]
+    }
+    return $columns
+}
+
+proc spaq::tiling::trunk_width {} {
+    variable channel_y
+    variable trunk_pitch_um
+    return [expr {[array size channel_y] * $trunk_pitch_um}]
+}
+
+# ------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------
+
+# Writes the Magic script that tiles if_polyphase from the sizing in sizing
+# (a dict of the names in build/NAME/sizing.tcl), and returns its text.
+proc spaq::tiling::if_script {sizing mag_path} {
+    variable lines {}
+    variable vias {}
+    variable counter
+    variable channel_y
+    variable caps_per_row
+    variable rppd_row_um
+    variable rppd_pitch_um
+    variable cap_pitch_um
+    array unset counter
+    array unset channel_y
+
+    set stages [dict get $sizing if_stages]
+    set trunk_right 0.0
+
+    # Rows of each stage and the widest of them
+    set plan {}
+    set width 0.0
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set series [lindex [dict get $sizing if_r_series] $stage-1]
+        set parallel [lindex [dict get $sizing if_r_parallel] $stage-1]
+        set caps [lindex [dict get $sizing if_c_units] $stage-1]
+        set strings_per_row [expr {max(1, int($rppd_row_um / ($series * $rppd_pitch_um) / 4))}]
+        set rppd_rows [centroid_rows $parallel $strings_per_row]
+        set cap_rows [centroid_rows $caps [row_length $caps $caps_per_row]]
+        foreach order $rppd_rows {
+            set width [expr {max($width, ([llength $order] * $series + 2) * $rppd_pitch_um)}]
+        }
+        foreach order $cap_rows {
+            set width [expr {max($width, ([llength $order] + 2) * $cap_pitch_um)}]
+        }
+        lappend plan $stage $series $rppd_rows $cap_rows
+    }
+    set x_center [expr {$trunk_right + 2.0 + $width / 2.0}]
+    set x_right [expr {$trunk_right + 2.0 + $width}]
+
+    set y 0.0
+    foreach {stage series rppd_rows cap_rows} $plan {
+        set inputs [stage_nets [expr {$stage - 1}] $stages]
+        set outputs [stage_nets $stage $stages]
+        foreach order $rppd_rows {
+            set y [rppd_row $stage $order $series $inputs $outputs $y $x_center $trunk_right $x_right]
+        }
+        for {set row 0} {$row < [llength $cap_rows]} {incr row 2} {
+            set orders [lrange $cap_rows $row [expr {$row + 1}]]
+            set y [cap_rows $stage $orders $inputs $outputs $y $x_center $trunk_right $x_right]
+        }
+    }
+    set columns [trunks [expr {$trunk_right - [trunk_width]}]]
+    # Channel buses start at trunk_right; extend them over the trunks
+    set body $lines
+    set lines {}
+    set left [expr {$trunk_right - [trunk_width]}]
+    foreach net [dict keys $columns] {
+        foreach span $channel_y($net) {
+            lassign $span y1 y2
+            rect metal3 [lindex [dict get $columns $net] 0] $y1 $trunk_right $y2
+        }
+    }
+    set port_lines [ports $columns]
+
+    set out {}
+    lappend out "# Generated by spaq/tiling.tcl from the design's sizing; not edited by hand"
+    lappend out "drc off"
+    foreach folder $mag_path {
+        lappend out "addpath $folder"
+    }
+    lappend out "load if_polyphase -silent" "box 0 0 0 0"
+    lappend out {*}$body {*}$lines {*}$vias {*}$port_lines
+    lappend out "select top cell" "save if_polyphase" "quit -noprompt"
+    return [join $out \n]\n
+}
+
+# Port labels on each port's Metal3 bus, at the trunk end of its lowest channel
+proc spaq::tiling::ports {columns} {
+    variable channel_y
+    variable lines
+    variable vias
+    set saved_lines $lines
+    set saved_vias $vias
+    set lines {}
+    set order {if_i_p if_q_p if_i_n if_q_n if_out_p if_out_n vss}
+    set index 0
+    foreach net $order {
+        incr index
+        set span [lindex [lsort -real -index 0 $channel_y($net)] 0]
+        lassign $span y1 y2
+        set x1 [lindex [dict get $columns $net] 0]
+        lappend lines "box [fmt $x1]um [fmt $y1]um [fmt [expr {$x1 + 0.6}]]um [fmt $y2]um"
+        lappend lines "label $net FreeSans 0.5um 0 0 0 c metal3"
+        lappend lines "port $net make $index"
+        set use [expr {$net eq "vss" ? "ground" : "signal"}]
+        lappend lines "port $net class inout" "port $net use $use"
+    }
+    set result $lines
+    set lines $saved_lines
+    set vias $saved_vias
+    return $result
+}
+
+# Entry point from spaq generate: reads outdir/sizing.tcl, writes the script
+proc spaq::tiling::write {name outdir} {
+    set interp [interp create -safe]
+    set file [open [file join $outdir sizing.tcl]]
+    set text [read $file]
+    close $file
+    $interp eval $text
+    set sizing [dict create]
+    foreach key {if_stages if_r_series if_r_parallel if_c_units} {
+        dict set sizing $key [$interp eval [list set $key]]
+    }
+    interp delete $interp
+    variable root
+    file mkdir [file join $outdir layout]
+    set script [if_script $sizing [list [file join $root cells]]]
+    set file [open [file join $outdir layout if_polyphase.tcl] w]
+    puts -nonewline $file $script
+    close $file
+}

@@ -1,0 +1,61 @@
+# Spaq
+
+Spaq sizes, tiles and signs off a double-quadrature Gilbert downconverter on
+the IHP SG13G2 kit. From a design point of a few numbers (LO frequency, IF
+band, stage counts, supply and current budget) it sizes the polyphase
+networks, writes the SPICE netlists and ngspice benches, tiles the
+hand-drawn Magic leaf cells into the layout and hands the result to
+`signoff`. The reference design point is the one of "A Fully Integrated
+5.2 GHz Double Quadrature Image Rejection Gilbert Downconverter Using 0.35 um
+SiGe HBT Technology" (LO 5.17 GHz, IF 15 MHz to 45 MHz).
+
+## 1. Use
+
+Two commands are used on a fresh machine, from the project's root.
+
+| Command     | What it does                                                                 |
+|-------------|------------------------------------------------------------------------------|
+| `make`      | Generates designs/reference.tcl into build/reference/, tiles its layout, writes its GDS there and prints Spaq's predictions |
+| `make test` | Runs the tcltest suite, then `signoff run` whole on each configuration in signoff/ |
+
+`make DESIGN=NAME` takes another design point from designs/. A bench is run
+by hand with `make sim BENCH=if_ac`, and `bin/spaq report reference` prints
+each prediction beside the figure of the last sign-off run.
+
+## 2. Tools
+
+The project needs the tools below on the PATH, and the IHP kit in
+$PDK_ROOT/ihp-sg13g2. .ci/run installs the Debian packages (make, tcl,
+tcllib) and stops with a message when a tool is missing.
+
+| Tool      | Used for                                                     |
+|-----------|--------------------------------------------------------------|
+| `signoff` | DRC, LVS, extraction and the specification's rows over corners |
+| ngspice   | benches and the unit-value comparison of the tests           |
+| Magic     | leaf cells, tiling and GDS                                   |
+| KLayout   | the EXTBlock layer of rppd in the GDS (its Python module)    |
+| Netgen    | LVS, through `signoff`                                       |
+| tclsh     | Spaq itself, with tcllib                                     |
+
+`signoff` is the project's sign-off. Its last line gives the verdict, and
+only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending, the list of what is not
+met or not built yet.
+
+## 3. Folders
+
+The folders of the project are given below.
+
+| Folder          | Contents                                                  |
+|-----------------|-----------------------------------------------------------|
+| spaq/           | the Tcl package: sizing, prediction, netlist, bench and tiling writers, report |
+| spaq/tests/     | the tcltest suite                                         |
+| designs/        | design points                                             |
+| cells/          | Magic leaf cells, their schematics and the script that drew them |
+| signoff/        | sign-off configurations, the locked limits and pending    |
+| tests/cases/    | test inputs written by the project                        |
+| doc/            | datasheet notes, the design review table and measurements |
+| build/          | everything generated; not committed                       |
+
+The locked files in signoff/ are copies of the shared lock, made with
+`rsync -rl --exclude pending ../shared/lock/ .`, and are never edited here.
