@@ -1,0 +1,174 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# spaq.tcl   Spaq command line and generation
+# ==============================================================================
+
+namespace eval spaq {
+    variable here          [file dirname [file normalize [info script]]]
+    variable root          [file dirname $here]
+    variable build         [file join $root build]
+    variable configuration downconverter
+}
+
+foreach module {design units polyphase sizing netlist report} {
+    source [file join $spaq::here $module.tcl]
+}
+if {[file exists [file join $spaq::here tiling.tcl]]} {
+    source [file join $spaq::here tiling.tcl]
+}
+
+proc spaq::fail {message} {
+    return -code error -errorcode {SPAQ} $message
+}
+
+# ------------------------------------------------------------------------------
+# Paths
+# ------------------------------------------------------------------------------
+
+proc spaq::build_dir {} {
+    variable build
+    return $build
+}
+
+proc spaq::limits_file {} {
+    variable root
+    variable configuration
+    return [file join $root signoff $configuration.limits.toml]
+}
+
+proc spaq::report_dir {} {
+    variable configuration
+    return [file join [build_dir] signoff $configuration]
+}
+
+proc spaq::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    return $::env(PDK_ROOT)
+}
+
+# ------------------------------------------------------------------------------
+# Generation
+# ------------------------------------------------------------------------------
+
+# Generate a design point into build_dir/NAME. Everything is written to a
+# temporary folder beside it and renamed onto NAME only when every step has
+# passed, so a failed run leaves no partial output.
+proc spaq::generate {file {build_dir ""} {limits_file ""}} {
+    if {$build_dir eq ""} {
+        set build_dir [build_dir]
+    }
+    if {$limits_file eq ""} {
+        set limits_file [limits_file]
+    }
+    set design [spaq::design::parse $file]
+    set name [dict get $design name]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail "$file: design name $name is not lower case letters, digits and underscores"
+    }
+    set units [spaq::units::values $limits_file [pdk_root]]
+
+    file mkdir $build_dir
+    set temporary [file join $build_dir .generate_${name}_[pid]]
+    set target [file join $build_dir $name]
+    set replaced [file join $build_dir .replaced_${name}_[pid]]
+    file delete -force $temporary $replaced
+    file mkdir $temporary
+    try {
+        set sizing [spaq::sizing::size $design $units]
+        spaq::sizing::write $sizing $name [file join $temporary sizing.tcl]
+        spaq::netlist::write_netlist $sizing $name [file join $temporary $name.spice]
+        spaq::netlist::write_if_ac $sizing $name [file join $temporary benches if_ac.sp]
+        if {[namespace which spaq::tiling::write] ne ""} {
+            spaq::tiling::write $name $temporary
+        }
+        if {[file exists $target]} {
+            file rename $target $replaced
+        }
+        file rename $temporary $target
+        file delete -force $replaced
+    } on error {message options} {
+        file delete -force $temporary
+        return -options $options $message
+    }
+    return $sizing
+}
+
+# ------------------------------------------------------------------------------
+# Predictions
+# ------------------------------------------------------------------------------
+
+proc spaq::prediction_lines {name sizing_file} {
+    set sizing [spaq::sizing::load $sizing_file]
+    lassign [dict get $sizing if_band_hz] lower_hz upper_hz
+    set lines [list [format "IF filter of %s, %d stages, %.4g to %.4g MHz" $name \
+        [dict get $sizing if_stages] [expr {$lower_hz / 1e6}] [expr {$upper_hz / 1e6}]]]
+    lappend lines [format "%-6s %9s %8s %10s %10s %9s" stage pole_mhz c_units r_string r_ohm c_pf]
+    set stage 1
+    foreach pole_hz [dict get $sizing if_pole_hz] units [dict get $sizing if_c_units] \
+            series [dict get $sizing if_r_series] parallel [dict get $sizing if_r_parallel] \
+            r_ohm [dict get $sizing if_r_ohm] c_f [dict get $sizing if_c_f] {
+        lappend lines [format "%-6d %9.3f %8d %10s %10.1f %9.3f" $stage [expr {$pole_hz / 1e6}] \
+            $units "${parallel}x$series" $r_ohm [expr {$c_f * 1e12}]]
+        incr stage
+    }
+    lappend lines [format "source %.1f ohm, load %.1f kohm and %.0f fF per joined output" \
+        [dict get $sizing if_src_ohm] [expr {[dict get $sizing if_load_ohm] / 1e3}] \
+        [expr {[dict get $sizing if_load_f] * 1e15}]]
+    lappend lines [format "%-10s %9s %14s" corner rc_scale irr_pred_db]
+    foreach corner {typical slow_hot fast_cold} scale [dict get $sizing rc_scale] \
+            irr [dict get $sizing if_irr_pred_db] {
+        lappend lines [format "%-10s %9.3f %14.2f" $corner $scale $irr]
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+proc spaq::usage {} {
+    return "usage: spaq generate FILE | spaq predict NAME | spaq report NAME"
+}
+
+proc spaq::main {arguments} {
+    if {[llength $arguments] != 2} {
+        puts stderr [usage]
+        return 1
+    }
+    lassign $arguments command value
+    try {
+        switch -- $command {
+            generate {
+                set name [file rootname [file tail $value]]
+                generate $value
+                puts "spaq: wrote [file join [build_dir] $name]"
+                puts [join [prediction_lines $name [file join [build_dir] $name sizing.tcl]] \n]
+            }
+            predict {
+                puts [join [prediction_lines $value [file join [build_dir] $value sizing.tcl]] \n]
+            }
+            report {
+                puts [join [spaq::report::lines $value \
+                    [file join [build_dir] $value sizing.tcl] [report_dir]] \n]
+            }
+            default {
+                puts stderr [usage]
+                return 1
+            }
+        }
+    } trap {SPAQ} {message} {
+        puts stderr "spaq: $message"
+        return 1
+    } on error {message options} {
+        puts stderr "spaq: $message"
+        puts stderr [dict get $options -errorinfo]
+        return 1
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [spaq::main $argv]
+}

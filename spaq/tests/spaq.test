@@ -1,0 +1,122 @@
+# ==============================================================================
+# spaq.test   Tests of generation and the command line
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set cli_build [file join $test_build cli]
+file delete -force $cli_build
+
+# Entries of a build folder, hidden ones included
+proc entries {folder} {
+    set paths [concat [glob -nocomplain -directory $folder *] \
+        [glob -nocomplain -directory $folder -types hidden *]]
+    set names [lmap path $paths {file tail $path}]
+    lsort [lsearch -all -inline -not -regexp $names {^\.\.?$}]
+}
+
+# Run the command line in this process with its build folder under build/tests
+proc spaq_main {arguments} {
+    global cli_build
+    set saved $spaq::build
+    set spaq::build $cli_build
+    try {
+        return [spaq::main $arguments]
+    } finally {
+        set spaq::build $saved
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Generation
+# ------------------------------------------------------------------------------
+
+test spaq-1.1 {generate writes the sizing, the netlist and the bench} -body {
+    spaq::generate [file join $repo designs reference.tcl] $cli_build
+    list [entries $cli_build] [file exists [file join $cli_build reference sizing.tcl]] \
+        [file exists [file join $cli_build reference reference.spice]] \
+        [file exists [file join $cli_build reference benches if_ac.sp]]
+} -result {reference 1 1 1}
+
+test spaq-1.2 {generated sizing equals the in-process sizing} -body {
+    set values [spaq::sizing::load [file join $cli_build reference sizing.tcl]]
+    list [dict get $values if_c_units] [dict get $values if_r_series] [dict get $values if_r_parallel] \
+        [expr {[dict get $values if_irr_pred_db]
+               eq [lmap value [dict get [reference_sizing] if_irr_pred_db] {spaq::units::plain $value}]}]
+} -result {{21 9 4 2} {5 5 7 9} {3 2 2 2} 1}
+
+test spaq-1.3 {a second generate replaces the folder} -body {
+    write_text [file join $cli_build reference stale.txt] "left from an earlier run\n"
+    spaq::generate [file join $repo designs reference.tcl] $cli_build
+    list [entries $cli_build] [file exists [file join $cli_build reference stale.txt]]
+} -result {reference 0}
+
+test spaq-1.4 {a step that fails leaves the earlier output and no temporary folder} -setup {
+    rename spaq::netlist::write_if_ac saved_write_if_ac
+    proc spaq::netlist::write_if_ac {args} {
+        error "bench writer stopped by the test"
+    }
+} -body {
+    set status [catch {spaq::generate [file join $repo designs reference.tcl] $cli_build} message]
+    list $status $message [entries $cli_build] \
+        [file exists [file join $cli_build reference benches if_ac.sp]]
+} -cleanup {
+    rename spaq::netlist::write_if_ac {}
+    rename saved_write_if_ac spaq::netlist::write_if_ac
+} -result {1 {bench writer stopped by the test} reference 1}
+
+test spaq-1.5 {a kit that is not installed stops before any output} -body {
+    set folder [file join $test_build cli_nokit]
+    file delete -force $folder
+    set status [catch {
+        spaq::generate [file join $repo designs reference.tcl] $folder [file join $cases limits_nokit.toml]
+    } message]
+    list $status [string match {kit models */nokit/* not found} $message] [entries $folder]
+} -result {1 1 {}}
+
+test spaq-1.6 {a missing PDK_ROOT stops with a message} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    spaq::pdk_root
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+test spaq-2.1 {predict prints the sizing and the predictions} -body {
+    spaq_main {predict reference}
+} -match regexp -output {^IF filter of reference, 4 stages, 15 to 45 MHz
+stage +pole_mhz +c_units +r_string +r_ohm +c_pf
+1 +12\.912 +21 +3x5 +973\.1 +12\.667
+2 +20\.086 +9 +2x5 +1459\.6 +5\.429
+3 +32\.281 +4 +2x7 +2043\.4 +2\.413
+4 +50\.214 +2 +2x9 +2627\.2 +1\.206
+source 67\.6 ohm, load 107\.4 kohm and 100 fF per joined output
+corner +rc_scale +irr_pred_db
+typical +1\.000 +53\.23
+slow_hot +1\.206 +51\.06
+fast_cold +0\.821 +53\.27
+$} -result 0
+
+test spaq-2.2 {predict of a design that was not generated fails} -body {
+    spaq_main {predict no_such_design}
+} -match glob -errorOutput {spaq: sizing */no_such_design/sizing.tcl not found, run spaq generate first*} -result 1
+
+test spaq-2.3 {report without a signoff run fails} -body {
+    spaq_main {report reference}
+} -match glob -errorOutput {spaq: signoff report */signoff/downconverter/report.json not found*} -result 1
+
+test spaq-2.4 {an unknown subcommand prints the usage} -body {
+    spaq_main {tile reference}
+} -errorOutput "[spaq::usage]\n" -result 1
+
+test spaq-2.5 {the shell wrapper passes arguments and the exit code} -body {
+    set status [catch {exec [file join $repo bin spaq]} output options]
+    list $status [lindex [dict get $options -errorcode] 2] $output
+} -result [list 1 1 [spaq::usage]]
+
+cleanupTests

@@ -1,0 +1,14 @@
+# ==============================================================================
+# band_descending.tcl   Band edges given upper first
+# ==============================================================================
+
+set lo_hz       5.17e9
+set if_band_hz  {45e6 15e6}
+set rf_stages   2
+set lo_stages   2
+set if_stages   4
+set vdd         3.3
+set current_ma  12
+set gain_db     -3
+set iip3_dbm    -12
+set rc_spread   0.21
