@@ -30,10 +30,11 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - The 10 um MIM unit made extraction and fault rebuilds push CI to about
        75 minutes on 2 cores.
      - critical
-     - unit_cmim is 20 um x 20 um, so the reference IF filter has 140 units;
+     - unit_cmim is 20 um x 20 um, so the reference IF filter has 144 units;
        extraction is measured and the budget kept in doc/measurements.rst.
-     - The sign-off run of section 2 of doc/measurements.rst (per-check times
-       of report.json). The extracted conversion run is not yet run.
+     - Runs A and B of doc/measurements.rst: the filter extracts in 4.7 s and
+       the whole CI run takes 54 s on 2 cores. The extracted conversion run is
+       not yet run.
    * - R3
      - The plan claimed that crossing LO I and Q swaps the bands. With the
        right signs both bands go to the sum frequency instead.
@@ -60,8 +61,12 @@ run that covers it. A cover that does not exist yet is named as not yet run.
        or 2, because a late error acts on an image already removed.
      - major
      - The fault names the 1 kohm resistor of phase I+ in stage 1.
-     - The predictor's tcltest (stage 1 at RC scale 0.82, 1.0 and 1.20, and
-       stage 4 kept as a documented case). The fault run is not yet run.
+     - tcltests polyphase-3.1 (stage 1 at RC scale 0.82, 1.0 and 1.20 gives
+       about 22.5 dB) and polyphase-3.2 (stage 4 stays above 40 dB). Test
+       polyphase-3.3 repeats the review's case on the plan's filter and gives
+       22.6, 28.2, 36.4 and 46.4 dB for stages 1 to 4, against the review's
+       22.6, 27.8, 37.4 and 43.8 dB; the conclusion holds. The fault run is
+       not yet run.
    * - R7
      - One tail at three times its width failed the current row only at
        fast_cold.
@@ -92,7 +97,32 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - `spaq report` prints the IF filter's predicted share; the full
        predicted figure comes with the conversion bench.
 
-2. Cases of the second review
+2. Findings of the IF filter's design
+=====================================
+
+The findings below came from building the IF filter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Finding
+     - Cover
+   * - F1
+     - The kit's RC product reaches 1.206 of typical at slow_hot (rppd heads
+       and the cmim perimeter do not follow the corner), past the 1.20 that
+       the plan's poles cover. The searched poles keep 51.06 dB there.
+     - tcltests units-3.3 and sizing-4.4; if_ac at slow_hot in run A of
+       doc/measurements.rst (50.76 dB extracted).
+   * - F2
+     - The channel buses of adjacent phases couple by up to 156 fF in the
+       extracted filter, one pair less at the ends of each channel. The
+       asymmetry costs 0.3 to 0.85 dB of image rejection.
+     - Run A of doc/measurements.rst. Shield buses between the phases are
+       the remedy if a later design point needs the margin.
+
+3. Cases of the second review
 =============================
 
 The cases below came from a second reading of the plan. Each line gives the
