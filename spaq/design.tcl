@@ -19,18 +19,28 @@ namespace eval spaq::design {
 }
 
 # ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+# Text of a file; a missing one fails with "WHAT FILE not found"
+proc spaq::read_text {file what errorcode} {
+    if {![file readable $file]} {
+        return -code error -errorcode $errorcode "$what $file not found"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ------------------------------------------------------------------------------
 # Restricted reading
 # ------------------------------------------------------------------------------
 
 # Evaluate a file of set commands in a safe interpreter with every command
 # but set hidden, and return its variables as a dict
 proc spaq::design::evaluate {file} {
-    if {![file readable $file]} {
-        fail "design point $file not found"
-    }
-    set channel [open $file r]
-    set script [read $channel]
-    close $channel
+    set script [spaq::read_text $file "design point" {SPAQ DESIGN}]
 
     set child [interp create -safe]
     try {

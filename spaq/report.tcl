@@ -16,13 +16,7 @@ proc spaq::report::fail {message} {
 }
 
 proc spaq::report::read_file {file what} {
-    if {![file readable $file]} {
-        fail "signoff $what $file not found"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [spaq::read_text $file "signoff $what" {SPAQ REPORT}]
 }
 
 # ------------------------------------------------------------------------------

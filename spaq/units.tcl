@@ -135,13 +135,7 @@ proc spaq::units::read_limits {file} {
 # ------------------------------------------------------------------------------
 
 proc spaq::units::read_text {file} {
-    if {![file readable $file]} {
-        fail "kit model file $file not found"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [spaq::read_text $file "kit model file" {SPAQ UNITS}]
 }
 
 # Lines of a .subckt, .model or .LIB block, with continuations joined
