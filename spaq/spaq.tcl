@@ -10,11 +10,8 @@ namespace eval spaq {
     variable configuration downconverter
 }
 
-foreach module {design units polyphase sizing netlist report} {
+foreach module {design units polyphase sizing netlist tiling report} {
     source [file join $spaq::here $module.tcl]
-}
-if {[file exists [file join $spaq::here tiling.tcl]]} {
-    source [file join $spaq::here tiling.tcl]
 }
 
 proc spaq::fail {message} {
@@ -80,9 +77,7 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
         spaq::sizing::write $sizing $name [file join $temporary sizing.tcl]
         spaq::netlist::write_netlist $sizing $name [file join $temporary $name.spice]
         spaq::netlist::write_if_ac $sizing $name [file join $temporary benches if_ac.sp]
-        if {[namespace which spaq::tiling::write] ne ""} {
-            spaq::tiling::write $name $temporary
-        }
+        spaq::tiling::write $name $temporary
         if {[file exists $target]} {
             file rename $target $replaced
         }

@@ -463,7 +463,6 @@ proc spaq::tiling::if_script {sizing mag_path} {
     # Channel buses start at trunk_right; extend them over the trunks
     set body $lines
     set lines {}
-    set left [expr {$trunk_right - [trunk_width]}]
     foreach net [dict keys $columns] {
         foreach span $channel_y($net) {
             lassign $span y1 y2
@@ -487,43 +486,24 @@ proc spaq::tiling::if_script {sizing mag_path} {
 # Port labels on each port's Metal3 bus, at the trunk end of its lowest channel
 proc spaq::tiling::ports {columns} {
     variable channel_y
-    variable lines
-    variable vias
-    set saved_lines $lines
-    set saved_vias $vias
-    set lines {}
-    set order {if_i_p if_q_p if_i_n if_q_n if_out_p if_out_n vss}
+    set result {}
     set index 0
-    foreach net $order {
+    foreach net {if_i_p if_q_p if_i_n if_q_n if_out_p if_out_n vss} {
         incr index
-        set span [lindex [lsort -real -index 0 $channel_y($net)] 0]
-        lassign $span y1 y2
+        lassign [lindex [lsort -real -index 0 $channel_y($net)] 0] y1 y2
         set x1 [lindex [dict get $columns $net] 0]
-        lappend lines "box [fmt $x1]um [fmt $y1]um [fmt [expr {$x1 + 0.6}]]um [fmt $y2]um"
-        lappend lines "label $net FreeSans 0.5um 0 0 0 c metal3"
-        lappend lines "port $net make $index"
         set use [expr {$net eq "vss" ? "ground" : "signal"}]
-        lappend lines "port $net class inout" "port $net use $use"
+        lappend result "box [fmt $x1]um [fmt $y1]um [fmt [expr {$x1 + 0.6}]]um [fmt $y2]um" \
+            "label $net FreeSans 0.5um 0 0 0 c metal3" "port $net make $index" \
+            "port $net class inout" "port $net use $use"
     }
-    set result $lines
-    set lines $saved_lines
-    set vias $saved_vias
     return $result
 }
 
 # Entry point from spaq generate: reads outdir/sizing.tcl, writes the script
 proc spaq::tiling::write {name outdir} {
-    set interp [interp create -safe]
-    set file [open [file join $outdir sizing.tcl]]
-    set text [read $file]
-    close $file
-    $interp eval $text
-    set sizing [dict create]
-    foreach key {if_stages if_r_series if_r_parallel if_c_units} {
-        dict set sizing $key [$interp eval [list set $key]]
-    }
-    interp delete $interp
     variable root
+    set sizing [spaq::sizing::load [file join $outdir sizing.tcl]]
     file mkdir [file join $outdir layout]
     set script [if_script $sizing [list [file join $root cells]]]
     set file [open [file join $outdir layout if_polyphase.tcl] w]

@@ -2,11 +2,7 @@
 # tiling.test   Tests of the IF filter's tiling script writer
 # ==============================================================================
 
-package require tcltest
-namespace import ::tcltest::*
-
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. tiling.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Placements of the written script: name, x and y of every unit
 proc placements {script} {
