@@ -3,6 +3,7 @@
 # ==============================================================================
 
 DESIGN     ?= reference
+DESIGN_FILE = $(firstword $(wildcard designs/$(DESIGN).tcl tests/cases/$(DESIGN).tcl) designs/$(DESIGN).tcl)
 BUILD      := build/$(DESIGN)
 PYTHON_EXE ?= python3
 TCLSH      := tclsh
@@ -22,8 +23,8 @@ all: layout predict
 
 generate: $(BUILD)/sizing.tcl
 
-$(BUILD)/sizing.tcl: designs/$(DESIGN).tcl $(SPAQ)
-	$(TCLSH) spaq/spaq.tcl generate designs/$(DESIGN).tcl
+$(BUILD)/sizing.tcl: $(DESIGN_FILE) $(SPAQ)
+	$(TCLSH) spaq/spaq.tcl generate $(DESIGN_FILE)
 
 predict: $(BUILD)/sizing.tcl
 	$(TCLSH) spaq/spaq.tcl predict $(DESIGN)
@@ -37,21 +38,29 @@ cells: $(LEAVES:%=build/cells/%.gds)
 build/cells/%.gds: cells/%.mag spaq/write_gds.tcl spaq/extblock.py
 	@mkdir -p build/cells
 	rm -f $@
-	GDS_CELL=$* GDS_PATH=cells GDS_FILE=$@ $(MAGIC) spaq/write_gds.tcl > build/cells/$*.log 2>&1
+	GDS_CELL=$* GDS_PATH=cells GDS_FILE=$@ $(MAGIC) spaq/write_gds.tcl < /dev/null > build/cells/$*.log 2>&1
 	$(PYTHON_EXE) spaq/extblock.py $@
 
 layout: cells $(BUILD)/gds/if_polyphase.gds
 
-$(BUILD)/layout/if_polyphase.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag)
+# Magic saves the filter even when a child cell could not be read, so its
+# log and the units of the .mag are checked against the sizing. Its input is
+# /dev/null so that a script error ends Magic instead of waiting at a prompt.
+$(BUILD)/layout/if_polyphase.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag) spaq/layout_check.tcl
 	rm -f $@
-	cd $(BUILD)/layout && $(MAGIC) if_polyphase.tcl > if_polyphase.log 2>&1
-	test -s $@ || { tail -20 $(BUILD)/layout/if_polyphase.log; exit 1; }
+	(cd $(BUILD)/layout && $(MAGIC) if_polyphase.tcl < /dev/null > if_polyphase.log 2>&1) \
+		|| { tail -20 $(BUILD)/layout/if_polyphase.log; rm -f $@; exit 1; }
+	$(TCLSH) spaq/spaq.tcl check-layout $(DESIGN) || { rm -f $@; exit 1; }
 
 $(BUILD)/gds/if_polyphase.gds: $(BUILD)/layout/if_polyphase.mag spaq/write_gds.tcl spaq/extblock.py
 	@mkdir -p $(BUILD)/gds
 	rm -f $@
 	GDS_CELL=if_polyphase GDS_PATH=$(BUILD)/layout:cells GDS_FILE=$@ \
-		$(MAGIC) spaq/write_gds.tcl > $(BUILD)/gds/if_polyphase.log 2>&1
+		$(MAGIC) spaq/write_gds.tcl < /dev/null > $(BUILD)/gds/if_polyphase.log 2>&1
+	@if grep -m 5 -e "couldn't be read" -e "format error" $(BUILD)/gds/if_polyphase.log; then \
+		echo "$(BUILD)/gds/if_polyphase.log: Magic could not read a cell of if_polyphase"; \
+		rm -f $@; exit 1; \
+	fi
 	$(PYTHON_EXE) spaq/extblock.py $@
 
 # ------------------------------------------------------------------------------

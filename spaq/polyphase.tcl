@@ -40,13 +40,9 @@ proc spaq::polyphase::network {r_ohm c_f src_ohm load_ohm load_f {errors {}}} {
         if {![string is integer -strict $s] || $s < 1 || $s > $stages} {
             error "branch error \"$entry\": stage $s is not 1 to $stages"
         }
-        set k [lsearch -exact $phases $phase]
+        set k [phase_index $phase]
         if {$k < 0} {
-            if {[string is integer -strict $phase] && $phase >= 0 && $phase < 4} {
-                set k $phase
-            } else {
-                error "branch error \"$entry\": phase $phase is not 0 to 3 or one of $phases"
-            }
+            error "branch error \"$entry\": phase $phase is not 0 to 3 or one of $phases"
         }
         if {$element ni {r c}} {
             error "branch error \"$entry\": element $element is not r or c"
@@ -62,7 +58,18 @@ proc spaq::polyphase::network {r_ohm c_f src_ohm load_ohm load_f {errors {}}} {
         src_ohm $src_ohm load_ohm $load_ohm load_f $load_f]
 }
 
-# Copy of a network with every R and C multiplied by its own factor
+# Phase index 0 to 3 of a phase given as index or name, -1 if neither
+proc spaq::polyphase::phase_index {phase} {
+    variable phases
+    set k [lsearch -exact $phases $phase]
+    if {$k < 0 && [string is integer -strict $phase] && $phase >= 0 && $phase < 4} {
+        set k [expr {int($phase)}]
+    }
+    return $k
+}
+
+# Copy of a network with every R and C multiplied by its own factor. Shunts
+# and couplings are wiring and keep their values.
 proc spaq::polyphase::scaled {network r_factor c_factor} {
     set branches [dict get $network branches]
     dict for {s phases} $branches {
@@ -79,6 +86,102 @@ proc spaq::polyphase::scaled {network r_factor c_factor} {
 proc spaq::polyphase::rc_scaled {network scale} {
     set root [expr {sqrt($scale)}]
     return [scaled $network $root $root]
+}
+
+# ------------------------------------------------------------------------------
+# Wiring parasitics
+# ------------------------------------------------------------------------------
+
+# Network with wiring capacitance added to any it already carries. A shunt
+# {node farad} goes from a node to ground and a coupling {node node farad}
+# joins two nodes. A node is {stage phase}, stage 0 the filter input after
+# the source resistor and stage == stages the joined output, where phases 0
+# and 1 are both if_out_p. With a source of 0 ohm the inputs are driven, so
+# wiring on them has no effect.
+proc spaq::polyphase::with_parasitics {network shunts couplings} {
+    set stages [dict get $network stages]
+    set shunts [checked_shunts $stages $shunts]
+    set couplings [checked_couplings $stages $couplings]
+    dict lappend network shunts {*}$shunts
+    dict lappend network couplings {*}$couplings
+    return $network
+}
+
+# Shunts as {{stage k} farad}, or an error naming the first bad entry
+proc spaq::polyphase::checked_shunts {stages shunts} {
+    if {[catch {llength $shunts}]} {
+        error "shunts \"$shunts\" are not a list"
+    }
+    set checked {}
+    foreach entry $shunts {
+        if {[catch {llength $entry} words] || $words != 2} {
+            error "shunt \"$entry\" is not {node farad}"
+        }
+        lassign $entry node farad
+        set label "shunt \"$entry\""
+        lappend checked [list [checked_node $stages $node $label] \
+            [checked_farad $farad $label]]
+    }
+    return $checked
+}
+
+# Couplings as {{stage k} {stage k} farad}, or an error naming the first
+# bad entry
+proc spaq::polyphase::checked_couplings {stages couplings} {
+    if {[catch {llength $couplings}]} {
+        error "couplings \"$couplings\" are not a list"
+    }
+    set checked {}
+    foreach entry $couplings {
+        if {[catch {llength $entry} words] || $words != 3} {
+            error "coupling \"$entry\" is not {node node farad}"
+        }
+        lassign $entry first second farad
+        set label "coupling \"$entry\""
+        set first [checked_node $stages $first $label]
+        set second [checked_node $stages $second $label]
+        set net [node_net $stages {*}$first]
+        if {$net eq [node_net $stages {*}$second]} {
+            error "$label: both ends are $net"
+        }
+        lappend checked [list $first $second [checked_farad $farad $label]]
+    }
+    return $checked
+}
+
+proc spaq::polyphase::checked_node {stages node label} {
+    variable phases
+    if {[catch {llength $node} words] || $words != 2} {
+        error "$label: node \"$node\" is not {stage phase}"
+    }
+    lassign $node s phase
+    if {![string is integer -strict $s] || $s < 0 || $s > $stages} {
+        error "$label: stage $s is not 0 to $stages"
+    }
+    set k [phase_index $phase]
+    if {$k < 0} {
+        error "$label: phase $phase is not 0 to 3 or one of $phases"
+    }
+    return [list [expr {int($s)}] $k]
+}
+
+proc spaq::polyphase::checked_farad {farad label} {
+    if {![string is double -strict $farad] || !($farad >= 0.0 && $farad < Inf)} {
+        error "$label: capacitance $farad is not a finite number of 0 or more"
+    }
+    return [expr {double($farad)}]
+}
+
+# Net of phase k after stage s, named as in the schematic netlist
+proc spaq::polyphase::node_net {stages s k} {
+    variable phases
+    if {$s == $stages} {
+        return [lindex {if_out_p if_out_p if_out_n if_out_n} $k]
+    }
+    if {$s == 0} {
+        return if_[lindex $phases $k]
+    }
+    return if${s}_[lindex $phases $k]
 }
 
 # ------------------------------------------------------------------------------
@@ -246,13 +349,40 @@ proc spaq::polyphase::response {network frequency_hz} {
             set r [dict get $branches $s $k r]
             set c [dict get $branches $s $k c]
             lappend elements [list $input $output [expr {1.0 / $r}] 0.0]
-            lappend elements [list $before $output 0.0 [expr {$w * $c}]]
+            if {[dict exists $branches $s $k rc] && [dict get $branches $s $k rc] > 0} {
+                # Capacitor with wire resistance in series, jwC / (1 + jwRC)
+                set x [expr {$w * $c * [dict get $branches $s $k rc]}]
+                set size [expr {1.0 + $x * $x}]
+                lappend elements [list $before $output [expr {$w * $c * $x / $size}] \
+                    [expr {$w * $c / $size}]]
+            } else {
+                lappend elements [list $before $output 0.0 [expr {$w * $c}]]
+            }
         }
     }
     set load_g [expr {1.0 / [dict get $network load_ohm]}]
     set load_b [expr {$w * [dict get $network load_f]}]
     foreach node [list $out_p $out_n] {
         lappend elements [list $node ground $load_g $load_b]
+    }
+
+    # Wiring parasitics
+    set shunts {}
+    if {[dict exists $network shunts]} {
+        set shunts [dict get $network shunts]
+    }
+    set couplings {}
+    if {[dict exists $network couplings]} {
+        set couplings [dict get $network couplings]
+    }
+    foreach entry [checked_shunts $stages $shunts] {
+        lassign $entry node farad
+        lappend elements [list [dict get $nodes {*}$node] ground 0.0 [expr {$w * $farad}]]
+    }
+    foreach entry [checked_couplings $stages $couplings] {
+        lassign $entry first second farad
+        lappend elements [list [dict get $nodes {*}$first] [dict get $nodes {*}$second] \
+            0.0 [expr {$w * $farad}]]
     }
 
     # Stamps

@@ -97,7 +97,7 @@ proc spaq::report::lines {name sizing_file run_dir} {
     }
     set measured [measured $run_dir $row]
 
-    set lines [list "IF image rejection of $name ($figure, row $row)"]
+    set lines [list "IF image rejection of $name ($figure, row $row), predicted with the wiring estimate"]
     lappend lines [format "%-10s %14s %13s %15s" corner predicted_db measured_db difference_db]
     foreach corner $corners prediction $predicted {
         set value [dict get $measured $corner]

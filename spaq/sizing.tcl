@@ -8,10 +8,25 @@ namespace eval spaq::sizing {
     variable search_steps     24
     variable search_step      0.1
 
-    # Snapping
+    # Snapping and impedance level
     variable r_first_ohm      1000.0
     variable r_growth         1.5
-    variable string_units_max 24
+    variable level_step       1.5
+    variable level_count      7
+    variable string_units_max 48
+    variable rc_tolerance     0.02
+    variable snap_window      0.01
+    variable cap_steps        0.15
+    variable wiring_passes    4
+
+    # Shares of the chip's MIM limit (rule MIM.gR) and of the core area row
+    # held for the IF filter; the rest is for the 5 GHz networks, the LNA's
+    # coupling caps, the multipliers and the buffers
+    variable mim_limit_um2    174800.0
+    variable mim_share_um2    160000.0
+    variable area_share_um2   360000.0
+    variable mim_unit_um2     400.0
+    variable margin_db        2.0
 
     # Buffers around the filter
     variable beta             200.0
@@ -51,19 +66,30 @@ proc spaq::sizing::spread_scales {spread} {
 
 # Lowest product-formula image rejection across the band at each RC scale.
 # A scale a moves every pole to pole/a, which is the same as moving the
-# frequency to a f.
-proc spaq::sizing::ideal_floor_db {poles_hz band_hz spread} {
+# frequency to a f. shares gives, for each pole from the lowest, the parts
+# of its R and C that follow the corner; the wiring's part does not.
+proc spaq::sizing::ideal_floor_db {poles_hz band_hz spread {shares {}}} {
     variable band_points
     lassign $band_hz lower_hz upper_hz
     set sorted [lsort -real $poles_hz]
     set floor Inf
     foreach scale [spread_scales $spread] {
+        set root [expr {sqrt($scale)}]
+        set stage_scales {}
+        for {set k 0} {$k < [llength $sorted]} {incr k} {
+            if {[llength $shares] > $k} {
+                lassign [lindex $shares $k] r_share c_share
+                lappend stage_scales [expr {(1.0 + ($root - 1.0) * $r_share) \
+                    * (1.0 + ($root - 1.0) * $c_share)}]
+            } else {
+                lappend stage_scales $scale
+            }
+        }
         for {set i 0} {$i < $band_points} {incr i} {
-            set frequency_hz [expr {($lower_hz + ($upper_hz - $lower_hz) * $i / ($band_points - 1.0)) \
-                * $scale}]
+            set frequency_hz [expr {$lower_hz + ($upper_hz - $lower_hz) * $i / ($band_points - 1.0)}]
             set total 0.0
-            foreach pole_hz $sorted {
-                set x [expr {$frequency_hz / $pole_hz}]
+            foreach pole_hz $sorted stage_scale $stage_scales {
+                set x [expr {$frequency_hz * $stage_scale / $pole_hz}]
                 set below [expr {abs(1.0 - $x)}]
                 if {$below < 1e-12} {
                     set total [expr {$total + 400.0}]
@@ -147,11 +173,11 @@ proc spaq::sizing::compare_lists {first second} {
 # best of every candidate move, or halves the step when none improves. The
 # candidates are visited from the low or the high end, and a tie goes to the
 # lower list, so the result does not depend on either order.
-proc spaq::sizing::refine_poles {poles_hz band_hz spread {from low}} {
+proc spaq::sizing::refine_poles {poles_hz band_hz spread {from low} {shares {}}} {
     variable search_steps
     variable search_step
     set current [lsort -real $poles_hz]
-    set value [ideal_floor_db $current $band_hz $spread]
+    set value [ideal_floor_db $current $band_hz $spread $shares]
     set step $search_step
     for {set i 0} {$i < $search_steps} {incr i} {
         set moves [candidates $current $step]
@@ -161,7 +187,7 @@ proc spaq::sizing::refine_poles {poles_hz band_hz spread {from low}} {
         set best ""
         set best_value $value
         foreach move $moves {
-            set candidate [ideal_floor_db $move $band_hz $spread]
+            set candidate [ideal_floor_db $move $band_hz $spread $shares]
             if {$candidate > $best_value ||
                 ($best ne "" && $candidate == $best_value && [compare_lists $move $best] < 0)} {
                 set best $move
@@ -257,9 +283,14 @@ proc spaq::sizing::load_f {} {
 # Sizing
 # ------------------------------------------------------------------------------
 
-# Nodal network of a sizing at one corner's unit values
+# Nodal network of a sizing at one corner's unit values, with the wiring
+# estimate where the sizing has one. Wire resistance and the capacitance
+# of wires do not follow the corner.
 proc spaq::sizing::network {sizing corner {errors {}}} {
     set unit_ohm [dict get $sizing corners $corner rppd_ohm]
+    if {[dict exists $sizing if_rppd_head_ohm]} {
+        set unit_ohm [expr {$unit_ohm + [dict get $sizing if_rppd_head_ohm]}]
+    }
     set unit_f [dict get $sizing corners $corner cmim_f]
     set r_ohm {}
     set c_f {}
@@ -268,15 +299,179 @@ proc spaq::sizing::network {sizing corner {errors {}}} {
         lappend r_ohm [expr {$unit_ohm * $series / $parallel}]
         lappend c_f [expr {$unit_f * $units}]
     }
-    return [spaq::polyphase::network $r_ohm $c_f [dict get $sizing if_src_ohm] \
+    set network [spaq::polyphase::network $r_ohm $c_f [dict get $sizing if_src_ohm] \
         [dict get $sizing if_load_ohm] [dict get $sizing if_load_f] $errors]
+    if {[dict exists $sizing if_wiring] && [dict size [dict get $sizing if_wiring]] > 0} {
+        set wiring [dict get $sizing if_wiring]
+        set branches [dict get $network branches]
+        dict for {s phases} $branches {
+            dict for {k values} $phases {
+                dict set branches $s $k r [expr {[dict get $values r] \
+                    + [dict get $wiring series_ohm $s $k]}]
+                dict set branches $s $k c [expr {[dict get $values c] \
+                    + [dict get $wiring across_f $s $k]}]
+                dict set branches $s $k rc [dict get $wiring cap_series_ohm $s $k]
+            }
+        }
+        dict set network branches $branches
+        set network [spaq::polyphase::with_parasitics $network \
+            [dict get $wiring shunts] [dict get $wiring couplings]]
+    }
+    return $network
 }
 
-# Size the IF filter of a design point with the unit values of each corner
-proc spaq::sizing::size {design units {from low}} {
+proc spaq::sizing::fail {message} {
+    return -code error -errorcode {SPAQ SIZING} $message
+}
+
+# Mean over the four phases of a per-branch wiring figure of one stage
+proc spaq::sizing::stage_mean {wiring key stage} {
+    if {$wiring eq ""} {
+        return 0.0
+    }
+    set total 0.0
+    for {set k 0} {$k < 4} {incr k} {
+        set total [expr {$total + [dict get $wiring $key $stage $k]}]
+    }
+    return [expr {$total / 4.0}]
+}
+
+# Units and strings of every stage at one impedance level. Each capacitor is
+# snapped to whole units, then each resistor string is chosen for the rest
+# of the pole's R once the wire resistance in series with it is taken off.
+proc spaq::sizing::snap {poles_hz r_first unit_ohm unit_f wiring {previous {}} {keep_parallel 0}} {
     variable pi
-    variable r_first_ohm
     variable r_growth
+    variable cap_steps
+    variable snap_window
+    set stages {}
+    set stage_ohm $r_first
+    set stage 1
+    foreach pole_hz $poles_hz {
+        set nominal [snap_capacitor [expr {1.0 / (2.0 * $pi * $pole_hz * $stage_ohm)}] $unit_f]
+        set across [stage_mean $wiring across_f $stage]
+
+        # The wiring of one string, shared by the strings in parallel
+        set string_ohm 0.0
+        if {[llength $previous] >= $stage} {
+            set string_ohm [expr {[stage_mean $wiring series_ohm $stage] \
+                * [lindex $previous $stage-1 2]}]
+        }
+
+        # Capacitor counts near the level's, each with every string. Among
+        # the pairs within the snap window, the count nearest the level's
+        # wins, then the string of fewest units; else the least RC error.
+        # The window is half the RC tolerance, which leaves room for the
+        # wiring of the chosen string.
+        set best ""
+        set steps [expr {max(2, round($cap_steps * $nominal))}]
+        for {set units [expr {max(1, $nominal - $steps)}]} {$units <= $nominal + $steps} {incr units} {
+            # A prime count of eight or more would tile one group a row
+            if {$units >= 8 && [spaq::tiling::row_length $units $spaq::tiling::caps_per_row] == 1} {
+                continue
+            }
+            set c [expr {$units * $unit_f + $across}]
+            foreach string [string_choices] {
+                lassign $string series_units parallel
+                if {$keep_parallel && $parallel != [lindex $previous $stage-1 2]} {
+                    continue
+                }
+                set r [expr {($unit_ohm * $series_units + $string_ohm) / $parallel}]
+                set error [expr {abs(log(2.0 * $pi * $pole_hz * $r * $c))}]
+                if {$error <= $snap_window} {
+                    set key [list 0 [expr {abs($units - $nominal)}] \
+                        [expr {$series_units * $parallel}] $error $units $series_units]
+                } else {
+                    set key [list 1 $error [expr {abs($units - $nominal)}] \
+                        [expr {$series_units * $parallel}] $units $series_units]
+                }
+                if {$best eq "" || [compare_lists $key $best_key] < 0} {
+                    set best [list $units {*}$string]
+                    set best_key $key
+                }
+            }
+        }
+        lappend stages $best
+        set stage_ohm [expr {$stage_ohm * $r_growth}]
+        incr stage
+    }
+    return $stages
+}
+
+# Sizing dict of snapped stages, before wiring
+proc spaq::sizing::assemble {base stages unit_ohm unit_f} {
+    variable pi
+    set sizing $base
+    foreach key {if_pole_hz if_c_units if_r_series if_r_parallel if_r_ohm if_c_f} {
+        dict set sizing $key {}
+    }
+    foreach stage $stages {
+        lassign $stage units series parallel
+        set r [expr {$unit_ohm * $series / $parallel}]
+        set c [expr {$units * $unit_f}]
+        dict lappend sizing if_c_units $units
+        dict lappend sizing if_r_series $series
+        dict lappend sizing if_r_parallel $parallel
+        dict lappend sizing if_r_ohm $r
+        dict lappend sizing if_c_f $c
+    }
+    return $sizing
+}
+
+# Tiles a sizing and estimates its wiring. Returns {wiring record}.
+proc spaq::sizing::tile {sizing units} {
+    spaq::tiling::if_script $sizing {cells}
+    set record [spaq::tiling::record]
+    set wiring [spaq::wiring::estimate $record [dict get $sizing if_stages] \
+        [expr {[dict get $units corners typical rppd_ohm] + [dict get $sizing if_rppd_head_ohm]}]]
+    return [list $wiring $record]
+}
+
+# Filter figures of a tiled sizing: MIM area with dummies, layout area and
+# the snapped poles with wiring
+proc spaq::sizing::figures {sizing record wiring unit_ohm unit_f} {
+    variable pi
+    variable mim_unit_um2
+    set cells [llength [dict get $record caps]]
+    set dummies 0
+    foreach count [dict get $record cap_dummies] {
+        incr dummies $count
+    }
+    lassign [dict get $record outline] x1 y1 x2 y2
+    return [dict create if_mim_um2 [expr {($cells + $dummies) * $mim_unit_um2}] \
+        if_area_um2 [expr {($x2 - $x1) * ($y2 - $y1)}] \
+        if_pole_hz [figures_poles $sizing $wiring $unit_ohm $unit_f]]
+}
+
+# Poles of the snapped stages with the wiring's mean over the phases
+proc spaq::sizing::figures_poles {sizing wiring unit_ohm unit_f} {
+    variable pi
+    set poles {}
+    set stage 1
+    foreach series [dict get $sizing if_r_series] parallel [dict get $sizing if_r_parallel] \
+            units [dict get $sizing if_c_units] {
+        set r [expr {$unit_ohm * $series / $parallel + [stage_mean $wiring series_ohm $stage]}]
+        set c [expr {$unit_f * $units + [stage_mean $wiring across_f $stage]}]
+        lappend poles [expr {1.0 / (2.0 * $pi * $r * $c)}]
+        incr stage
+    }
+    return $poles
+}
+
+# Size the IF filter of a design point with the unit values of each corner.
+# The impedance level is raised from r_first_ohm in steps of level_step
+# until the filter fits its MIM and area shares, every stage's RC product
+# with wiring lies within rc_tolerance of its pole, and the predicted floor
+# clears the row by margin_db at every corner.
+proc spaq::sizing::size {design units {from low}} {
+    variable r_first_ohm
+    variable level_step
+    variable level_count
+    variable wiring_passes
+    variable mim_share_um2
+    variable area_share_um2
+    variable rc_tolerance
+    variable margin_db
     set band [dict get $design if_band_hz]
     set stages [dict get $design if_stages]
     set spread [dict get $design rc_spread]
@@ -286,8 +481,14 @@ proc spaq::sizing::size {design units {from low}} {
             error "unit values have no corner $corner"
         }
     }
-    set unit_ohm [dict get $corners typical rppd_ohm]
+    set row_db [dict get $units if_row_db]
+
+    # The extracted rppd unit carries its head contacts, less the share
+    # that the kit's model drops under postsim
+    set head_ohm [spaq::wiring::rppd_head_excess_ohm [dict get $units parameters rppd_rqrc]]
+    set unit_ohm [expr {[dict get $corners typical rppd_ohm] + $head_ohm}]
     set unit_f [dict get $corners typical cmim_f]
+    set points [spaq::polyphase::linear_points 61 {*}$band]
 
     # Ideal poles
     set start [place_poles $band $stages $spread]
@@ -295,39 +496,148 @@ proc spaq::sizing::size {design units {from low}} {
         set start [lreverse $start]
     }
     set ideal [refine_poles $start $band $spread $from]
+    set base [dict create corners $corners if_stages $stages if_band_hz $band \
+        if_src_ohm [source_ohm] if_load_ohm [load_ohm] if_load_f [load_f] if_row_db $row_db \
+        if_rppd_head_ohm $head_ohm]
 
-    # Snapped stages, lowest pole first
-    set sizing [dict create corners $corners if_stages $stages if_band_hz $band \
-        if_ideal_pole_hz $ideal if_ideal_floor_db [ideal_floor_db $ideal $band $spread]]
-    foreach key {if_pole_hz if_c_units if_r_series if_r_parallel if_r_ohm if_c_f} {
-        dict set sizing $key {}
+    set shortfalls {}
+    for {set level 0} {$level < $level_count} {incr level} {
+        set r_first [expr {$r_first_ohm * pow($level_step, $level)}]
+
+        # Snap, tile and estimate until the strings no longer change. The
+        # poles are searched again with the parts of R and C that the
+        # wiring keeps fixed over the corners.
+        set stages_list [snap $ideal $r_first $unit_ohm $unit_f ""]
+        set sizing [assemble $base $stages_list $unit_ohm $unit_f]
+        lassign [tile $sizing $units] wiring record
+        set shares [wiring_shares $sizing $wiring $unit_ohm $unit_f]
+        set poles [refine_poles $ideal $band $spread $from $shares]
+
+        # A string choice changes its own wiring, so the passes may cycle.
+        # Of the tiled candidates, the one whose own wiring leaves the
+        # least RC error wins.
+        set candidates {}
+        set tried {}
+        for {set pass 0} {$pass < $wiring_passes} {incr pass} {
+            set stages_list [snap $poles $r_first $unit_ohm $unit_f $wiring $stages_list]
+            if {$stages_list in $tried} {
+                break
+            }
+            lappend tried $stages_list
+            set sizing [assemble $base $stages_list $unit_ohm $unit_f]
+            lassign [tile $sizing $units] wiring record
+            set error [rc_error $sizing $wiring $poles $unit_ohm $unit_f]
+            lappend candidates [list $error $pass $sizing $wiring]
+        }
+        lassign [lindex [lsort -real -index 0 $candidates] 0] error pass sizing wiring
+
+        # Polish with the strings in parallel kept, which keeps their wiring
+        for {set pass 0} {$pass < $wiring_passes && $error > $rc_tolerance / 2.0} {incr pass} {
+            set stages_list [lmap count [dict get $sizing if_c_units] series [dict get $sizing if_r_series] \
+                parallel [dict get $sizing if_r_parallel] {list $count $series $parallel}]
+            set next [snap $poles $r_first $unit_ohm $unit_f $wiring $stages_list 1]
+            if {$next eq $stages_list} {
+                break
+            }
+            set trial [assemble $base $next $unit_ohm $unit_f]
+            lassign [tile $trial $units] trial_wiring record
+            set trial_error [rc_error $trial $trial_wiring $poles $unit_ohm $unit_f]
+            if {$trial_error >= $error} {
+                break
+            }
+            set sizing $trial
+            set wiring $trial_wiring
+            set error $trial_error
+        }
+        lassign [tile $sizing $units] wiring record
+        dict set sizing if_ideal_pole_hz $poles
+        dict set sizing if_ideal_floor_db [ideal_floor_db $poles $band $spread \
+            [wiring_shares $sizing $wiring $unit_ohm $unit_f]]
+        dict set sizing if_wiring $wiring
+        dict set sizing if_level $level
+        dict set sizing if_buses [bus_table $record]
+        set sizing [dict merge $sizing [figures $sizing $record $wiring $unit_ohm $unit_f]]
+
+        # Checks of this level
+        set misses {}
+        set mim [dict get $sizing if_mim_um2]
+        if {$mim > $mim_share_um2} {
+            lappend misses [format "MIM area %.0f um2 over its share of %.0f um2" $mim $mim_share_um2]
+        }
+        set area [dict get $sizing if_area_um2]
+        if {$area > $area_share_um2} {
+            lappend misses [format "area %.0f um2 over its share of %.0f um2" $area $area_share_um2]
+        }
+        set stage 1
+        foreach pole_hz [dict get $sizing if_pole_hz] target_hz $poles {
+            set error [expr {$target_hz / $pole_hz - 1.0}]
+            if {abs($error) > $rc_tolerance} {
+                lappend misses [format "stage %d RC product %+.1f percent off its pole" \
+                    $stage [expr {100.0 * $error}]]
+            }
+            incr stage
+        }
+        set predicted {}
+        foreach corner {typical slow_hot fast_cold} {
+            lappend predicted [lindex [spaq::polyphase::irr_min [network $sizing $corner] $points] 0]
+        }
+        dict set sizing if_irr_pred_db $predicted
+        set floor [tcl::mathfunc::min {*}$predicted]
+        if {$floor < $row_db + $margin_db} {
+            lappend misses [format "predicted floor %.2f dB under %.1f dB (row %.1f dB and %.1f dB margin)" \
+                $floor [expr {$row_db + $margin_db}] $row_db $margin_db]
+        }
+        if {[llength $misses] == 0} {
+            dict set sizing if_lower_levels $shortfalls
+            return $sizing
+        }
+        lappend shortfalls [format "level %d (%.0f ohm): %s" $level $r_first [join $misses ", "]]
     }
-    set stage_ohm $r_first_ohm
-    foreach pole_hz $ideal {
-        set units [snap_capacitor [expr {1.0 / (2.0 * $pi * $pole_hz * $stage_ohm)}] $unit_f]
-        set c [expr {$units * $unit_f}]
-        lassign [snap_resistor [expr {1.0 / (2.0 * $pi * $pole_hz * $c)}] $unit_ohm] series parallel
+    fail "no impedance level of the IF filter serves: [join $shortfalls {; }]"
+}
+
+# Largest error of a stage's RC product, wiring included, against its pole
+proc spaq::sizing::rc_error {sizing wiring poles_hz unit_ohm unit_f} {
+    set worst 0.0
+    foreach pole_hz [figures_poles $sizing $wiring $unit_ohm $unit_f] target_hz $poles_hz {
+        set worst [expr {max($worst, abs($target_hz / $pole_hz - 1.0))}]
+    }
+    return $worst
+}
+
+# Parts of each stage's R and C, lowest pole first, that follow the corner
+proc spaq::sizing::wiring_shares {sizing wiring unit_ohm unit_f} {
+    set shares {}
+    set stage 1
+    foreach series [dict get $sizing if_r_series] parallel [dict get $sizing if_r_parallel] \
+            units [dict get $sizing if_c_units] {
         set r [expr {$unit_ohm * $series / $parallel}]
-        dict lappend sizing if_c_units $units
-        dict lappend sizing if_r_series $series
-        dict lappend sizing if_r_parallel $parallel
-        dict lappend sizing if_r_ohm $r
-        dict lappend sizing if_c_f $c
-        dict lappend sizing if_pole_hz [expr {1.0 / (2.0 * $pi * $r * $c)}]
-        set stage_ohm [expr {$stage_ohm * $r_growth}]
+        set c [expr {$unit_f * $units}]
+        lappend shares [list [expr {$r / ($r + [stage_mean $wiring series_ohm $stage])}] \
+            [expr {$c / ($c + [stage_mean $wiring across_f $stage])}]]
+        incr stage
     }
-    dict set sizing if_src_ohm [source_ohm]
-    dict set sizing if_load_ohm [load_ohm]
-    dict set sizing if_load_f [load_f]
+    return $shares
+}
 
-    # Predictions at the bench points
-    set points [spaq::polyphase::linear_points 61 {*}$band]
-    set predicted {}
-    foreach corner {typical slow_hot fast_cold} {
-        lappend predicted [lindex [spaq::polyphase::irr_min [network $sizing $corner] $points] 0]
+# Buses of a tiled filter as {net layer width_um length_um}, one per bus,
+# with each net's trunk last
+proc spaq::sizing::bus_table {record} {
+    set table {}
+    foreach bus [dict get $record buses] {
+        if {[dict get $bus net] eq "vss"} {
+            continue
+        }
+        lappend table [list [dict get $bus net] [dict get $bus layer] \
+            [expr {[dict get $bus y2_um] - [dict get $bus y1_um]}] \
+            [expr {[dict get $bus x2_um] - [dict get $bus x1_um]}]]
     }
-    dict set sizing if_irr_pred_db $predicted
-    return $sizing
+    foreach trunk [dict get $record trunks] {
+        lappend table [list [dict get $trunk net] [dict get $trunk layer] \
+            [expr {[dict get $trunk x2_um] - [dict get $trunk x1_um]}] \
+            [expr {[dict get $trunk y2_um] - [dict get $trunk y1_um]}]]
+    }
+    return $table
 }
 
 # ------------------------------------------------------------------------------
@@ -349,41 +659,98 @@ proc spaq::sizing::format_values {values} {
     return "{[join $words]}"
 }
 
+# Nested lists of numbers, each number in the form of format_values
+# Nested lists of numbers with ten significant digits, so that the wiring
+# read back predicts the same figures
+proc spaq::sizing::format_nested {values} {
+    if {[llength $values] == 1 && [lindex $values 0] eq $values} {
+        if {[string is integer -strict $values]} {
+            return $values
+        }
+        set text [format %.10g $values]
+        regsub {e\+?(-?)0*([0-9])} $text {e\1\2} text
+        return $text
+    }
+    set words {}
+    foreach value $values {
+        lappend words [format_nested $value]
+    }
+    return "{[join $words]}"
+}
+
+# Per-branch wiring figure as one list of four phases per stage
+proc spaq::sizing::wiring_rows {wiring key stages} {
+    set rows {}
+    for {set s 1} {$s <= $stages} {incr s} {
+        set row {}
+        for {set k 0} {$k < 4} {incr k} {
+            lappend row [dict get $wiring $key $s $k]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 # Write the sizing as set commands, lists with stage 1 or the typical
 # corner first. A row is a ruled title, a note or a value.
 proc spaq::sizing::write {sizing name file} {
     set corners [dict get $sizing corners]
+    set wiring [dict get $sizing if_wiring]
+    set stages [dict get $sizing if_stages]
     set rc_scale {}
     foreach corner {typical slow_hot fast_cold} {
         lappend rc_scale [dict get $corners $corner rc_scale]
     }
     set rows [list \
-        title "Unit values" \
-        value [list unit_rppd_ohm  [dict get $corners typical rppd_ohm]] \
-        value [list unit_cmim_f    [dict get $corners typical cmim_f]] \
-        value [list rc_scale       $rc_scale] \
-        title "IF filter" \
-        value [list if_stages      [dict get $sizing if_stages]] \
-        value [list if_band_hz     [dict get $sizing if_band_hz]] \
-        value [list if_pole_hz     [dict get $sizing if_pole_hz]] \
-        value [list if_c_units     [dict get $sizing if_c_units]] \
-        value [list if_r_series    [dict get $sizing if_r_series]] \
-        value [list if_r_parallel  [dict get $sizing if_r_parallel]] \
-        value [list if_r_ohm       [dict get $sizing if_r_ohm]] \
-        value [list if_c_f         [dict get $sizing if_c_f]] \
-        title "Source and load" \
-        note  "First buffer, Vt/0.4 mA plus 600 ohm over beta + 1" \
-        value [list if_src_ohm     [dict get $sizing if_src_ohm]] \
-        note  "Output buffer, (beta + 1)(Vt/0.75 mA + 500 ohm) and 100 fF" \
-        value [list if_load_ohm    [dict get $sizing if_load_ohm]] \
-        value [list if_load_f      [dict get $sizing if_load_f]] \
-        title "Prediction" \
-        value [list if_irr_pred_db [dict get $sizing if_irr_pred_db]] \
+        title  "Unit values" \
+        value  [list unit_rppd_ohm      [dict get $corners typical rppd_ohm]] \
+        value  [list unit_cmim_f        [dict get $corners typical cmim_f]] \
+        value  [list rc_scale           $rc_scale] \
+        title  "IF filter" \
+        value  [list if_stages          [dict get $sizing if_stages]] \
+        value  [list if_band_hz         [dict get $sizing if_band_hz]] \
+        value  [list if_pole_hz         [dict get $sizing if_pole_hz]] \
+        value  [list if_c_units         [dict get $sizing if_c_units]] \
+        value  [list if_r_series        [dict get $sizing if_r_series]] \
+        value  [list if_r_parallel      [dict get $sizing if_r_parallel]] \
+        value  [list if_r_ohm           [dict get $sizing if_r_ohm]] \
+        value  [list if_c_f             [dict get $sizing if_c_f]] \
+        title  "Source and load" \
+        note   "First buffer, Vt/0.4 mA plus 600 ohm over beta + 1" \
+        value  [list if_src_ohm         [dict get $sizing if_src_ohm]] \
+        note   "Output buffer, (beta + 1)(Vt/0.75 mA + 500 ohm) and 100 fF" \
+        value  [list if_load_ohm        [dict get $sizing if_load_ohm]] \
+        value  [list if_load_f          [dict get $sizing if_load_f]] \
+        title  "Impedance level and area" \
+        value  [list if_level           [dict get $sizing if_level]] \
+        note   "Head contacts of one extracted rppd unit, less the model's postsim share" \
+        nested [list if_rppd_head_ohm   [dict get $sizing if_rppd_head_ohm]] \
+        value  [list if_row_db          [dict get $sizing if_row_db]] \
+        value  [list if_ideal_pole_hz   [dict get $sizing if_ideal_pole_hz]] \
+        value  [list if_mim_um2         [dict get $sizing if_mim_um2]] \
+        value  [list if_area_um2        [dict get $sizing if_area_um2]] \
+        title  "Wiring estimate" \
+        note   "Per stage, phases i_p q_p i_n q_n, nodes as {stage phase}" \
+        nested [list if_wire_series_ohm [wiring_rows $wiring series_ohm $stages]] \
+        nested [list if_wire_cap_ohm    [wiring_rows $wiring cap_series_ohm $stages]] \
+        nested [list if_wire_across_f   [wiring_rows $wiring across_f $stages]] \
+        nested [list if_wire_shunts     [dict get $wiring shunts]] \
+        nested [list if_wire_couplings  [dict get $wiring couplings]] \
+        title  "Prediction with wiring" \
+        value  [list if_irr_pred_db     [dict get $sizing if_irr_pred_db]] \
     ]
     set rule [string repeat - 78]
     set lines [list "# [string repeat = 78]" \
         "# sizing.tcl   Sizing of $name, generated by spaq generate" \
         "# [string repeat = 78]"]
+    if {[dict exists $sizing if_lower_levels]} {
+        set at [lsearch -exact $rows "Wiring estimate"]
+        set notes {}
+        foreach shortfall [dict get $sizing if_lower_levels] {
+            lappend notes note "Not taken, $shortfall"
+        }
+        set rows [linsert $rows [expr {$at - 1}] {*}$notes]
+    }
     foreach {kind row} $rows {
         switch -- $kind {
             title {
@@ -392,9 +759,13 @@ proc spaq::sizing::write {sizing name file} {
             note {
                 lappend lines "# $row"
             }
+            nested {
+                lassign $row key value
+                lappend lines [format "set %-18s %s" $key [format_nested $value]]
+            }
             value {
                 lassign $row key value
-                lappend lines [format "set %-15s %s" $key [format_values $value]]
+                lappend lines [format "set %-18s %s" $key [format_values $value]]
             }
         }
     }
@@ -412,10 +783,34 @@ proc spaq::sizing::load {file} {
     set values [spaq::design::evaluate $file]
     foreach key {unit_rppd_ohm unit_cmim_f rc_scale if_stages if_band_hz if_pole_hz
                  if_c_units if_r_series if_r_parallel if_r_ohm if_c_f if_src_ohm
-                 if_load_ohm if_load_f if_irr_pred_db} {
+                 if_load_ohm if_load_f if_irr_pred_db if_level if_rppd_head_ohm if_row_db if_ideal_pole_hz
+                 if_mim_um2 if_area_um2 if_wire_series_ohm if_wire_cap_ohm
+                 if_wire_across_f if_wire_shunts if_wire_couplings} {
         if {![dict exists $values $key]} {
             return -code error -errorcode {SPAQ SIZING} "$file has no $key"
         }
     }
+
+    # Wiring estimate as the dict that the prediction takes
+    set wiring [dict create shunts [dict get $values if_wire_shunts] \
+        couplings [dict get $values if_wire_couplings]]
+    foreach {key name} {if_wire_series_ohm series_ohm if_wire_cap_ohm cap_series_ohm
+                        if_wire_across_f across_f} {
+        set rows [dict get $values $key]
+        if {[llength $rows] != [dict get $values if_stages]} {
+            return -code error -errorcode {SPAQ SIZING} "$file gives $key for [llength $rows] stages"
+        }
+        set s 1
+        foreach row $rows {
+            if {[llength $row] != 4} {
+                return -code error -errorcode {SPAQ SIZING} "$file gives $key stage $s as \"$row\""
+            }
+            for {set k 0} {$k < 4} {incr k} {
+                dict set wiring $name $s $k [lindex $row $k]
+            }
+            incr s
+        }
+    }
+    dict set values if_wiring $wiring
     return $values
 }

@@ -19,12 +19,13 @@ namespace eval spaq::tiling {
     variable rppd_head_b_um    {3.045 3.415}
 
     # Channels and trunks
-    variable bus_width_um      0.6
-    variable bus_pitch_um      1.6
+    variable bus_width_um      1.2
+    variable shield_width_um   0.5
+    variable track_space_um    0.5
     variable channel_margin_um 1.0
     variable row_gap_um        1.0
-    variable trunk_pitch_um    1.6
-    variable trunk_width_um    0.6
+    variable trunk_pitch_um    4.2
+    variable trunk_width_um    3.0
     variable via_inset_um      0.05
 
     # Rows
@@ -35,6 +36,13 @@ namespace eval spaq::tiling {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable lines {}
     variable vias {}
+
+    # Wiring of the last script, for the estimate of its parasitics
+    variable strings {}
+    variable caps {}
+    variable trunk_list {}
+    variable bus_list {}
+    variable outline {}
 }
 
 # ------------------------------------------------------------------------------
@@ -146,36 +154,76 @@ proc spaq::tiling::channel_buses {inputs outputs} {
 
 # Draws the buses of one channel whose top edge is top_um, and returns a dict
 # of net to bus y range; the buses span x_left to x_right.
+# A vss shield follows every signal bus, so that each phase's bus faces
+# vss on both sides and the phases do not couple to one another.
 proc spaq::tiling::channel {buses top_um x_left x_right} {
-    variable bus_width_um
-    variable bus_pitch_um
     variable channel_margin_um
     variable channel_y
     set ranges [dict create]
-    set y [expr {$top_um - $channel_margin_um - $bus_width_um}]
-    foreach net $buses {
-        rect metal3 $x_left $y $x_right [expr {$y + $bus_width_um}]
-        dict set ranges $net [list $y [expr {$y + $bus_width_um}]]
-        lappend channel_y($net) [list $y [expr {$y + $bus_width_um}]]
-        set y [expr {$y - $bus_pitch_um}]
+    set y [expr {$top_um - $channel_margin_um}]
+    foreach {net width} [tracks $buses] {
+        set y1 [expr {$y - $width}]
+        rect metal3 $x_left $y1 $x_right $y
+        if {![dict exists $ranges $net]} {
+            dict set ranges $net [list $y1 $y]
+        }
+        lappend channel_y($net) [list $y1 $y]
+        set y [expr {$y1 - $spaq::tiling::track_space_um}]
     }
     return $ranges
 }
 
-proc spaq::tiling::channel_height {buses} {
-    variable bus_pitch_um
+# Tracks of a channel from the top as net and width: the vss bus, then
+# each signal bus with its shield
+proc spaq::tiling::tracks {buses} {
     variable bus_width_um
-    variable channel_margin_um
-    return [expr {2 * $channel_margin_um + ([llength $buses] - 1) * $bus_pitch_um \
-        + $bus_width_um}]
+    variable shield_width_um
+    set result {}
+    foreach net $buses {
+        lappend result $net $bus_width_um
+        if {$net ne "vss"} {
+            lappend result vss $shield_width_um
+        }
+    }
+    return $result
 }
 
-# Vertical feeder from y_top down to the bus of net, with the via on it
+proc spaq::tiling::channel_height {buses} {
+    variable channel_margin_um
+    variable track_space_um
+    set height [expr {2 * $channel_margin_um - $track_space_um}]
+    foreach {net width} [tracks $buses] {
+        set height [expr {$height + $width + $track_space_um}]
+    }
+    return $height
+}
+
+# Vertical feeder from y_top down to the bus of net, with the via on it.
+# Returns the attachment: net, bus y, feeder x, wire segments and vias.
 proc spaq::tiling::feeder {layer via_layer xrange y_top ranges net} {
     lassign $xrange x1 x2
     lassign [dict get $ranges $net] y1 y2
     rect $layer $x1 $y1 $x2 $y_top
     crossing $via_layer $xrange [list $y1 $y2]
+    return [attachment $net $xrange [list $y1 $y2] \
+        [list [list $layer [expr {$y_top - ($y1 + $y2) / 2.0}] [expr {$x2 - $x1}]]] \
+        [list [crossing_via $via_layer $xrange [list $y1 $y2]]]]
+}
+
+proc spaq::tiling::attachment {net xrange yrange segments vias} {
+    lassign $xrange x1 x2
+    lassign $yrange y1 y2
+    return [dict create net $net x_um [expr {($x1 + $x2) / 2.0}] \
+        bus_y_um [expr {($y1 + $y2) / 2.0}] bus_width_um [expr {$y2 - $y1}] \
+        segments $segments vias $vias]
+}
+
+# Via of a crossing as {layer width height}
+proc spaq::tiling::crossing_via {layer xrange yrange} {
+    variable via_inset_um
+    lassign $xrange x1 x2
+    lassign $yrange y1 y2
+    return [list $layer [expr {$x2 - $x1 - 2 * $via_inset_um}] [expr {$y2 - $y1 - 2 * $via_inset_um}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -198,7 +246,10 @@ proc spaq::tiling::cap_units {stage order inputs outputs x_center y_cell flipped
             set bottom_net vss
             set top_net vss
             set name "xc${stage}_dummy_[incr counter(dummy)]"
+            set phase ""
+            incr counter(cap_dummies)
         } else {
+            set phase [lindex $phases $slot]
             set bottom_net [lindex $inputs [expr {($slot + 3) % 4}]]
             set top_net [lindex $outputs $slot]
             set name "xc${stage}_[lindex $phases $slot]_[incr counter(c$stage,$slot)]"
@@ -208,13 +259,19 @@ proc spaq::tiling::cap_units {stage order inputs outputs x_center y_cell flipped
             set x_turn [expr {$x + $cap_top_um}]
             place unit_cmim $name $x_turn $y_cell 180
             set stub [expr {$y_cell + $cap_stub_um}]
-            rising_feeder [lreverse [lmap v $cap_bottom_x_um {expr {$x_turn - $v}}]] $stub $ranges $bottom_net
-            rising_feeder [lreverse [lmap v $cap_top_x_um {expr {$x_turn - $v}}]] $stub $ranges $top_net
+            set bottom [rising_feeder [lreverse [lmap v $cap_bottom_x_um {expr {$x_turn - $v}}]] \
+                $stub $ranges $bottom_net]
+            set top [rising_feeder [lreverse [lmap v $cap_top_x_um {expr {$x_turn - $v}}]] \
+                $stub $ranges $top_net]
         } else {
             place unit_cmim $name $x $y_cell
             set stub [expr {$y_cell - $cap_stub_um}]
-            feeder metal4 via3 [lmap v $cap_bottom_x_um {expr {$x + $v}}] $stub $ranges $bottom_net
-            feeder metal4 via3 [lmap v $cap_top_x_um {expr {$x + $v}}] $stub $ranges $top_net
+            set bottom [feeder metal4 via3 [lmap v $cap_bottom_x_um {expr {$x + $v}}] $stub $ranges $bottom_net]
+            set top [feeder metal4 via3 [lmap v $cap_top_x_um {expr {$x + $v}}] $stub $ranges $top_net]
+        }
+        if {$phase ne ""} {
+            variable caps
+            lappend caps [dict create stage $stage phase $phase bottom $bottom top $top]
         }
         set x [expr {$x + $cap_pitch_um}]
     }
@@ -227,6 +284,9 @@ proc spaq::tiling::rising_feeder {xrange y_bottom ranges net} {
     lassign [dict get $ranges $net] y1 y2
     rect metal4 $x1 $y_bottom $x2 $y2
     crossing via3 $xrange [list $y1 $y2]
+    return [attachment $net $xrange [list $y1 $y2] \
+        [list [list metal4 [expr {($y1 + $y2) / 2.0 - $y_bottom}] [expr {$x2 - $x1}]]] \
+        [list [crossing_via via3 $xrange [list $y1 $y2]]]]
 }
 
 # One or two rows of caps around a shared channel: the first row flipped
@@ -284,8 +344,7 @@ proc spaq::tiling::head_feeder {x head_range y_row ranges net} {
     set xrange [lmap v $rppd_head_x_um {expr {$x + $v}}]
     lassign $head_range h1 h2
     if {$h1 < $y_row + 2.0} {
-        feeder metal2 via2 $xrange $h2 $ranges $net
-        return
+        return [feeder metal2 via2 $xrange $h2 $ranges $net]
     }
     lassign $xrange x1 x2
     set top [expr {$h2 + 0.6}]
@@ -293,7 +352,10 @@ proc spaq::tiling::head_feeder {x head_range y_row ranges net} {
     rect metal3 $x1 $h1 $x2 $top
     via via2 [expr {$x1 + 0.1}] [expr {$h1 + 0.05}] [expr {$x2 - 0.1}] [expr {$h1 + 0.4}]
     via via3 [expr {$x1 + 0.1}] [expr {$top - 0.45}] [expr {$x2 - 0.1}] [expr {$top - 0.05}]
-    feeder metal4 via3 $xrange $top $ranges $net
+    set attached [feeder metal4 via3 $xrange $top $ranges $net]
+    dict lappend attached vias [list via2 [expr {$x2 - $x1 - 0.2}] 0.35] \
+        [list via3 [expr {$x2 - $x1 - 0.2}] 0.4]
+    return $attached
 }
 
 proc spaq::tiling::rppd_row {stage order series inputs outputs y_um x_center trunk_right x_right} {
@@ -337,8 +399,12 @@ proc spaq::tiling::rppd_row {stage order series inputs outputs y_um x_center tru
             set last_x $x
             set x [expr {$x + $rppd_pitch_um}]
         }
-        head_feeder $start_x [head_y a 0 $y_row] $y_row $ranges [lindex $inputs $slot]
-        head_feeder $last_x [head_y b $last_flipped $y_row] $y_row $ranges [lindex $outputs $slot]
+        set input [head_feeder $start_x [head_y a 0 $y_row] $y_row $ranges [lindex $inputs $slot]]
+        set output [head_feeder $last_x [head_y b $last_flipped $y_row] $y_row $ranges \
+            [lindex $outputs $slot]]
+        variable strings
+        lappend strings [dict create stage $stage phase [lindex $phases $slot] series $series \
+            input $input output $output]
     }
     return [expr {$y_row + $rppd_high_um + $row_gap_um}]
 }
@@ -358,8 +424,9 @@ proc spaq::tiling::dummy_ties {x y_row ranges} {
 # Trunks and ports
 # ------------------------------------------------------------------------------
 
-# Metal2 trunks left of the rows join each net's buses in every channel
-proc spaq::tiling::trunks {trunk_left} {
+# Metal2 trunks left of the rows join each net's buses in every channel.
+# Columns are counted leftwards from trunk_right.
+proc spaq::tiling::trunks {trunk_right} {
     variable channel_y
     variable trunk_pitch_um
     variable trunk_width_um
@@ -388,21 +455,20 @@ proc spaq::tiling::trunks {trunk_left} {
             incr column
         }
         dict lappend placed $column [list $low $high]
-        set x1 [expr {$trunk_left + $column * $trunk_pitch_um}]
-        set x2 [expr {$x1 + $trunk_width_um}]
+        set x2 [expr {$trunk_right - 1.0 - $column * $trunk_pitch_um}]
+        set x1 [expr {$x2 - $trunk_width_um}]
         rect metal2 $x1 $low $x2 $high
+        set crossings {}
         foreach span $ys {
             crossing via2 [list $x1 $x2] $span
+            lappend crossings [crossing_via via2 [list $x1 $x2] $span]
         }
         dict set columns $net [list $x1 $x2 $low $high]
+        variable trunk_list
+        lappend trunk_list [dict create net $net layer metal2 x1_um $x1 x2_um $x2 \
+            y1_um $low y2_um $high via [lindex $crossings 0]]
     }
     return $columns
-}
-
-proc spaq::tiling::trunk_width {} {
-    variable channel_y
-    variable trunk_pitch_um
-    return [expr {[array size channel_y] * $trunk_pitch_um}]
 }
 
 # ------------------------------------------------------------------------------
@@ -420,8 +486,14 @@ proc spaq::tiling::if_script {sizing mag_path} {
     variable rppd_row_um
     variable rppd_pitch_um
     variable cap_pitch_um
+    variable bus_width_um
+    variable strings {}
+    variable caps {}
+    variable trunk_list {}
+    variable bus_list {}
     array unset counter
     array unset channel_y
+    set counter(cap_dummies) 0
 
     set stages [dict get $sizing if_stages]
     set trunk_right 0.0
@@ -432,10 +504,10 @@ proc spaq::tiling::if_script {sizing mag_path} {
     for {set stage 1} {$stage <= $stages} {incr stage} {
         set series [lindex [dict get $sizing if_r_series] $stage-1]
         set parallel [lindex [dict get $sizing if_r_parallel] $stage-1]
-        set caps [lindex [dict get $sizing if_c_units] $stage-1]
+        set cap_count [lindex [dict get $sizing if_c_units] $stage-1]
         set strings_per_row [expr {max(1, int($rppd_row_um / ($series * $rppd_pitch_um) / 4))}]
         set rppd_rows [centroid_rows $parallel $strings_per_row]
-        set cap_rows [centroid_rows $caps [row_length $caps $caps_per_row]]
+        set cap_rows [centroid_rows $cap_count [row_length $cap_count $caps_per_row]]
         foreach order $rppd_rows {
             set width [expr {max($width, ([llength $order] * $series + 2) * $rppd_pitch_um)}]
         }
@@ -459,16 +531,25 @@ proc spaq::tiling::if_script {sizing mag_path} {
             set y [cap_rows $stage $orders $inputs $outputs $y $x_center $trunk_right $x_right]
         }
     }
-    set columns [trunks [expr {$trunk_right - [trunk_width]}]]
+    set columns [trunks $trunk_right]
     # Channel buses start at trunk_right; extend them over the trunks
+    variable outline
     set body $lines
     set lines {}
     foreach net [dict keys $columns] {
         foreach span $channel_y($net) {
             lassign $span y1 y2
-            rect metal3 [lindex [dict get $columns $net] 0] $y1 $trunk_right $y2
+            set x1 [lindex [dict get $columns $net] 0]
+            rect metal3 $x1 $y1 $trunk_right $y2
+            lappend bus_list [dict create net $net layer metal3 x1_um $x1 x2_um $x_right \
+                y1_um $y1 y2_um $y2]
         }
     }
+    set left $trunk_right
+    foreach trunk $trunk_list {
+        set left [expr {min($left, [dict get $trunk x1_um])}]
+    }
+    set outline [list $left 0.0 $x_right $y]
     set port_lines [ports $columns]
 
     set out {}
@@ -500,13 +581,41 @@ proc spaq::tiling::ports {columns} {
     return $result
 }
 
+# Wiring of the last script written by if_script
+proc spaq::tiling::record {} {
+    variable strings
+    variable caps
+    variable trunk_list
+    variable bus_list
+    variable outline
+    variable counter
+    return [dict create strings $strings caps $caps trunks $trunk_list buses $bus_list \
+        outline $outline cap_dummies $counter(cap_dummies)]
+}
+
 # Entry point from spaq generate: reads outdir/sizing.tcl, writes the script
 proc spaq::tiling::write {name outdir} {
     variable root
     set sizing [spaq::sizing::load [file join $outdir sizing.tcl]]
-    file mkdir [file join $outdir layout]
-    set script [if_script $sizing [list [file join $root cells]]]
-    set file [open [file join $outdir layout if_polyphase.tcl] w]
+    set layout [file join $outdir layout]
+    file mkdir $layout
+
+    # Cells folder relative to the layout folder, where Magic runs, because
+    # Magic copies it into the use lines of the .mag. The outdir of generate
+    # is a temporary sibling of the final folder, so the path holds after the
+    # rename.
+    set from [file split [file normalize $layout]]
+    set to [file split [file normalize [file join $root cells]]]
+    set common 0
+    while {$common < min([llength $from], [llength $to])
+           && [lindex $from $common] eq [lindex $to $common]} {
+        incr common
+    }
+    set cells [file join {*}[lrepeat [expr {[llength $from] - $common}] ..] \
+        {*}[lrange $to $common end]]
+
+    set script [if_script $sizing [list $cells]]
+    set file [open [file join $layout if_polyphase.tcl] w]
     puts -nonewline $file $script
     close $file
 }

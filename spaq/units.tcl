@@ -64,6 +64,7 @@ proc spaq::units::read_limits {file} {
     set section ""
     set corners [dict create]
     set entries {}
+    set rows {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -74,6 +75,8 @@ proc spaq::units::read_limits {file} {
         if {[regexp {^\[\[([a-z_]+)\]\]$} $line -> section]} {
             if {$section eq "corner"} {
                 lappend entries [dict create line $number]
+            } elseif {$section eq "spec"} {
+                lappend rows [dict create line $number]
             }
             continue
         }
@@ -92,6 +95,10 @@ proc spaq::units::read_limits {file} {
             set entry [lindex $entries end]
             dict set entry $key $value
             lset entries end $entry
+        } elseif {$section eq "spec"} {
+            set row [lindex $rows end]
+            dict set row $key $value
+            lset rows end $row
         }
     }
     if {$kit eq ""} {
@@ -127,7 +134,18 @@ proc spaq::units::read_limits {file} {
         }
         dict set corners $name $corner
     }
-    return [dict create kit $kit corners $corners]
+
+    # Lower limits of the rows
+    set limits [dict create]
+    foreach row $rows {
+        if {[dict exists $row name] && [dict exists $row min]} {
+            if {![is_number [dict get $row min]]} {
+                fail "$file row at line [dict get $row line]: min [dict get $row min] is not a number"
+            }
+            dict set limits [dict get $row name] [expr {double([dict get $row min])}]
+        }
+    }
+    return [dict create kit $kit corners $corners minimum $limits]
 }
 
 # ------------------------------------------------------------------------------
@@ -222,6 +240,7 @@ proc spaq::units::read_kit {models_dir} {
     expect $subckt leff {(b+1)*l+(2/kappa*weff+ps)*b} $file $where
     expect $subckt rz {rzspec/w-(postsim>0)*rqrc/w} $file $where
     dict set kit rppd_rzspec [take_number $subckt rzspec $file $where]
+    dict set kit rppd_rqrc [take_number $subckt rqrc $file $where]
 
     set model [assignments [block $text $file {^\.model\s+res_rppd\s+r3_cmc} {^\.ends\s+rppd}]]
     set where "model res_rppd"
@@ -361,6 +380,10 @@ proc spaq::units::values {limits_file pdk_root} {
         dict set corners $name rc_scale \
             [expr {[dict get $corner rppd_ohm] * [dict get $corner cmim_f] / $typical_rc}]
     }
+    if {![dict exists $limits minimum if_image_rejection]} {
+        fail "$limits_file has no lower limit of the row if_image_rejection"
+    }
     return [dict create kit [dict get $limits kit] models_dir $models_dir \
-        parameters $kit corners $corners]
+        parameters $kit corners $corners \
+        if_row_db [dict get $limits minimum if_image_rejection]]
 }

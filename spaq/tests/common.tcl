@@ -37,6 +37,11 @@ proc reference_sizing {} {
     return $::reference_sizing
 }
 
+# Reference sizing without its wiring estimate
+proc reference_unwired {} {
+    return [dict remove [reference_sizing] if_wiring]
+}
+
 proc read_text {file} {
     set channel [open $file r]
     set text [read $channel]

@@ -25,8 +25,17 @@ proc faulted_floor {stage factor scale} {
     return [lindex [spaq::polyphase::irr_min $network [spaq::polyphase::linear_points 61 {*}$band]] 0]
 }
 
-# ngspice deck of a network with ideal R and C elements, the same drive and
-# load, and the image rejection printed at each point
+# Deck node of phase k after stage s
+proc deck_node {stages s k} {
+    if {$s == $stages} {
+        return [lindex {out_p out_p out_n out_n} $k]
+    }
+    return n${s}_[lindex {i_p q_p i_n q_n} $k]
+}
+
+# ngspice deck of a network with ideal R and C elements, the same drive,
+# load and wiring capacitance, a branch's wire resistance in series with its
+# capacitor, and the image rejection printed at each point
 proc ideal_deck {network points} {
     global band
     set stages [dict get $network stages]
@@ -47,12 +56,33 @@ proc ideal_deck {network points} {
             set input n[expr {$s - 1}]_[lindex $phases $k]
             set before n[expr {$s - 1}]_[lindex $phases $previous]
             lappend lines "r${s}_$k $input $output [dict get $network branches $s $k r]"
-            lappend lines "c${s}_$k $output $before [dict get $network branches $s $k c]"
+            if {[dict exists $network branches $s $k rc] && [dict get $network branches $s $k rc] > 0} {
+                lappend lines "c${s}_$k $output w${s}_$k [dict get $network branches $s $k c]"
+                lappend lines "rc${s}_$k w${s}_$k $before [dict get $network branches $s $k rc]"
+            } else {
+                lappend lines "c${s}_$k $output $before [dict get $network branches $s $k c]"
+            }
         }
     }
     foreach side {p n} {
         lappend lines "rload_$side out_$side 0 [dict get $network load_ohm]"
         lappend lines "cload_$side out_$side 0 [dict get $network load_f]"
+    }
+    if {[dict exists $network shunts]} {
+        set i 0
+        foreach entry [dict get $network shunts] {
+            lassign $entry node farad
+            lappend lines "cshunt_$i [deck_node $stages {*}$node] 0 $farad"
+            incr i
+        }
+    }
+    if {[dict exists $network couplings]} {
+        set i 0
+        foreach entry [dict get $network couplings] {
+            lassign $entry first second farad
+            lappend lines "ccouple_$i [deck_node $stages {*}$first] [deck_node $stages {*}$second] $farad"
+            incr i
+        }
     }
     lappend lines \
         ".control" \
@@ -86,6 +116,38 @@ proc ideal_difference {name network points} {
         set largest [expr {max($largest, $difference)}]
     }
     return $largest
+}
+
+# Reference at typical with only the given wiring capacitance, not the
+# sizing's own wiring estimate
+proc wired_reference {shunts couplings} {
+    set network [spaq::sizing::network [reference_unwired] typical]
+    return [spaq::polyphase::with_parasitics $network $shunts $couplings]
+}
+
+# Lowest image rejection over the band of the wired reference
+proc wired_floor {shunts couplings} {
+    global band
+    set network [wired_reference $shunts $couplings]
+    return [lindex [spaq::polyphase::irr_min $network [spaq::polyphase::linear_points 61 {*}$band]] 0]
+}
+
+# The same shunt on all four phases of one stage
+proc every_phase {stage farad} {
+    return [lmap k {0 1 2 3} {list [list $stage $k] $farad}]
+}
+
+proc largest_difference {first second} {
+    set largest 0.0
+    foreach a $first b $second {
+        set largest [expr {max($largest, abs($a - $b))}]
+    }
+    return $largest
+}
+
+# A plain four-stage network for the input checks
+proc four_stages {} {
+    return [spaq::polyphase::network {1000 1500 2000 2500} {1e-12 1e-12 1e-12 1e-12} 50 1e5 1e-13]
 }
 
 # ------------------------------------------------------------------------------
@@ -135,12 +197,15 @@ test polyphase-1.5 {an open stage has no image at its pole} -body {
 } -result Inf
 
 test polyphase-1.6 {equal source and load on all phases leave the ideal ratio} -body {
-    set sizing [reference_sizing]
+    set sizing [reference_unwired]
     set open [spaq::polyphase::network [dict get $sizing if_r_ohm] [dict get $sizing if_c_f] 0 Inf 0]
     set loaded [spaq::sizing::network $sizing typical]
     set points [spaq::polyphase::linear_points 61 {*}$band]
+    set poles [lmap r [dict get $sizing if_r_ohm] c [dict get $sizing if_c_f] {
+        expr {1.0 / (2 * acos(-1) * $r * $c)}
+    }]
     set product [lmap frequency $points {
-        spaq::sizing::product_irr_db [dict get $sizing if_pole_hz] $frequency
+        spaq::sizing::product_irr_db $poles $frequency
     }]
     list [within [lindex [spaq::polyphase::lowest [spaq::polyphase::irr_curve $open $points]] 0] \
              [lindex [spaq::polyphase::lowest $product] 0] 0.01] \
@@ -214,7 +279,7 @@ test polyphase-3.3 {resistor error per stage of the plan's filter} -body {
 # ------------------------------------------------------------------------------
 
 test polyphase-4.1 {ideal reference filter within 2 dB of ngspice at 31 points} -body {
-    set difference [ideal_difference polyphase_ideal [spaq::sizing::network [reference_sizing] typical] 31]
+    set difference [ideal_difference polyphase_ideal [spaq::sizing::network [reference_unwired] typical] 31]
     list [expr {$difference <= 2.0}] [expr {$difference < 0.01}]
 } -result {1 1}
 
@@ -222,5 +287,168 @@ test polyphase-4.2 {reference filter with the stage 1 error against ngspice} -bo
     set network [spaq::sizing::network [reference_sizing] typical {{1 0 r 0.5}}]
     expr {[ideal_difference polyphase_fault $network 31] <= 2.0}
 } -result 1
+
+# ------------------------------------------------------------------------------
+# Wire resistance of the branch capacitors
+# ------------------------------------------------------------------------------
+
+# Reference at typical without its wiring estimate, with wire resistance in
+# series with branch capacitors, each entry {stage phase ohm}
+proc with_cap_wire {entries} {
+    set network [spaq::sizing::network [reference_unwired] typical]
+    foreach entry $entries {
+        lassign $entry s k ohm
+        dict set network branches $s $k rc $ohm
+    }
+    return $network
+}
+
+set cap_wire {{1 0 50.0} {1 1 50.0} {1 2 50.0} {1 3 50.0} {2 1 200.0}}
+
+test polyphase-5.1 {wire resistance of the capacitors within 0.01 dB of ngspice at 7 points} -body {
+    set network [with_cap_wire $cap_wire]
+    set resistors [regexp -all -line {^rc[0-9]_[0-9] } [ideal_deck $network 7]]
+    list $resistors [expr {[ideal_difference polyphase_cap_wire $network 7] < 0.01}]
+} -result {5 1}
+
+test polyphase-5.2 {the same wire resistance moves the rejection by more than 0.01 dB} -body {
+    set points [spaq::polyphase::linear_points 7 {*}$band]
+    set clean [spaq::polyphase::irr_curve [with_cap_wire {}] $points]
+    set wired [spaq::polyphase::irr_curve [with_cap_wire $cap_wire] $points]
+    expr {[largest_difference $clean $wired] > 0.01}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Wiring parasitics
+# ------------------------------------------------------------------------------
+
+test parasitics-1.1 {equal shunts of 0.1 and 2 pF on the outputs leave the lowest rejection} -body {
+    set clean [wired_floor {} {}]
+    lmap farad {0.1e-12 2e-12} {within [wired_floor [every_phase 4 $farad] {}] $clean 1e-6}
+} -result {1 1}
+
+test parasitics-1.2 {equal shunts of 2 pF on the outputs do load them} -body {
+    lassign [spaq::polyphase::response [wired_reference {} {}] 45e6] clean
+    lassign [spaq::polyphase::response [wired_reference [every_phase 4 2e-12] {}] 45e6] loaded
+    expr {hypot([lindex $loaded 0], [lindex $loaded 1]) < 0.9 * hypot([lindex $clean 0], [lindex $clean 1])}
+} -result 1
+
+# An equal shunt on all four phases adds the same admittance to the ladders
+# of both sequences. These ladders are transposes of each other with one
+# determinant, so the rejection stays while the gain moves. The measured
+# change is below 1e-13 dB at stage 2 and at the inputs.
+test parasitics-1.3 {equal 0.5 pF shunts on the stage 2 nodes leave the lowest rejection} -body {
+    within [wired_floor [every_phase 2 0.5e-12] {}] [wired_floor {} {}] 1e-6
+} -result 1
+
+test parasitics-1.4 {equal 0.5 pF shunts on the filter inputs leave the lowest rejection} -body {
+    within [wired_floor [every_phase 0 0.5e-12] {}] [wired_floor {} {}] 1e-6
+} -result 1
+
+test parasitics-1.5 {a capacitance of 0 is accepted and changes nothing} -body {
+    set points [spaq::polyphase::linear_points 7 {*}$band]
+    set clean [spaq::polyphase::irr_curve [wired_reference {} {}] $points]
+    set zero [spaq::polyphase::irr_curve [wired_reference {{{1 0} 0}} {{{1 0} {2 3} 0.0}}] $points]
+    expr {$zero eq $clean}
+} -result 1
+
+test parasitics-2.1 {asymmetric shunt and couplings within 0.01 dB of ngspice at 7 points} -body {
+    set network [wired_reference {{{1 0} 0.3e-12}} {{{1 0} {1 1} 0.15e-12} {{0 3} {2 1} 0.2e-12}}]
+    expr {[ideal_difference polyphase_parasitics $network 7] < 0.01}
+} -result 1
+
+test parasitics-2.2 {the same asymmetric wiring moves the rejection by more than 0.1 dB} -body {
+    set points [spaq::polyphase::linear_points 7 {*}$band]
+    set clean [spaq::polyphase::irr_curve [wired_reference {} {}] $points]
+    set wired [spaq::polyphase::irr_curve [wired_reference {{{1 0} 0.3e-12}} \
+        {{{1 0} {1 1} 0.15e-12} {{0 3} {2 1} 0.2e-12}}] $points]
+    expr {[largest_difference $clean $wired] > 0.1}
+} -result 1
+
+test parasitics-3.1 {a stage past the last fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {{{5 0} 1e-13}} {}
+} -returnCodes error -result {shunt "{5 0} 1e-13": stage 5 is not 0 to 4}
+
+test parasitics-3.2 {a stage below the input fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {{{-1 0} 1e-13}} {}
+} -returnCodes error -result {shunt "{-1 0} 1e-13": stage -1 is not 0 to 4}
+
+test parasitics-3.3 {phase 4 fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {{{1 4} 1e-13}} {}
+} -returnCodes error -result {shunt "{1 4} 1e-13": phase 4 is not 0 to 3 or one of i_p q_p i_n q_n}
+
+test parasitics-3.4 {an unknown phase name fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {} {{{1 0} {1 x_p} 1e-13}}
+} -returnCodes error -result {coupling "{1 0} {1 x_p} 1e-13": phase x_p is not 0 to 3 or one of i_p q_p i_n q_n}
+
+test parasitics-3.5 {a negative capacitance fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {{{1 0} -1e-15}} {}
+} -returnCodes error -result {shunt "{1 0} -1e-15": capacitance -1e-15 is not a finite number of 0 or more}
+
+test parasitics-3.6 {a capacitance that is not a number fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {} {{{1 0} {1 1} abc}}
+} -returnCodes error -result {coupling "{1 0} {1 1} abc": capacitance abc is not a finite number of 0 or more}
+
+test parasitics-3.7 {an infinite capacitance fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {{{1 0} Inf}} {}
+} -returnCodes error -result {shunt "{1 0} Inf": capacitance Inf is not a finite number of 0 or more}
+
+test parasitics-3.8 {a coupling of a node to itself fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {} {{{2 0} {2 0} 1e-13}}
+} -returnCodes error -result {coupling "{2 0} {2 0} 1e-13": both ends are if2_i_p}
+
+test parasitics-3.9 {a coupling of a node to itself by name and index fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {} {{{2 i_p} {2 0} 1e-13}}
+} -returnCodes error -result {coupling "{2 i_p} {2 0} 1e-13": both ends are if2_i_p}
+
+test parasitics-3.10 {a coupling across the joined output fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {} {{{4 0} {4 1} 1e-13}}
+} -returnCodes error -result {coupling "{4 0} {4 1} 1e-13": both ends are if_out_p}
+
+test parasitics-3.11 {a shunt with three words fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {{{1 0} 1e-13 1e-13}} {}
+} -returnCodes error -result {shunt "{1 0} 1e-13 1e-13" is not {node farad}}
+
+test parasitics-3.12 {a coupling with two words fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {} {{{1 0} 1e-13}}
+} -returnCodes error -result {coupling "{1 0} 1e-13" is not {node node farad}}
+
+test parasitics-3.13 {a node of one word fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {{1 1e-13}} {}
+} -returnCodes error -result {shunt "1 1e-13": node "1" is not {stage phase}}
+
+test parasitics-3.14 {a garbled list fails} -body {
+    spaq::polyphase::with_parasitics [four_stages] {{1 0} "1e-13} {}
+} -returnCodes error -result {shunts "{1 0} "1e-13" are not a list}
+
+test parasitics-3.15 {a bad shunt set by hand fails in the solver} -body {
+    set network [four_stages]
+    dict set network shunts {{{1 q_n} 1e-13} {{1 0} -1e-13}}
+    spaq::polyphase::response $network 30e6
+} -returnCodes error -result {shunt "{1 0} -1e-13": capacitance -1e-13 is not a finite number of 0 or more}
+
+test parasitics-4.1 {two unequal couplings give the same rejection in either order} -body {
+    set points [spaq::polyphase::linear_points 7 {*}$band]
+    set first {{1 0} {1 1} 0.15e-12}
+    set second {{1 0} {2 3} 0.4e-12}
+    set forward [spaq::polyphase::irr_curve [wired_reference {} [list $first $second]] $points]
+    set backward [spaq::polyphase::irr_curve [wired_reference {} [list $second $first]] $points]
+    set alone [spaq::polyphase::irr_curve [wired_reference {} [list $first]] $points]
+    list [expr {[largest_difference $forward $backward] < 1e-9}] \
+         [expr {[largest_difference $forward $alone] > 0.1}]
+} -result {1 1}
+
+test parasitics-4.2 {a second call appends to the wiring already there} -body {
+    set network [wired_reference {{{1 0} 0.3e-12}} {{{1 0} {1 1} 0.15e-12}}]
+    set network [spaq::polyphase::with_parasitics $network {{{3 i_n} 0.1e-12}} {{{0 3} {2 1} 0.2e-12}}]
+    list [dict get $network shunts] [dict get $network couplings]
+} -result {{{{1 0} 3e-13} {{3 2} 1e-13}} {{{1 0} {1 1} 1.5e-13} {{0 3} {2 1} 2e-13}}}
+
+test parasitics-4.3 {an RC scale keeps the wiring} -body {
+    set network [wired_reference {{{1 0} 0.3e-12}} {{{1 0} {1 1} 0.15e-12}}]
+    set scaled [spaq::polyphase::rc_scaled $network 1.2]
+    list [expr {[dict get $scaled shunts] eq [dict get $network shunts]}] \
+         [expr {[dict get $scaled couplings] eq [dict get $network couplings]}]
+} -result {1 1}
 
 cleanupTests

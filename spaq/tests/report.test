@@ -68,14 +68,40 @@ test report-1.9 {a values file without its header fails} -body {
 # Table
 # ------------------------------------------------------------------------------
 
+# Predictions of the reference with wiring, each with its difference to
+# the measured figures of report_ok
+proc expected_rows {measured} {
+    set rows {}
+    foreach corner {typical slow_hot fast_cold} \
+            predicted [dict get [reference_sizing] if_irr_pred_db] value $measured {
+        if {$value eq "missing"} {
+            lappend rows [list $corner [format %.2f $predicted] missing missing]
+        } else {
+            lappend rows [list $corner [format %.2f $predicted] [format %.2f $value] \
+                [format %.2f [expr {$value - $predicted}]]]
+        }
+    }
+    return $rows
+}
+
 test report-2.1 {predicted beside measured with the difference and the run folder} -body {
     set rows [report_rows report_ok]
-    list {*}[lrange $rows 1 4] [lrange [lindex $rows 5] 0 1] [lrange [lindex $rows 5] end-1 end]
-} -result {{corner predicted_db measured_db difference_db} {typical 53.23 52.50 -0.73} {slow_hot 51.06 50.75 -0.31} {fast_cold 53.27 54.00 0.73} {run folder} {(verdict OPEN)}}
+    expr {[lrange $rows 1 4] eq [list {corner predicted_db measured_db difference_db} \
+        {*}[expected_rows {52.5 50.75 54.0}]]
+        && [lrange [lindex $rows 5] 0 1] eq {run folder}
+        && [lrange [lindex $rows 5] end-1 end] eq {(verdict OPEN)}
+        && [string match {*predicted with the wiring estimate} [join [lindex $rows 0]]]}
+} -result 1
 
 test report-2.2 {a missing figure prints as missing, never as zero} -body {
-    lrange [report_rows report_missing_figure] 2 4
-} -result {{typical 53.23 52.50 -0.73} {slow_hot 51.06 missing missing} {fast_cold 53.27 missing missing}}
+    expr {[lrange [report_rows report_missing_figure] 2 4] eq [expected_rows {52.5 missing missing}]}
+} -result 1
+
+test report-2.4 {unequal predictions and figures keep their corners} -body {
+    set rows [lrange [report_rows report_ok] 2 4]
+    list [lindex $rows 0 0] [lindex $rows 1 0] [lindex $rows 2 0] \
+        [expr {[lindex $rows 0 2] != [lindex $rows 1 2]}]
+} -result {typical slow_hot fast_cold 1}
 
 test report-2.3 {a missing sizing fails} -body {
     spaq::report::lines reference [file join $test_build report none sizing.tcl] \

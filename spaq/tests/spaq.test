@@ -43,7 +43,7 @@ test spaq-1.2 {generated sizing equals the in-process sizing} -body {
     list [dict get $values if_c_units] [dict get $values if_r_series] [dict get $values if_r_parallel] \
         [expr {[dict get $values if_irr_pred_db]
                eq [lmap value [dict get [reference_sizing] if_irr_pred_db] {spaq::units::plain $value}]}]
-} -result {{21 9 4 2} {5 5 7 9} {3 2 2 2} 1}
+} -result {{20 8 3 2} {7 11 9 13} {4 4 2 3} 1}
 
 test spaq-1.3 {a second generate replaces the folder} -body {
     write_text [file join $cli_build reference stale.txt] "left from an earlier run\n"
@@ -87,19 +87,20 @@ test spaq-1.6 {a missing PDK_ROOT stops with a message} -setup {
 # Command line
 # ------------------------------------------------------------------------------
 
-test spaq-2.1 {predict prints the sizing and the predictions} -body {
+test spaq-2.1 {predict prints the sizing, the wiring and the predictions} -body {
     spaq_main {predict reference}
-} -match regexp -output {^IF filter of reference, 4 stages, 15 to 45 MHz
-stage +pole_mhz +c_units +r_string +r_ohm +c_pf
-1 +12\.912 +21 +3x5 +973\.1 +12\.667
-2 +20\.086 +9 +2x5 +1459\.6 +5\.429
-3 +32\.281 +4 +2x7 +2043\.4 +2\.413
-4 +50\.214 +2 +2x9 +2627\.2 +1\.206
+} -match regexp -output {^IF filter of reference, 4 stages, 15 to 45 MHz, impedance level 0 \(1000 ohm\)
+stage +pole_mhz +c_units +r_string +r_ohm +c_pf +wire_ohm +across_ff
+1 +12\.546 +20 +4x7 +1039\.2 +12\.064 +12\.1 +2\.7
+2 +20\.027 +8 +4x11 +1633\.0 +4\.826 +12\.7 +3\.2
+3 +32\.610 +3 +2x9 +2672\.2 +1\.810 +23\.4 +0\.9
+4 +50\.903 +2 +3x13 +2573\.3 +1\.206 +14\.3 +1\.9
+MIM 65600 um2 with dummies \(share 160000 um2 of the chip's 174800 um2\), area 279169 um2 \(share 360000 um2\)
 source 67\.6 ohm, load 107\.4 kohm and 100 fF per joined output
-corner +rc_scale +irr_pred_db
-typical +1\.000 +53\.23
-slow_hot +1\.206 +51\.06
-fast_cold +0\.821 +53\.27
+corner +rc_scale +irr_pred_db +\(with the wiring estimate, row 45\.0 dB\)
+typical +1\.000 +51\.91
+slow_hot +1\.206 +51\.97
+fast_cold +0\.821 +51\.91
 $} -result 0
 
 test spaq-2.2 {predict of a design that was not generated fails} -body {

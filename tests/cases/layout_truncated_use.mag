@@ -1,0 +1,9 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797978814
+use unit_cmim  xc1_i_p_1
+timestamp 1797973190
+transform 1 0 400 0 1 12880
+box 0 -600 4240 4240
+use unit_cmim
