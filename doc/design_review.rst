@@ -32,9 +32,9 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - critical
      - unit_cmim is 20 um x 20 um, so the reference IF filter has 144 units;
        extraction is measured and the budget kept in doc/measurements.rst.
-     - Runs A and B of doc/measurements.rst: the filter extracts in 4.7 s and
-       the whole CI run takes 54 s on 2 cores. The extracted conversion run is
-       not yet run.
+     - Runs A and B of doc/measurements.rst: the filter extracts with wire
+       resistance in 50 s and the whole CI run takes 94 s on 2 cores. The
+       extracted conversion run is not yet run.
    * - R3
      - The plan claimed that crossing LO I and Q swaps the bands. With the
        right signs both bands go to the sum frequency instead.
@@ -112,15 +112,19 @@ The findings below came from building the IF filter.
    * - F1
      - The kit's RC product reaches 1.206 of typical at slow_hot (rppd heads
        and the cmim perimeter do not follow the corner), past the 1.20 that
-       the plan's poles cover. The searched poles keep 51.06 dB there.
+       the plan's poles cover. The poles are searched with the wiring's
+       share of each stage, and the prediction with wiring keeps 51.97 dB
+       there.
      - tcltests units-3.3 and sizing-4.4; if_ac at slow_hot in run A of
-       doc/measurements.rst (50.76 dB extracted).
+       doc/measurements.rst (51.29 dB extracted).
    * - F2
-     - The channel buses of adjacent phases couple by up to 156 fF in the
+     - The channel buses of adjacent phases coupled by up to 156 fF in the
        extracted filter, one pair less at the ends of each channel. The
-       asymmetry costs 0.3 to 0.85 dB of image rejection.
-     - Run A of doc/measurements.rst. Shield buses between the phases are
-       the remedy if a later design point needs the margin.
+       asymmetry cost 0.3 to 0.85 dB at the reference and 2 to 3 dB at a
+       five-stage point, where it also put the prediction 2.2 dB above the
+       extracted figure at slow_hot.
+     - Every signal bus of a channel now has a vss shield on each side
+       (spaq::tiling::tracks). Runs A, F and G of doc/measurements.rst.
 
 3. Cases of the second review
 =============================
@@ -142,3 +146,96 @@ state of the case in this release.
        signoff/pending: series cap_cmim at the LNA outputs, inside the LNA and
        its gain row, and an operating point and conversion run with the LNA
        driving the downconverter.
+
+4. Findings of the second review
+================================
+
+The IF filter was run as a new user would, with wire resistance extracted
+and at two design points away from the reference, and the plan was changed
+to size with the tiled wiring and the kit's MIM limit. The table below lists
+each finding with the fix and its cover. The runs are those of
+doc/measurements.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R11
+     - With wire resistance extracted, the filter of the first release read
+       44.80 dB at slow_hot against the 45 dB row. The loss is a common
+       shift of every pole: the buses, trunks and contacts added 476 ohm to
+       each phase's 7103 ohm chain, equal on the four phases within 0.3
+       percent.
+     - critical
+     - Every cell is extracted with `parasitics = "rc"`. Buses are 1.2 um
+       and trunks 3.0 um wide, and sizing takes the estimated wire
+       resistance off each branch resistor.
+     - Run D (the cause) and run A (51.31, 51.29 and 51.19 dB at typical,
+       slow_hot and fast_cold on the R and C extraction).
+   * - R12
+     - An IF band three times below the reference, sized at the reference's
+       impedance level, broke the kit's rule MIM.gR and filled the core area.
+     - major
+     - spaq::sizing::size raises the level in steps of 1.5 until the filter
+       fits its MIM share (160,000 um2 of the chip's 174,800 um2) and its
+       area share (360,000 um2), and stops with the shortfall of every
+       level when none serves.
+     - tcltests of sizing.test on tests/cases/low_band.tcl and on a MIM
+       share one unit short; run G (DRC clean at level 2, 86,400 um2 of MIM).
+   * - R13
+     - A five-stage point was predicted 8 to 11 dB above its extracted
+       filter.
+     - major
+     - The nodal prediction carries the wiring estimate of spaq::wiring
+       (series resistance of every branch, capacitance to ground, between
+       nets and across each branch capacitor).
+     - Runs A, F and G: the prediction agrees within 1.84 dB at every corner
+       of the three design points.
+   * - R14
+     - The generated Magic script named the cells folder by its absolute
+       path, and a moved checkout tiled a filter with no devices.
+     - major
+     - Relative paths in the script and the .mag; the layout step fails on
+       a cell that Magic could not read and on a unit count that differs
+       from the sizing (`spaq check-layout`).
+     - tcltests layout-1.1 to layout-4.8.
+   * - R15
+     - The level search accepted a filter whose prediction cleared the row
+       by nothing at slow_hot.
+     - critical
+     - A level is taken only when the prediction with wiring clears the row
+       by the 2 dB agreement tolerance at every corner.
+     - tcltests of sizing.test on the floor just above and below the row
+       plus margin; run A.
+   * - R16
+     - The plan's rule of whole units in series or in parallel was coarser
+       than the pole tolerance.
+     - minor
+     - Strings of p parallel by s series units, and every stage's RC product
+       with wiring within 2 percent of its pole, else the level is not
+       taken.
+     - tcltests of sizing.test on the reference's snapped poles and on a
+       tolerance just under its largest error.
+   * - R17
+     - Subtracting a load that is equal on all phases from a branch
+       capacitor detunes the network.
+     - major
+     - Only the wire resistance in series with a branch resistor and the
+       capacitance across a branch capacitor are compensated. Capacitance
+       to ground and between phases stays in the prediction.
+     - tcltests parasitics-1.1 to 1.4: an equal shunt on the inputs, on an
+       inner node or on the outputs leaves the lowest rejection unchanged
+       within 1e-6 dB.
+   * - R18
+     - The if_ac runs on the R and C netlist were the budget's unknown.
+     - major
+     - The sign-off runs ngspice with KLU (`[spice] options = "klu"`),
+       which reads the same figures.
+     - Runs A and C of doc/measurements.rst: 2.7 s per corner with KLU
+       against 144.5 s without, with the same figures.
+

@@ -5,59 +5,84 @@ IF polyphase filter: results and run times
 1. Design
 =========
 
-The reference design point gives a four-stage RC-CR filter of 144 unit_cmim
-and 228 unit_rppd cells. Its stages are listed below, as `make` prints them
-(`bin/spaq predict reference`).
+The reference design point gives a four-stage RC-CR filter at impedance
+level 0 (1 kohm in stage 1), with 132 active unit_cmim and 516 active
+unit_rppd cells. Its stages are listed below, as `make` prints them
+(`bin/spaq predict reference`). R is the string of extracted rppd units and
+C the unit_cmim cells of one phase. The wire resistance in series with the
+branch resistor and the capacitance across the branch capacitor are Spaq's
+wiring estimate, as the mean over the four phases.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Pole (MHz)
+     - Pole with wiring (MHz)
      - cap_cmim per phase
      - rppd strings per phase
      - R (ohm)
      - C (pF)
+     - Wire R (ohm)
+     - Across C (fF)
    * - 1
-     - 12.91
-     - 21
-     - 3 in parallel of 5 in series
-     - 973.1
-     - 12.667
+     - 12.546
+     - 20
+     - 4 in parallel of 7 in series
+     - 1039.2
+     - 12.064
+     - 12.1
+     - 2.7
    * - 2
-     - 20.09
-     - 9
-     - 2 of 5
-     - 1459.6
-     - 5.429
+     - 20.027
+     - 8
+     - 4 of 11
+     - 1633.0
+     - 4.826
+     - 12.7
+     - 3.2
    * - 3
-     - 32.28
-     - 4
-     - 2 of 7
-     - 2043.4
-     - 2.413
-   * - 4
-     - 50.21
-     - 2
+     - 32.610
+     - 3
      - 2 of 9
-     - 2627.2
+     - 2672.2
+     - 1.810
+     - 23.4
+     - 0.9
+   * - 4
+     - 50.903
+     - 2
+     - 3 of 13
+     - 2573.3
      - 1.206
+     - 14.3
+     - 1.9
 
 The unit values come from the kit's model equations: 583.83 ohm for one
 rppd (w 1.0 um, l 2.0 um, two heads of 35 ohm) and 603.2 fF for one cmim of
-20 um x 20 um. The tests compare both with an ngspice operating point and AC
-run at each corner, within 1 percent. The RC product scales to 1.206 at
-slow_hot and 0.821 at fast_cold, so slow_hot lies slightly past the 1.20 of
-the plan's pole placement.
+20 um x 20 um. The extracted unit carries 10.0 ohm more. Magic gives each
+head 9.5 ohm of contacts (three poly contacts of 15 ohm and two Via1 cuts of
+9 ohm), and the kit's model drops 4.5 ohm per head under postsim. Each
+stage's RC product with wiring lies within 1.0 percent of its searched pole.
+The filter holds 65,600 um2 of MIM with its 32 dummies, which the MIM layer
+of its GDS confirms to the square micron, and covers 279,169 um2 by Spaq's
+outline (278,460 um2 by the LVS check of run A).
+
+Every signal bus of a channel is 1.2 um of Metal3 with a vss shield of
+0.5 um on each side at 0.5 um spacing, and every trunk is 3.0 um of Metal2.
+build/NAME/layout/buses.txt lists each bus and trunk with its layer, width
+and length.
 
 2. Image rejection
 ==================
 
+2.1 Reference
+-------------
+
 The table below gives the lowest image rejection over 15 to 45 MHz, as
-predicted by Spaq's nodal solver on the schematic values and as measured by
-the if_ac bench on the extracted filter. The measured figures are those of
-run A of section 3 (spec/values.csv of that run); `bin/spaq report
-reference` prints the same table after any sign-off run.
+predicted by Spaq's nodal solver with the wiring estimate and as measured by
+the if_ac bench on the filter extracted with wire resistance and
+capacitance (run A of section 4, spec/values.csv of that run).
+`bin/spaq report reference` prints the same table after any sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -65,34 +90,180 @@ reference` prints the same table after any sign-off run.
    * - Corner
      - Predicted (dB)
      - Extracted, if_ac (dB)
+     - Difference (dB)
      - Limit (dB)
    * - typical
-     - 53.23
-     - 52.39
+     - 51.91
+     - 51.31
+     - -0.60
      - 45
    * - slow_hot
-     - 51.06
-     - 50.76
+     - 51.97
+     - 51.29
+     - -0.68
      - 45
    * - fast_cold
-     - 53.27
-     - 52.90
+     - 51.91
+     - 51.19
+     - -0.72
      - 45
 
-The extracted wiring adds 4.36 pF in all and costs 0.3 to 0.85 dB against
-the schematic. The solver agrees with ngspice within 0.01 dB on ideal R and
-C and within 0.001 dB with the kit's devices on the schematic (tcltests
-polyphase-4.1, netlist-2.4 and netlist-2.5).
+The filter of the first release, sized without wiring, read 52.39, 50.76 and
+52.90 dB with capacitance extracted alone, and 51.78, 44.80 and 51.48 dB at
+typical, slow_hot and fast_cold with wire resistance as well (run D of
+section 3).
 
-3. Run times
+2.2 Design points away from the reference
+-----------------------------------------
+
+Two design points of the project's own were generated, tiled and signed off
+with `make DESIGN=NAME` and `signoff run signoff/downconverter.toml
+-D design=NAME --out build/signoff/point_NAME` on the commit that follows
+the layout-aware sizing (runs F and G). Both were clean in DRC and LVS. Their
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design point
+     - Band (MHz)
+     - Stages
+     - Level
+     - MIM (um2)
+     - Area (um2)
+   * - tests/cases/five_stage_high.tcl
+     - 30 to 90
+     - 5
+     - 0 (1 kohm)
+     - 50,400
+     - 303,681
+   * - tests/cases/low_band.tcl
+     - 5 to 15
+     - 4
+     - 2 (2.25 kohm)
+     - 86,400
+     - 322,472
+
+The low band does not fit at level 0, where its MIM would be 202,400 um2
+(past the filter's share of 160,000 um2 and the kit's rule MIM.gR of
+174,800 um2 per chip) and its area 680,828 um2, nor at level 1, where its
+area is 383,434 um2 against the share of 360,000 um2. The sizing names both
+levels in build/low_band/sizing.tcl. The prediction with wiring and the
+extracted figure of each point are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design point
+     - Corner
+     - Predicted (dB)
+     - Extracted, if_ac (dB)
+     - Difference (dB)
+   * - five_stage_high
+     - typical
+     - 60.81
+     - 62.32
+     - 1.52
+   * - five_stage_high
+     - slow_hot
+     - 61.02
+     - 62.73
+     - 1.71
+   * - five_stage_high
+     - fast_cold
+     - 65.58
+     - 65.15
+     - -0.43
+   * - low_band
+     - typical
+     - 52.53
+     - 50.68
+     - -1.84
+   * - low_band
+     - slow_hot
+     - 51.48
+     - 50.81
+     - -0.67
+   * - low_band
+     - fast_cold
+     - 52.51
+     - 52.22
+     - -0.30
+
+The prediction agrees within 2 dB at every corner of the three design
+points. The largest difference is at low_band's typical corner, 1.84 dB.
+In an earlier state of the same change, before the shields were drawn (one
+Metal3 gap of 1.0 um between buses), five_stage_high read 57.43, 54.97 and 56.89 dB
+against a prediction of 58.06, 57.17 and 57.64 dB, and missed the 2 dB
+agreement by 0.21 dB at slow_hot.
+
+3. Cause of the loss at slow_hot
+================================
+
+Run D took the filter of the first release (commit 8fe8f5c) with
+`parasitics = "rc"` through `signoff run`, and then ran throw-away decks on
+its extracted netlist outside the repository. A DC run drove 1 mA into each
+input with its joined output held at 0 V, so that the current flowed down
+one phase's chain of four stages alone. The chain of each phase read 7579,
+7584, 7597 and 7602 ohm for I+, Q+, I- and Q-, against 7103 ohm of
+schematic resistors. The excess of 476 ohm was common to the four phases
+within 0.3 percent, so it moved every pole down rather than unbalancing
+the phases.
+
+Of the excess, 122 ohm came from the unit contacts (10 ohm per extracted
+unit, 12.2 unit lengths in series per chain). The rest lay in the wires.
+Within one net the voltage spread by 30 ohm on the inputs, 126 ohm between
+stages 1 and 2, 110 ohm between stages 2 and 3, 105 ohm between stages 3
+and 4 and 40 ohm on the outputs. These nets ran on Metal2 trunks of 0.6 um
+over the height of two stages and on Metal3 buses of 0.6 um across the
+width of the rows. Each stage's resistance therefore rose by 1 to 16 percent
+depending on where its strings met the buses, about 7 percent on the
+chain. The RC product at slow_hot, 1.206 of typical, became about 1.29,
+past the 1.26 up to which the ideal filter keeps 51 dB, and the rejection
+fell at the top of the band (44.80 dB at 45 MHz).
+
+The same decks with one kind of parasitic removed gave the figures below
+(if_ac, lowest over the band, dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - typical
+     - slow_hot
+     - fast_cold
+   * - As extracted
+     - 51.78
+     - 44.80
+     - 51.48
+   * - Wire resistance set to zero
+     - 52.41
+     - 52.35
+     - 52.85
+   * - Capacitance between nets removed
+     - 52.76
+     - 45.04
+     - 51.85
+   * - Both removed
+     - 53.60
+     - 52.45
+     - 52.61
+
+Wire resistance was the cause at slow_hot, and the coupling between the
+phases' buses cost about 1 dB at typical. The mend widened the buses and
+trunks, compensates the estimated wire resistance in the sizing and shields
+every bus.
+
+4. Run times
 ============
 
-Run A is `bash .ci/run` on a fresh clone of main at commit 76d65ba, with the
-shared lock beside it and every process held to two cores by
-`taskset -c 0,1`, on a machine of 8 cores. It ended with 129 passed and 0
-failed and the verdict SIGNOFF OPEN in 54 s of wall time and 74 s of CPU
-time. The check times below are those of its report.json. Checks run side by
-side, so they add up to more than the sign-off run's wall time.
+Run A is `bash .ci/run` on a fresh clone of main at the commit of the
+layout-aware sizing, with a read-only copy of the shared lock beside it and
+every process held to two cores by `taskset -c 0,1`, on a machine of 8
+cores. It ended with 230 passed and 0 failed and the verdict SIGNOFF OPEN
+in 94 s of wall time and 110 s of CPU time. The check times below are those
+of its report.json. Checks run side by side, so they add up to more than
+the sign-off run's wall time.
 
 .. list-table::
    :header-rows: 1
@@ -104,33 +275,67 @@ side, so they add up to more than the sign-off run's wall time.
      - 0.1
      - none
    * - drc
-     - 26.3
+     - 13.8
      - unit_rppd, unit_cmim, if_polyphase
    * - lvs
-     - 12.9
+     - 4.1
      - the same
    * - pex
-     - 13.4
-     - the same
+     - 60.2
+     - the same, with `parasitics = "rc"`
    * - spec
-     - 27.8
+     - 65.8
      - if_ac at three corners
 
-Run B is `taskset -c 0 signoff extract signoff/downconverter.toml
-if_polyphase` after run A, on one core. Magic's extraction and match of the
-filter took 4.7 s of wall time. The plan's budget assumed 2 to 3 minutes for
-256 MIM units. The filter is extracted from its hierarchy of leaf cells,
-which Magic extracts once each, and so takes far less.
+Run B is `taskset -c 6 signoff extract signoff/downconverter.toml
+if_polyphase` after run A, on one core. Magic's extraction of the filter
+with wire resistance took 49.8 s of wall time, against 4.7 s with
+capacitance alone in the first release. The shields and wide buses give
+Magic's resistance network more nodes (15,141 lines of netlist).
 
-Run C is `taskset -c 0 tclsh spaq/tests/all.tcl`, the tcltest suite alone
-(128 tests at that commit), in 14 s on one core.
+Run C times each corner's if_ac deck of run A with ngspice alone on one
+core. Each took 2.7 s (2.65, 2.95 and 2.74 s at typical, slow_hot and
+fast_cold). The same typical deck without KLU took 144.5 s, and its 61
+figures agreed with the KLU run to the printed digit but one, which differed
+by 0.0001 dB. The sign-off therefore runs ngspice with
+`[spice] options = "klu"`.
 
-4. Budget
+Run E is `taskset -c 6 tclsh spaq/tests/all.tcl`, the tcltest suite alone
+(229 tests), in 24 s on one core. The sizings of the reference and of the
+low band, each with its tiling and wiring estimate, take most of it.
+
+5. Budget
 =========
 
 The architecture's budget for continuous integration is 96 CPU minutes, or
-48 minutes on 2 cores, of which the first step (tcltests and generation,
-DRC, LVS and extraction of every cell) holds 19 CPU minutes. Run A used
-74 CPU seconds for this step and the if_ac bench. The IF filter's share of
-the later extraction and fault rows is therefore small, and the budget's
-largest items remain the transient benches that come with the mixer.
+48 minutes on 2 cores. The table below sets the steps that run today beside
+their budget lines, from run A (CPU time from the check times of its
+report.json, which each use one core per cell or corner) and run E.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Budget (CPU min)
+     - Measured (CPU min)
+     - Run
+   * - tcltest suite and generation of the reference
+     - 3
+     - 0.5
+     - E, A
+   * - DRC, LVS and extraction of every cell, one design
+     - 16 for both designs
+     - 1.3
+     - A, B
+   * - if_ac at three corners
+     - not in the budget
+     - 0.2
+     - A, C
+
+The reference's cells take about 1.3 CPU minutes of the 16 that the budget
+holds for both designs, so the variant's filter is expected to fit beside
+it. A fault row that rebuilds and extracts the IF filter costs one
+extraction of 50 s and three if_ac corners of 2.7 s, or about one CPU
+minute. Run A took 94 s of wall time on 2 cores. The budget's largest items
+remain the transient benches that come with the mixer, which are not
+measured yet.

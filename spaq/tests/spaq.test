@@ -111,6 +111,21 @@ test spaq-2.3 {report without a signoff run fails} -body {
     spaq_main {report reference}
 } -match glob -errorOutput {spaq: signoff report */signoff/downconverter/report.json not found*} -result 1
 
+test spaq-2.5 {report takes a run folder} -body {
+    spaq_main [list report reference [file join $cases report_ok]]
+} -match regexp -output {^IF image rejection of reference .*\ntypical +[0-9.]+ +52\.50 .*run folder .*report_ok \(verdict OPEN\)\n$} -result 0
+
+test spaq-2.6 {report with a fourth word prints the usage} -body {
+    spaq_main [list report reference [file join $cases report_ok] extra]
+} -errorOutput "[spaq::usage]\n" -result 1
+
+test spaq-2.7 {buses.txt lists every bus with its layer, width and length} -body {
+    set lines [split [string trim [read_text [file join $cli_build reference layout buses.txt]]] \n]
+    set rows [lrange $lines 4 end]
+    list [lindex $lines 4] [llength [lsearch -all -regexp $rows {^if1_i_p +metal3 +1\.20 }]] \
+        [llength [lsearch -all -regexp $rows {^if1_i_p +metal2 +3\.00 }]]
+} -match glob -result {{net *layer *width_um *length_um} * 1}
+
 test spaq-2.4 {an unknown subcommand prints the usage} -body {
     spaq_main {tile reference}
 } -errorOutput "[spaq::usage]\n" -result 1

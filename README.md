@@ -18,9 +18,15 @@ Two commands are used on a fresh machine, from the project's root.
 | `make`      | Generates designs/reference.tcl into build/reference/, tiles its layout, writes its GDS there and prints Spaq's predictions |
 | `make test` | Runs the tcltest suite, then `signoff run` whole on each configuration in signoff/ |
 
-`make DESIGN=NAME` takes another design point from designs/. A bench is run
-by hand with `make sim BENCH=if_ac`, and `bin/spaq report reference` prints
-each prediction beside the figure of the last sign-off run.
+`make DESIGN=NAME` takes another design point from designs/ or
+tests/cases/. The layout step stops when Magic could not read a leaf cell or
+when the tiled filter holds other unit counts than the sizing
+(`bin/spaq check-layout NAME`). A bench is run by hand with
+`make sim BENCH=if_ac`, and `bin/spaq report NAME [RUN_FOLDER]` prints each
+prediction beside the figure of the last sign-off run, from
+build/signoff/downconverter unless a run folder is given (a design point
+signed off with `signoff run signoff/downconverter.toml -D design=NAME
+--out build/signoff/point_NAME`, say).
 
 ## 2. Tools
 
