@@ -22,15 +22,10 @@ proc spaq::layout_check::fail {message} {
 }
 
 proc spaq::layout_check::read_file {file what} {
-    if {![file isfile $file] || ![file readable $file]} {
+    if {[file isdirectory $file]} {
         fail "$what $file not found"
     }
-    set channel [open $file r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
+    return [spaq::read_text $file $what {SPAQ LAYOUT}]
 }
 
 # ------------------------------------------------------------------------------

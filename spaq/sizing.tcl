@@ -220,22 +220,50 @@ proc spaq::sizing::string_choices {} {
     return $choices
 }
 
-# Nearest string to a target on a log scale. On a tie the string of fewer
-# units wins, then the one of fewer series units, whatever the order of
-# the choices.
-proc spaq::sizing::snap_resistor {target_ohm unit_ohm {choices {}}} {
+# Capacitor count and string of one stage as {units series parallel}.
+# Every count near the nominal one is tried with every string, and its RC
+# product taken with the capacitance across the branch and the wiring of
+# one string, which the strings in parallel share. Among the pairs within
+# the snap window the count nearest the nominal wins, then the string of
+# fewest units; else the least RC error. Ties go the same way whatever the
+# order of the choices.
+proc spaq::sizing::snap_stage {pole_hz nominal unit_ohm unit_f across_f string_ohm \
+        {parallel_only 0} {choices {}}} {
+    variable pi
+    variable cap_steps
+    variable snap_window
     if {[llength $choices] == 0} {
         set choices [string_choices]
     }
     set best ""
-    foreach choice $choices {
-        lassign $choice series parallel
-        set distance [expr {abs(log($unit_ohm * $series / $parallel / $target_ohm))}]
-        set key [list $distance [expr {$series * $parallel}] $series]
-        if {$best eq "" || [compare_lists $key $best_key] < 0} {
-            set best $choice
-            set best_key $key
+    set steps [expr {max(2, round($cap_steps * $nominal))}]
+    for {set units [expr {max(1, $nominal - $steps)}]} {$units <= $nominal + $steps} {incr units} {
+        # A prime count of eight or more would tile one group a row
+        if {$units >= 8 && [spaq::tiling::row_length $units $spaq::tiling::caps_per_row] == 1} {
+            continue
         }
+        set c [expr {$units * $unit_f + $across_f}]
+        foreach string $choices {
+            lassign $string series parallel
+            if {$parallel_only && $parallel != $parallel_only} {
+                continue
+            }
+            set r [expr {($unit_ohm * $series + $string_ohm) / $parallel}]
+            set error [expr {abs(log(2.0 * $pi * $pole_hz * $r * $c))}]
+            set size [list [expr {abs($units - $nominal)}] [expr {$series * $parallel}]]
+            if {$error <= $snap_window} {
+                set key [list 0 {*}$size $error $units $series]
+            } else {
+                set key [list 1 $error {*}$size $units $series]
+            }
+            if {$best eq "" || [compare_lists $key $best_key] < 0} {
+                set best [list $units $series $parallel]
+                set best_key $key
+            }
+        }
+    }
+    if {$best eq ""} {
+        fail "no string of [llength $choices] choices serves a pole of $pole_hz Hz"
     }
     return $best
 }
@@ -342,8 +370,6 @@ proc spaq::sizing::stage_mean {wiring key stage} {
 proc spaq::sizing::snap {poles_hz r_first unit_ohm unit_f wiring {previous {}} {keep_parallel 0}} {
     variable pi
     variable r_growth
-    variable cap_steps
-    variable snap_window
     set stages {}
     set stage_ohm $r_first
     set stage 1
@@ -358,39 +384,11 @@ proc spaq::sizing::snap {poles_hz r_first unit_ohm unit_f wiring {previous {}} {
                 * [lindex $previous $stage-1 2]}]
         }
 
-        # Capacitor counts near the level's, each with every string. Among
-        # the pairs within the snap window, the count nearest the level's
-        # wins, then the string of fewest units; else the least RC error.
-        # The window is half the RC tolerance, which leaves room for the
-        # wiring of the chosen string.
-        set best ""
-        set steps [expr {max(2, round($cap_steps * $nominal))}]
-        for {set units [expr {max(1, $nominal - $steps)}]} {$units <= $nominal + $steps} {incr units} {
-            # A prime count of eight or more would tile one group a row
-            if {$units >= 8 && [spaq::tiling::row_length $units $spaq::tiling::caps_per_row] == 1} {
-                continue
-            }
-            set c [expr {$units * $unit_f + $across}]
-            foreach string [string_choices] {
-                lassign $string series_units parallel
-                if {$keep_parallel && $parallel != [lindex $previous $stage-1 2]} {
-                    continue
-                }
-                set r [expr {($unit_ohm * $series_units + $string_ohm) / $parallel}]
-                set error [expr {abs(log(2.0 * $pi * $pole_hz * $r * $c))}]
-                if {$error <= $snap_window} {
-                    set key [list 0 [expr {abs($units - $nominal)}] \
-                        [expr {$series_units * $parallel}] $error $units $series_units]
-                } else {
-                    set key [list 1 $error [expr {abs($units - $nominal)}] \
-                        [expr {$series_units * $parallel}] $units $series_units]
-                }
-                if {$best eq "" || [compare_lists $key $best_key] < 0} {
-                    set best [list $units {*}$string]
-                    set best_key $key
-                }
-            }
+        set parallel_only 0
+        if {$keep_parallel} {
+            set parallel_only [lindex $previous $stage-1 2]
         }
+        set best [snap_stage $pole_hz $nominal $unit_ohm $unit_f $across $string_ohm $parallel_only]
         lappend stages $best
         set stage_ohm [expr {$stage_ohm * $r_growth}]
         incr stage

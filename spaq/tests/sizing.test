@@ -86,28 +86,45 @@ test sizing-3.1 {strings stay within 48 units} -body {
         [expr {{6 8} in $choices}] [expr {{7 7} in $choices}]
 } -result {48 1 1 1 0}
 
-test sizing-3.2 {nearest string to a target} -body {
-    list [spaq::sizing::snap_resistor 1000.0 583.834] \
-         [spaq::sizing::snap_resistor 1430.0 583.834] \
-         [spaq::sizing::snap_resistor 583.834 583.834]
-} -result {{7 4} {5 2} {1 1}}
+# A pole of 1/(2 pi) Hz asks for an RC product of 1, so that units of
+# 1 ohm and 1 F make the counts and strings easy to follow
+set unit_pole_hz [expr {1.0 / (2.0 * acos(-1))}]
 
-test sizing-3.3 {past the largest string the target is clipped to 48 in series} -body {
-    list [spaq::sizing::snap_resistor 40000.0 583.834] [spaq::sizing::snap_resistor 10.0 583.834]
-} -result {{48 1} {1 48}}
+test sizing-3.2 {within the window the count nearest the nominal wins, then the fewest units} -body {
+    list [spaq::sizing::snap_stage $unit_pole_hz 4 1.0 1.0 0.0 0.0] \
+         [spaq::sizing::snap_stage $unit_pole_hz 4 1.0 1.0 0.0 0.0 0 {{2 8} {1 4} {1 2}}] \
+         [spaq::sizing::snap_stage $unit_pole_hz 4 1.0 1.0 0.0 0.0 0 {{1 2} {1 4} {2 8}}]
+} -result {{4 1 4} {4 1 4} {4 1 4}}
+
+test sizing-3.3 {with nothing in the window the least RC error wins} -body {
+    list [spaq::sizing::snap_stage $unit_pole_hz 1 1.0 1.0 0.0 0.0 0 {{2 1} {3 1}}] \
+         [spaq::sizing::snap_stage $unit_pole_hz 1 1.0 1.0 0.0 0.0 0 {{3 1} {2 1}}]
+} -result {{1 2 1} {1 2 1}}
 
 test sizing-3.4 {a tie goes to the fewer units in either order of the choices} -body {
-    # 2/1 and 8/4 are equal, and 1 and 4 lie equally far from 2 on a log scale
-    list [spaq::sizing::snap_resistor 2.0 1.0 {{8 4} {2 1}}] \
-         [spaq::sizing::snap_resistor 2.0 1.0 {{2 1} {8 4}}] \
-         [spaq::sizing::snap_resistor 2.0 1.0 {{4 1} {1 1}}] \
-         [spaq::sizing::snap_resistor 2.0 1.0 {{1 1} {4 1}}]
-} -result {{2 1} {2 1} {1 1} {1 1}}
+    # 2/1 and 8/4 of 0.5 ohm units both give 1 ohm
+    list [spaq::sizing::snap_stage $unit_pole_hz 1 0.5 1.0 0.0 0.0 0 {{8 4} {2 1}}] \
+         [spaq::sizing::snap_stage $unit_pole_hz 1 0.5 1.0 0.0 0.0 0 {{2 1} {8 4}}]
+} -result {{1 2 1} {1 2 1}}
 
-test sizing-3.5 {unequal distances pick the nearer in either order} -body {
-    list [spaq::sizing::snap_resistor 2.9 1.0 {{2 1} {3 1}}] \
-         [spaq::sizing::snap_resistor 2.9 1.0 {{3 1} {2 1}}]
-} -result {{3 1} {3 1}}
+test sizing-3.5 {unequal errors outside the window pick the smaller in either order} -body {
+    set unit_ohm [expr {1.0 / 2.9}]
+    list [spaq::sizing::snap_stage $unit_pole_hz 1 $unit_ohm 1.0 0.0 0.0 0 {{2 1} {3 1}}] \
+         [spaq::sizing::snap_stage $unit_pole_hz 1 $unit_ohm 1.0 0.0 0.0 0 {{3 1} {2 1}}]
+} -result {{1 3 1} {1 3 1}}
+
+test sizing-3.7 {the wiring of one string and the capacitance across the branch count} -body {
+    # Units of 0.5 F: bare, two units and one string give RC 1. With 0.25 F
+    # across and 1/3 ohm on the string, one unit and one string do.
+    set wire_ohm [expr {1.0 / 3.0}]
+    list [spaq::sizing::snap_stage $unit_pole_hz 1 1.0 0.5 0.0 0.0 0 {{1 1} {1 2}}] \
+         [spaq::sizing::snap_stage $unit_pole_hz 1 1.0 0.5 0.25 $wire_ohm 0 {{1 1} {1 2}}]
+} -result {{2 1 1} {1 1 1}}
+
+test sizing-3.8 {parallel strings can be held, and a stage with no string fails} -body {
+    list [spaq::sizing::snap_stage $unit_pole_hz 4 1.0 1.0 0.0 0.0 2] \
+         [catch {spaq::sizing::snap_stage $unit_pole_hz 4 1.0 1.0 0.0 0.0 99} message] $message
+} -match glob -result {{2 1 2} 1 {no string of * choices serves a pole of *}}
 
 test sizing-3.6 {capacitors round to whole units, at least one} -body {
     list [spaq::sizing::snap_capacitor 1.49e-12 1e-12] [spaq::sizing::snap_capacitor 1.51e-12 1e-12] \

@@ -54,7 +54,7 @@ The folders of the project are given below.
 
 | Folder          | Contents                                                  |
 |-----------------|-----------------------------------------------------------|
-| spaq/           | the Tcl package: sizing, prediction, netlist, bench and tiling writers, report |
+| spaq/           | the Tcl package: sizing, wiring estimate, prediction, netlist, bench and tiling writers, layout check, report |
 | spaq/tests/     | the tcltest suite                                         |
 | designs/        | design points                                             |
 | cells/          | Magic leaf cells, their schematics and the script that drew them |
