@@ -201,7 +201,6 @@ proc spaq::wiring::node {net stages} {
 #   couplings       {node node farad} between nets of the filter
 #   nets            net -> bus_um trunk_um ground_f
 proc spaq::wiring::estimate {record stages unit_ohm} {
-    variable halo_um
     variable cmim_plate_um
     variable mim_side_um
     set phases {i_p q_p i_n q_n}
