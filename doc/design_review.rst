@@ -125,6 +125,12 @@ The findings below came from building the IF filter.
        extracted figure at slow_hot.
      - Every signal bus of a channel now has a vss shield on each side
        (spaq::tiling::tracks). Runs A, F and G of doc/measurements.rst.
+   * - F3
+     - Magic's resistance extraction of one layout gives netlists of
+       slightly different node counts from run to run, and if_ac moves by
+       up to 0.3 dB between them.
+     - Run I of doc/measurements.rst. The spread is far from the row and
+       inside the 2 dB agreement, so no run is repeated for it.
 
 3. Cases of the second review
 =============================

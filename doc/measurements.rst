@@ -108,6 +108,14 @@ capacitance (run A of section 4, spec/values.csv of that run).
      - -0.72
      - 45
 
+Magic's resistance extraction does not split the nets the same way on
+every run. Three more extractions of the same layout after run A (run I:
+the pex of a second `.ci/run` on a fresh clone and two runs of
+`signoff extract`) gave netlists of 15,137 to 15,148 lines, on which if_ac
+read 51.25 to 51.29 dB at typical and 51.47 to 51.57 dB at slow_hot. The
+extracted figures therefore carry a spread of about 0.3 dB from run to run,
+far from the row and within the 2 dB agreement.
+
 The filter of the first release, sized without wiring, read 52.39, 50.76 and
 52.90 dB with capacitance extracted alone, and 51.78, 44.80 and 51.48 dB at
 typical, slow_hot and fast_cold with wire resistance as well (run D of
