@@ -665,9 +665,7 @@ proc spaq::sizing::format_nested {values} {
         if {[string is integer -strict $values]} {
             return $values
         }
-        set text [format %.10g $values]
-        regsub {e\+?(-?)0*([0-9])} $text {e\1\2} text
-        return $text
+        return [spaq::units::plain $values 10]
     }
     set words {}
     foreach value $values {
@@ -776,7 +774,7 @@ proc spaq::sizing::write {sizing name file} {
 # design points
 proc spaq::sizing::load {file} {
     if {![file readable $file]} {
-        return -code error -errorcode {SPAQ SIZING} "sizing $file not found, run spaq generate first"
+        fail "sizing $file not found, run spaq generate first"
     }
     set values [spaq::design::evaluate $file]
     foreach key {unit_rppd_ohm unit_cmim_f rc_scale if_stages if_band_hz if_pole_hz
@@ -785,7 +783,7 @@ proc spaq::sizing::load {file} {
                  if_mim_um2 if_area_um2 if_wire_series_ohm if_wire_cap_ohm
                  if_wire_across_f if_wire_shunts if_wire_couplings} {
         if {![dict exists $values $key]} {
-            return -code error -errorcode {SPAQ SIZING} "$file has no $key"
+            fail "$file has no $key"
         }
     }
 
@@ -796,12 +794,12 @@ proc spaq::sizing::load {file} {
                         if_wire_across_f across_f} {
         set rows [dict get $values $key]
         if {[llength $rows] != [dict get $values if_stages]} {
-            return -code error -errorcode {SPAQ SIZING} "$file gives $key for [llength $rows] stages"
+            fail "$file gives $key for [llength $rows] stages"
         }
         set s 1
         foreach row $rows {
             if {[llength $row] != 4} {
-                return -code error -errorcode {SPAQ SIZING} "$file gives $key stage $s as \"$row\""
+                fail "$file gives $key stage $s as \"$row\""
             }
             for {set k 0} {$k < 4} {incr k} {
                 dict set wiring $name $s $k [lindex $row $k]

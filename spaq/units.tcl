@@ -25,9 +25,10 @@ proc spaq::units::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
-# Six significant digits with a short exponent (1.5e7, 6.032e-13)
-proc spaq::units::plain {value} {
-    set text [format %.6g $value]
+# Six significant digits, or as many as asked, with a short exponent
+# (1.5e7, 6.032e-13)
+proc spaq::units::plain {value {digits 6}} {
+    set text [format %.${digits}g $value]
     regsub {e\+?(-?)0*([0-9])} $text {e\1\2} text
     return $text
 }
