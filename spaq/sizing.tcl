@@ -779,9 +779,10 @@ proc spaq::sizing::load {file} {
     set values [spaq::design::evaluate $file]
     foreach key {unit_rppd_ohm unit_cmim_f rc_scale if_stages if_band_hz if_pole_hz
                  if_c_units if_r_series if_r_parallel if_r_ohm if_c_f if_src_ohm
-                 if_load_ohm if_load_f if_irr_pred_db if_level if_rppd_head_ohm if_row_db if_ideal_pole_hz
-                 if_mim_um2 if_area_um2 if_wire_series_ohm if_wire_cap_ohm
-                 if_wire_across_f if_wire_shunts if_wire_couplings} {
+                 if_load_ohm if_load_f if_irr_pred_db if_level if_rppd_head_ohm
+                 if_row_db if_ideal_pole_hz if_mim_um2 if_area_um2
+                 if_wire_series_ohm if_wire_cap_ohm if_wire_across_f
+                 if_wire_shunts if_wire_couplings} {
         if {![dict exists $values $key]} {
             fail "$file has no $key"
         }

@@ -84,6 +84,12 @@ test nets-3 {a channel holds vss and each net once} -body {
         {if_out_p if_out_p if_out_n if_out_n}
 } -result {vss if3_i_p if3_q_p if3_i_n if3_q_n if_out_p if_out_n}
 
+test nets-4 {every signal bus of a channel faces vss on both sides} -body {
+    set tracks [spaq::tiling::tracks {vss if_i_p if_q_p}]
+    list $tracks [expr {abs([spaq::tiling::channel_height {vss if_i_p if_q_p}]
+        - (2 * $spaq::tiling::channel_margin_um + 3 * 1.2 + 2 * 0.5 + 4 * 0.5)) < 1e-9}]
+} -result {{vss 1.2 if_i_p 1.2 vss 0.5 if_q_p 1.2 vss 0.5} 1}
+
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
