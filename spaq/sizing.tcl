@@ -525,9 +525,9 @@ proc spaq::sizing::size {design units {from low}} {
             set sizing [assemble $base $stages_list $unit_ohm $unit_f]
             lassign [tile $sizing $units] wiring record
             set error [rc_error $sizing $wiring $poles $unit_ohm $unit_f]
-            lappend candidates [list $error $pass $sizing $wiring]
+            lappend candidates [list $error $pass $sizing $wiring $record]
         }
-        lassign [lindex [lsort -real -index 0 $candidates] 0] error pass sizing wiring
+        lassign [lindex [lsort -real -index 0 $candidates] 0] error pass sizing wiring record
 
         # Polish with the strings in parallel kept, which keeps their wiring
         for {set pass 0} {$pass < $wiring_passes && $error > $rc_tolerance / 2.0} {incr pass} {
@@ -538,16 +538,16 @@ proc spaq::sizing::size {design units {from low}} {
                 break
             }
             set trial [assemble $base $next $unit_ohm $unit_f]
-            lassign [tile $trial $units] trial_wiring record
+            lassign [tile $trial $units] trial_wiring trial_record
             set trial_error [rc_error $trial $trial_wiring $poles $unit_ohm $unit_f]
             if {$trial_error >= $error} {
                 break
             }
             set sizing $trial
             set wiring $trial_wiring
+            set record $trial_record
             set error $trial_error
         }
-        lassign [tile $sizing $units] wiring record
         dict set sizing if_ideal_pole_hz $poles
         dict set sizing if_ideal_floor_db [ideal_floor_db $poles $band $spread \
             [wiring_shares $sizing $wiring $unit_ohm $unit_f]]

@@ -139,10 +139,7 @@ proc spaq::write_buses {sizing name file} {
         lassign $bus net layer width_um length_um
         lappend lines [format "%-10s %-7s %9.2f %10.2f" $net $layer $width_um $length_um]
     }
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts $channel [join $lines \n]
-    close $channel
+    spaq::netlist::write_file $file $lines
 }
 
 # ------------------------------------------------------------------------------

@@ -73,13 +73,15 @@ proc spaq::tiling::place {cell name x y {orientation ""}} {
     lappend lines $command "identify $name"
 }
 
-# Via where a vertical feeder crosses a horizontal bus
+# Via where a vertical feeder crosses a horizontal bus, returned as
+# {layer width height}
 proc spaq::tiling::crossing {layer xrange yrange} {
     variable via_inset_um
     lassign $xrange x1 x2
     lassign $yrange y1 y2
     via $layer [expr {$x1 + $via_inset_um}] [expr {$y1 + $via_inset_um}] \
         [expr {$x2 - $via_inset_um}] [expr {$y2 - $via_inset_um}]
+    return [list $layer [expr {$x2 - $x1 - 2 * $via_inset_um}] [expr {$y2 - $y1 - 2 * $via_inset_um}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -204,10 +206,10 @@ proc spaq::tiling::feeder {layer via_layer xrange y_top ranges net} {
     lassign $xrange x1 x2
     lassign [dict get $ranges $net] y1 y2
     rect $layer $x1 $y1 $x2 $y_top
-    crossing $via_layer $xrange [list $y1 $y2]
+    set crossed [crossing $via_layer $xrange [list $y1 $y2]]
     return [attachment $net $xrange [list $y1 $y2] \
         [list [list $layer [expr {$y_top - ($y1 + $y2) / 2.0}] [expr {$x2 - $x1}]]] \
-        [list [crossing_via $via_layer $xrange [list $y1 $y2]]]]
+        [list $crossed]]
 }
 
 proc spaq::tiling::attachment {net xrange yrange segments vias} {
@@ -216,14 +218,6 @@ proc spaq::tiling::attachment {net xrange yrange segments vias} {
     return [dict create net $net x_um [expr {($x1 + $x2) / 2.0}] \
         bus_y_um [expr {($y1 + $y2) / 2.0}] bus_width_um [expr {$y2 - $y1}] \
         segments $segments vias $vias]
-}
-
-# Via of a crossing as {layer width height}
-proc spaq::tiling::crossing_via {layer xrange yrange} {
-    variable via_inset_um
-    lassign $xrange x1 x2
-    lassign $yrange y1 y2
-    return [list $layer [expr {$x2 - $x1 - 2 * $via_inset_um}] [expr {$y2 - $y1 - 2 * $via_inset_um}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -283,10 +277,10 @@ proc spaq::tiling::rising_feeder {xrange y_bottom ranges net} {
     lassign $xrange x1 x2
     lassign [dict get $ranges $net] y1 y2
     rect metal4 $x1 $y_bottom $x2 $y2
-    crossing via3 $xrange [list $y1 $y2]
+    set crossed [crossing via3 $xrange [list $y1 $y2]]
     return [attachment $net $xrange [list $y1 $y2] \
         [list [list metal4 [expr {($y1 + $y2) / 2.0 - $y_bottom}] [expr {$x2 - $x1}]]] \
-        [list [crossing_via via3 $xrange [list $y1 $y2]]]]
+        [list $crossed]]
 }
 
 # One or two rows of caps around a shared channel: the first row flipped
@@ -460,8 +454,7 @@ proc spaq::tiling::trunks {trunk_right} {
         rect metal2 $x1 $low $x2 $high
         set crossings {}
         foreach span $ys {
-            crossing via2 [list $x1 $x2] $span
-            lappend crossings [crossing_via via2 [list $x1 $x2] $span]
+            lappend crossings [crossing via2 [list $x1 $x2] $span]
         }
         dict set columns $net [list $x1 $x2 $low $high]
         variable trunk_list
