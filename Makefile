@@ -10,10 +10,11 @@ TCLSH      := tclsh
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS    := signoff/downconverter.toml
-LEAVES     := unit_rppd unit_cmim
+LEAVES     := unit_rppd unit_cmim unit_cmim_rf hbt_quad
+NETWORKS   := rf_polyphase lo_polyphase
 SPAQ       := $(wildcard spaq/*.tcl)
 
-.PHONY: all generate cells layout predict test unit sim clean
+.PHONY: all generate cells layout predict test unit check-guard sim clean
 
 all: layout predict
 
@@ -41,7 +42,7 @@ build/cells/%.gds: cells/%.mag spaq/write_gds.tcl spaq/extblock.py
 	GDS_CELL=$* GDS_PATH=cells GDS_FILE=$@ $(MAGIC) spaq/write_gds.tcl < /dev/null > build/cells/$*.log 2>&1
 	$(PYTHON_EXE) spaq/extblock.py $@
 
-layout: cells $(BUILD)/gds/if_polyphase.gds
+layout: cells $(BUILD)/gds/if_polyphase.gds $(NETWORKS:%=$(BUILD)/gds/%.gds)
 
 # Magic saves the filter even when a child cell could not be read, so its
 # log and the units of the .mag are checked against the sizing. Its input is
@@ -63,6 +64,25 @@ $(BUILD)/gds/if_polyphase.gds: $(BUILD)/layout/if_polyphase.mag spaq/write_gds.t
 	fi
 	$(PYTHON_EXE) spaq/extblock.py $@
 
+# RF and LO networks, from the scripts that generate writes beside the filter's
+$(NETWORKS:%=$(BUILD)/layout/%.mag): $(BUILD)/layout/%.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag)
+	rm -f $@
+	(cd $(BUILD)/layout && $(MAGIC) $*.tcl < /dev/null > $*.log 2>&1) \
+		|| { tail -20 $(BUILD)/layout/$*.log; rm -f $@; exit 1; }
+	@if grep -m 5 -e "couldn't be read" -e "rror" $(BUILD)/layout/$*.log; then \
+		echo "$(BUILD)/layout/$*.log: Magic could not tile $*"; rm -f $@; exit 1; \
+	fi
+
+$(NETWORKS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(BUILD)/layout/%.mag spaq/write_gds.tcl spaq/extblock.py
+	@mkdir -p $(BUILD)/gds
+	rm -f $@
+	GDS_CELL=$* GDS_PATH=$(BUILD)/layout:cells GDS_FILE=$@ \
+		$(MAGIC) spaq/write_gds.tcl < /dev/null > $(BUILD)/gds/$*.log 2>&1
+	@if grep -m 5 -e "couldn't be read" -e "format error" $(BUILD)/gds/$*.log; then \
+		echo "$(BUILD)/gds/$*.log: Magic could not read a cell of $*"; rm -f $@; exit 1; \
+	fi
+	$(PYTHON_EXE) spaq/extblock.py $@
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -75,10 +95,14 @@ test: all
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
+	$(TCLSH) spaq/spaq.tcl check-sign || status=1; \
 	exit $$status
 
 unit: $(BUILD)/sizing.tcl
 	$(TCLSH) spaq/tests/all.tcl
+
+check-guard:
+	$(TCLSH) spaq/spaq.tcl check-guard
 
 sim: all
 	signoff sim signoff/downconverter.toml $(BENCH)

@@ -1,11 +1,11 @@
 # ==============================================================================
-# draw_cells.tcl   Leaf cells unit_rppd and unit_cmim
+# draw_cells.tcl   Leaf cells unit_rppd, unit_cmim and unit_cmim_rf
 # ==============================================================================
 #
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc cells/draw_cells.tcl
 # The kit's device generator draws each device; the cell is then flattened,
-# given its ports and, for unit_cmim, its connection stubs on Metal4.
+# given its ports and, for the capacitors, their connection stubs on Metal4.
 
 # unit_rppd
 load tmp_rppd -silent
@@ -65,4 +65,45 @@ port top make 1; port bottom make 2
 foreach p {top bottom} { port $p class inout; port $p use signal }
 select top cell
 save cells/unit_cmim
+
+# unit_cmim_rf
+# The bottom plate leaves downwards at the left and the top plate upwards at
+# the right, so that a network stage takes its input from the channel below
+# and feeds the one above, and stubs of two stacked rows never meet.
+load tmp_cmim_rf -silent
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim cmim_dev w 14.0 l 14.0
+flatten unit_cmim_rf
+load unit_cmim_rf
+cellname delete tmp_cmim_rf
+select top cell
+erase labels
+# bottom plate stub
+box 2.0um -3.0um 4.2um 0.0um
+paint metal5
+box 2.0um -3.0um 4.2um -0.8um
+paint metal4
+box 2.1um -1.9um 4.1um -0.9um
+paint via4
+# top plate stub, two TopVia1 cuts for a low series resistance at 5 GHz
+box 10.46um 14.4um 13.74um 17.6um
+paint metal6
+box 10.46um 16.4um 13.74um 18.8um
+paint metal5
+box 10.79um 16.58um 11.41um 17.2um
+paint via5
+box 12.79um 16.58um 13.41um 17.2um
+paint via5
+box 11.0um 17.6um 13.2um 18.8um
+paint metal4
+box 11.1um 17.7um 13.1um 18.7um
+paint via4
+box 2.0um -3.0um 4.2um -2.95um
+label bottom FreeSans 0.1um 0 0 0 c metal4
+box 11.0um 18.75um 13.2um 18.8um
+label top FreeSans 0.1um 0 0 0 c metal4
+port top make 1; port bottom make 2
+foreach p {top bottom} { port $p class inout; port $p use signal }
+select top cell
+save cells/unit_cmim_rf
 quit -noprompt

@@ -24,8 +24,12 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - critical
      - IF I = II + QQ and IF Q = QI - IQ (RF times the conjugate of LO), one
        phase order for every network, the crossing of mix_iq derived by Spaq.
-     - Not yet run: the sign-rule tcltest on the computed RF and LO phases and
-       the schematic conversion bench come with the quadrature networks.
+     - tcltests quadrature-3.1 to 3.7 on the solver's phases, and the sizing
+       of the reference networks (sign_wanted_db and sign_image_db of
+       sizing.tcl: within 0.11 dB and below -85 dB at every corner).
+       `spaq check-sign` applies the rule to the phases that rf_ac and lo_ac
+       print in run J of doc/measurements.rst, with tcltests report-3.1 to
+       3.4. The schematic conversion bench comes with the mixer.
    * - R2
      - The 10 um MIM unit made extraction and fault rebuilds push CI to about
        75 minutes on 2 cores.
@@ -41,7 +45,10 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - major
      - The fault entries stand, and their patch comments state the true
        mechanism.
-     - Not yet run: the lo_iq_crossed_irr fault comes with the top layout.
+     - tcltest quadrature-3.2 and sign_crossed_gain_db of the reference
+       sizing: with LO I and Q crossed, both bands fall by 43 dB or more and
+       the image rejection lies within 1 dB of 0 dB. The lo_iq_crossed_irr
+       fault comes with the top layout.
    * - R4
      - 1.2 mA in the shared 600 ohm load drops 0.72 V, which put the first
        buffer's Vce at 1.651 V at fast_cold.
@@ -131,6 +138,41 @@ The findings below came from building the IF filter.
        up to 0.3 dB between them.
      - Run I of doc/measurements.rst. The spread is far from the row and
        inside the 2 dB agreement, so no run is repeated for it.
+   * - F4
+     - In the RF network the feeders of neighbouring rppd units coupled
+       11 fF between cyclic neighbours, and the mirrored order ABCD DCBA
+       never puts D beside A. The extracted network read 33.3 dB against
+       53.9 dB for its schematic.
+     - The rppd units of the networks follow ABCD ABCD and a vss Metal2
+       shield runs between the feeders of neighbouring units. Run K of
+       doc/measurements.rst.
+   * - F5
+     - A feeder to a farther bus of its channel was longer, so the outputs
+       of one stage carried up to 7 fF more to ground on one phase than on
+       another.
+     - Every feeder crosses all signal buses of its channel
+       (spaq::networks::feeder); tcltests networks-2.1 and 2.2.
+   * - F6
+     - The bus resistance between a phase's capacitor and the resistors of
+       its net differs by phase in a straight row. With the wire resistance
+       set to zero the extracted network rose from 35.0 to 60.8 dB.
+     - The buses of the networks are 10 um wide. Run K. The RF and LO rows
+       hold at every corner in run J, the least at 36.5 dB.
+   * - F7
+     - Two stacked rows of different widths put a capacitor's top stub over
+       the next row's bottom stub, which shorted the nets between the
+       stages. DRC passed and LVS failed.
+     - unit_cmim_rf takes its plates out at the left bottom and the right
+       top, and the tiler ends every resistor region at one x and starts
+       every cap region at one x. LVS of rf_polyphase and lo_polyphase in
+       run J.
+   * - F8
+     - The wiring estimate of the networks predicts 41.4 dB at slow_hot
+       where the extracted RF network reads 36.5 dB, and the extracted
+       networks lose 10.5 dB against the gain budget's 6.5 dB.
+     - Listed as a miss. The estimate takes each unit's bus resistance to
+       the mean tap of its net. The gain is left to the multiplier's
+       sizing, whose gain budget must take the measured loss.
 
 3. Cases of the second review
 =============================
@@ -236,7 +278,10 @@ doc/measurements.rst.
        to ground and between phases stays in the prediction.
      - tcltests parasitics-1.1 to 1.4: an equal shunt on the inputs, on an
        inner node or on the outputs leaves the lowest rejection unchanged
-       within 1e-6 dB.
+       within 1e-6 dB. For the RF and LO networks, quadrature-1.4 (0 to
+       80 fF on every output), quadrature-1.5 (30 fF taken off 300 fF costs
+       8.7 dB at the fast corner) and networks-3.2 (the base load moves no
+       unit and no pole).
    * - R18
      - The if_ac runs on the R and C netlist were the budget's unknown.
      - major

@@ -347,3 +347,143 @@ extraction of 50 s and three if_ac corners of 2.7 s, or about one CPU
 minute. Run A took 94 s of wall time on 2 cores. The budget's largest items
 remain the transient benches that come with the mixer, which are not
 measured yet.
+
+6. RF and LO quadrature networks
+================================
+
+6.1 Design
+----------
+
+Each network has two RC-CR stages in the phase rule of the IF filter. The p
+input feeds the first stage's i_p and q_p inputs, and the n input its i_n
+and q_n inputs. Spaq places the poles at the carrier divided and multiplied
+by sqrt(1 + rc_spread), then picks, of the four unit choices nearest each
+pole, the set whose predicted floor over the three corners is highest, with
+the wiring estimate and the multiplier base load in the prediction. The
+reference's choice is the same for both networks and is listed below, as
+`make` prints it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Ideal pole (GHz, RF / LO)
+     - Built pole (GHz)
+     - rppd in parallel
+     - unit_cmim_rf
+   * - 1
+     - 4.727 / 4.700
+     - 4.475
+     - 5
+     - 1
+   * - 2
+     - 5.720 / 5.687
+     - 5.803
+     - 13
+     - 2
+
+unit_cmim_rf is one cap_cmim of 14 um x 14 um (296 fF at typical). Its top
+plate leaves upwards through two TopVia1 cuts and its bottom plate leaves
+downwards, 1.06 and 2.07 ohm in the cell's extraction. Each network is a
+stack of three Metal3 channels and two stage rows. Every signal bus is
+10 um wide with a vss shield on each side, every feeder crosses all signal
+buses of its channel, and a vss Metal2 shield runs between the feeders of
+neighbouring rppd units. The rppd units of a row follow the order ABCD ABCD
+and the caps ABCD DCBA. The cell measures 49,020 um2.
+
+The multiplier base load comes from an ngspice operating point and AC run
+of one kit npn13G2 per kind and corner (spaq::bases). At 5.2 GHz and the
+typical corner, one RF base (Nx 2, 0.6 mA, 100 ohm degeneration) is
+11.1 uS and 7.42 fF, and one LO base (Nx 1, 0.3 mA) 13.8 uS and 6.42 fF.
+A hand calculation from the model card agrees within 6 percent (tcltest
+bases.test).
+
+6.2 Sequence rejection
+----------------------
+
+Run J is `signoff run signoff/downconverter.toml` on the reference at the
+commit of this section, with rf_ac and lo_ac on the R and C extraction. The
+table below sets the lowest sequence rejection over each sweep (RF 5.125 to
+5.25 GHz, which holds the wanted and the image band, LO 5.12 to 5.22 GHz)
+beside Spaq's prediction. The row is 33 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RF predicted (dB)
+     - RF extracted (dB)
+     - LO predicted (dB)
+     - LO extracted (dB)
+   * - typical
+     - 45.34
+     - 44.18
+     - 45.33
+     - 44.18
+   * - slow_hot
+     - 41.36
+     - 36.54
+     - 41.94
+     - 36.96
+   * - fast_cold
+     - 42.51
+     - 37.49
+     - 42.45
+     - 37.47
+
+The prediction is 1.2 dB high at typical and about 5 dB high at the two
+extreme corners. The estimate takes each unit's bus resistance to the mean
+tap of its net, which misses most of the difference between the phases
+that run K found in the buses. The figure is listed as a miss in
+doc/design_review.rst (F8). The phase of Q against I lies between 88.45
+and 89.86 degrees and the largest amplitude error is 0.19 dB. `spaq
+check-sign` applies the sign rule to these phases at every corner.
+
+The extracted networks lose about 10.5 dB from the available voltage to
+each differential I output (gain_db of rf_ac and lo_ac), against -6.5 dB
+in the gain budget of the RF network and -8.8 dB predicted. The wiring of
+the wide buses carries about 3.1 pF in each cell.
+
+6.3 Layout study
+----------------
+
+Run K took throw-away tilings of the RF network with 5 and 6 rppd units in
+parallel and one unit_cmim_rf per phase, outside the repository, and ran
+the extracted and the schematic network in ngspice with 40 fF on each
+output. The schematic network keeps 53.9 to 55.1 dB at typical. Each row of
+the table below is one change, kept in the next row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Extracted at typical (dB)
+     - Cause found
+   * - 2 um buses, rppd and caps in the order ABCD DCBA
+     - 33.3
+     - feeders of neighbouring units coupled 11 fF between cyclic
+       neighbours and 4 fF between D and A
+   * - ABCD ABCD, every feeder across its whole channel
+     - 35.0
+     - with the wire resistance set to zero the same netlist read 60.8 dB
+   * - 6 um buses
+     - 43.1
+     -
+   * - 10 um buses
+     - 45.7
+     - the couplings between phases were 35 to 37 fF, 2.7 fF less for D and A
+   * - vss shields between the feeders
+     - 49.4
+     - couplings equal within 1.5 fF
+
+The same study at slow_hot read 34.9 dB with all changes, where the
+schematic keeps 39.8 dB, which is why the reference takes the unit choice
+whose floor over the corners is highest rather than the one nearest each
+pole.
+
+6.4 HBT quad
+------------
+
+hbt_quad is signed off with parasitics = "c". Magic's resistance extraction
+writes no resistor for the cell, whose wires are the kit's npn13G2 cells
+and the guard ring. The cell takes 322 um2 and 16.6 fF of wiring in run J.

@@ -6,6 +6,7 @@ namespace eval spaq::netlist {
     variable phases   {i_p q_p i_n q_n}
     variable rppd     "rppd w=1e-6 l=2e-6"
     variable cap_cmim "cap_cmim w=20e-6 l=20e-6"
+    variable cap_cmim_rf "cap_cmim w=14e-6 l=14e-6"
     variable rule     [string repeat - 78]
     variable banner   [string repeat = 78]
 }
@@ -92,6 +93,35 @@ proc spaq::netlist::if_polyphase {sizing} {
     return $lines
 }
 
+# Lines of the rf_polyphase or lo_polyphase subcircuit, in the phase rule
+# of the IF filter. The first stage's i_p and q_p inputs are the p input.
+proc spaq::netlist::quadrature_network {sizing kind} {
+    variable phases
+    variable rppd
+    variable cap_cmim_rf
+    set stages [dict get $sizing ${kind}_stages]
+    set lines [list ".subckt [spaq::networks::cell $kind] [spaq::networks::ports $kind]"]
+    for {set s 1} {$s <= $stages} {incr s} {
+        set parallel [lindex [dict get $sizing ${kind}_r_parallel] $s-1]
+        set units    [lindex [dict get $sizing ${kind}_c_units] $s-1]
+        set inputs   [spaq::networks::stage_nets $kind [expr {$s - 1}] $stages]
+        set outputs  [spaq::networks::stage_nets $kind $s $stages]
+        lappend lines "" "* Stage $s, $parallel rppd in parallel and $units cap_cmim per phase"
+        for {set k 0} {$k < 4} {incr k} {
+            set phase [lindex $phases $k]
+            for {set p 1} {$p <= $parallel} {incr p} {
+                lappend lines "xr${s}_${phase}_$p [lindex $inputs $k] [lindex $outputs $k] vss $rppd"
+            }
+            for {set c 1} {$c <= $units} {incr c} {
+                set before [lindex $inputs [expr {($k + 3) % 4}]]
+                lappend lines "xc${s}_${phase}_$c [lindex $outputs $k] $before $cap_cmim_rf"
+            }
+        }
+    }
+    lappend lines ".ends [spaq::networks::cell $kind]"
+    return $lines
+}
+
 proc spaq::netlist::write_netlist {sizing name file} {
     variable banner
     set lines [list "* $banner" \
@@ -99,6 +129,12 @@ proc spaq::netlist::write_netlist {sizing name file} {
         "* $banner"]
     lappend lines {*}[title "IF polyphase filter"]
     lappend lines {*}[if_polyphase $sizing]
+    if {[dict exists $sizing rf_stages]} {
+        lappend lines {*}[title "RF quadrature network"]
+        lappend lines {*}[quadrature_network $sizing rf]
+        lappend lines {*}[title "LO quadrature network"]
+        lappend lines {*}[quadrature_network $sizing lo]
+    }
     write_file $file $lines
 }
 

@@ -109,6 +109,98 @@ proc spaq::report::lines {name sizing_file run_dir} {
         lappend lines [format "%-10s %14s %13s %15s" $corner [cell $prediction] \
             [cell $value] [cell $difference]]
     }
+    if {[dict exists $sizing rf_seq_pred_db]} {
+        foreach kind {rf lo} title {RF LO} {
+            set rows [dict create rf rf_sequence_rejection lo lo_sequence_rejection]
+            set row [dict get $rows $kind]
+            set seen [measured $run_dir $row]
+            lappend lines "" "$title sequence rejection of $name (${kind}_ac.seq_rej_min_db, row $row), predicted with the wiring estimate and base load"
+            lappend lines [format "%-10s %14s %13s %15s" corner predicted_db measured_db difference_db]
+            foreach corner $corners prediction [dict get $sizing ${kind}_seq_pred_db] {
+                set value [dict get $seen $corner]
+                set difference [expr {$value eq "missing" ? "missing" : $value - $prediction}]
+                lappend lines [format "%-10s %14s %13s %15s" $corner [cell $prediction] \
+                    [cell $value] [cell $difference]]
+            }
+        }
+        lappend lines "" "Sign rule on the phases that rf_ac and lo_ac printed (dB against twice one product)"
+        lappend lines [format "%-10s %11s %11s  %s" corner wanted_db image_db result]
+        foreach corner $corners {
+            set result [sign_rule $run_dir $corner]
+            if {[dict get $result state] eq "missing"} {
+                lappend lines [format "%-10s %11s %11s  %s" $corner missing missing [dict get $result reason]]
+            } else {
+                set failures [dict get $result failures]
+                lappend lines [format "%-10s %11.2f %11.2f  %s" $corner [dict get $result wanted_db] \
+                    [dict get $result image_db] [expr {[llength $failures] ? [join $failures "; "] : "holds"}]]
+            }
+        }
+    }
     lappend lines "run folder [dict get $measured run_dir] (verdict [dict get $measured verdict])"
+    return $lines
+}
+
+# ------------------------------------------------------------------------------
+# Sign rule on measured phases
+# ------------------------------------------------------------------------------
+
+# Figures "name = number" of one bench run of a signoff run folder
+proc spaq::report::bench_figures {run_dir bench corner} {
+    set file [file join $run_dir spec $bench $corner run.log]
+    set values [dict create]
+    foreach line [split [read_file $file "run log"] \n] {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} [string trim $line] -> name value]} {
+            if {![spaq::units::is_number $value]} {
+                fail "$file gives $name as \"$value\""
+            }
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# The sign rule at one corner from the phase of Q against I and the
+# largest amplitude error that rf_ac and lo_ac printed. Returns state ok
+# with the figures and failures, or state missing with the reason.
+proc spaq::report::sign_rule {run_dir corner} {
+    set pairs {}
+    foreach bench {rf_ac lo_ac} {
+        if {[catch {bench_figures $run_dir $bench $corner} values]} {
+            return [dict create state missing reason $values]
+        }
+        foreach name {phase_qi_deg amplitude_error_max_db} {
+            if {![dict exists $values $name]} {
+                return [dict create state missing reason "$bench at $corner printed no $name"]
+            }
+        }
+        lappend pairs [spaq::quadrature::pair_from [dict get $values phase_qi_deg] \
+            [dict get $values amplitude_error_max_db]]
+    }
+    lassign $pairs rf lo
+    set figures [spaq::quadrature::rule $rf $rf $lo]
+    return [dict merge $figures [dict create state ok failures [spaq::quadrature::rule_failures $figures]]]
+}
+
+# Lines of spaq check-sign, and an error naming each corner that misses
+proc spaq::report::check_sign {run_dir} {
+    variable corners
+    set lines {}
+    set misses {}
+    foreach corner $corners {
+        set result [sign_rule $run_dir $corner]
+        if {[dict get $result state] eq "missing"} {
+            lappend misses "$corner: [dict get $result reason]"
+            continue
+        }
+        lappend lines [format "check-sign: %-10s wanted %+.2f dB, image %.2f dB" $corner \
+            [dict get $result wanted_db] [dict get $result image_db]]
+        foreach failure [dict get $result failures] {
+            lappend misses "$corner: $failure"
+        }
+    }
+    if {[llength $misses] > 0} {
+        fail "check-sign: FAIL, [join $misses {; }]"
+    }
+    lappend lines "check-sign: PASS, the measured RF and LO phases add the wanted signal and cancel the image at [llength $corners] corners"
     return $lines
 }

@@ -10,7 +10,8 @@ namespace eval spaq {
     variable configuration downconverter
 }
 
-foreach module {design units polyphase wiring sizing netlist tiling layout_check report} {
+foreach module {design units polyphase quadrature bases wiring sizing netlist benches tiling
+                networks layout_check guard report} {
     source [file join $spaq::here $module.tcl]
 }
 
@@ -74,9 +75,15 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
     file mkdir $temporary
     try {
         set sizing [spaq::sizing::size $design $units]
+        set sizing [dict merge $sizing \
+            [spaq::networks::size $design $units [file join $temporary bases]]]
         spaq::sizing::write $sizing $name [file join $temporary sizing.tcl]
         spaq::netlist::write_netlist $sizing $name [file join $temporary $name.spice]
         spaq::netlist::write_if_ac $sizing $name [file join $temporary benches if_ac.sp]
+        foreach kind {rf lo} {
+            spaq::benches::write_quadrature_ac $kind $sizing $name \
+                [file join $temporary benches ${kind}_ac.sp]
+        }
         spaq::tiling::write $name $temporary
         write_buses $sizing $name [file join $temporary layout buses.txt]
         if {[file exists $target]} {
@@ -127,6 +134,34 @@ proc spaq::prediction_lines {name sizing_file} {
             irr [dict get $sizing if_irr_pred_db] {
         lappend lines [format "%-10s %9.3f %14.2f" $corner $scale $irr]
     }
+    if {![dict exists $sizing rf_stages]} {
+        return $lines
+    }
+    foreach kind {rf lo} title {RF LO} {
+        lassign [dict get $sizing ${kind}_band_hz] low_hz high_hz
+        lappend lines "" [format "%s network, %d stages, carrier %.4g GHz, swept %.4g to %.4g GHz, area %.0f um2" \
+            $title [dict get $sizing ${kind}_stages] [expr {[dict get $sizing ${kind}_carrier_hz] / 1e9}] \
+            [expr {$low_hz / 1e9}] [expr {$high_hz / 1e9}] [dict get $sizing ${kind}_area_um2]]
+        lappend lines [format "%-6s %12s %12s %10s %7s" stage ideal_ghz built_ghz rppd cmim_rf]
+        set stage 1
+        foreach ideal [dict get $sizing ${kind}_ideal_pole_hz] built [dict get $sizing ${kind}_pole_hz] \
+                parallel [dict get $sizing ${kind}_r_parallel] units [dict get $sizing ${kind}_c_units] {
+            lappend lines [format "%-6d %12.4f %12.4f %10s %7d" $stage [expr {$ideal / 1e9}] \
+                [expr {$built / 1e9}] "${parallel}x1" $units]
+            incr stage
+        }
+        lappend lines [format "%-10s %14s %10s %12s %9s   (row %.1f dB)" corner seq_pred_db phase_deg \
+            amplitude_db gain_db [dict get $sizing ${kind}_row_db]]
+        foreach corner {typical slow_hot fast_cold} seq [dict get $sizing ${kind}_seq_pred_db] \
+                phase [dict get $sizing ${kind}_phase_pred_deg] amplitude [dict get $sizing ${kind}_amplitude_pred_db] \
+                gain [dict get $sizing ${kind}_gain_pred_db] {
+            lappend lines [format "%-10s %14.2f %10.2f %12.3f %9.2f" $corner $seq $phase $amplitude $gain]
+        }
+    }
+    lappend lines "" [format "Sign rule: wanted %s dB, image %s dB, LO crossed %s dB (typical slow_hot fast_cold)" \
+        [join [lmap v [dict get $sizing sign_wanted_db] {format %+.2f $v}] /] \
+        [join [lmap v [dict get $sizing sign_image_db] {format %.1f $v}] /] \
+        [join [lmap v [dict get $sizing sign_crossed_gain_db] {format %.1f $v}] /]]
     return $lines
 }
 
@@ -147,12 +182,13 @@ proc spaq::write_buses {sizing name file} {
 # ------------------------------------------------------------------------------
 
 proc spaq::usage {} {
-    return "usage: spaq generate FILE | spaq predict NAME | spaq report NAME \[RUN_FOLDER\] | spaq check-layout NAME"
+    return "usage: spaq generate FILE | spaq predict NAME | spaq report NAME \[RUN_FOLDER\] | spaq check-layout NAME | spaq check-guard \[MAG_FILE ...\] | spaq check-sign \[RUN_FOLDER\]"
 }
 
 proc spaq::main {arguments} {
     lassign $arguments command value run_dir
-    if {[llength $arguments] != 2 && !($command eq "report" && [llength $arguments] == 3)} {
+    if {[llength $arguments] != 2 && !($command eq "report" && [llength $arguments] == 3)
+            && $command ne "check-guard" && !($command eq "check-sign" && [llength $arguments] == 1)} {
         puts stderr [usage]
         return 1
     }
@@ -179,6 +215,17 @@ proc spaq::main {arguments} {
                 spaq::layout_check::magic_log [file join $folder layout if_polyphase.log]
                 puts [join [spaq::layout_check::units [file join $folder sizing.tcl] \
                     [file join $folder layout if_polyphase.mag]] \n]
+            }
+            check-sign {
+                set folder [expr {$value eq "" ? [report_dir] : $value}]
+                puts [join [spaq::report::check_sign $folder] \n]
+            }
+            check-guard {
+                set result [spaq::guard::check [lrange $arguments 1 end]]
+                puts [join [dict get $result lines] \n]
+                if {![dict get $result passed]} {
+                    return 1
+                }
             }
             default {
                 puts stderr [usage]

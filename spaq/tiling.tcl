@@ -611,4 +611,7 @@ proc spaq::tiling::write {name outdir} {
     set file [open [file join $layout if_polyphase.tcl] w]
     puts -nonewline $file $script
     close $file
+    if {[dict exists $sizing rf_stages]} {
+        spaq::networks::write $sizing $cells $outdir
+    }
 }

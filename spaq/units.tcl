@@ -8,6 +8,7 @@ namespace eval spaq::units {
     variable rppd_length_m 2.0e-6
     variable cmim_width_m  20.0e-6
     variable cmim_length_m 20.0e-6
+    variable cmim_rf_side_m 14.0e-6
 
     variable corner_libraries {typ bcs wcs}
 }
@@ -120,7 +121,7 @@ proc spaq::units::read_limits {file} {
             fail "$where: temp $temp is not a number"
         }
         set corner [dict create temp_c [expr {double($temp)}]]
-        foreach device {res cap} {
+        foreach device {res cap hbt} {
             set library typ
             if {[dict exists $entry $device]} {
                 set library [dict get $entry $device]
@@ -336,12 +337,16 @@ proc spaq::units::rppd_ohm {kit library temp_c} {
 
 # One cap_cmim unit, 20 um x 20 um, area and perimeter terms with the model's
 # geometry in um
-proc spaq::units::cmim_f {kit library temp_c} {
+proc spaq::units::cmim_f {kit library temp_c {width_m ""} {length_m ""}} {
     variable cmim_width_m
     variable cmim_length_m
+    if {$width_m eq ""} {
+        set width_m $cmim_width_m
+        set length_m $cmim_length_m
+    }
     set dt [expr {$temp_c - [dict get $kit cmim_tnom]}]
-    set width_um  [expr {$cmim_width_m * 1e6}]
-    set length_um [expr {$cmim_length_m * 1e6}]
+    set width_um  [expr {$width_m * 1e6}]
+    set length_um [expr {$length_m * 1e6}]
     set plate_f [expr {[dict get $kit carea_$library] * $width_um * $length_um \
         + [dict get $kit cmim_cjsw] * 2.0 * ($width_um + $length_um)}]
     return [expr {$plate_f \
@@ -369,9 +374,12 @@ proc spaq::units::values {limits_file pdk_root} {
     dict for {name corner} [dict get $limits corners] {
         dict set corners $name rppd_ohm [rppd_ohm $kit [dict get $corner res] [dict get $corner temp_c]]
         dict set corners $name cmim_f [cmim_f $kit [dict get $corner cap] [dict get $corner temp_c]]
+        dict set corners $name cmim_rf_f [cmim_f $kit [dict get $corner cap] [dict get $corner temp_c] \
+            $spaq::units::cmim_rf_side_m $spaq::units::cmim_rf_side_m]
         dict set corners $name temp_c [dict get $corner temp_c]
         dict set corners $name res [dict get $corner res]
         dict set corners $name cap [dict get $corner cap]
+        dict set corners $name hbt [dict get $corner hbt]
     }
     if {![dict exists $corners typical]} {
         fail "$limits_file has no corner named typical"
@@ -381,10 +389,14 @@ proc spaq::units::values {limits_file pdk_root} {
         dict set corners $name rc_scale \
             [expr {[dict get $corner rppd_ohm] * [dict get $corner cmim_f] / $typical_rc}]
     }
-    if {![dict exists $limits minimum if_image_rejection]} {
-        fail "$limits_file has no lower limit of the row if_image_rejection"
+    foreach row {if_image_rejection rf_sequence_rejection lo_sequence_rejection} {
+        if {![dict exists $limits minimum $row]} {
+            fail "$limits_file has no lower limit of the row $row"
+        }
     }
     return [dict create kit [dict get $limits kit] models_dir $models_dir \
         parameters $kit corners $corners \
-        if_row_db [dict get $limits minimum if_image_rejection]]
+        if_row_db [dict get $limits minimum if_image_rejection] \
+        rf_row_db [dict get $limits minimum rf_sequence_rejection] \
+        lo_row_db [dict get $limits minimum lo_sequence_rejection]]
 }

@@ -108,4 +108,63 @@ test report-2.3 {a missing sizing fails} -body {
         [file join $cases report_ok]
 } -returnCodes error -match glob -result {sizing */none/sizing.tcl not found, run spaq generate first}
 
+# ------------------------------------------------------------------------------
+# Sign rule on measured phases
+# ------------------------------------------------------------------------------
+
+# A run folder with rf_ac and lo_ac logs. Each entry of changes is
+# {bench corner line}, a line that replaces the bench's figures there, or
+# {bench corner} alone to leave that log out.
+proc sign_run {name changes} {
+    global test_build
+    set folder [file join $test_build sign $name]
+    file delete -force $folder
+    foreach bench {rf_ac lo_ac} {
+        foreach corner {typical slow_hot fast_cold} {
+            set text "phase_qi_deg = 90.2\namplitude_error_max_db = 0.01\n"
+            set skip 0
+            foreach change $changes {
+                if {[lrange $change 0 1] eq [list $bench $corner]} {
+                    if {[llength $change] == 2} {
+                        set skip 1
+                    } else {
+                        set text "[lindex $change 2]\n"
+                    }
+                }
+            }
+            if {!$skip} {
+                write_text [file join $folder spec $bench $corner run.log] $text
+            }
+        }
+    }
+    return $folder
+}
+
+test report-3.1 {measured phases that hold the rule pass at every corner} -body {
+    lindex [spaq::report::check_sign [sign_run ok {}]] end
+} -result {check-sign: PASS, the measured RF and LO phases add the wanted signal and cancel the image at 3 corners}
+
+test report-3.2 {an LO whose Q lags I fails the rule} -body {
+    spaq::report::check_sign [sign_run reversed {{lo_ac slow_hot "phase_qi_deg = -89.8\namplitude_error_max_db = 0.0"}}]
+} -returnCodes error -match glob -result {check-sign: FAIL, slow_hot: wanted signal * dB from twice one product*}
+
+test report-3.3 {an amplitude error just inside and just past the 0.5 dB of the wanted signal} -body {
+    # (1 + g) / 2 = 10^(0.5 / 20) puts the limit at g = 0.974 dB
+    set inside [catch {spaq::report::check_sign [sign_run inside \
+        {{rf_ac typical "phase_qi_deg = 90.0\namplitude_error_max_db = 0.95"}}]}]
+    set past [catch {spaq::report::check_sign [sign_run past \
+        {{rf_ac typical "phase_qi_deg = 90.0\namplitude_error_max_db = 1.00"}}]}]
+    list $inside $past
+} -result {0 1}
+
+test report-3.4 {a missing log, a missing figure and a garbled figure fail} -body {
+    set results {}
+    foreach changes {{{lo_ac fast_cold}} {{rf_ac typical "phase_qi_deg = 90.0"}}
+                     {{rf_ac slow_hot "phase_qi_deg = ninety\namplitude_error_max_db = 0.0"}}} {
+        lappend results [catch {spaq::report::check_sign [sign_run bad $changes]} message]
+        lappend results [string match "check-sign: FAIL, *" $message]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
 cleanupTests

@@ -101,6 +101,10 @@ corner +rc_scale +irr_pred_db +\(with the wiring estimate, row 45\.0 dB\)
 typical +1\.000 +51\.91
 slow_hot +1\.206 +51\.97
 fast_cold +0\.821 +51\.91
+
+RF network, 2 stages, carrier 5\.2 GHz, swept 5\.125 to 5\.25 GHz, area \d+ um2
+.*
+Sign rule: wanted .* dB, image .* dB, LO crossed .* dB \(typical slow_hot fast_cold\)
 $} -result 0
 
 test spaq-2.2 {predict of a design that was not generated fails} -body {

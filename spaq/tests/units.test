@@ -46,7 +46,7 @@ proc hand_cmim {carea temp_c} {
 test units-1.1 {corners of the downconverter limits} -body {
     set limits [spaq::units::read_limits [file join $repo signoff downconverter.limits.toml]]
     list [dict get $limits kit] [dict get $limits corners]
-} -result {ihp-sg13g2 {typical {temp_c 27.0 res typ cap typ} slow_hot {temp_c 125.0 res wcs cap wcs} fast_cold {temp_c -40.0 res bcs cap bcs}}}
+} -result {ihp-sg13g2 {typical {temp_c 27.0 res typ cap typ hbt typ} slow_hot {temp_c 125.0 res wcs cap wcs hbt wcs} fast_cold {temp_c -40.0 res bcs cap bcs hbt bcs}}}
 
 test units-1.2 {a line that is not key = value fails} -body {
     spaq::units::read_limits [file join $cases limits_garbled.toml]

@@ -1,0 +1,275 @@
+# ==============================================================================
+# guard.test   Tests of the guard-ring check
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set guard_build [file join $test_build guard]
+file delete -force $guard_build
+
+set quad_mag     [file join $repo cells hbt_quad.mag]
+set quad_devices {xd1 xq1 xq3 xq4 xq2 xd2}
+
+# Run the command line in this process with its build folder under build/tests
+proc guard_main {args} {
+    global guard_build
+    set saved $spaq::build
+    set spaq::build $guard_build
+    try {
+        return [spaq::main [list check-guard {*}$args]]
+    } finally {
+        set spaq::build $saved
+    }
+}
+
+# Check one file with a stand-in for Magic, a shell line
+proc with_magic {line {seconds ""}} {
+    global quad_mag
+    set saved [list $spaq::guard::magic $spaq::guard::magic_seconds]
+    set spaq::guard::magic [list sh -c $line]
+    if {$seconds ne ""} {
+        set spaq::guard::magic_seconds $seconds
+    }
+    try {
+        return [guard_main $quad_mag]
+    } finally {
+        lassign $saved spaq::guard::magic spaq::guard::magic_seconds
+    }
+}
+
+# Shell line that prints the given guard lines as Magic would
+proc printed {lines} {
+    return [join [lmap line $lines {format {echo '%s'} $line}] {; }]
+}
+
+# Cell that places hbt_quad, read from the given folder
+proc wrapper {folder} {
+    set lines [list magic "tech ihp-sg13g2" "timestamp 1797983630" "use hbt_quad  x1 $folder" \
+        "timestamp 1797983630" "transform 1 0 0 0 1 0" "box -409 -407 3309 452" "<< end >>"]
+    return "[join $lines \n]\n"
+}
+
+# Facts of a cell for the judge: one device tie and ptap and contact boxes,
+# in units of 5 nm, so that the ring space is 108 units
+proc facts {tie taps contacts} {
+    dict create cell test scale 0.005 devices [list [list xq1 npn13G2 $tie]] \
+        taps $taps contacts $contacts
+}
+
+# Ring of width 80 with its inner edge the given space around the tie box
+proc ring {tie space} {
+    lassign $tie x1 y1 x2 y2
+    set a [expr {$x1 - $space}]
+    set b [expr {$y1 - $space}]
+    set c [expr {$x2 + $space}]
+    set d [expr {$y2 + $space}]
+    list [list [expr {$a - 80}] [expr {$b - 80}] $a [expr {$d + 80}]] \
+        [list $c [expr {$b - 80}] [expr {$c + 80}] [expr {$d + 80}]] \
+        [list $a [expr {$b - 80}] $c $b] [list $a $d $c [expr {$d + 80}]]
+}
+
+set tie {0 0 1000 1000}
+
+# ------------------------------------------------------------------------------
+# Drawn cell and faulty copies
+# ------------------------------------------------------------------------------
+
+test guard-1.1 {the drawn hbt_quad passes, one line per device in row order} -body {
+    guard_main $quad_mag
+} -output "[join [lmap device $quad_devices {format \
+    {hbt_quad %s (npn13G2): pass, closed ptap ring with contacts, 0.540 um from its substrate tie} $device}] \n]
+check-guard: PASS, 6 devices in 1 cell
+" -result 0
+
+test guard-1.2 {without a file the project's HBT cells are checked} -body {
+    guard_main
+} -match glob -output "*check-guard: PASS, 6 devices in 1 cell\n" -result 0
+
+test guard-1.3 {a ring with a gap of one grid step fails} -body {
+    guard_main [file join $cases hbt_quad_gap.mag]
+} -match glob -output {hbt_quad_gap xd1 (npn13G2): FAIL, the ptap around it is not a closed ring
+*check-guard: FAIL, 6 of 6 devices in 1 cell lack a closed ptap ring with contacts at 0.54 um
+} -result 1
+
+test guard-1.4 {a ring one grid step too close fails} -body {
+    guard_main [file join $cases hbt_quad_close.mag]
+} -match glob -output {hbt_quad_close xd1 (npn13G2): FAIL, ptap 0.535 um from its substrate tie, under the kit's 0.54 um
+*check-guard: FAIL, 6 of 6 devices*} -result 1
+
+test guard-1.5 {a ring without contacts fails} -body {
+    guard_main [file join $cases hbt_quad_nocont.mag]
+} -match glob -output {hbt_quad_nocont xd1 (npn13G2): FAIL, its ring has no contacts
+*check-guard: FAIL, 6 of 6 devices*} -result 1
+
+test guard-1.6 {a passing cell does not hide a failing one} -body {
+    guard_main $quad_mag [file join $cases hbt_quad_gap.mag]
+} -match glob -output "*check-guard: FAIL, 6 of 12 devices in 2 cells lack*" -result 1
+
+test guard-1.7 {Magic's scratch cell stays out of the working folder} -body {
+    guard_main $quad_mag
+    list [file exists guard_scratch.mag] [file exists [file join $repo guard_scratch.mag]]
+} -output "*" -match glob -result {0 0}
+
+# ------------------------------------------------------------------------------
+# Missing and garbled input
+# ------------------------------------------------------------------------------
+
+test guard-2.1 {a missing file fails} -body {
+    guard_main [file join $guard_build no_such.mag]
+} -match glob -output {*/no_such.mag: FAIL, not found
+check-guard: FAIL, 1 of 1 files could not be judged
+} -result 1
+
+test guard-2.2 {a cell that Magic reads with a format error fails} -body {
+    guard_main [file join $cases hbt_quad_garbled.mag]
+} -match glob -output {*hbt_quad_garbled.mag: FAIL, Magic: File hbt_quad_garbled contained format error
+check-guard: FAIL, 1 of 1 files could not be judged
+} -result 1
+
+test guard-2.3 {a file that is no Magic layout fails} -body {
+    guard_main [file join $cases layout_garbled.mag]
+} -match glob -output {*layout_garbled.mag: FAIL, not a Magic layout, its first line is not magic
+*} -result 1
+
+test guard-2.4 {a cell cut short fails} -body {
+    set file [file join $guard_build cut_short.mag]
+    write_text $file [string range [read_text $quad_mag] 0 1999]
+    guard_main $file
+} -match glob -output {*cut_short.mag: FAIL, cut short, its last line is not << end >>
+*} -result 1
+
+test guard-2.5 {a cell with no npn13G2 fails} -body {
+    guard_main [file join $repo cells unit_rppd.mag]
+} -match glob -output {*unit_rppd.mag: FAIL, no npn13G2 in cell unit_rppd
+*} -result 1
+
+test guard-2.6 {a cell whose subcell holds the devices fails} -body {
+    set file [file join $guard_build wrapper.mag]
+    write_text $file [wrapper [file join $repo cells]]
+    guard_main $file
+} -match glob -output {*wrapper.mag: FAIL, Magic: x1 (hbt_quad) holds an npn13G2; check that cell on its own
+*} -result 1
+
+test guard-2.7 {a subcell that Magic cannot read fails} -body {
+    set file [file join $guard_build lost.mag]
+    write_text $file [wrapper [file join $guard_build nowhere]]
+    guard_main $file
+} -match glob -output {*lost.mag: FAIL, Magic: File */nowhere/hbt_quad.mag couldn't be read
+*} -result 1
+
+test guard-2.8 {no PDK_ROOT fails} -setup {
+    set saved_pdk $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    guard_main $quad_mag
+} -cleanup {
+    set ::env(PDK_ROOT) $saved_pdk
+} -match glob -output {*hbt_quad.mag: FAIL, PDK_ROOT is not set
+*} -result 1
+
+# ------------------------------------------------------------------------------
+# Magic missing, crashing or not understood
+# ------------------------------------------------------------------------------
+
+test guard-3.1 {a missing Magic fails} -setup {
+    set saved_magic $spaq::guard::magic
+    set spaq::guard::magic no_such_magic_program
+} -body {
+    guard_main $quad_mag
+} -cleanup {
+    set spaq::guard::magic $saved_magic
+} -match glob -output {*hbt_quad.mag: FAIL, Magic (no_such_magic_program) not found on PATH
+*} -result 1
+
+test guard-3.2 {a crashing Magic fails} -body {
+    with_magic {kill -SEGV $$}
+} -match glob -output {*hbt_quad.mag: FAIL, Magic crashed (SIGSEGV)*} -result 1
+
+test guard-3.3 {a Magic that exits with an error fails} -body {
+    with_magic {echo 'guard: begin x'; exit 3}
+} -match glob -output {*hbt_quad.mag: FAIL, Magic exited with status 3*} -result 1
+
+test guard-3.4 {a Magic that hangs fails at its time limit} -body {
+    with_magic {sleep 10} 1
+} -match glob -output {*hbt_quad.mag: FAIL, Magic took over 1 s
+*} -result 1
+
+test guard-3.5 {a guard line that is not understood fails} -body {
+    with_magic [printed {{guard: begin x} {guard: cell c} {guard: scale 0.005}
+        {guard: device xq1 npn13G2 0 0 10} {guard: done 1 0 0}}]
+} -match glob -output {*FAIL, Magic output line 4 "guard: device xq1 npn13G2 0 0 10" not understood
+*} -result 1
+
+test guard-3.6 {Magic stopping before its done line fails} -body {
+    with_magic [printed {{guard: begin x} {guard: cell c} {guard: scale 0.005}
+        {guard: device xq1 npn13G2 0 0 10 10}}]
+} -match glob -output {*FAIL, Magic stopped before its done line*} -result 1
+
+test guard-3.7 {counts that differ from the lines fail} -body {
+    with_magic [printed {{guard: begin x} {guard: cell c} {guard: scale 0.005}
+        {guard: device xq1 npn13G2 0 0 10 10} {guard: done 2 0 0}}]
+} -match glob -output {*FAIL, Magic reported 2/0/0 devices, taps and contacts but printed 1/0/0
+*} -result 1
+
+test guard-3.8 {an error that Magic's side reports fails} -body {
+    with_magic [printed {{guard: begin x} {guard: error the cell was not read}}]
+} -match glob -output {*FAIL, Magic: the cell was not read
+*} -result 1
+
+test guard-3.9 {an error line of Magic's own fails} -body {
+    with_magic [printed {{guard: begin x} {File hbt_quad contained format error} {guard: cell c}
+        {guard: scale 0.005} {guard: done 0 0 0}}]
+} -match glob -output {*FAIL, Magic: File hbt_quad contained format error
+*} -result 1
+
+test guard-3.10 {a box with no area fails} -body {
+    with_magic [printed {{guard: begin x} {guard: cell c} {guard: scale 0.005}
+        {guard: device xq1 npn13G2 10 0 10 10} {guard: done 1 0 0}}]
+} -match glob -output {*FAIL, Magic output "guard: device xq1 npn13G2 10 0 10 10" is no box
+*} -result 1
+
+# ------------------------------------------------------------------------------
+# Ring geometry
+# ------------------------------------------------------------------------------
+
+test guard-4.1 {a ring at the ring space passes} -body {
+    lindex [spaq::guard::judge [facts $tie [ring $tie 108] {{-158 100 -142 900}}]] 0 2
+} -result {}
+
+test guard-4.2 {a ring one unit inside the ring space fails} -body {
+    lindex [spaq::guard::judge [facts $tie [ring $tie 107] {{-157 100 -141 900}}]] 0 2
+} -result {{ptap 0.535 um from its substrate tie, under the kit's 0.54 um}}
+
+test guard-4.3 {a ring open by one unit at a corner fails} -body {
+    set taps [ring $tie 108]
+    lset taps 3 0 [expr {[lindex $taps 3 0] + 1}]
+    lset taps 0 3 [expr {[lindex $taps 0 3] - 80}]
+    lindex [spaq::guard::judge [facts $tie $taps {{-158 100 -142 900}}]] 0 2
+} -result {{the ptap around it is not a closed ring}}
+
+test guard-4.4 {a contact on ptap apart from the ring does not count} -body {
+    lindex [spaq::guard::judge [facts $tie [ring $tie 108] {{-1000 100 -900 900}}]] 0 2
+} -result {{its ring has no contacts}}
+
+test guard-4.5 {a corner of the ring inside the ring space fails} -body {
+    lindex [spaq::guard::judge [facts $tie [concat [ring $tie 108] {{1050 1050 1100 1100}}] \
+        {{-158 100 -142 900}}]] 0 2
+} -result {{ptap 0.354 um from its substrate tie, under the kit's 0.54 um}}
+
+test guard-4.6 {ptap over the substrate tie fails} -body {
+    lindex [spaq::guard::judge [facts $tie [concat [ring $tie 108] [list $tie]] \
+        {{-158 100 -142 900}}]] 0 2
+} -result {{ptap covers its substrate tie} {ptap 0.000 um from its substrate tie, under the kit's 0.54 um}}
+
+test guard-4.7 {a device outside the ring fails} -body {
+    set result [spaq::guard::judge [dict create cell test scale 0.005 \
+        devices [list [list xq1 npn13G2 $tie] [list xq2 npn13G2 {3000 0 4000 1000}]] \
+        taps [ring $tie 108] contacts {{-158 100 -142 900}}]]
+    lmap device $result {lindex $device 2}
+} -result {{} {{the ptap around it is not a closed ring}}}
+
+test guard-4.8 {no ptap at all fails} -body {
+    lindex [spaq::guard::judge [facts $tie {} {}]] 0 2
+} -result {{no ptap ring in the cell}}
+
+cleanupTests

@@ -15,8 +15,8 @@ Two commands are used on a fresh machine, from the project's root.
 
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | Generates designs/reference.tcl into build/reference/, tiles its layout, writes its GDS there and prints Spaq's predictions |
-| `make test` | Runs the tcltest suite, then `signoff run` whole on each configuration in signoff/ |
+| `make`      | Generates designs/reference.tcl into build/reference/, tiles its IF filter and its RF and LO networks, writes their GDS there and prints Spaq's predictions |
+| `make test` | Runs the tcltest suite, then `signoff run` whole on each configuration in signoff/, then `bin/spaq check-sign` on that run |
 
 `make DESIGN=NAME` takes another design point from designs/ or
 tests/cases/. The layout step stops when Magic could not read a leaf cell or
@@ -27,6 +27,16 @@ prediction beside the figure of the last sign-off run, from
 build/signoff/downconverter unless a run folder is given (a design point
 signed off with `signoff run signoff/downconverter.toml -D design=NAME
 --out build/signoff/point_NAME`, say).
+
+Two layout checks of the project stand beside `signoff`. `bin/spaq
+check-guard [MAG_FILE ...]` reads each HBT cell in Magic and fails unless a
+closed ptap ring with contacts encloses every npn13G2 at the kit's spacing
+(`make check-guard`). `bin/spaq check-sign [RUN_FOLDER]` multiplies the phases
+of Q against I that rf_ac and lo_ac printed in a sign-off run by the table of
+the complex mixer, and fails unless the wanted signal adds within 0.5 dB of
+twice one product and the image lies 40 dB below it at every corner. Sizing
+runs ngspice once per corner for the multiplier's base load
+(build/NAME/bases/).
 
 ## 2. Tools
 
@@ -60,6 +70,7 @@ The folders of the project are given below.
 | cells/          | Magic leaf cells, their schematics and the script that drew them |
 | signoff/        | sign-off configurations, the locked limits and pending    |
 | tests/cases/    | test inputs written by the project                        |
+| tests/faults/   | planted faults, one patch each                            |
 | doc/            | datasheet notes, the design review table and measurements |
 | build/          | everything generated; not committed                       |
 
