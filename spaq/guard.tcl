@@ -39,8 +39,11 @@ proc spaq::guard::fail {message} {
 # A .mag file that Magic could take for a cell: readable, with its magic
 # header and its end line
 proc spaq::guard::readable {file} {
-    if {![file isfile $file] || ![file readable $file]} {
+    if {![file isfile $file]} {
         fail "not found"
+    }
+    if {![file readable $file]} {
+        fail "not readable"
     }
     set text [spaq::read_text $file layout {SPAQ GUARD}]
     set lines [split [string trimright $text] \n]

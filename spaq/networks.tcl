@@ -522,25 +522,12 @@ proc spaq::networks::place_poles {carrier_hz stages spread} {
 # Parallel units and cap count of one stage whose RC, with the wiring in
 # series with its resistor, lies nearest its pole; fewer units on a tie
 proc spaq::networks::snap_stage {pole_hz unit_ohm unit_f wire_ohm} {
-    variable cap_counts
-    variable parallel_max
-    set best {}
-    foreach caps $cap_counts {
-        for {set p 1} {$p <= $parallel_max} {incr p} {
-            set rc [expr {($unit_ohm / $p + $wire_ohm) * $caps * $unit_f}]
-            set error [expr {abs(2.0 * acos(-1) * $pole_hz * $rc - 1.0)}]
-            set units [expr {$caps + $p}]
-            if {$best eq "" || $error < [lindex $best 0] - 1e-9
-                    || (abs($error - [lindex $best 0]) <= 1e-9 && $units < [lindex $best 3])} {
-                set best [list $error $p $caps $units]
-            }
-        }
-    }
-    return [lrange $best 1 2]
+    return [lindex [stage_options $pole_hz $unit_ohm $unit_f $wire_ohm] 0]
 }
 
 # Choices of one stage, {parallel caps}, whose RC with the wiring in series
-# lies within 15 percent of the pole, the four nearest
+# lies within 15 percent of the pole, the four nearest, fewer units first on
+# a tie
 proc spaq::networks::stage_options {pole_hz unit_ohm unit_f wire_ohm} {
     variable cap_counts
     variable parallel_max
@@ -550,7 +537,7 @@ proc spaq::networks::stage_options {pole_hz unit_ohm unit_f wire_ohm} {
             set rc [expr {($unit_ohm / $p + $wire_ohm) * $caps * $unit_f}]
             set error [expr {2.0 * acos(-1) * $pole_hz * $rc - 1.0}]
             if {abs($error) <= 0.15} {
-                lappend options [list [expr {abs($error)}] $p $caps]
+                lappend options [list [format %.9f [expr {abs($error)}]] [expr {$p + $caps}] $p $caps]
             }
         }
     }
@@ -558,7 +545,8 @@ proc spaq::networks::stage_options {pole_hz unit_ohm unit_f wire_ohm} {
         fail [format "no rppd and unit_cmim_rf choice comes within 15 percent of a %.4g GHz pole" \
             [expr {$pole_hz / 1e9}]]
     }
-    return [lmap option [lrange [lsort -real -index 0 $options] 0 3] {lrange $option 1 2}]
+    set options [lsort -real -index 0 [lsort -integer -index 1 $options]]
+    return [lmap option [lrange $options 0 3] {lrange $option 2 3}]
 }
 
 # Every combination of one choice per stage

@@ -126,8 +126,8 @@ proc spaq::polyphase::checked_shunts {stages shunts} {
 }
 
 # Couplings as {{stage k} {stage k} farad}, or an error naming the first
-# bad entry
-proc spaq::polyphase::checked_couplings {stages couplings} {
+# bad entry. With one_net, both ends may lie on one net.
+proc spaq::polyphase::checked_couplings {stages couplings {one_net 0}} {
     if {[catch {llength $couplings}]} {
         error "couplings \"$couplings\" are not a list"
     }
@@ -141,7 +141,7 @@ proc spaq::polyphase::checked_couplings {stages couplings} {
         set first [checked_node $stages $first $label]
         set second [checked_node $stages $second $label]
         set net [node_net $stages {*}$first]
-        if {$net eq [node_net $stages {*}$second]} {
+        if {!$one_net && $net eq [node_net $stages {*}$second]} {
             error "$label: both ends are $net"
         }
         lappend checked [list $first $second [checked_farad $farad $label]]
@@ -276,6 +276,39 @@ proc spaq::polyphase::solve {matrix columns} {
     return $solutions
 }
 
+# Nodal matrix and right-hand sides of elements {node node g b}. A node is
+# an unknown's index, "ground" or {fixed label}, where sources gives each
+# label its voltage in every right-hand side as a list of {re im}.
+proc spaq::polyphase::stamp {count elements sources} {
+    set matrix [lrepeat $count [lrepeat $count {0.0 0.0}]]
+    set width [llength [lindex [dict values $sources] 0]]
+    set columns [lrepeat $width [lrepeat $count {0.0 0.0}]]
+    foreach element $elements {
+        lassign $element first second g b
+        foreach {here there} [list $first $second $second $first] {
+            if {![string is integer -strict $here]} {
+                continue
+            }
+            lassign [lindex $matrix $here $here] re im
+            lset matrix $here $here [list [expr {$re + $g}] [expr {$im + $b}]]
+            if {[string is integer -strict $there]} {
+                lassign [lindex $matrix $here $there] re im
+                lset matrix $here $there [list [expr {$re - $g}] [expr {$im - $b}]]
+            } elseif {[lindex $there 0] eq "fixed"} {
+                set c 0
+                foreach voltage [dict get $sources [lindex $there 1]] {
+                    lassign $voltage vr vi
+                    lassign [lindex $columns $c $here] re im
+                    lset columns $c $here [list [expr {$re + $g * $vr - $b * $vi}] \
+                                               [expr {$im + $g * $vi + $b * $vr}]]
+                    incr c
+                }
+            }
+        }
+    }
+    return [list $matrix $columns]
+}
+
 # ------------------------------------------------------------------------------
 # Nodal analysis of the four-phase network
 # ------------------------------------------------------------------------------
@@ -323,13 +356,6 @@ proc spaq::polyphase::response {network frequency_hz} {
     incr count 2
     foreach k {0 1 2 3} node [list $out_p $out_p $out_n $out_n] {
         dict set nodes $stages $k $node
-    }
-
-    # Empty system
-    set matrix [lrepeat $count [lrepeat $count {0.0 0.0}]]
-    set rhs [dict create]
-    foreach sequence {wanted image} {
-        dict set rhs $sequence [lrepeat $count {0.0 0.0}]
     }
 
     # Elements
@@ -385,34 +411,16 @@ proc spaq::polyphase::response {network frequency_hz} {
             0.0 [expr {$w * $farad}]]
     }
 
-    # Stamps
-    foreach element $elements {
-        lassign $element first second g b
-        foreach {here there} [list $first $second $second $first] {
-            if {![string is integer -strict $here]} {
-                continue
-            }
-            lassign [lindex $matrix $here $here] re im
-            lset matrix $here $here [list [expr {$re + $g}] [expr {$im + $b}]]
-            if {[string is integer -strict $there]} {
-                lassign [lindex $matrix $here $there] re im
-                lset matrix $here $there [list [expr {$re - $g}] [expr {$im - $b}]]
-            } elseif {[lindex $there 0] eq "fixed"} {
-                foreach sequence {wanted image} {
-                    lassign [source_voltage $sequence [lindex $there 1]] vr vi
-                    set column [dict get $rhs $sequence]
-                    lassign [lindex $column $here] re im
-                    lset column $here [list [expr {$re + $g * $vr - $b * $vi}] \
-                                            [expr {$im + $g * $vi + $b * $vr}]]
-                    dict set rhs $sequence $column
-                }
-            }
-        }
+    # Stamps, with each fixed source k driven by its wanted and image voltage
+    set sources [dict create]
+    for {set k 0} {$k < 4} {incr k} {
+        dict set sources $k [list [source_voltage wanted $k] [source_voltage image $k]]
     }
+    lassign [stamp $count $elements $sources] matrix columns
 
     # Solution
     set result {}
-    foreach x [solve $matrix [list [dict get $rhs wanted] [dict get $rhs image]]] {
+    foreach x [solve $matrix $columns] {
         lassign [lindex $x $out_p] p_re p_im
         lassign [lindex $x $out_n] n_re n_im
         lappend result [list [expr {$p_re - $n_re}] [expr {$p_im - $n_im}]]

@@ -199,7 +199,7 @@ proc spaq::quadrature::outputs {network frequency_hz} {
         lassign $entry node farad
         lappend elements [list [dict get $nodes {*}$node] ground 0.0 [expr {$w * $farad}]]
     }
-    foreach entry [checked_couplings $stages $couplings] {
+    foreach entry [spaq::polyphase::checked_couplings $stages $couplings 1] {
         lassign $entry first second farad
         set a [dict get $nodes {*}$first]
         set b [dict get $nodes {*}$second]
@@ -209,52 +209,14 @@ proc spaq::quadrature::outputs {network frequency_hz} {
     }
 
     # Stamps
-    set matrix [lrepeat $count [lrepeat $count {0.0 0.0}]]
-    set rhs [lrepeat $count {0.0 0.0}]
-    set drive [dict create p 0.5 n -0.5]
-    foreach element $elements {
-        lassign $element first second g b
-        foreach {here there} [list $first $second $second $first] {
-            if {![string is integer -strict $here]} {
-                continue
-            }
-            lassign [lindex $matrix $here $here] re im
-            lset matrix $here $here [list [expr {$re + $g}] [expr {$im + $b}]]
-            if {[string is integer -strict $there]} {
-                lassign [lindex $matrix $here $there] re im
-                lset matrix $here $there [list [expr {$re - $g}] [expr {$im - $b}]]
-            } elseif {[lindex $there 0] eq "fixed"} {
-                set v [dict get $drive [lindex $there 1]]
-                lassign [lindex $rhs $here] re im
-                lset rhs $here [list [expr {$re + $g * $v}] [expr {$im + $b * $v}]]
-            }
-        }
-    }
-    set x [lindex [spaq::polyphase::solve $matrix [list $rhs]] 0]
+    lassign [spaq::polyphase::stamp $count $elements \
+        [dict create p {{0.5 0.0}} n {{-0.5 0.0}}]] matrix columns
+    set x [lindex [spaq::polyphase::solve $matrix $columns] 0]
     set result {}
     for {set k 0} {$k < 4} {incr k} {
         lappend result [lindex $x [dict get $nodes $stages $k]]
     }
     return $result
-}
-
-# Couplings as {{stage k} {stage k} farad}; both ends may lie on one input net
-proc spaq::quadrature::checked_couplings {stages couplings} {
-    if {[catch {llength $couplings}]} {
-        error "couplings \"$couplings\" are not a list"
-    }
-    set checked {}
-    foreach entry $couplings {
-        if {[catch {llength $entry} words] || $words != 3} {
-            error "coupling \"$entry\" is not {node node farad}"
-        }
-        lassign $entry first second farad
-        set label "coupling \"$entry\""
-        lappend checked [list [spaq::polyphase::checked_node $stages $first $label] \
-            [spaq::polyphase::checked_node $stages $second $label] \
-            [spaq::polyphase::checked_farad $farad $label]]
-    }
-    return $checked
 }
 
 # Differential I and Q, {vi vq}

@@ -157,7 +157,16 @@ test guard-2.7 {a subcell that Magic cannot read fails} -body {
 } -match glob -output {*lost.mag: FAIL, Magic: File */nowhere/hbt_quad.mag couldn't be read
 *} -result 1
 
-test guard-2.8 {no PDK_ROOT fails} -setup {
+test guard-2.8 {npn paint drawn in the cell itself fails} -body {
+    set file [file join $guard_build npn_paint.mag]
+    write_text $file [string map {"<< psubdiff >>" "<< pbase >>\nrect 0 0 100 100\n<< psubdiff >>"} \
+        [read_text $quad_mag]]
+    guard_main $file
+} -match glob -output {*npn_paint.mag: FAIL, Magic: npn_paint holds npn paint of its own;\
+    only the kit's npn13G2 cell is judged
+*} -result 1
+
+test guard-2.9 {no PDK_ROOT fails} -setup {
     set saved_pdk $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
 } -body {
