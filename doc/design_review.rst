@@ -24,9 +24,10 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - critical
      - IF I = II + QQ and IF Q = QI - IQ (RF times the conjugate of LO), one
        phase order for every network, the crossing of mix_iq derived by Spaq.
-     - tcltests quadrature-3.1 to 3.7 on the solver's phases, and the sizing
-       of the reference networks (sign_wanted_db and sign_image_db of
-       sizing.tcl: within 0.11 dB and below -85 dB at every corner).
+     - tcltests quadrature-3.1 to 3.7 on the solver's phases and
+       networks-4.1 on the sized reference networks (sign_wanted_db and
+       sign_image_db of sizing.tcl: within 0.11 dB and below -85 dB at every
+       corner).
        `spaq check-sign` applies the rule to the phases that rf_ac and lo_ac
        print in run J of doc/measurements.rst, with tcltests report-3.1 to
        3.4. The schematic conversion bench comes with the mixer.
@@ -45,8 +46,8 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - major
      - The fault entries stand, and their patch comments state the true
        mechanism.
-     - tcltest quadrature-3.2 and sign_crossed_gain_db of the reference
-       sizing: with LO I and Q crossed, both bands fall by 43 dB or more and
+     - tcltests quadrature-3.2 and networks-4.1, and sign_crossed_gain_db
+       of the reference sizing: with LO I and Q crossed, both bands fall by 43 dB or more and
        the image rejection lies within 1 dB of 0 dB. The lo_iq_crossed_irr
        fault comes with the top layout.
    * - R4

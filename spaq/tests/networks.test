@@ -135,4 +135,19 @@ test networks-3.3 {one stage cannot hold the row, and sizing names each corner} 
     sized rf $design
 } -returnCodes error -match glob -result {the rf network keeps under 35.0 dB of sequence rejection (row 33.0 dB and 2.0 dB margin): typical *, slow_hot *, fast_cold *}
 
+# Review findings R1 and R3 on the networks as sized
+test networks-4.1 {the sized networks hold the sign rule, and crossing LO I and Q cancels both bands} -body {
+    set sizing [dict merge [sized rf] [sized lo]]
+    set rule [spaq::networks::sign_rule $sizing $reference]
+    set results {}
+    foreach corner {typical slow_hot fast_cold} {
+        set figures [dict get $rule $corner]
+        lappend results [expr {abs([dict get $figures wanted_db]) <= 0.5}] \
+            [expr {[dict get $figures image_db] <= -40}] \
+            [expr {[dict get $figures crossed_gain_db] <= -40}] \
+            [expr {[tcl::mathfunc::max {*}[lmap v [dict get $figures crossed_irr_db] {expr {abs($v)}}]] <= 10}]
+    }
+    lsort -unique $results
+} -result 1
+
 cleanupTests
