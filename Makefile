@@ -12,6 +12,7 @@ MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS    := signoff/downconverter.toml
 LEAVES     := unit_rppd unit_cmim unit_cmim_rf hbt_quad
 NETWORKS   := rf_polyphase lo_polyphase
+BLOCKS     := if_polyphase $(NETWORKS)
 SPAQ       := $(wildcard spaq/*.tcl)
 
 .PHONY: all generate cells layout predict test unit check-guard sim clean
@@ -42,7 +43,7 @@ build/cells/%.gds: cells/%.mag spaq/write_gds.tcl spaq/extblock.py
 	GDS_CELL=$* GDS_PATH=cells GDS_FILE=$@ $(MAGIC) spaq/write_gds.tcl < /dev/null > build/cells/$*.log 2>&1
 	$(PYTHON_EXE) spaq/extblock.py $@
 
-layout: cells $(BUILD)/gds/if_polyphase.gds $(NETWORKS:%=$(BUILD)/gds/%.gds)
+layout: cells $(BLOCKS:%=$(BUILD)/gds/%.gds)
 
 # Magic saves the filter even when a child cell could not be read, so its
 # log and the units of the .mag are checked against the sizing. Its input is
@@ -53,17 +54,6 @@ $(BUILD)/layout/if_polyphase.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag) sp
 		|| { tail -20 $(BUILD)/layout/if_polyphase.log; rm -f $@; exit 1; }
 	$(TCLSH) spaq/spaq.tcl check-layout $(DESIGN) || { rm -f $@; exit 1; }
 
-$(BUILD)/gds/if_polyphase.gds: $(BUILD)/layout/if_polyphase.mag spaq/write_gds.tcl spaq/extblock.py
-	@mkdir -p $(BUILD)/gds
-	rm -f $@
-	GDS_CELL=if_polyphase GDS_PATH=$(BUILD)/layout:cells GDS_FILE=$@ \
-		$(MAGIC) spaq/write_gds.tcl < /dev/null > $(BUILD)/gds/if_polyphase.log 2>&1
-	@if grep -m 5 -e "couldn't be read" -e "format error" $(BUILD)/gds/if_polyphase.log; then \
-		echo "$(BUILD)/gds/if_polyphase.log: Magic could not read a cell of if_polyphase"; \
-		rm -f $@; exit 1; \
-	fi
-	$(PYTHON_EXE) spaq/extblock.py $@
-
 # RF and LO networks, from the scripts that generate writes beside the filter's
 $(NETWORKS:%=$(BUILD)/layout/%.mag): $(BUILD)/layout/%.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag)
 	rm -f $@
@@ -73,7 +63,8 @@ $(NETWORKS:%=$(BUILD)/layout/%.mag): $(BUILD)/layout/%.mag: $(BUILD)/sizing.tcl 
 		echo "$(BUILD)/layout/$*.log: Magic could not tile $*"; rm -f $@; exit 1; \
 	fi
 
-$(NETWORKS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(BUILD)/layout/%.mag spaq/write_gds.tcl spaq/extblock.py
+# GDS of the filter and the networks
+$(BLOCKS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(BUILD)/layout/%.mag spaq/write_gds.tcl spaq/extblock.py
 	@mkdir -p $(BUILD)/gds
 	rm -f $@
 	GDS_CELL=$* GDS_PATH=$(BUILD)/layout:cells GDS_FILE=$@ \

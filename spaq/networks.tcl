@@ -94,11 +94,7 @@ proc spaq::networks::tracks {nets} {
 proc spaq::networks::channel_height {nets} {
     variable margin_um
     variable space_um
-    set height [expr {2.0 * $margin_um - $space_um}]
-    foreach {net width} [tracks $nets] {
-        set height [expr {$height + $width + $space_um}]
-    }
-    return $height
+    return [spaq::tiling::stack_height [tracks $nets] $margin_um $space_um]
 }
 
 # Draws a channel from its bottom edge; returns net -> list of {y1 y2},

@@ -85,6 +85,19 @@ proc spaq::report::cell {value} {
     return [format %.2f $value]
 }
 
+# Predicted beside measured at each corner, with their difference
+proc spaq::report::comparison {predicted measured} {
+    variable corners
+    set lines [list [format "%-10s %14s %13s %15s" corner predicted_db measured_db difference_db]]
+    foreach corner $corners prediction $predicted {
+        set value [dict get $measured $corner]
+        set difference [expr {$value eq "missing" ? "missing" : $value - $prediction}]
+        lappend lines [format "%-10s %14s %13s %15s" $corner [cell $prediction] \
+            [cell $value] [cell $difference]]
+    }
+    return $lines
+}
+
 # Lines of the report of one design
 proc spaq::report::lines {name sizing_file run_dir} {
     variable corners
@@ -98,30 +111,14 @@ proc spaq::report::lines {name sizing_file run_dir} {
     set measured [measured $run_dir $row]
 
     set lines [list "IF image rejection of $name ($figure, row $row), predicted with the wiring estimate"]
-    lappend lines [format "%-10s %14s %13s %15s" corner predicted_db measured_db difference_db]
-    foreach corner $corners prediction $predicted {
-        set value [dict get $measured $corner]
-        if {$value eq "missing"} {
-            set difference missing
-        } else {
-            set difference [expr {$value - $prediction}]
-        }
-        lappend lines [format "%-10s %14s %13s %15s" $corner [cell $prediction] \
-            [cell $value] [cell $difference]]
-    }
+    lappend lines {*}[comparison $predicted $measured]
     if {[dict exists $sizing rf_seq_pred_db]} {
         foreach kind {rf lo} title {RF LO} {
             set rows [dict create rf rf_sequence_rejection lo lo_sequence_rejection]
             set row [dict get $rows $kind]
             set seen [measured $run_dir $row]
             lappend lines "" "$title sequence rejection of $name (${kind}_ac.seq_rej_min_db, row $row), predicted with the wiring estimate and base load"
-            lappend lines [format "%-10s %14s %13s %15s" corner predicted_db measured_db difference_db]
-            foreach corner $corners prediction [dict get $sizing ${kind}_seq_pred_db] {
-                set value [dict get $seen $corner]
-                set difference [expr {$value eq "missing" ? "missing" : $value - $prediction}]
-                lappend lines [format "%-10s %14s %13s %15s" $corner [cell $prediction] \
-                    [cell $value] [cell $difference]]
-            }
+            lappend lines {*}[comparison [dict get $sizing ${kind}_seq_pred_db] $seen]
         }
         lappend lines "" "Sign rule on the phases that rf_ac and lo_ac printed (dB against twice one product)"
         lappend lines [format "%-10s %11s %11s  %s" corner wanted_db image_db result]

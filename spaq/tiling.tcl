@@ -193,9 +193,15 @@ proc spaq::tiling::tracks {buses} {
 proc spaq::tiling::channel_height {buses} {
     variable channel_margin_um
     variable track_space_um
-    set height [expr {2 * $channel_margin_um - $track_space_um}]
-    foreach {net width} [tracks $buses] {
-        set height [expr {$height + $width + $track_space_um}]
+    return [stack_height [tracks $buses] $channel_margin_um $track_space_um]
+}
+
+# Height of tracks {net width ...} with a margin at each end and a space
+# between neighbours
+proc spaq::tiling::stack_height {tracks margin_um space_um} {
+    set height [expr {2 * $margin_um - $space_um}]
+    foreach {net width} $tracks {
+        set height [expr {$height + $width + $space_um}]
     }
     return $height
 }
