@@ -10,9 +10,10 @@ TCLSH      := tclsh
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS    := signoff/downconverter.toml
-LEAVES     := unit_rppd unit_cmim unit_cmim_rf hbt_quad
+LEAVES     := unit_rppd unit_cmim unit_cmim_rf hbt_quad hbt_pair emitter_follower hv_mirror
 NETWORKS   := rf_polyphase lo_polyphase
-BLOCKS     := if_polyphase $(NETWORKS)
+MIXER      := multiplier bias
+BLOCKS     := if_polyphase $(NETWORKS) $(MIXER)
 SPAQ       := $(wildcard spaq/*.tcl)
 
 .PHONY: all generate cells layout predict test unit check-guard sim clean
@@ -63,7 +64,17 @@ $(NETWORKS:%=$(BUILD)/layout/%.mag): $(BUILD)/layout/%.mag: $(BUILD)/sizing.tcl 
 		echo "$(BUILD)/layout/$*.log: Magic could not tile $*"; rm -f $@; exit 1; \
 	fi
 
-# GDS of the filter and the networks
+# Multiplier and bias. Magic's log names hv_mirror, so an error is matched
+# with its first letter.
+$(MIXER:%=$(BUILD)/layout/%.mag): $(BUILD)/layout/%.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag)
+	rm -f $@
+	(cd $(BUILD)/layout && $(MAGIC) $*.tcl < /dev/null > $*.log 2>&1) \
+		|| { tail -20 $(BUILD)/layout/$*.log; rm -f $@; exit 1; }
+	@if grep -m 5 -e "couldn't be read" -e "[Ee]rror" $(BUILD)/layout/$*.log; then \
+		echo "$(BUILD)/layout/$*.log: Magic could not tile $*"; rm -f $@; exit 1; \
+	fi
+
+# GDS of the filter, the networks, the multiplier and the bias
 $(BLOCKS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(BUILD)/layout/%.mag spaq/write_gds.tcl spaq/extblock.py
 	@mkdir -p $(BUILD)/gds
 	rm -f $@

@@ -56,14 +56,16 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - major
      - One 600 ohm value in both budgets and an rppd collector resistor of
        about 0.35 V for the first buffers.
-     - Not yet run: the headroom solver's tcltest and the supply bench come
-       with the multiplier.
+     - tcltests headroom-3.1 and 3.4 and the supply bench on the schematic
+       (run L). The sized design does not reach 1.6 V without the resistor
+       (finding F11).
    * - R5
      - With the LO common mode referred to ground, the LO quad's Vce reached
        about 1.61 V at slow_hot.
      - major
      - The LO common mode is taken from vdd through a replica of the load drop.
-     - Not yet run: the supply bench at slow_hot comes with the multiplier.
+     - tcltest headroom-3.5 and the supply bench on the schematic at
+       slow_hot (run L, 1.086 V; finding F12).
    * - R6
      - A halved IF resistor fails the filter's row only when it sits in stage 1
        or 2, because a late error acts on an image already removed.
@@ -81,7 +83,8 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - major
      - The fault sits on the tail mirror's common reference device, at one
        third of its width, so all four tails triple.
-     - Not yet run: the faulted-sizing tcltest comes with the bias network.
+     - tcltest multiplier-3.1 on the faulted sizing (finding F15). The
+       fault entry comes with the top layout.
    * - R8
      - A compression ladder that stops below P1dB prints no figure and fails a
        compliant design; interpolation in dB erred by 3 dB.
@@ -291,3 +294,77 @@ doc/measurements.rst.
      - Runs A and C of doc/measurements.rst: 2.7 s per corner with KLU
        against 144.5 s without, with the same figures.
 
+
+5. Findings of the multiplier's design
+======================================
+
+The findings below came from sizing the multiplier, the bias and the
+headroom, and from the review's cases R4, R5 and R7 run on the sized
+design. The runs are those of doc/measurements.rst, section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Finding
+     - Cover
+   * - F9
+     - The gain budget does not close at the plan's operating point. The
+       networks, with their wiring estimate, give 0.36 of the available
+       voltage across each pair's bases and 0.11 V of LO across each quad,
+       which converts with 0.53 instead of 2/pi. With 1.2 mA tails and
+       100 ohm of degeneration the estimate reads -4.5 dB at typical and
+       -6.4 dB at slow_hot, under the -3 dB row. IIP3 is not binding: the
+       undegenerated pair's estimate is 0.8 dBm at its lowest, against the
+       -9 dBm that the target and its margin ask.
+     - Step 4 takes the degeneration from none upwards and the gain at the
+       worst corner. The reference takes no degeneration and 11 units
+       (1.04 mA) per tail, with 0.34 dB of estimated gain at slow_hot.
+       tcltests multiplier-2.1 to 2.5.
+   * - F10
+     - The plan's Vce corners assumed a Vbe-referenced bias, under which
+       every rppd drop follows the corner. The reference current is taken
+       as vdd less one hv_mirror's Vgs across an rppd string instead, so
+       every drop stays within 2 percent over the corners and only Vbe
+       moves the levels. It needs no start-up circuit and no PMOS device,
+       and follows the supply by about 1.4 times its relative change.
+     - Run L (section 7.3 of doc/measurements.rst). The supply's effect is
+       left to the crossing study at 3.135 V.
+   * - F11
+     - R4 does not arise as the review predicted. Without its collector
+       resistor the first buffer reaches 1.499 V at fast_cold, not
+       1.65 V, because the load's drop does not grow at that corner
+       (F10). The resistor of 5 x 3 units keeps the buffer at 1.095 V.
+     - tcltest headroom-3.1 and 3.4 (solver against an ngspice operating
+       point within 10 mV). The review's bound of 1.6 V without the
+       resistor is listed as a miss (headroom-3.2), and so is the 1.5 V
+       window (headroom-3.7).
+   * - F12
+     - The LO quad's Vce at slow_hot is 1.086 V with the replica, below
+       the plan's range of 1.15 to 1.40 V but inside the window. With the
+       LO common mode held at its typical level instead, it would read
+       1.186 V.
+     - tcltest headroom-3.5; run L.
+   * - F13
+     - The kit's npn13G2 cell is the Nx 1 device, so the pair's Nx 2 is two
+       devices in parallel on each side. A quad device carries 0.26 mA at
+       balance and the whole side current, 0.52 mA, at the LO's peaks.
+     - hbt_pair and the multiplier's LVS in run L. The 0.5 mA bound of
+       step 5 is applied at balance.
+   * - F14
+     - The estimate of one multiplier's gain is 1.6 dB above an ngspice
+       transient of the generated cell at typical, and the networks'
+       wiring estimate takes 3.8 dB of the extracted RF network's 5.5 dB
+       loss. Both shrink the 3 dB margin of step 4 on the extracted top.
+     - Run M and tcltest multiplier-5.1 (within 2 dB); the 1 dB agreement
+       is listed as a miss (multiplier-5.2). The conversion bench on the
+       extracted top settles the gain row.
+   * - F15
+     - R7's fault on the reference device cannot be solved by the operating
+       point, because the tails and the followers leave their active
+       regions. Spaq adds the faulted current by the mirror ratios instead:
+       21.2, 18.9 and 23.7 mA at typical, slow_hot and fast_cold.
+     - tcltest multiplier-3.1 (at least 14 mA at every corner) and
+       multiplier-3.3 (the mirror-ratio sum within 3 percent of the
+       operating point on the unfaulted design).

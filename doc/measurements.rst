@@ -487,3 +487,228 @@ pole.
 hbt_quad is signed off with parasitics = "c". Magic's resistance extraction
 writes no resistor for the cell, whose wires are the kit's npn13G2 cells
 and the guard ring. The cell takes 322 um2 and 16.6 fF of wiring in run J.
+
+7. Multiplier, bias and headroom
+================================
+
+7.1 Design
+----------
+
+Spaq sizes the multiplier after the networks, in the steps below.
+
+1. The tail current and the degeneration are chosen for the gain and IIP3
+   targets of the design point with 3 dB of margin each, at the worst of the
+   three corners. The degeneration is the smallest that meets the IIP3
+   target, from none up to one unit_rppd, and the tail is the smallest
+   whole number of hv_mirror units (0.1 mA each) that then meets the gain.
+2. The RF pair takes two npn13G2 per side, because the kit's cell is the
+   Nx 1 device. No device carries more than 0.5 mA at balance.
+3. The bias network is sized for the unit current (section 7.2).
+4. Every level, current and Vce is solved at each corner from the kit's
+   Vbe and hv_mirror tables, which ngspice writes at generation
+   (build/NAME/devices/), and from the rppd unit of each corner.
+
+The networks' base load is characterised again at the multiplier's
+operating point (0.52 mA per pair side, no degeneration, at typical) and
+the networks sized again with it, until the tail and the degeneration
+repeat. The reference's networks come out with the same units as in
+section 6. The reference design takes the figures below, as `make` writes
+them to build/reference/sizing.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+   * - Tail of each multiplier
+     - 11 hv_mirror units, 1.04 mA at typical
+   * - Degeneration
+     - none
+   * - Shared loads
+     - 2 x 2 unit_rppd per collector net, 584 ohm at typical
+   * - First buffer
+     - emitter_follower, 0.4 mA per side, collector string of 5 x 3 units
+   * - Output buffer
+     - two emitter_follower in parallel, 0.8 mA per side, collector string of 11 x 4 units
+   * - Reference
+     - 14 units in series from vdd into 3 hv_mirror diodes, 0.3 mA
+   * - RF common mode
+     - 32 units from vdd into a pair of npn13G2 diodes over 12 units to vss
+   * - LO common mode
+     - 4 replica units from vdd sunk by one hv_mirror, then a follower of two npn13G2 sunk by one more
+   * - Feeds
+     - 4 units (2.34 kohm at typical) from each common mode to each network input
+
+7.2 Bias
+--------
+
+The reference current is vdd less one hv_mirror's Vgs across an rppd
+string, mirrored 1:1 per unit into the tails, the buffers' sinks and the
+LO replica. A current set this way moves inversely with the rppd corner,
+so every drop across an rppd string of the design (loads, replica,
+collector resistors, RF common mode) stays within 2 percent over the
+three corners, and the node levels move only with Vbe. The tail current
+moves from 0.94 to 1.15 mA. The reference needs no start-up circuit and no
+PMOS device. Its current follows the supply by about 1.4 times the supply's
+relative change, which the crossing study at 3.135 V has still to measure.
+
+7.3 Levels and Vce
+------------------
+
+Run L is `signoff run signoff/downconverter.toml` at the commit of this
+section. Its supply bench runs the whole schematic at each corner (the top
+cell has no layout yet). The table below sets the headroom solver of
+spaq::headroom beside the bench's operating point. The window of the
+sizing is 0.5 to 1.5 V, and the row hbt_vce allows 1.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical, solver / bench
+     - slow_hot, solver / bench
+     - fast_cold, solver / bench
+   * - LO quad Vce (V)
+     - 1.250 / 1.249
+     - 1.086 / 1.086
+     - 1.360 / 1.358
+   * - RF pair Vce (V)
+     - 0.840 / 0.841
+     - 1.068 / 1.068
+     - 0.704 / 0.706
+   * - First buffer Vce (V)
+     - 1.042 / 1.042
+     - 0.959 / 0.958
+     - 1.095 / 1.094
+   * - Output buffer Vce (V)
+     - 1.001 / 1.027
+     - 0.832 / 0.868
+     - 1.105 / 1.124
+   * - Supply current (mA)
+     - 7.956 / 7.952
+     - 7.204 / 7.203
+     - 8.826 / 8.823
+
+The largest Vce is the LO quad's 1.358 V at fast_cold, and the supply
+current lies between 7.20 and 8.82 mA, against the rows' 1.6 V and 12 mA.
+The output buffer differs most, by up to 36 mV. The cause was not traced.
+The tail sources keep 0.25 V of saturation margin
+at slow_hot, 0.05 V above the sizing's bound. The supply current is the
+mean over 40 LO periods of a transient with the LO at 0 dBm available, and
+reads the same as the operating point within 0.01 percent.
+
+The tests of headroom.test run the same comparison on an ngspice
+operating point of the whole schematic for the review's cases R4
+(the first buffer at fast_cold, 1.095 V with its collector resistor and
+1.499 V without) and R5 (the LO quad at slow_hot, 1.086 V). Both agree
+within 10 mV.
+
+7.4 Gain and linearity estimates
+--------------------------------
+
+The estimates are those of spaq::multiplier::estimates, printed by
+`spaq report` beside the rows that measure them. The pair's emitter
+resistance and the quad's switching voltage are taken from the slope of the
+kit's Vbe table, which holds the model's series resistances: at 0.28 mA,
+dVbe/dIc is 124 ohm against 92 ohm of Vt/Ic at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - typical
+     - slow_hot
+     - fast_cold
+   * - Conversion gain (dB)
+     - 3.67
+     - 0.34
+     - 6.49
+   * - IIP3 (dBm)
+     - 2.78
+     - 4.91
+     - 0.80
+   * - Input P1dB, first buffer's cut-off (dBm)
+     - -8.71
+     - -5.55
+     - -11.34
+
+Run M is a throw-away ngspice transient of one multiplier of the
+generated netlist at typical (tcltest multiplier-5.1 writes it), with the
+bases and tail gate at the solved levels, the LO at the amplitude that the
+LO network's prediction gives and an RF of 5 mV. Its gain from the RF
+bases to the differential IF at the collectors is 4.10, against 4.96
+estimated, 1.6 dB less. With a 0.4 V LO the gap is 0.7 dB, so about half
+of it lies in the switching and half in the pair. The gap is listed as a
+miss against a 1 dB agreement (multiplier-5.2); the CI test holds it to
+2 dB.
+
+Run N is a throw-away ngspice transient of the whole schematic at typical
+with an RF tone at LO + 30 MHz of 10 mV available and the LO at 0 dBm
+available, 200 ns at a 10 ps step, with each amplitude read by a
+single-bin DFT over the last 100 ns. It took 3 min 2 s of one core. Run N
+also ran the rf_ac bench on the schematic network at typical. The
+table below sets its amplitudes beside the estimate's parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Run N
+     - Estimate
+   * - RF I across the pair's bases, per available volt
+     - 0.540 (-5.35 dB)
+     - 0.361 (-8.85 dB, the network with its wiring estimate)
+   * - LO I across the quad's bases, peak
+     - 0.173 V
+     - 0.114 V (the same)
+   * - Conversion gain
+     - 8.85 dB
+     - 3.67 dB
+
+The schematic networks carry no wiring, so the schematic converts 5.2 dB
+better than the estimate, which takes the networks' and the filter's
+predictions with their wiring. In run L the extracted RF network reads
+-10.56 dB of gain at typical (rf_ac.gain_db), 5.5 dB below the -5.08 dB
+that the same bench reads on the schematic network in run N, where the wiring
+estimate takes 3.8 dB. The conversion gain of the extracted top therefore
+stays open until the conversion bench runs on it.
+
+7.5 Cells and run times
+-----------------------
+
+The leaf cells hbt_pair, emitter_follower and hv_mirror and the tiled
+multiplier and bias pass DRC, LVS and extraction in run L. hbt_pair keeps
+parasitics = "c" for the reason of section 6.4 (Magic writes no resistor
+for it), and the other three are extracted with "rc". The table below gives
+their areas and wiring in run L.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Wiring (fF)
+   * - hbt_pair
+     - 322
+     - 16.6
+   * - emitter_follower
+     - 578
+     - 80.4
+   * - hv_mirror
+     - 52.5
+     - 7.0
+   * - multiplier (11 tail units, no degeneration)
+     - 1,336
+     - 123
+   * - bias
+     - 3,551
+     - 261
+
+The generation of the reference takes about 40 s, of which the networks'
+base load and the device tables take ngspice runs of about 1 s per corner.
+Run L took 1 min 52 s on two cores. Run N, one 200 ns transient of the
+whole schematic, took 3 min 2 s of one core, against the 45 s per
+extracted conversion run that the plan's budget assumes. The schematic
+holds about 900 rppd instances of the kit's r3_cmc model, most of them in
+the IF filter. Which part of the netlist sets the run time was not
+measured.

@@ -37,6 +37,15 @@ proc spaq::bases::fail {message} {
 # Inputs
 # ------------------------------------------------------------------------------
 
+# Set the operating point of a kind, as the multiplier's sizing found it
+proc spaq::bases::operate {kind ic_a base_v collector_v degeneration_ohm} {
+    variable devices
+    device $kind
+    foreach key {ic_a base_v collector_v degeneration_ohm} {
+        dict set devices $kind $key [set $key]
+    }
+}
+
 proc spaq::bases::device {kind} {
     variable devices
     if {![dict exists $devices $kind]} {

@@ -4,7 +4,7 @@
 
 namespace eval spaq::guard {
     # HBT cells of the project, relative to its root
-    variable cells {cells/hbt_quad.mag}
+    variable cells {cells/hbt_quad.mag cells/hbt_pair.mag cells/emitter_follower.mag}
 
     # Space from a ring's Activ to a device's own substrate tie: pSD.b
     # (0.31 um) between the device's pSD, which encloses its tie by npnG2.c

@@ -86,9 +86,9 @@ proc spaq::report::cell {value} {
 }
 
 # Predicted beside measured at each corner, with their difference
-proc spaq::report::comparison {predicted measured} {
+proc spaq::report::comparison {predicted measured {unit db}} {
     variable corners
-    set lines [list [format "%-10s %14s %13s %15s" corner predicted_db measured_db difference_db]]
+    set lines [list [format "%-10s %14s %13s %15s" corner predicted_$unit measured_$unit difference_$unit]]
     foreach corner $corners prediction $predicted {
         set value [dict get $measured $corner]
         set difference [expr {$value eq "missing" ? "missing" : $value - $prediction}]
@@ -133,7 +133,41 @@ proc spaq::report::lines {name sizing_file run_dir} {
             }
         }
     }
+    if {[dict exists $sizing idd_pred_ma]} {
+        lappend lines {*}[multiplier_lines $name $sizing $run_dir]
+    }
     lappend lines "run folder [dict get $measured run_dir] (verdict [dict get $measured verdict])"
+    return $lines
+}
+
+# Supply current, tail current and the gain and linearity estimates of
+# the multiplier's sizing beside the rows that measure them
+proc spaq::report::multiplier_lines {name sizing run_dir} {
+    variable corners
+    set lines [list "" "Supply current of $name (supply.idd_ma, row supply_current), predicted by the headroom solver"]
+    lappend lines {*}[comparison [dict get $sizing idd_pred_ma] [measured $run_dir supply_current] ma]
+    lappend lines "" "Largest Vce of $name (supply.vce_max_v, row hbt_vce), predicted by the headroom solver"
+    set largest {}
+    foreach index {0 1 2} {
+        set value 0.0
+        foreach group [dict keys $spaq::headroom::groups] {
+            set value [expr {max($value, [lindex [dict get $sizing vce_${group}_v] $index])}]
+        }
+        lappend largest $value
+    }
+    lappend lines {*}[comparison $largest [measured $run_dir hbt_vce] v]
+    lappend lines "" "Tail current of one multiplier, predicted (no bench measures it)"
+    lappend lines [format "%-10s %14s %13s" corner predicted_ma measured_ma]
+    foreach corner $corners value [dict get $sizing tail_pred_ma] {
+        lappend lines [format "%-10s %14.3f %13s" $corner $value missing]
+    }
+    foreach {key row title} {gain_pred_db conversion_gain "Conversion gain"
+                             iip3_pred_dbm iip3 "IIP3"
+                             p1db_pred_dbm input_p1db "Input P1dB"} {
+        set unit [lindex [split $key _] end]
+        lappend lines "" "$title of $name (row $row), estimated by the multiplier's sizing"
+        lappend lines {*}[comparison [dict get $sizing $key] [measured $run_dir $row] $unit]
+    }
     return $lines
 }
 

@@ -10,8 +10,8 @@ namespace eval spaq {
     variable configuration downconverter
 }
 
-foreach module {design units polyphase quadrature bases wiring sizing netlist benches tiling
-                networks layout_check guard report} {
+foreach module {design units polyphase quadrature bases devices headroom multiplier wiring sizing netlist benches tiling
+                networks blocks layout_check guard report} {
     source [file join $spaq::here $module.tcl]
 }
 
@@ -73,10 +73,11 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
     set replaced [file join $build_dir .replaced_${name}_[pid]]
     file delete -force $temporary $replaced
     file mkdir $temporary
+    set saved_devices $spaq::bases::devices
     try {
-        set sizing [spaq::sizing::size $design $units]
-        set sizing [dict merge $sizing \
-            [spaq::networks::size $design $units [file join $temporary bases]]]
+        set filter [spaq::sizing::size $design $units]
+        set tables [spaq::devices::characterise [dict get $units corners] [file join $temporary devices]]
+        set sizing [operating_point $design $units $filter $tables [file join $temporary bases]]
         spaq::sizing::write $sizing $name [file join $temporary sizing.tcl]
         spaq::netlist::write_netlist $sizing $name [file join $temporary $name.spice]
         spaq::netlist::write_if_ac $sizing $name [file join $temporary benches if_ac.sp]
@@ -84,7 +85,10 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
             spaq::benches::write_quadrature_ac $kind $sizing $name \
                 [file join $temporary benches ${kind}_ac.sp]
         }
+        spaq::benches::write_supply $sizing $design $name [file join $temporary benches supply.sp]
         spaq::tiling::write $name $temporary
+        spaq::blocks::write_multiplier $sizing [file join $temporary layout]
+        spaq::blocks::write_bias $sizing [file join $temporary layout]
         write_buses $sizing $name [file join $temporary layout buses.txt]
         if {[file exists $target]} {
             file rename $target $replaced
@@ -94,8 +98,34 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
     } on error {message options} {
         file delete -force $temporary
         return -options $options $message
+    } finally {
+        set spaq::bases::devices $saved_devices
     }
     return $sizing
+}
+
+# The networks are sized with the multiplier bases at an operating point,
+# and the multiplier's currents follow from the networks' gains. Both are
+# sized again with the bases at the multiplier's point until the tail and
+# degeneration repeat.
+proc spaq::operating_point {design units filter tables folder} {
+    set previous {}
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set sizing [dict merge $filter [spaq::networks::size $design $units $folder]]
+        set sizing [dict merge $sizing [spaq::multiplier::size $design $units $sizing $tables]]
+        set choice [list [dict get $sizing mult_tail_units] [dict get $sizing mult_deg_parallel]]
+        if {$choice eq $previous} {
+            return $sizing
+        }
+        set previous $choice
+        set tail_a [dict get $sizing levels typical currents tail]
+        spaq::bases::operate rf [expr {$tail_a / 2.0}] [dict get $sizing levels typical nodes rf_base] \
+            [dict get $sizing levels typical nodes quad_emitter] \
+            [spaq::headroom::degeneration_ohm $sizing [dict get $units corners typical rppd_ohm]]
+        spaq::bases::operate lo [expr {$tail_a / 4.0}] [dict get $sizing levels typical nodes lo_base] \
+            [dict get $sizing levels typical nodes load] 0
+    }
+    fail "the multiplier's operating point and the networks' base load do not settle in three passes"
 }
 
 # ------------------------------------------------------------------------------
@@ -162,6 +192,27 @@ proc spaq::prediction_lines {name sizing_file} {
         [join [lmap v [dict get $sizing sign_wanted_db] {format %+.2f $v}] /] \
         [join [lmap v [dict get $sizing sign_image_db] {format %.1f $v}] /] \
         [join [lmap v [dict get $sizing sign_crossed_gain_db] {format %.1f $v}] /]]
+    if {![dict exists $sizing mult_tail_units]} {
+        return $lines
+    }
+    set parallel [dict get $sizing mult_deg_parallel]
+    lappend lines "" [format "Multiplier: tail of %d hv_mirror units, %s, loads of %dx%d rppd" \
+        [dict get $sizing mult_tail_units] \
+        [expr {$parallel == 0 ? "no degeneration" : "degeneration of $parallel rppd in parallel"}] \
+        [dict get $sizing load_parallel] [dict get $sizing load_series]]
+    lappend lines [format "%-10s %8s %8s %9s %9s %9s %9s %9s" corner tail_ma idd_ma vce_max_v margin_v \
+        gain_db iip3_dbm p1db_dbm]
+    foreach corner {typical slow_hot fast_cold} index {0 1 2} {
+        set largest 0.0
+        foreach group [dict keys $spaq::headroom::groups] {
+            set largest [expr {max($largest, [lindex [dict get $sizing vce_${group}_v] $index])}]
+        }
+        lappend lines [format "%-10s %8.3f %8.2f %9.3f %9.3f %9.2f %9.2f %9.2f" $corner \
+            [lindex [dict get $sizing tail_pred_ma] $index] [lindex [dict get $sizing idd_pred_ma] $index] \
+            $largest [lindex [dict get $sizing tail_margin_v] $index] \
+            [lindex [dict get $sizing gain_pred_db] $index] [lindex [dict get $sizing iip3_pred_dbm] $index] \
+            [lindex [dict get $sizing p1db_pred_dbm] $index]]
+    }
     return $lines
 }
 

@@ -131,6 +131,14 @@ proc spaq::units::read_limits {file} {
             }
             dict set corner $device $library
         }
+        set process tt
+        if {[dict exists $entry process]} {
+            set process [dict get $entry process]
+        }
+        if {$process ni {tt ss ff sf fs}} {
+            fail "$where: process $process is not one of tt ss ff sf fs"
+        }
+        dict set corner mos $process
         if {[dict exists $corners $name]} {
             fail "$file lists corner $name twice"
         }
@@ -380,6 +388,7 @@ proc spaq::units::values {limits_file pdk_root} {
         dict set corners $name res [dict get $corner res]
         dict set corners $name cap [dict get $corner cap]
         dict set corners $name hbt [dict get $corner hbt]
+        dict set corners $name mos [dict get $corner mos]
     }
     if {![dict exists $corners typical]} {
         fail "$limits_file has no corner named typical"

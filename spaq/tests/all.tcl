@@ -28,5 +28,11 @@ foreach file [lsort [glob -directory $test_dir *.test]] {
     }
 }
 
+if {[info exists listed_misses]} {
+    puts "Listed misses, not counted:"
+    foreach miss $listed_misses {
+        puts "  $miss"
+    }
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

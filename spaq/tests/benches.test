@@ -464,4 +464,43 @@ test benches-2.10 {held I outputs void the run} -body {
     stand_in_run dead rf {5.125e9 5.25e9} quadrature_dead.spice {} 0
 } -returnCodes error -match glob -result {ngspice reported "Error: *" in *benches_dead}
 
+# ------------------------------------------------------------------------------
+# supply bench
+# ------------------------------------------------------------------------------
+
+proc supply_deck {} {
+    global repo test_build
+    set design [spaq::design::parse [file join $repo designs reference.tcl]]
+    set file [file join $test_build benches supply.sp]
+    spaq::benches::write_supply [spaq::sizing::load [file join $repo build reference sizing.tcl]] \
+        $design reference $file
+    return [read_text $file]
+}
+
+test benches-3.1 {the supply bench names every npn13G2 group by its nets} -body {
+    set deck [supply_deck]
+    set counts {}
+    foreach group {lo_quad rf_pair first_buffer output_buffer lo_follower rf_diode} {
+        lappend counts $group [llength [regexp -all -inline -line "^let vce_${group}_\\d+ = " $deck]]
+    }
+    set counts
+} -result {lo_quad 16 rf_pair 8 first_buffer 4 output_buffer 2 lo_follower 1 rf_diode 1}
+
+test benches-3.2 {the supply bench prints its figures} -body {
+    set deck [supply_deck]
+    lmap name {idd_ma idd_op_ma vce_max_v vce_min_v vce_lo_quad_v vce_rf_pair_v vce_first_buffer_v vce_output_buffer_v} {
+        regexp "echo \"$name = " $deck
+    }
+} -result {1 1 1 1 1 1 1 1}
+
+test benches-3.3 {the supply current is a mean over 40 whole LO periods} -body {
+    regexp {from=(\S+) to=(\S+)} [supply_deck] -> start stop
+    within [expr {($stop - $start) * 5.17e9}] 40.0 1e-3
+} -result 1
+
+test benches-3.4 {mix_iq's quad Vce reads its crossed collectors} -body {
+    regexp {let vce_lo_quad_13 = v\(xdut\.(\S+)\) - v\(xdut\.xmix_iq\.e_a\)} [supply_deck] -> collector
+    set collector
+} -result mix_q_n
+
 cleanupTests

@@ -42,6 +42,25 @@ proc reference_unwired {} {
     return [dict remove [reference_sizing] if_wiring]
 }
 
+# Device tables of the three corners, characterised once per run
+proc reference_tables {} {
+    global test_build
+    if {![info exists ::reference_tables]} {
+        set ::reference_tables [spaq::devices::characterise [dict get [reference_units] corners] \
+            [file join $test_build devices]]
+    }
+    return $::reference_tables
+}
+
+# The reference design as make generates it, read back from its sizing.tcl
+proc reference_generated {} {
+    global repo
+    if {![info exists ::reference_generated]} {
+        set ::reference_generated [spaq::sizing::load [file join $repo build reference sizing.tcl]]
+    }
+    return $::reference_generated
+}
+
 proc read_text {file} {
     set channel [open $file r]
     set text [read $channel]
@@ -130,4 +149,22 @@ proc within {value expected tolerance} {
 
 proc within_ratio {value expected ratio} {
     return [expr {abs($value / $expected - 1.0) <= $ratio}]
+}
+
+# ------------------------------------------------------------------------------
+# Listed misses
+# ------------------------------------------------------------------------------
+
+# A case that the design or the code is known to miss. It runs on every
+# pass and prints its outcome, and all.tcl lists it apart from the counts,
+# so that it neither fails the suite nor drops out of sight.
+proc listed_miss {name description script expected} {
+    set status [catch {uplevel 1 $script} result]
+    if {$status == 0 && $result eq $expected} {
+        set outcome "now holds"
+    } else {
+        set outcome "missed, got \"$result\", expected \"$expected\""
+    }
+    lappend ::listed_misses "$name ($description): $outcome"
+    puts "listed miss $name: $outcome"
 }

@@ -7,8 +7,12 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set guard_build [file join $test_build guard]
 file delete -force $guard_build
 
-set quad_mag     [file join $repo cells hbt_quad.mag]
-set quad_devices {xd1 xq1 xq3 xq4 xq2 xd2}
+set quad_mag         [file join $repo cells hbt_quad.mag]
+set quad_devices     {xd1 xq1 xq3 xq4 xq2 xd2}
+set pair_mag         [file join $repo cells hbt_pair.mag]
+set pair_devices     {xd1 xa1 xb1 xb2 xa2 xd2}
+set follower_mag     [file join $repo cells emitter_follower.mag]
+set follower_devices {xd1 xq1 xq2 xd2}
 
 # Run the command line in this process with its build folder under build/tests
 proc guard_main {args} {
@@ -42,6 +46,13 @@ proc printed {lines} {
     return [join [lmap line $lines {format {echo '%s'} $line}] {; }]
 }
 
+# Pass lines of a drawn cell, one per device
+proc passing {cell devices} {
+    join [lmap device $devices {format \
+        {%s %s (npn13G2): pass, closed ptap ring with contacts, 0.540 um from its substrate tie} \
+        $cell $device}] \n
+}
+
 # Cell that places hbt_quad, read from the given folder
 proc wrapper {folder} {
     set lines [list magic "tech ihp-sg13g2" "timestamp 1797983630" "use hbt_quad  x1 $folder" \
@@ -71,19 +82,22 @@ proc ring {tie space} {
 set tie {0 0 1000 1000}
 
 # ------------------------------------------------------------------------------
-# Drawn cell and faulty copies
+# Drawn cells and faulty copies
 # ------------------------------------------------------------------------------
 
 test guard-1.1 {the drawn hbt_quad passes, one line per device in row order} -body {
     guard_main $quad_mag
-} -output "[join [lmap device $quad_devices {format \
-    {hbt_quad %s (npn13G2): pass, closed ptap ring with contacts, 0.540 um from its substrate tie} $device}] \n]
+} -output "[passing hbt_quad $quad_devices]
 check-guard: PASS, 6 devices in 1 cell
 " -result 0
 
 test guard-1.2 {without a file the project's HBT cells are checked} -body {
     guard_main
-} -match glob -output "*check-guard: PASS, 6 devices in 1 cell\n" -result 0
+} -output "[passing hbt_quad $quad_devices]
+[passing hbt_pair $pair_devices]
+[passing emitter_follower $follower_devices]
+check-guard: PASS, 16 devices in 3 cells
+" -result 0
 
 test guard-1.3 {a ring with a gap of one grid step fails} -body {
     guard_main [file join $cases hbt_quad_gap.mag]
@@ -109,6 +123,50 @@ test guard-1.7 {Magic's scratch cell stays out of the working folder} -body {
     guard_main $quad_mag
     list [file exists guard_scratch.mag] [file exists [file join $repo guard_scratch.mag]]
 } -output "*" -match glob -result {0 0}
+
+test guard-1.8 {the drawn hbt_pair passes, one line per device in row order} -body {
+    guard_main $pair_mag
+} -output "[passing hbt_pair $pair_devices]
+check-guard: PASS, 6 devices in 1 cell
+" -result 0
+
+test guard-1.9 {a ring of hbt_pair with a gap of one grid step fails} -body {
+    guard_main [file join $cases hbt_pair_gap.mag]
+} -match glob -output {hbt_pair_gap xd1 (npn13G2): FAIL, the ptap around it is not a closed ring
+*check-guard: FAIL, 6 of 6 devices in 1 cell lack a closed ptap ring with contacts at 0.54 um
+} -result 1
+
+test guard-1.10 {a ring of hbt_pair one grid step too close fails} -body {
+    guard_main [file join $cases hbt_pair_close.mag]
+} -match glob -output {hbt_pair_close xd1 (npn13G2): FAIL, ptap 0.535 um from its substrate tie, under the kit's 0.54 um
+*check-guard: FAIL, 6 of 6 devices*} -result 1
+
+test guard-1.11 {a ring of hbt_pair without contacts fails} -body {
+    guard_main [file join $cases hbt_pair_nocont.mag]
+} -match glob -output {hbt_pair_nocont xd1 (npn13G2): FAIL, its ring has no contacts
+*check-guard: FAIL, 6 of 6 devices*} -result 1
+
+test guard-1.12 {the drawn emitter_follower passes beside the ties of its sinks} -body {
+    guard_main $follower_mag
+} -output "[passing emitter_follower $follower_devices]
+check-guard: PASS, 4 devices in 1 cell
+" -result 0
+
+test guard-1.13 {a ring of emitter_follower with a gap of one grid step fails} -body {
+    guard_main [file join $cases emitter_follower_gap.mag]
+} -match glob -output {emitter_follower_gap xd1 (npn13G2): FAIL, the ptap around it is not a closed ring
+*check-guard: FAIL, 4 of 4 devices in 1 cell lack a closed ptap ring with contacts at 0.54 um
+} -result 1
+
+test guard-1.14 {a ring of emitter_follower one grid step too close fails} -body {
+    guard_main [file join $cases emitter_follower_close.mag]
+} -match glob -output {emitter_follower_close xd1 (npn13G2): FAIL, ptap 0.535 um from its substrate tie, under the kit's 0.54 um
+*check-guard: FAIL, 4 of 4 devices*} -result 1
+
+test guard-1.15 {a ring of emitter_follower without contacts fails} -body {
+    guard_main [file join $cases emitter_follower_nocont.mag]
+} -match glob -output {emitter_follower_nocont xd1 (npn13G2): FAIL, its ring has no contacts
+*check-guard: FAIL, 4 of 4 devices*} -result 1
 
 # ------------------------------------------------------------------------------
 # Missing and garbled input

@@ -108,6 +108,23 @@ test report-2.3 {a missing sizing fails} -body {
         [file join $cases report_ok]
 } -returnCodes error -match glob -result {sizing */none/sizing.tcl not found, run spaq generate first}
 
+# Multiplier sizing with unequal figures at each corner
+set multiplier_sizing [dict create idd_pred_ma {8.0 7.5 9.0} tail_pred_ma {1.13 1.02 1.26} \
+    gain_pred_db {2.3 0.2 3.8} iip3_pred_dbm {7.1 7.8 6.7} p1db_pred_dbm {-7.3 -5.4 -8.7}]
+foreach group [dict keys $spaq::headroom::groups] value {1.26 0.76 1.08 0.95 1.09 0.77} {
+    dict set multiplier_sizing vce_${group}_v [list $value [expr {$value - 0.1}] [expr {$value + 0.1}]]
+}
+
+test report-2.5 {supply current and largest Vce beside the schematic's figures, a corner missing} -body {
+    set lines [spaq::report::multiplier_lines reference $multiplier_sizing [file join $cases report_supply]]
+    list [lindex $lines 3] [lindex $lines 4] [lindex $lines 5] [lindex $lines 9]
+} -result {{typical              8.00          8.32            0.32} {slow_hot             7.50       missing         missing} {fast_cold            9.00          9.20            0.20} {typical              1.26          1.26            0.00}}
+
+test report-2.6 {tail current and the estimates print as missing without their benches} -body {
+    set lines [spaq::report::multiplier_lines reference $multiplier_sizing [file join $cases report_supply]]
+    list [lindex $lines 15] [llength [lsearch -all -glob [lrange $lines 19 end] {*missing*missing}]]
+} -result {{typical             1.130       missing} 9}
+
 # ------------------------------------------------------------------------------
 # Sign rule on measured phases
 # ------------------------------------------------------------------------------

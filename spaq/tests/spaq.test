@@ -105,6 +105,12 @@ fast_cold +0\.821 +51\.91
 RF network, 2 stages, carrier 5\.2 GHz, swept 5\.125 to 5\.25 GHz, area \d+ um2
 .*
 Sign rule: wanted .* dB, image .* dB, LO crossed .* dB \(typical slow_hot fast_cold\)
+
+Multiplier: tail of \d+ hv_mirror units, .*, loads of 2x2 rppd
+corner +tail_ma +idd_ma +vce_max_v +margin_v +gain_db +iip3_dbm +p1db_dbm
+typical( +-?[0-9.]+){7}
+slow_hot( +-?[0-9.]+){7}
+fast_cold( +-?[0-9.]+){7}
 $} -result 0
 
 test spaq-2.2 {predict of a design that was not generated fails} -body {

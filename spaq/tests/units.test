@@ -46,7 +46,7 @@ proc hand_cmim {carea temp_c} {
 test units-1.1 {corners of the downconverter limits} -body {
     set limits [spaq::units::read_limits [file join $repo signoff downconverter.limits.toml]]
     list [dict get $limits kit] [dict get $limits corners]
-} -result {ihp-sg13g2 {typical {temp_c 27.0 res typ cap typ hbt typ} slow_hot {temp_c 125.0 res wcs cap wcs hbt wcs} fast_cold {temp_c -40.0 res bcs cap bcs hbt bcs}}}
+} -result {ihp-sg13g2 {typical {temp_c 27.0 res typ cap typ hbt typ mos tt} slow_hot {temp_c 125.0 res wcs cap wcs hbt wcs mos ss} fast_cold {temp_c -40.0 res bcs cap bcs hbt bcs mos ff}}}
 
 test units-1.2 {a line that is not key = value fails} -body {
     spaq::units::read_limits [file join $cases limits_garbled.toml]
@@ -63,6 +63,10 @@ test units-1.4 {a corner library the kit lacks fails} -body {
 test units-1.5 {a kit that is not installed fails} -body {
     spaq::units::values [file join $cases limits_nokit.toml] [spaq::pdk_root]
 } -returnCodes error -match glob -result {kit models */nokit/libs.tech/ngspice/models not found}
+
+test units-1.6 {a corner whose process is not a kit letter fails} -body {
+    spaq::units::read_limits [file join $cases limits_bad_process.toml]
+} -returnCodes error -match glob -result {*limits_bad_process.toml corner at line 8: process xx is not one of tt ss ff sf fs}
 
 # ------------------------------------------------------------------------------
 # Kit models

@@ -1,14 +1,16 @@
 # ==============================================================================
-# make_guard_cases.tcl   Faulty copies of hbt_quad for check-guard tests
+# make_guard_cases.tcl   Faulty copies of the HBT cells for check-guard tests
 # ==============================================================================
 #
-# Run from the project root after cells/hbt_quad.mag changes:
+# Run from the project root after an HBT cell changes:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/cases/make_guard_cases.tcl < /dev/null
-# Each case is cells/hbt_quad.mag with one change to its ptap ring, saved
-# under tests/cases/ with a property that names this script.
+# Each case is a cell of cells/ with one change to the ptap ring of its
+# npn13G2 row, saved under tests/cases/ with a property that names this
+# script. The ties of emitter_follower's sinks are hvpsubdiff, which the
+# cases leave as drawn.
 
-set source_mag cells/hbt_quad.mag
-set tap_types  psubdiff,psubdiffcont
+set cells     {hbt_quad hbt_pair emitter_follower}
+set tap_types psubdiff,psubdiffcont
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -43,52 +45,57 @@ proc save_case {name change} {
     save tests/cases/$name
 }
 
-# A gap of one grid step across the top side of the ring
-open_source
-lassign [top_side] x1 y1 x2 y2
-set middle [expr {($x1 + $x2) / 2}]
-box $middle $y1 [expr {$middle + 1}] $y2
-erase $tap_types
-save_case hbt_quad_gap "a gap of one grid step across the top side of the ring"
+foreach cell $cells {
+    set source_mag cells/$cell.mag
 
-# The top side one grid step closer to the devices than drawn
-open_source
-box {*}[top_side]
-select area $tap_types,metal1
-move s 1
-save_case hbt_quad_close "the top side of the ring moved one grid step towards the devices"
+    # A gap of one grid step across the top side of the ring
+    open_source
+    lassign [top_side] x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2}]
+    box $middle $y1 [expr {$middle + 1}] $y2
+    erase $tap_types
+    save_case ${cell}_gap "a gap of one grid step across the top side of the ring"
 
-# Every contact row turned into plain ptap under its Metal1
-open_source
-set channel [open $source_mag r]
-set lines [split [read $channel] \n]
-close $channel
-set section ""
-set contacts {}
-set file_units lambda
-foreach line $lines {
-    if {[regexp {^magscale 1 2$} $line]} {
-        set file_units internal
+    # The top side one grid step closer to the devices than drawn
+    open_source
+    box {*}[top_side]
+    select area $tap_types,metal1
+    move s 1
+    save_case ${cell}_close "the top side of the ring moved one grid step towards the devices"
+
+    # Every contact row turned into plain ptap under its Metal1
+    open_source
+    set channel [open $source_mag r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set section ""
+    set contacts {}
+    set file_units lambda
+    foreach line $lines {
+        if {[regexp {^magscale 1 2$} $line]} {
+            set file_units internal
+        }
+        regexp {^<< (\S+) >>$} $line -> section
+        if {$section eq "psubdiffcont" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
+            lappend contacts [list $a $b $c $d]
+        }
     }
-    regexp {^<< (\S+) >>$} $line -> section
-    if {$section eq "psubdiffcont" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
-        lappend contacts [list $a $b $c $d]
+    if {[llength $contacts] == 0} {
+        error "$source_mag has no psubdiffcont to remove"
     }
+    units $file_units
+    foreach rect $contacts {
+        box {*}$rect
+        erase psubdiffcont
+        paint psubdiff
+        paint metal1
+    }
+    units internal
+    save_case ${cell}_nocont "the ring's contacts replaced by plain ptap"
 }
-if {[llength $contacts] == 0} {
-    error "$source_mag has no psubdiffcont to remove"
-}
-units $file_units
-foreach rect $contacts {
-    box {*}$rect
-    erase psubdiffcont
-    paint psubdiff
-    paint metal1
-}
-units internal
-save_case hbt_quad_nocont "the ring's contacts replaced by plain ptap"
 
-# The first rect line garbled, which Magic reports as a format error
+# The first rect line of hbt_quad garbled, which Magic reports as a format error
+set source_mag cells/hbt_quad.mag
 set channel [open $source_mag r]
 set text [read $channel]
 close $channel

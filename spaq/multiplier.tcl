@@ -1,0 +1,473 @@
+# ==============================================================================
+# multiplier.tcl   Multiplier, bias and headroom sizing, gain estimates
+# ==============================================================================
+
+namespace eval spaq::multiplier {
+    # Unit currents and fixed counts of the leaf cells
+    variable unit_a          1.0e-4
+    variable ref_units       3
+    variable pair_devices    2
+    variable emitter_max_a   0.5e-3
+    variable buffer_sink_units 4
+    variable ob_cells        2
+    variable load_series     2
+    variable load_parallel   2
+    variable deg_parallel_max 16
+    variable tail_units_max  40
+    variable feed_min_ohm    2000.0
+
+    # Levels aimed at, typical corner
+    variable tail_target_v   0.63
+    variable quad_vce_v      1.20
+    variable fb_vce_v        1.10
+    variable ob_vce_v        1.00
+    variable cm_current_a    1.0e-4
+
+    # Budget margins, dB
+    variable margin_db       3.0
+
+    # Drive and port values of the specification's definitions
+    variable lo_available_v  0.316228
+    variable source_ohm      50.0
+    variable if_load_ohm     1000.0
+    variable boltzmann_over_q 8.617333e-5
+    variable corners_order   {typical slow_hot fast_cold}
+}
+
+proc spaq::multiplier::fail {message} {
+    return -code error -errorcode {SPAQ MULTIPLIER} $message
+}
+
+proc spaq::multiplier::thermal_v {temp_c} {
+    variable boltzmann_over_q
+    return [expr {$boltzmann_over_q * ($temp_c + 273.15)}]
+}
+
+proc spaq::multiplier::dbm {peak_v} {
+    variable source_ohm
+    return [expr {10.0 * log10($peak_v * $peak_v / (2.0 * $source_ohm) / 1e-3)}]
+}
+
+# ------------------------------------------------------------------------------
+# Gain and linearity estimates
+# ------------------------------------------------------------------------------
+
+# Conversion factor of a commutating pair driven by x cos(wt) in units of
+# 2 Vt: half the fundamental of tanh(x cos), 2/pi for a square wave
+proc spaq::multiplier::switching {x} {
+    set points 720
+    set sum 0.0
+    set pi [expr {acos(-1.0)}]
+    for {set i 0} {$i < $points} {incr i} {
+        set angle [expr {2.0 * $pi * ($i + 0.5) / $points}]
+        set sum [expr {$sum + tanh($x * cos($angle)) * cos($angle)}]
+    }
+    return [expr {$sum / $points}]
+}
+
+# Lowest wanted gain of the IF filter over its band, joined output against
+# one phase's amplitude
+proc spaq::multiplier::if_gain {sizing corner} {
+    set network [spaq::sizing::network $sizing $corner]
+    set lowest Inf
+    foreach frequency_hz [spaq::polyphase::linear_points 31 {*}[dict get $sizing if_band_hz]] {
+        lassign [lindex [spaq::polyphase::response $network $frequency_hz] 0] re im
+        set lowest [expr {min($lowest, hypot($re, $im))}]
+    }
+    return $lowest
+}
+
+# Estimates at the typical corner for a tail current and a degeneration.
+# The RF network gives each pair a base voltage of rf_gain times the
+# available voltage, the LO network sets the quad's drive.
+proc spaq::multiplier::estimates {context tail_a degeneration_ohm} {
+    variable lo_available_v
+    variable if_load_ohm
+    set vt [dict get $context vt]
+    set tail_a [expr {$tail_a * [dict get $context scale]}]
+    set degeneration_ohm [expr {$degeneration_ohm * [dict get $context load_ohm] \
+        / [dict get $context typical_load_ohm]}]
+    set rf_gain [dict get $context rf_gain]
+    set load_ohm [dict get $context load_ohm]
+
+    # Emitter resistance of a pair side and the switching voltage of a
+    # quad device, from the kit's Vbe table where the context holds it:
+    # the model's series resistances add about a third to Vt/Ic
+    set intrinsic_re [expr {$vt / ($tail_a / 2.0)}]
+    set side_re $intrinsic_re
+    set switch_v $vt
+    if {[dict exists $context table]} {
+        set device_a [expr {$tail_a / 4.0}]
+        set device_re [spaq::devices::slope [dict get $context table] $device_a]
+        set side_re [expr {$device_re / 2.0}]
+        set switch_v [expr {$device_re * $device_a}]
+    }
+
+    set x [expr {[dict get $context lo_gain] * $lo_available_v / (2.0 * $switch_v)}]
+    set factor [switching $x]
+    set multiplier [expr {$factor * $load_ohm / ($side_re + $degeneration_ohm)}]
+
+    # Output buffer into half the load, each side at its sink current
+    set ob_re [expr {$vt / [dict get $context ob_side_a]}]
+    set buffer [expr {$if_load_ohm / 2.0 / ($if_load_ohm / 2.0 + $ob_re)}]
+    set gain [expr {$rf_gain * $multiplier * [dict get $context if_gain] * $buffer}]
+
+    # Pair cubic with its degeneration, then the first buffer's cut-off at
+    # its sink current into about half the filter's first resistor
+    set loop [expr {($degeneration_ohm + $side_re - $intrinsic_re) / $intrinsic_re}]
+    set iip3_v [expr {4.0 * $vt * pow(1.0 + $loop, 1.5) / $rf_gain}]
+    set pair_p1db_v [expr {$iip3_v * pow(10.0, -9.64 / 20.0)}]
+    set cutoff_v [expr {[dict get $context fb_sink_a] * [dict get $context if_input_ohm] \
+        / ($multiplier * $rf_gain)}]
+    return [dict create \
+        gain_db        [expr {20.0 * log10($gain)}] \
+        iip3_dbm       [dbm $iip3_v] \
+        pair_p1db_dbm  [dbm $pair_p1db_v] \
+        cutoff_p1db_dbm [dbm $cutoff_v] \
+        p1db_dbm       [dbm [expr {min($pair_p1db_v, $cutoff_v)}]] \
+        switching      $factor \
+        multiplier_gain_db [expr {20.0 * log10(2.0 * $multiplier)}]]
+}
+
+# ------------------------------------------------------------------------------
+# Step 4: tail current and degeneration
+# ------------------------------------------------------------------------------
+
+# Smallest tail (in hv_mirror units) that meets the gain target, with the
+# smallest degeneration that meets the IIP3 target, both with their margin.
+# The current of the rest of the chip is fixed_a.
+proc spaq::multiplier::choose_tail {design contexts unit_ohm fixed_a} {
+    variable unit_a
+    variable margin_db
+    variable deg_parallel_max
+    variable tail_units_max
+    set gain_target [expr {[dict get $design gain_db] + $margin_db}]
+    set iip3_target [expr {[dict get $design iip3_dbm] + $margin_db}]
+    set budget_a [expr {[dict get $design current_ma] * 1e-3}]
+
+    set last {}
+    for {set units 1} {$units <= $tail_units_max} {incr units} {
+        set tail_a [expr {$units * $unit_a}]
+        if {$fixed_a + 4.0 * $tail_a > $budget_a} {
+            break
+        }
+        set chosen {}
+        foreach parallel [degeneration_options] {
+            set ohm [expr {$parallel == 0 ? 0.0 : $unit_ohm / $parallel}]
+            set worst [worst $contexts $tail_a $ohm]
+            set chosen [list $parallel $worst]
+            if {[dict get $worst iip3_dbm] >= $iip3_target} {
+                break
+            }
+        }
+        lassign $chosen parallel worst
+        set last [list $units $parallel $worst]
+        if {[dict get $worst iip3_dbm] >= $iip3_target && [dict get $worst gain_db] >= $gain_target} {
+            return [dict create mult_tail_units $units mult_deg_parallel $parallel worst $worst]
+        }
+    }
+    if {$last eq ""} {
+        fail [format "the current budget of %.3g mA leaves no tail current" [dict get $design current_ma]]
+    }
+    lassign $last units parallel figures
+    set messages {}
+    if {[dict get $figures gain_db] < $gain_target} {
+        lappend messages [format "gain %.2f dB short of %.2f dB (target %.1f dB and %.0f dB margin)" \
+            [expr {$gain_target - [dict get $figures gain_db]}] $gain_target [dict get $design gain_db] $margin_db]
+    }
+    if {[dict get $figures iip3_dbm] < $iip3_target} {
+        lappend messages [format "IIP3 %.2f dB short of %.2f dBm (target %.1f dBm and %.0f dB margin)" \
+            [expr {$iip3_target - [dict get $figures iip3_dbm]}] $iip3_target [dict get $design iip3_dbm] $margin_db]
+    }
+    fail [format "within %.3g mA the multiplier does not meet its targets: %s (tail %.2f mA, degeneration %.1f ohm)" \
+        [dict get $design current_ma] [join $messages ", "] [expr {$units * $unit_a * 1e3}] \
+        [expr {$parallel == 0 ? 0.0 : $unit_ohm / $parallel}]]
+}
+
+# Degeneration choices from the least resistance up: none, then strings of
+# one unit each in parallel
+proc spaq::multiplier::degeneration_options {} {
+    variable deg_parallel_max
+    set options {0}
+    for {set parallel $deg_parallel_max} {$parallel >= 1} {incr parallel -1} {
+        lappend options $parallel
+    }
+    return $options
+}
+
+# Lowest of each estimate over the corners' contexts, with its corner
+proc spaq::multiplier::worst {contexts tail_a degeneration_ohm} {
+    set worst [dict create]
+    dict for {corner context} $contexts {
+        dict for {key value} [estimates $context $tail_a $degeneration_ohm] {
+            if {![dict exists $worst $key] || $value < [dict get $worst $key]} {
+                dict set worst $key $value
+                dict set worst ${key}_corner $corner
+            }
+        }
+    }
+    return $worst
+}
+
+# ------------------------------------------------------------------------------
+# Step 6: bias network and collector resistors
+# ------------------------------------------------------------------------------
+
+proc spaq::multiplier::nearest_count {value} {
+    return [expr {max(1, int(round($value)))}]
+}
+
+# String of whole units for a resistance, as {series parallel}: the fewest
+# units within 5 percent of it, else the nearest, with at most four
+# strings in parallel
+proc spaq::multiplier::string_for {target_ohm unit_ohm} {
+    set best {}
+    for {set parallel 1} {$parallel <= 4} {incr parallel} {
+        set series [nearest_count [expr {$target_ohm * $parallel / $unit_ohm}]]
+        set error [expr {abs($unit_ohm * $series / $parallel / $target_ohm - 1.0)}]
+        set key [list [expr {$error > 0.05}] [expr {$error > 0.05 ? $error : $series * $parallel}]]
+        if {$best eq "" || [lindex $key 0] < [lindex $best 2 0]
+                || ([lindex $key 0] == [lindex $best 2 0] && [lindex $key 1] < [lindex $best 2 1])} {
+            set best [list $series $parallel $key]
+        }
+    }
+    return [lrange $best 0 1]
+}
+
+proc spaq::multiplier::bias_network {sizing table unit_ohm vdd temp_c} {
+    variable unit_a
+    variable ref_units
+    variable tail_target_v
+    variable quad_vce_v
+    variable fb_vce_v
+    variable ob_vce_v
+    variable cm_current_a
+    variable buffer_sink_units
+    variable ob_cells
+    variable load_series
+    variable load_parallel
+    set tail_a [expr {[dict get $sizing mult_tail_units] * $unit_a}]
+    set degeneration_ohm [spaq::headroom::degeneration_ohm $sizing $unit_ohm]
+
+    # Reference string for ref_units diodes at the unit current
+    set vgs [spaq::devices::diode_vgs $table $unit_a]
+    set ref_series [nearest_count [expr {($vdd - $vgs) / ($ref_units * $unit_a * $unit_ohm)}]]
+
+    # RF common mode: one Vbe of the pair and its degeneration above the
+    # tail level aimed at
+    set pair_vbe [spaq::devices::vbe $table [expr {$tail_a / 4.0}]]
+    set rf_cm_v [expr {$tail_target_v + $pair_vbe + $tail_a / 2.0 * $degeneration_ohm}]
+    set diode_vbe [spaq::devices::vbe $table [expr {$cm_current_a / 2.0}]]
+    set bottom [nearest_count [expr {($rf_cm_v - $diode_vbe) / ($cm_current_a * $unit_ohm)}]]
+    set top [nearest_count [expr {($vdd - $rf_cm_v) / ($cm_current_a * $unit_ohm)}]]
+
+    # LO common mode: quad Vce aimed at below the loaded collector, then
+    # the follower's Vbe up to the replica node
+    set load_ohm [expr {$unit_ohm * $load_series / $load_parallel}]
+    set load_v [expr {$vdd - $tail_a * $load_ohm}]
+    set quad_vbe [spaq::devices::vbe $table [expr {$tail_a / 4.0}]]
+    set lo_cm_v [expr {$load_v - $quad_vce_v + $quad_vbe}]
+    set follower_vbe [spaq::devices::vbe $table [expr {$unit_a / 2.0}]]
+    set rep_series [nearest_count [expr {($vdd - $lo_cm_v - $follower_vbe) / ($unit_a * $unit_ohm)}]]
+
+    # Feeds of at least feed_min_ohm at the lowest rppd corner, set later
+    # Collector resistors of the buffers
+    set fb_a [expr {$buffer_sink_units * $unit_a}]
+    set fb_emitter_v [expr {$load_v - [spaq::devices::vbe $table $fb_a]}]
+    lassign [string_for [expr {($vdd - $fb_emitter_v - $fb_vce_v) / $fb_a}] $unit_ohm] fb_series fb_parallel
+    set ob_side_a [expr {$ob_cells * $fb_a}]
+    set ob_emitter_v [expr {$fb_emitter_v - [spaq::devices::vbe $table $fb_a]}]
+    lassign [string_for [expr {($vdd - $ob_emitter_v - $ob_vce_v) / $ob_side_a}] $unit_ohm] ob_series ob_parallel
+
+    return [dict create \
+        bias_ref_series $ref_series bias_ref_units $ref_units \
+        bias_cm_top_series $top bias_cm_bottom_series $bottom \
+        bias_rep_series $rep_series bias_rep_units 1 bias_lo_units 1 \
+        load_series $load_series load_parallel $load_parallel \
+        buffer_sink_units $buffer_sink_units ob_cells $ob_cells \
+        fb_collector_series $fb_series fb_collector_parallel $fb_parallel \
+        ob_collector_series $ob_series ob_collector_parallel $ob_parallel]
+}
+
+# ------------------------------------------------------------------------------
+# Steps 4 to 7
+# ------------------------------------------------------------------------------
+
+# Context of the estimates at one corner: network gains, loads, the
+# filter's gain and the corner's unit current against the typical one
+proc spaq::multiplier::context {sizing units tables corner vdd} {
+    variable load_series
+    variable load_parallel
+    variable buffer_sink_units
+    variable ob_cells
+    variable unit_a
+    set corners [dict get $units corners]
+    set unit_ohm [dict get $corners $corner rppd_ohm]
+    set rf [dict get $sizing rf_figures $corner gain_db]
+    set lo [dict get $sizing lo_figures $corner gain_db]
+    set scale [expr {[reference_a $tables $corners $corner $vdd] \
+        / [reference_a $tables $corners typical $vdd]}]
+    return [dict create \
+        table         [dict get $tables $corner] \
+        vt            [thermal_v [dict get $corners $corner temp_c]] \
+        scale         $scale \
+        rf_gain       [expr {pow(10.0, $rf / 20.0)}] \
+        lo_gain       [expr {pow(10.0, $lo / 20.0)}] \
+        load_ohm      [expr {$unit_ohm * $load_series / $load_parallel}] \
+        if_gain       [if_gain $sizing $corner] \
+        if_input_ohm  [expr {[lindex [dict get $sizing if_r_ohm] 0] / 2.0 \
+            * $unit_ohm / [dict get $corners typical rppd_ohm]}] \
+        fb_sink_a     [expr {$buffer_sink_units * $unit_a * $scale}] \
+        ob_side_a     [expr {$ob_cells * $buffer_sink_units * $unit_a * $scale}]]
+}
+
+# Reference current at a corner, for a reference string sized at the
+# typical corner: vdd less one diode's Vgs across the string
+proc spaq::multiplier::reference_a {tables corners corner vdd} {
+    variable unit_a
+    variable ref_units
+    set typical [dict get $tables typical]
+    set ohm [expr {($vdd - [spaq::devices::diode_vgs $typical $unit_a]) / ($ref_units * $unit_a)}]
+    set ohm [expr {$ohm * [dict get $corners $corner rppd_ohm] / [dict get $corners typical rppd_ohm]}]
+    set vgs [spaq::headroom::bisect [list spaq::headroom::reference_gap [dict get $tables $corner] \
+        $ref_units $ohm $vdd] 0.6 1.55 "the reference"]
+    return [expr {($vdd - $vgs) / $ohm}]
+}
+
+# Sizing steps 4 to 7 on a sizing that holds the IF filter and both
+# networks. tables maps each corner to its device tables.
+proc spaq::multiplier::size {design units sizing tables} {
+    variable unit_a
+    variable pair_devices
+    variable emitter_max_a
+    variable feed_min_ohm
+    variable corners_order
+    variable buffer_sink_units
+    set corners [dict get $units corners]
+    set vdd [dict get $design vdd]
+    set unit_ohm [dict get $corners typical rppd_ohm]
+    set temp_c [dict get $corners typical temp_c]
+    set table [dict get $tables typical]
+    set contexts [dict create]
+    foreach corner $corners_order {
+        set context [context $sizing $units $tables $corner $vdd]
+        dict set context typical_load_ohm [expr {$unit_ohm * $spaq::multiplier::load_series \
+            / $spaq::multiplier::load_parallel}]
+        dict set contexts $corner $context
+    }
+
+    # Step 4, with the rest of the chip at its typical share: bias about
+    # five units, replica and follower one each, buffers their sinks
+    set fixed_a [expr {(5 + 2 + 4 * $buffer_sink_units + 2 * $spaq::multiplier::ob_cells \
+        * $buffer_sink_units) * $unit_a}]
+    set step4 [choose_tail $design $contexts $unit_ohm $fixed_a]
+    set result [dict create mult_tail_units [dict get $step4 mult_tail_units] \
+        mult_deg_parallel [dict get $step4 mult_deg_parallel] \
+        if_chain_ohm [tcl::mathop::+ {*}[dict get $sizing if_r_ohm]]]
+
+    # Step 5: devices per pair side and per quad device
+    set tail_a [expr {[dict get $result mult_tail_units] * $unit_a}]
+    set needed [expr {int(ceil($tail_a / 2.0 / $emitter_max_a - 1e-9))}]
+    if {$needed > $pair_devices} {
+        fail [format "a pair side of %.2f mA needs %d npn13G2 at %.1f mA per emitter, hbt_pair holds %d" \
+            [expr {$tail_a / 2e-3}] $needed [expr {$emitter_max_a * 1e3}] $pair_devices]
+    }
+    if {$tail_a / 4.0 > $emitter_max_a} {
+        fail [format "a quad device carries %.2f mA at balance, over %.1f mA per emitter" \
+            [expr {$tail_a / 4e-3}] [expr {$emitter_max_a * 1e3}]]
+    }
+    dict set result mult_pair_devices $pair_devices
+
+    # Step 6
+    set result [dict merge $result [bias_network $result $table $unit_ohm $vdd $temp_c]]
+    set lowest_ohm Inf
+    foreach corner $corners_order {
+        set lowest_ohm [expr {min($lowest_ohm, [dict get $corners $corner rppd_ohm])}]
+    }
+    dict set result bias_feed_series [expr {int(ceil($feed_min_ohm / $lowest_ohm))}]
+
+    # Step 7
+    set messages {}
+    set points [dict create]
+    foreach corner $corners_order {
+        set point [spaq::headroom::levels $result [dict get $tables $corner] \
+            [dict get $corners $corner rppd_ohm] $vdd]
+        dict set points $corner $point
+        lappend messages {*}[spaq::headroom::failures $corner $point]
+        set idd_ma [expr {[dict get $point currents idd] * 1e3}]
+        if {$idd_ma > [dict get $design current_ma]} {
+            lappend messages [format "supply current %.2f mA at %s, over %.3g mA" \
+                $idd_ma $corner [dict get $design current_ma]]
+        }
+    }
+    if {[llength $messages] > 0} {
+        fail "headroom: [join $messages {; }]"
+    }
+    set tail_a [expr {[dict get $result mult_tail_units] * $unit_a}]
+    set degeneration_ohm [spaq::headroom::degeneration_ohm $result $unit_ohm]
+    dict for {corner context} $contexts {
+        dict set result estimates $corner [estimates $context $tail_a $degeneration_ohm]
+    }
+    dict set result levels $points
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# sizing.tcl rows
+# ------------------------------------------------------------------------------
+
+proc spaq::multiplier::per_corner {sizing path} {
+    variable corners_order
+    return [lmap corner $corners_order {dict get $sizing levels $corner {*}$path}]
+}
+
+proc spaq::multiplier::estimate_list {sizing key} {
+    variable corners_order
+    return [lmap corner $corners_order {dict get $sizing estimates $corner $key}]
+}
+
+proc spaq::multiplier::rows {sizing} {
+    set rows [list \
+        title  "Multiplier" \
+        value  [list mult_tail_units    [dict get $sizing mult_tail_units]] \
+        value  [list mult_deg_parallel  [dict get $sizing mult_deg_parallel]] \
+        value  [list mult_pair_devices  [dict get $sizing mult_pair_devices]] \
+        value  [list load_series        [dict get $sizing load_series]] \
+        value  [list load_parallel      [dict get $sizing load_parallel]] \
+        title  "Buffers" \
+        value  [list buffer_sink_units  [dict get $sizing buffer_sink_units]] \
+        value  [list ob_cells           [dict get $sizing ob_cells]] \
+        value  [list fb_collector_series [dict get $sizing fb_collector_series]] \
+        value  [list fb_collector_parallel [dict get $sizing fb_collector_parallel]] \
+        value  [list ob_collector_series [dict get $sizing ob_collector_series]] \
+        value  [list ob_collector_parallel [dict get $sizing ob_collector_parallel]] \
+        value  [list if_chain_ohm       [dict get $sizing if_chain_ohm]] \
+        title  "Bias" \
+        value  [list bias_ref_series    [dict get $sizing bias_ref_series]] \
+        value  [list bias_ref_units     [dict get $sizing bias_ref_units]] \
+        value  [list bias_cm_top_series [dict get $sizing bias_cm_top_series]] \
+        value  [list bias_cm_bottom_series [dict get $sizing bias_cm_bottom_series]] \
+        value  [list bias_rep_series    [dict get $sizing bias_rep_series]] \
+        value  [list bias_rep_units     [dict get $sizing bias_rep_units]] \
+        value  [list bias_lo_units      [dict get $sizing bias_lo_units]] \
+        value  [list bias_feed_series   [dict get $sizing bias_feed_series]] \
+        title  "Estimates, typical slow_hot fast_cold" \
+        value  [list gain_pred_db       [estimate_list $sizing gain_db]] \
+        value  [list iip3_pred_dbm      [estimate_list $sizing iip3_dbm]] \
+        value  [list p1db_pred_dbm      [estimate_list $sizing p1db_dbm]] \
+        value  [list pair_p1db_pred_dbm [estimate_list $sizing pair_p1db_dbm]] \
+        value  [list cutoff_p1db_pred_dbm [estimate_list $sizing cutoff_p1db_dbm]] \
+        value  [list switching_factor   [estimate_list $sizing switching]] \
+        value  [list multiplier_gain_pred_db [estimate_list $sizing multiplier_gain_db]] \
+        title  "Levels, typical slow_hot fast_cold" \
+        value  [list tail_pred_ma       [lmap a [per_corner $sizing {currents tail}] {expr {$a * 1e3}}]] \
+        value  [list idd_pred_ma        [lmap a [per_corner $sizing {currents idd}] {expr {$a * 1e3}}]] \
+        value  [list tail_margin_v      [per_corner $sizing margin_v]]]
+    foreach node {bias rf_cm tail lo_cm quad_emitter load fb_emitter fb_collector ob_emitter ob_collector} {
+        lappend rows value [list ${node}_v [per_corner $sizing [list nodes $node]]]
+    }
+    foreach group [dict keys $spaq::headroom::groups] {
+        lappend rows value [list vce_${group}_v [per_corner $sizing [list vce $group]]]
+    }
+    return $rows
+}

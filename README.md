@@ -15,7 +15,7 @@ Two commands are used on a fresh machine, from the project's root.
 
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | Generates designs/reference.tcl into build/reference/, tiles its IF filter and its RF and LO networks, writes their GDS there and prints Spaq's predictions |
+| `make`      | Generates designs/reference.tcl into build/reference/, tiles its IF filter, its RF and LO networks, one multiplier and the bias, writes their GDS there and prints Spaq's predictions |
 | `make test` | Runs the tcltest suite, then `signoff run` whole on each configuration in signoff/, then `bin/spaq check-sign` on that run |
 
 `make DESIGN=NAME` takes another design point from designs/ or
@@ -36,7 +36,13 @@ of Q against I that rf_ac and lo_ac printed in a sign-off run by the table of
 the complex mixer, and fails unless the wanted signal adds within 0.5 dB of
 twice one product and the image lies 40 dB below it at every corner. Sizing
 runs ngspice once per corner for the multiplier's base load
-(build/NAME/bases/).
+(build/NAME/bases/) and for the DC tables of npn13G2 and of the hv_mirror
+unit (build/NAME/devices/), from which it sets the multiplier's tail, the
+bias network and every node level, and stops when an npn13G2 leaves 0.5 to
+1.5 V of Vce or a tail source keeps less than 0.2 V of margin at a corner.
+The schematic of the whole downconverter is build/NAME/NAME.spice, and the
+supply bench (build/NAME/benches/supply.sp) holds it to the supply current
+and Vce rows until the top cell is laid out.
 
 ## 2. Tools
 
@@ -67,7 +73,7 @@ The folders of the project are given below.
 | spaq/           | the Tcl package: sizing, wiring estimate, prediction, netlist, bench and tiling writers, layout check, report |
 | spaq/tests/     | the tcltest suite                                         |
 | designs/        | design points                                             |
-| cells/          | Magic leaf cells, their schematics and the script that drew them |
+| cells/          | Magic leaf cells, their schematics and the scripts that drew them |
 | signoff/        | sign-off configurations, the locked limits and pending    |
 | tests/cases/    | test inputs written by the project                        |
 | tests/faults/   | planted faults, one patch each                            |
