@@ -13,7 +13,8 @@ CONFIGS    := signoff/downconverter.toml
 LEAVES     := unit_rppd unit_cmim unit_cmim_rf hbt_quad hbt_pair emitter_follower hv_mirror
 NETWORKS   := rf_polyphase lo_polyphase
 MIXER      := multiplier bias
-BLOCKS     := if_polyphase $(NETWORKS) $(MIXER)
+TILED      := $(NETWORKS) $(MIXER)
+BLOCKS     := if_polyphase $(TILED)
 SPAQ       := $(wildcard spaq/*.tcl)
 
 .PHONY: all generate cells layout predict test unit check-guard sim clean
@@ -55,18 +56,10 @@ $(BUILD)/layout/if_polyphase.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag) sp
 		|| { tail -20 $(BUILD)/layout/if_polyphase.log; rm -f $@; exit 1; }
 	$(TCLSH) spaq/spaq.tcl check-layout $(DESIGN) || { rm -f $@; exit 1; }
 
-# RF and LO networks, from the scripts that generate writes beside the filter's
-$(NETWORKS:%=$(BUILD)/layout/%.mag): $(BUILD)/layout/%.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag)
-	rm -f $@
-	(cd $(BUILD)/layout && $(MAGIC) $*.tcl < /dev/null > $*.log 2>&1) \
-		|| { tail -20 $(BUILD)/layout/$*.log; rm -f $@; exit 1; }
-	@if grep -m 5 -e "couldn't be read" -e "rror" $(BUILD)/layout/$*.log; then \
-		echo "$(BUILD)/layout/$*.log: Magic could not tile $*"; rm -f $@; exit 1; \
-	fi
-
-# Multiplier and bias. Magic's log names hv_mirror, so an error is matched
-# with its first letter.
-$(MIXER:%=$(BUILD)/layout/%.mag): $(BUILD)/layout/%.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag)
+# RF and LO networks, multiplier and bias, from the scripts that generate
+# writes beside the filter's. Magic's log names hv_mirror, so an error is
+# matched with its first letter.
+$(TILED:%=$(BUILD)/layout/%.mag): $(BUILD)/layout/%.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag)
 	rm -f $@
 	(cd $(BUILD)/layout && $(MAGIC) $*.tcl < /dev/null > $*.log 2>&1) \
 		|| { tail -20 $(BUILD)/layout/$*.log; rm -f $@; exit 1; }
