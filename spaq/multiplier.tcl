@@ -234,7 +234,7 @@ proc spaq::multiplier::string_for {target_ohm unit_ohm} {
     return [lrange $best 0 1]
 }
 
-proc spaq::multiplier::bias_network {sizing table unit_ohm vdd temp_c} {
+proc spaq::multiplier::bias_network {sizing table unit_ohm vdd} {
     variable unit_a
     variable ref_units
     variable tail_target_v
@@ -379,7 +379,7 @@ proc spaq::multiplier::size {design units sizing tables} {
     dict set result mult_pair_devices $pair_devices
 
     # Step 6
-    set result [dict merge $result [bias_network $result $table $unit_ohm $vdd $temp_c]]
+    set result [dict merge $result [bias_network $result $table $unit_ohm $vdd]]
     set lowest_ohm Inf
     foreach corner $corners_order {
         set lowest_ohm [expr {min($lowest_ohm, [dict get $corners $corner rppd_ohm])}]

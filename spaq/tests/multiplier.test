@@ -180,4 +180,44 @@ listed_miss multiplier-5.2 {the estimate's multiplier gain within 1 dB of one Gi
     within [gilbert_error_db] 0.0 1.0
 } 1
 
+# ------------------------------------------------------------------------------
+# Steps 4 to 7 on the reference's networks
+# ------------------------------------------------------------------------------
+
+# The reference's filter and network figures, as size takes them
+proc network_sizing {} {
+    set sizing [reference_generated]
+    foreach kind {rf lo} {
+        foreach corner {typical slow_hot fast_cold} gain [dict get $sizing ${kind}_gain_pred_db] {
+            dict set sizing ${kind}_figures $corner gain_db $gain
+        }
+    }
+    dict set sizing corners [dict get [reference_units] corners]
+    return $sizing
+}
+
+proc reference_design {args} {
+    global repo
+    return [dict merge [spaq::design::parse [file join $repo designs reference.tcl]] $args]
+}
+
+test multiplier-6.1 {the reference's networks give the reference's tail and bias} -body {
+    set result [spaq::multiplier::size [reference_design] [reference_units] [network_sizing] [reference_tables]]
+    set generated [reference_generated]
+    lmap key {mult_tail_units mult_deg_parallel bias_ref_series bias_cm_top_series bias_cm_bottom_series
+              bias_rep_series bias_feed_series} {expr {[dict get $result $key] == [dict get $generated $key]}}
+} -result {1 1 1 1 1 1 1}
+
+test multiplier-6.2 {a supply too low for the levels stops and names each shortfall} -body {
+    spaq::multiplier::size [reference_design vdd 2.8] [reference_units] [network_sizing] [reference_tables]
+} -returnCodes error -match glob -result {headroom: *Vce * V at *, outside 0.5 to 1.5 V*}
+
+test multiplier-6.3 {a current budget under the design's current stops} -body {
+    spaq::multiplier::size [reference_design current_ma 8] [reference_units] [network_sizing] [reference_tables]
+} -returnCodes error -match glob -result {*8 mA*}
+
+test multiplier-6.4 {a budget that step 4 meets at typical but fast_cold exceeds stops with the corner} -body {
+    spaq::multiplier::size [reference_design current_ma 8.5] [reference_units] [network_sizing] [reference_tables]
+} -returnCodes error -match glob -result {headroom: supply current 8.8* mA at fast_cold, over 8.5 mA}
+
 cleanupTests
