@@ -581,18 +581,20 @@ sizing is 0.5 to 1.5 V, and the row hbt_vce allows 1.6 V.
      - 0.959 / 0.958
      - 1.095 / 1.094
    * - Output buffer Vce (V)
-     - 1.001 / 1.027
-     - 0.832 / 0.868
-     - 1.105 / 1.124
+     - 1.027 / 1.027
+     - 0.866 / 0.868
+     - 1.125 / 1.124
    * - Supply current (mA)
-     - 7.956 / 7.952
-     - 7.204 / 7.203
-     - 8.826 / 8.823
+     - 7.953 / 7.952
+     - 7.202 / 7.203
+     - 8.823 / 8.823
 
 The largest Vce is the LO quad's 1.358 V at fast_cold, and the supply
 current lies between 7.20 and 8.82 mA, against the rows' 1.6 V and 12 mA.
-The output buffer differs most, by up to 36 mV. The cause was not traced.
-The tail sources keep 0.25 V of saturation margin
+Every figure agrees within 2 mV. A first version of the solver spread
+each output-buffer side over four followers instead of two and read that
+buffer's Vce 36 mV low, which tcltest headroom-3.8 now catches. The tail
+sources keep 0.25 V of saturation margin
 at slow_hot, 0.05 V above the sizing's bound. The supply current is the
 mean over 40 LO periods of a transient with the LO at 0 dBm available, and
 reads the same as the operating point within 0.01 percent.

@@ -230,7 +230,7 @@ proc spaq::headroom::levels {sizing table unit_ohm vdd {options {}}} {
 
     # IF filter and output buffer: two followers per side, each with its
     # sink; their base current crosses the filter's two joined chains
-    set ob_devices [expr {2 * [count $sizing ob_cells]}]
+    set ob_devices [count $sizing ob_cells]
     set ob_units [expr {$fb_units * [count $sizing ob_cells]}]
     set chain_ohm [dict get $sizing if_chain_ohm]
     set ob_base_v $fb_emitter_v

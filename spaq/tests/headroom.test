@@ -153,4 +153,12 @@ test headroom-3.6 {supply current at slow_hot against an ngspice operating point
     within_ratio [figure $figures idd_op_ma] [expr {[dict get [corner_point slow_hot] currents idd] * 1e3}] 0.01
 } -result 1
 
+test headroom-3.8 {every group's Vce at slow_hot against an ngspice operating point within 10 mV} -body {
+    set figures [schematic_op r5 slow_hot]
+    set point [corner_point slow_hot]
+    lmap group {lo_quad rf_pair first_buffer output_buffer lo_follower rf_diode} {
+        within [figure $figures vce_${group}_v] [dict get $point vce $group] 0.01
+    }
+} -result {1 1 1 1 1 1}
+
 cleanupTests
