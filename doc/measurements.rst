@@ -639,10 +639,10 @@ generated netlist at typical (tcltest multiplier-5.1 writes it), with the
 bases and tail gate at the solved levels, the LO at the amplitude that the
 LO network's prediction gives and an RF of 5 mV. Its gain from the RF
 bases to the differential IF at the collectors is 4.10, against 4.96
-estimated, 1.6 dB less. With a 0.4 V LO the gap is 0.7 dB, so about half
-of it lies in the switching and half in the pair. The gap is listed as a
-miss against a 1 dB agreement (multiplier-5.2); the CI test holds it to
-2 dB.
+estimated, 1.6 dB less. With an LO of 0.8 V differential the gap is
+0.7 dB, so about half of it lies in the switching and half in the pair.
+The gap is listed as a miss against a 1 dB agreement (multiplier-5.2), and
+the CI test holds it to 2 dB.
 
 Run N is a throw-away ngspice transient of the whole schematic at typical
 with an RF tone at LO + 30 MHz of 10 mV available and the LO at 0 dBm

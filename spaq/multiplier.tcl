@@ -346,7 +346,6 @@ proc spaq::multiplier::size {design units sizing tables} {
     set corners [dict get $units corners]
     set vdd [dict get $design vdd]
     set unit_ohm [dict get $corners typical rppd_ohm]
-    set temp_c [dict get $corners typical temp_c]
     set table [dict get $tables typical]
     set contexts [dict create]
     foreach corner $corners_order {
