@@ -425,43 +425,40 @@ proc spaq::multiplier::estimate_list {sizing key} {
     return [lmap corner $corners_order {dict get $sizing estimates $corner $key}]
 }
 
+# Counts of the sizing.tcl rows, by title
+variable spaq::multiplier::count_rows {
+    Multiplier {mult_tail_units mult_deg_parallel mult_pair_devices load_series load_parallel}
+    Buffers    {buffer_sink_units ob_cells fb_collector_series fb_collector_parallel
+                ob_collector_series ob_collector_parallel if_chain_ohm}
+    Bias       {bias_ref_series bias_ref_units bias_cm_top_series bias_cm_bottom_series
+                bias_rep_series bias_rep_units bias_lo_units bias_feed_series}
+}
+
+# Estimates as row and key of one corner's estimates
+variable spaq::multiplier::estimate_rows {
+    gain_pred_db gain_db iip3_pred_dbm iip3_dbm p1db_pred_dbm p1db_dbm
+    pair_p1db_pred_dbm pair_p1db_dbm cutoff_p1db_pred_dbm cutoff_p1db_dbm
+    switching_factor switching multiplier_gain_pred_db multiplier_gain_db
+}
+
 proc spaq::multiplier::rows {sizing} {
-    set rows [list \
-        title  "Multiplier" \
-        value  [list mult_tail_units    [dict get $sizing mult_tail_units]] \
-        value  [list mult_deg_parallel  [dict get $sizing mult_deg_parallel]] \
-        value  [list mult_pair_devices  [dict get $sizing mult_pair_devices]] \
-        value  [list load_series        [dict get $sizing load_series]] \
-        value  [list load_parallel      [dict get $sizing load_parallel]] \
-        title  "Buffers" \
-        value  [list buffer_sink_units  [dict get $sizing buffer_sink_units]] \
-        value  [list ob_cells           [dict get $sizing ob_cells]] \
-        value  [list fb_collector_series [dict get $sizing fb_collector_series]] \
-        value  [list fb_collector_parallel [dict get $sizing fb_collector_parallel]] \
-        value  [list ob_collector_series [dict get $sizing ob_collector_series]] \
-        value  [list ob_collector_parallel [dict get $sizing ob_collector_parallel]] \
-        value  [list if_chain_ohm       [dict get $sizing if_chain_ohm]] \
-        title  "Bias" \
-        value  [list bias_ref_series    [dict get $sizing bias_ref_series]] \
-        value  [list bias_ref_units     [dict get $sizing bias_ref_units]] \
-        value  [list bias_cm_top_series [dict get $sizing bias_cm_top_series]] \
-        value  [list bias_cm_bottom_series [dict get $sizing bias_cm_bottom_series]] \
-        value  [list bias_rep_series    [dict get $sizing bias_rep_series]] \
-        value  [list bias_rep_units     [dict get $sizing bias_rep_units]] \
-        value  [list bias_lo_units      [dict get $sizing bias_lo_units]] \
-        value  [list bias_feed_series   [dict get $sizing bias_feed_series]] \
-        title  "Estimates, typical slow_hot fast_cold" \
-        value  [list gain_pred_db       [estimate_list $sizing gain_db]] \
-        value  [list iip3_pred_dbm      [estimate_list $sizing iip3_dbm]] \
-        value  [list p1db_pred_dbm      [estimate_list $sizing p1db_dbm]] \
-        value  [list pair_p1db_pred_dbm [estimate_list $sizing pair_p1db_dbm]] \
-        value  [list cutoff_p1db_pred_dbm [estimate_list $sizing cutoff_p1db_dbm]] \
-        value  [list switching_factor   [estimate_list $sizing switching]] \
-        value  [list multiplier_gain_pred_db [estimate_list $sizing multiplier_gain_db]] \
-        title  "Levels, typical slow_hot fast_cold" \
-        value  [list tail_pred_ma       [lmap a [per_corner $sizing {currents tail}] {expr {$a * 1e3}}]] \
-        value  [list idd_pred_ma        [lmap a [per_corner $sizing {currents idd}] {expr {$a * 1e3}}]] \
-        value  [list tail_margin_v      [per_corner $sizing margin_v]]]
+    variable count_rows
+    variable estimate_rows
+    set rows {}
+    dict for {title keys} $count_rows {
+        lappend rows title $title
+        foreach key $keys {
+            lappend rows value [list $key [dict get $sizing $key]]
+        }
+    }
+    lappend rows title "Estimates, typical slow_hot fast_cold"
+    foreach {row key} $estimate_rows {
+        lappend rows value [list $row [estimate_list $sizing $key]]
+    }
+    lappend rows title "Levels, typical slow_hot fast_cold" \
+        value [list tail_pred_ma [lmap a [per_corner $sizing {currents tail}] {expr {$a * 1e3}}]] \
+        value [list idd_pred_ma [lmap a [per_corner $sizing {currents idd}] {expr {$a * 1e3}}]] \
+        value [list tail_margin_v [per_corner $sizing margin_v]]
     foreach node {bias rf_cm tail lo_cm quad_emitter load fb_emitter fb_collector ob_emitter ob_collector} {
         lappend rows value [list ${node}_v [per_corner $sizing [list nodes $node]]]
     }
@@ -469,4 +466,17 @@ proc spaq::multiplier::rows {sizing} {
         lappend rows value [list vce_${group}_v [per_corner $sizing [list vce $group]]]
     }
     return $rows
+}
+
+# Largest Vce of any group at each corner, from the rows of sizing.tcl
+proc spaq::multiplier::largest_vce {sizing} {
+    set largest {}
+    foreach index {0 1 2} {
+        set value 0.0
+        foreach group [dict keys $spaq::headroom::groups] {
+            set value [expr {max($value, [lindex [dict get $sizing vce_${group}_v] $index])}]
+        }
+        lappend largest $value
+    }
+    return $largest
 }

@@ -202,11 +202,8 @@ proc spaq::prediction_lines {name sizing_file} {
         [dict get $sizing load_parallel] [dict get $sizing load_series]]
     lappend lines [format "%-10s %8s %8s %9s %9s %9s %9s %9s" corner tail_ma idd_ma vce_max_v margin_v \
         gain_db iip3_dbm p1db_dbm]
-    foreach corner {typical slow_hot fast_cold} index {0 1 2} {
-        set largest 0.0
-        foreach group [dict keys $spaq::headroom::groups] {
-            set largest [expr {max($largest, [lindex [dict get $sizing vce_${group}_v] $index])}]
-        }
+    foreach corner {typical slow_hot fast_cold} index {0 1 2} \
+            largest [spaq::multiplier::largest_vce $sizing] {
         lappend lines [format "%-10s %8.3f %8.2f %9.3f %9.3f %9.2f %9.2f %9.2f" $corner \
             [lindex [dict get $sizing tail_pred_ma] $index] [lindex [dict get $sizing idd_pred_ma] $index] \
             $largest [lindex [dict get $sizing tail_margin_v] $index] \

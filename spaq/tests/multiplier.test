@@ -121,6 +121,16 @@ test multiplier-4.3 {one unit where it is within 5 percent} -body {
     spaq::multiplier::string_for 600.0 583.834
 } -result {1 1}
 
+test multiplier-4.4 {the largest Vce takes the greatest group at each corner} -body {
+    set sizing {}
+    foreach group [dict keys $spaq::headroom::groups] {
+        dict set sizing vce_${group}_v {0.5 0.5 0.5}
+    }
+    dict set sizing vce_lo_quad_v {1.3 0.9 1.1}
+    dict set sizing vce_rf_pair_v {0.8 1.2 1.1}
+    spaq::multiplier::largest_vce $sizing
+} -result {1.3 1.2 1.1}
+
 # ------------------------------------------------------------------------------
 # Multiplier gain against one Gilbert cell in ngspice
 # ------------------------------------------------------------------------------
