@@ -50,7 +50,7 @@ layout: cells $(BLOCKS:%=$(BUILD)/gds/%.gds)
 # Magic saves the filter even when a child cell could not be read, so its
 # log and the units of the .mag are checked against the sizing. Its input is
 # /dev/null so that a script error ends Magic instead of waiting at a prompt.
-$(BUILD)/layout/if_polyphase.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag) spaq/layout_check.tcl
+$(BUILD)/layout/if_polyphase.mag: $(BUILD)/sizing.tcl $(LEAVES:%=cells/%.mag) spaq/if_layout_check.tcl
 	rm -f $@
 	(cd $(BUILD)/layout && $(MAGIC) if_polyphase.tcl < /dev/null > if_polyphase.log 2>&1) \
 		|| { tail -20 $(BUILD)/layout/if_polyphase.log; rm -f $@; exit 1; }

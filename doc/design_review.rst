@@ -25,7 +25,7 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - IF I = II + QQ and IF Q = QI - IQ (RF times the conjugate of LO), one
        phase order for every network, the crossing of mix_iq derived by Spaq.
      - tcltests quadrature-3.1 to 3.7 on the solver's phases and
-       networks-4.1 on the sized reference networks (sign_wanted_db and
+       network_sizing-4.1 on the sized reference networks (sign_wanted_db and
        sign_image_db of sizing.tcl: within 0.11 dB and below -85 dB at every
        corner).
        `spaq check-sign` applies the rule to the phases that rf_ac and lo_ac
@@ -46,7 +46,7 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - major
      - The fault entries stand, and their patch comments state the true
        mechanism.
-     - tcltests quadrature-3.2 and networks-4.1, and sign_crossed_gain_db
+     - tcltests quadrature-3.2 and network_sizing-4.1, and sign_crossed_gain_db
        of the reference sizing: with LO I and Q crossed, both bands fall by 43 dB or more and
        the image rejection lies within 1 dB of 0 dB. The lo_iq_crossed_irr
        fault comes with the top layout.
@@ -126,7 +126,7 @@ The findings below came from building the IF filter.
        the plan's poles cover. The poles are searched with the wiring's
        share of each stage, and the prediction with wiring keeps 51.97 dB
        there.
-     - tcltests units-3.3 and sizing-4.4; if_ac at slow_hot in run A of
+     - tcltests units-3.3 and if_sizing-4.4; if_ac at slow_hot in run A of
        doc/measurements.rst (51.29 dB extracted).
    * - F2
      - The channel buses of adjacent phases coupled by up to 156 fF in the
@@ -135,7 +135,7 @@ The findings below came from building the IF filter.
        five-stage point, where it also put the prediction 2.2 dB above the
        extracted figure at slow_hot.
      - Every signal bus of a channel now has a vss shield on each side
-       (spaq::tiling::tracks). Runs A, F and G of doc/measurements.rst.
+       (spaq::if_tiling::tracks). Runs A, F and G of doc/measurements.rst.
    * - F3
      - Magic's resistance extraction of one layout gives netlists of
        slightly different node counts from run to run, and if_ac moves by
@@ -155,7 +155,8 @@ The findings below came from building the IF filter.
        of one stage carried up to 7 fF more to ground on one phase than on
        another.
      - Every feeder crosses all signal buses of its channel
-       (spaq::networks::feeder); tcltests networks-2.1 and 2.2.
+       (spaq::network_tiling::feeder); tcltests network_tiling-2.1 and
+       network_estimate-2.2.
    * - F6
      - The bus resistance between a phase's capacitor and the resistors of
        its net differs by phase in a straight row. With the wire resistance
@@ -233,7 +234,7 @@ doc/measurements.rst.
      - An IF band three times below the reference, sized at the reference's
        impedance level, broke the kit's rule MIM.gR and filled the core area.
      - major
-     - spaq::sizing::size raises the level in steps of 1.5 until the filter
+     - spaq::if_sizing::size raises the level in steps of 1.5 until the filter
        fits its MIM share (160,000 um2 of the chip's 174,800 um2) and its
        area share (360,000 um2), and stops with the shortfall of every
        level when none serves.
@@ -243,7 +244,7 @@ doc/measurements.rst.
      - A five-stage point was predicted 8 to 11 dB above its extracted
        filter.
      - major
-     - The nodal prediction carries the wiring estimate of spaq::wiring
+     - The nodal prediction carries the wiring estimate of spaq::if_estimate
        (series resistance of every branch, capacitance to ground, between
        nets and across each branch capacitor).
      - Runs A, F and G: the prediction agrees within 1.84 dB at every corner
@@ -255,7 +256,7 @@ doc/measurements.rst.
      - Relative paths in the script and the .mag; the layout step fails on
        a cell that Magic could not read and on a unit count that differs
        from the sizing (`spaq check-layout`).
-     - tcltests layout-1.1 to layout-4.8.
+     - tcltests if_layout_check-1.1 to if_layout_check-4.8.
    * - R15
      - The level search accepted a filter whose prediction cleared the row
        by nothing at slow_hot.
@@ -284,7 +285,7 @@ doc/measurements.rst.
        inner node or on the outputs leaves the lowest rejection unchanged
        within 1e-6 dB. For the RF and LO networks, quadrature-1.4 (0 to
        80 fF on every output), quadrature-1.5 (30 fF taken off 300 fF costs
-       8.7 dB at the fast corner) and networks-3.2 (the base load moves no
+       8.7 dB at the fast corner) and network_sizing-3.2 (the base load moves no
        unit and no pole).
    * - R18
      - The if_ac runs on the R and C netlist were the budget's unknown.

@@ -89,14 +89,14 @@ proc spaq::blocks::counts {sizing keys {zero {}}} {
 # ------------------------------------------------------------------------------
 
 proc spaq::blocks::rect {layer x1 y1 x2 y2} {
-    spaq::tiling::rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+    spaq::if_tiling::rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
 }
 
 # Cut area of width w and 0.20 um height about x, y. Magic cuts 0.19 um
 # squares with a 5 nm border, so 0.20 um holds one cut and 0.61 um two.
 proc spaq::blocks::cut {layer x y w} {
-    spaq::tiling::via $layer [expr {$x - $w / 2.0}] [expr {$y - 0.10}] \
+    spaq::if_tiling::via $layer [expr {$x - $w / 2.0}] [expr {$y - 0.10}] \
         [expr {$x + $w / 2.0}] [expr {$y + 0.10}]
 }
 
@@ -107,7 +107,7 @@ proc spaq::blocks::vertical {x y1 y2} {
 }
 
 proc spaq::blocks::label {net layer x1 y1 x2 y2 number} {
-    set fmt spaq::tiling::fmt
+    set fmt spaq::if_tiling::fmt
     set use [expr {$net eq "vss" ? "ground" : "signal"}]
     return [list "box [$fmt $x1]um [$fmt $y1]um [$fmt $x2]um [$fmt $y2]um" \
         "label $net FreeSans 0.5um 0 0 0 c $layer" "port $net make $number" \
@@ -168,10 +168,10 @@ proc spaq::blocks::script {cell cells port_lines} {
         "drc off" "gds readonly true" \
         "gds read \$env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds" \
         "addpath $cells" "load $cell -silent" "box 0 0 0 0"]
-    lappend out {*}$spaq::tiling::lines {*}$spaq::tiling::vias {*}$port_lines
+    lappend out {*}$spaq::if_tiling::lines {*}$spaq::if_tiling::vias {*}$port_lines
     lappend out "select top cell" "save $cell" "quit -noprompt"
-    set spaq::tiling::lines {}
-    set spaq::tiling::vias {}
+    set spaq::if_tiling::lines {}
+    set spaq::if_tiling::vias {}
     return [join $out \n]\n
 }
 
@@ -183,7 +183,7 @@ proc spaq::blocks::script {cell cells port_lines} {
 # nets mapped to y
 proc spaq::blocks::hbt {cell name y tracks} {
     variable hbt_axis_um
-    spaq::tiling::place $cell $name [expr {-$hbt_axis_um}] $y
+    spaq::if_tiling::place $cell $name [expr {-$hbt_axis_um}] $y
     set result [dict create]
     foreach {net offset} $tracks {
         dict set result $net [expr {$y + $offset}]
@@ -200,9 +200,9 @@ proc spaq::blocks::hbt_extent {} {
 proc spaq::blocks::rppd {name x y flipped} {
     variable rppd_height_um
     if {$flipped} {
-        spaq::tiling::place unit_rppd $name $x [expr {$y + $rppd_height_um}] v
+        spaq::if_tiling::place unit_rppd $name $x [expr {$y + $rppd_height_um}] v
     } else {
-        spaq::tiling::place unit_rppd $name $x $y
+        spaq::if_tiling::place unit_rppd $name $x $y
     }
 }
 
@@ -227,7 +227,7 @@ proc spaq::blocks::dummy {name x y} {
     lassign [head a 0 $x $y] x1 - x2 -
     set top [lindex [head b 0 $x $y] 3]
     rect metal1 [expr {$x + 0.5}] [expr {$y - 0.2}] [expr {$x + 1.62}] [expr {$y + 0.2}]
-    spaq::tiling::via via1 [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
+    spaq::if_tiling::via via1 [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
     rect metal2 $x1 [expr {$y - 0.2}] $x2 $top
 }
 
@@ -238,7 +238,7 @@ proc spaq::blocks::ring_tie {head_box y} {
     set ring [expr {$y1 < $y + $rppd_height_um / 2.0 ? $y : $y + $rppd_height_um}]
     rect metal1 [expr {$x1 - 0.13}] [expr {$ring - 0.2}] [expr {$x2 + 0.13}] [expr {$ring + 0.2}]
     rect metal2 $x1 [expr {min($y1, $ring - 0.2)}] $x2 [expr {max($y2, $ring + 0.2)}]
-    spaq::tiling::via via1 [expr {$x1 + 0.1}] [expr {$ring - 0.1}] [expr {$x2 - 0.1}] [expr {$ring + 0.1}]
+    spaq::if_tiling::via via1 [expr {$x1 + 0.1}] [expr {$ring - 0.1}] [expr {$x2 - 0.1}] [expr {$ring + 0.1}]
 }
 
 # Centre of a box {x1 y1 x2 y2}
@@ -252,7 +252,7 @@ proc spaq::blocks::middle {range} {
 }
 
 proc spaq::blocks::hv {name x y} {
-    spaq::tiling::place hv_mirror $name $x $y
+    spaq::if_tiling::place hv_mirror $name $x $y
 }
 
 # Outer x range of a row of count cells of pitch, centred on the axis
@@ -324,8 +324,8 @@ proc spaq::blocks::multiplier_script {sizing cells} {
     variable hv_gap_um
     variable mult_x_um
     variable vertical_um
-    set spaq::tiling::lines {}
-    set spaq::tiling::vias {}
+    set spaq::if_tiling::lines {}
+    set spaq::if_tiling::vias {}
     set counts [counts $sizing $multiplier_keys mult_deg_parallel]
     set parallel [dict get $counts mult_deg_parallel]
     set tail_units [dict get $counts mult_tail_units]
@@ -753,8 +753,8 @@ proc spaq::blocks::bias_script {sizing cells} {
     variable trunk_um
     variable trunk_pitch_um
     variable edge_um
-    set spaq::tiling::lines {}
-    set spaq::tiling::vias {}
+    set spaq::if_tiling::lines {}
+    set spaq::if_tiling::vias {}
     set counts [counts $sizing $bias_keys]
     set elements [bias_plan $counts]
 
@@ -859,7 +859,7 @@ proc spaq::blocks::bias_script {sizing cells} {
             lassign $span y1 y2 x1 x2
             if {[dict exists $columns $net]} {
                 lassign [dict get $columns $net] c1 c2
-                spaq::tiling::crossing via2 [list $c1 $c2] [list $y1 $y2]
+                spaq::if_tiling::crossing via2 [list $c1 $c2] [list $y1 $y2]
                 set x1 [expr {min($x1, $c1)}]
             }
             if {$net in $ports && ![dict exists $labelled $net]} {

@@ -68,7 +68,7 @@ proc spaq::multiplier::switching {x} {
 # Lowest wanted gain of the IF filter over its band, joined output against
 # one phase's amplitude
 proc spaq::multiplier::if_gain {sizing corner} {
-    set network [spaq::sizing::network $sizing $corner]
+    set network [spaq::if_sizing::network $sizing $corner]
     set lowest Inf
     foreach frequency_hz [spaq::polyphase::linear_points 31 {*}[dict get $sizing if_band_hz]] {
         lassign [lindex [spaq::polyphase::response $network $frequency_hz] 0] re im

@@ -100,12 +100,12 @@ proc spaq::netlist::quadrature_network {sizing kind} {
     variable rppd
     variable cap_cmim_rf
     set stages [dict get $sizing ${kind}_stages]
-    set lines [list ".subckt [spaq::networks::cell $kind] [spaq::networks::ports $kind]"]
+    set lines [list ".subckt [spaq::network_tiling::cell $kind] [spaq::network_tiling::ports $kind]"]
     for {set s 1} {$s <= $stages} {incr s} {
         set parallel [lindex [dict get $sizing ${kind}_r_parallel] $s-1]
         set units    [lindex [dict get $sizing ${kind}_c_units] $s-1]
-        set inputs   [spaq::networks::stage_nets $kind [expr {$s - 1}] $stages]
-        set outputs  [spaq::networks::stage_nets $kind $s $stages]
+        set inputs   [spaq::network_tiling::stage_nets $kind [expr {$s - 1}] $stages]
+        set outputs  [spaq::network_tiling::stage_nets $kind $s $stages]
         lappend lines "" "* Stage $s, $parallel rppd in parallel and $units cap_cmim per phase"
         for {set k 0} {$k < 4} {incr k} {
             set phase [lindex $phases $k]
@@ -118,7 +118,7 @@ proc spaq::netlist::quadrature_network {sizing kind} {
             }
         }
     }
-    lappend lines ".ends [spaq::networks::cell $kind]"
+    lappend lines ".ends [spaq::network_tiling::cell $kind]"
     return $lines
 }
 
@@ -340,7 +340,7 @@ proc spaq::netlist::outputs {output sign} {
 proc spaq::netlist::downconverter {sizing} {
     set lines [list ".subckt downconverter rf_p rf_n lo_p lo_n if_p if_n vdd vss" "" "* Networks"]
     foreach kind {rf lo} {
-        lappend lines "x${kind}_polyphase [join [spaq::networks::ports $kind]] [spaq::networks::cell $kind]"
+        lappend lines "x${kind}_polyphase [join [spaq::network_tiling::ports $kind]] [spaq::network_tiling::cell $kind]"
     }
     lappend lines "" "* Multipliers, IF I = II + QQ and IF Q = QI - IQ"
     foreach {name rf lo output sign} $spaq::quadrature::multipliers {

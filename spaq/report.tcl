@@ -103,7 +103,7 @@ proc spaq::report::lines {name sizing_file run_dir} {
     variable corners
     variable row
     variable figure
-    set sizing [spaq::sizing::load $sizing_file]
+    set sizing [spaq::sizing_file::load $sizing_file]
     set predicted [dict get $sizing if_irr_pred_db]
     if {[llength $predicted] != [llength $corners]} {
         fail "$sizing_file gives [llength $predicted] predictions for [llength $corners] corners"

@@ -10,8 +10,9 @@ namespace eval spaq {
     variable configuration downconverter
 }
 
-foreach module {design units polyphase quadrature bases devices headroom multiplier wiring sizing netlist benches tiling
-                networks blocks layout_check guard report} {
+foreach module {design units polyphase quadrature bases devices headroom multiplier if_estimate if_sizing sizing_file
+                netlist benches if_tiling network_tiling network_estimate network_sizing blocks if_layout_check
+                guard report} {
     source [file join $spaq::here $module.tcl]
 }
 
@@ -75,10 +76,10 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
     file mkdir $temporary
     set saved_devices $spaq::bases::devices
     try {
-        set filter [spaq::sizing::size $design $units]
+        set filter [spaq::if_sizing::size $design $units]
         set tables [spaq::devices::characterise [dict get $units corners] [file join $temporary devices]]
         set sizing [operating_point $design $units $filter $tables [file join $temporary bases]]
-        spaq::sizing::write $sizing $name [file join $temporary sizing.tcl]
+        spaq::sizing_file::write $sizing $name [file join $temporary sizing.tcl]
         spaq::netlist::write_netlist $sizing $name [file join $temporary $name.spice]
         spaq::netlist::write_if_ac $sizing $name [file join $temporary benches if_ac.sp]
         foreach kind {rf lo} {
@@ -86,7 +87,7 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
                 [file join $temporary benches ${kind}_ac.sp]
         }
         spaq::benches::write_supply $sizing $design $name [file join $temporary benches supply.sp]
-        spaq::tiling::write $name $temporary
+        spaq::if_tiling::write $name $temporary
         spaq::blocks::write_multiplier $sizing [file join $temporary layout]
         spaq::blocks::write_bias $sizing [file join $temporary layout]
         write_buses $sizing $name [file join $temporary layout buses.txt]
@@ -111,7 +112,7 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
 proc spaq::operating_point {design units filter tables folder} {
     set previous {}
     for {set pass 0} {$pass < 3} {incr pass} {
-        set sizing [dict merge $filter [spaq::networks::size $design $units $folder]]
+        set sizing [dict merge $filter [spaq::network_sizing::size $design $units $folder]]
         set sizing [dict merge $sizing [spaq::multiplier::size $design $units $sizing $tables]]
         set choice [list [dict get $sizing mult_tail_units] [dict get $sizing mult_deg_parallel]]
         if {$choice eq $previous} {
@@ -133,12 +134,12 @@ proc spaq::operating_point {design units filter tables folder} {
 # ------------------------------------------------------------------------------
 
 proc spaq::prediction_lines {name sizing_file} {
-    set sizing [spaq::sizing::load $sizing_file]
+    set sizing [spaq::sizing_file::load $sizing_file]
     lassign [dict get $sizing if_band_hz] lower_hz upper_hz
     set level [dict get $sizing if_level]
     set lines [list [format "IF filter of %s, %d stages, %.4g to %.4g MHz, impedance level %d (%.0f ohm)" \
         $name [dict get $sizing if_stages] [expr {$lower_hz / 1e6}] [expr {$upper_hz / 1e6}] \
-        $level [expr {$spaq::sizing::r_first_ohm * pow($spaq::sizing::level_step, $level)}]]]
+        $level [expr {$spaq::if_sizing::r_first_ohm * pow($spaq::if_sizing::level_step, $level)}]]]
     lappend lines [format "%-6s %9s %8s %10s %10s %9s %9s %10s" stage pole_mhz c_units r_string r_ohm \
         c_pf wire_ohm across_ff]
     set wiring [dict get $sizing if_wiring]
@@ -148,13 +149,13 @@ proc spaq::prediction_lines {name sizing_file} {
             r_ohm [dict get $sizing if_r_ohm] c_f [dict get $sizing if_c_f] {
         lappend lines [format "%-6d %9.3f %8d %10s %10.1f %9.3f %9.1f %10.1f" $stage [expr {$pole_hz / 1e6}] \
             $units "${parallel}x$series" $r_ohm [expr {$c_f * 1e12}] \
-            [spaq::sizing::stage_mean $wiring series_ohm $stage] \
-            [expr {[spaq::sizing::stage_mean $wiring across_f $stage] * 1e15}]]
+            [spaq::if_sizing::stage_mean $wiring series_ohm $stage] \
+            [expr {[spaq::if_sizing::stage_mean $wiring across_f $stage] * 1e15}]]
         incr stage
     }
     lappend lines [format "MIM %.0f um2 with dummies (share %.0f um2 of the chip's %.0f um2), area %.0f um2 (share %.0f um2)" \
-        [dict get $sizing if_mim_um2] $spaq::sizing::mim_share_um2 $spaq::sizing::mim_limit_um2 \
-        [dict get $sizing if_area_um2] $spaq::sizing::area_share_um2]
+        [dict get $sizing if_mim_um2] $spaq::if_sizing::mim_share_um2 $spaq::if_sizing::mim_limit_um2 \
+        [dict get $sizing if_area_um2] $spaq::if_sizing::area_share_um2]
     lappend lines [format "source %.1f ohm, load %.1f kohm and %.0f fF per joined output" \
         [dict get $sizing if_src_ohm] [expr {[dict get $sizing if_load_ohm] / 1e3}] \
         [expr {[dict get $sizing if_load_f] * 1e15}]]
@@ -260,8 +261,8 @@ proc spaq::main {arguments} {
             }
             check-layout {
                 set folder [file join [build_dir] $value]
-                spaq::layout_check::magic_log [file join $folder layout if_polyphase.log]
-                puts [join [spaq::layout_check::units [file join $folder sizing.tcl] \
+                spaq::if_layout_check::magic_log [file join $folder layout if_polyphase.log]
+                puts [join [spaq::if_layout_check::units [file join $folder sizing.tcl] \
                     [file join $folder layout if_polyphase.mag]] \n]
             }
             check-sign {

@@ -472,7 +472,7 @@ proc supply_deck {} {
     global repo test_build
     set design [spaq::design::parse [file join $repo designs reference.tcl]]
     set file [file join $test_build benches supply.sp]
-    spaq::benches::write_supply [spaq::sizing::load [file join $repo build reference sizing.tcl]] \
+    spaq::benches::write_supply [spaq::sizing_file::load [file join $repo build reference sizing.tcl]] \
         $design reference $file
     return [read_text $file]
 }

@@ -32,7 +32,7 @@ proc reference_sizing {} {
     global repo
     if {![info exists ::reference_sizing]} {
         set design [spaq::design::parse [file join $repo designs reference.tcl]]
-        set ::reference_sizing [spaq::sizing::size $design [reference_units]]
+        set ::reference_sizing [spaq::if_sizing::size $design [reference_units]]
     }
     return $::reference_sizing
 }
@@ -56,7 +56,7 @@ proc reference_tables {} {
 proc reference_generated {} {
     global repo
     if {![info exists ::reference_generated]} {
-        set ::reference_generated [spaq::sizing::load [file join $repo build reference sizing.tcl]]
+        set ::reference_generated [spaq::sizing_file::load [file join $repo build reference sizing.tcl]]
     }
     return $::reference_generated
 }

@@ -20,7 +20,7 @@ proc faulted_floor {stage factor scale} {
     if {$stage > 0} {
         set errors [list [list $stage 0 r $factor]]
     }
-    set network [spaq::sizing::network [reference_sizing] typical $errors]
+    set network [spaq::if_sizing::network [reference_sizing] typical $errors]
     set network [spaq::polyphase::rc_scaled $network $scale]
     return [lindex [spaq::polyphase::irr_min $network [spaq::polyphase::linear_points 61 {*}$band]] 0]
 }
@@ -121,7 +121,7 @@ proc ideal_difference {name network points} {
 # Reference at typical with only the given wiring capacitance, not the
 # sizing's own wiring estimate
 proc wired_reference {shunts couplings} {
-    set network [spaq::sizing::network [reference_unwired] typical]
+    set network [spaq::if_sizing::network [reference_unwired] typical]
     return [spaq::polyphase::with_parasitics $network $shunts $couplings]
 }
 
@@ -199,13 +199,13 @@ test polyphase-1.5 {an open stage has no image at its pole} -body {
 test polyphase-1.6 {equal source and load on all phases leave the ideal ratio} -body {
     set sizing [reference_unwired]
     set open [spaq::polyphase::network [dict get $sizing if_r_ohm] [dict get $sizing if_c_f] 0 Inf 0]
-    set loaded [spaq::sizing::network $sizing typical]
+    set loaded [spaq::if_sizing::network $sizing typical]
     set points [spaq::polyphase::linear_points 61 {*}$band]
     set poles [lmap r [dict get $sizing if_r_ohm] c [dict get $sizing if_c_f] {
         expr {1.0 / (2 * acos(-1) * $r * $c)}
     }]
     set product [lmap frequency $points {
-        spaq::sizing::product_irr_db $poles $frequency
+        spaq::if_sizing::product_irr_db $poles $frequency
     }]
     list [within [lindex [spaq::polyphase::lowest [spaq::polyphase::irr_curve $open $points]] 0] \
              [lindex [spaq::polyphase::lowest $product] 0] 0.01] \
@@ -279,12 +279,12 @@ test polyphase-3.3 {resistor error per stage of the plan's filter} -body {
 # ------------------------------------------------------------------------------
 
 test polyphase-4.1 {ideal reference filter within 2 dB of ngspice at 31 points} -body {
-    set difference [ideal_difference polyphase_ideal [spaq::sizing::network [reference_unwired] typical] 31]
+    set difference [ideal_difference polyphase_ideal [spaq::if_sizing::network [reference_unwired] typical] 31]
     list [expr {$difference <= 2.0}] [expr {$difference < 0.01}]
 } -result {1 1}
 
 test polyphase-4.2 {reference filter with the stage 1 error against ngspice} -body {
-    set network [spaq::sizing::network [reference_sizing] typical {{1 0 r 0.5}}]
+    set network [spaq::if_sizing::network [reference_sizing] typical {{1 0 r 0.5}}]
     expr {[ideal_difference polyphase_fault $network 31] <= 2.0}
 } -result 1
 
@@ -295,7 +295,7 @@ test polyphase-4.2 {reference filter with the stage 1 error against ngspice} -bo
 # Reference at typical without its wiring estimate, with wire resistance in
 # series with branch capacitors, each entry {stage phase ohm}
 proc with_cap_wire {entries} {
-    set network [spaq::sizing::network [reference_unwired] typical]
+    set network [spaq::if_sizing::network [reference_unwired] typical]
     foreach entry $entries {
         lassign $entry s k ohm
         dict set network branches $s $k rc $ohm

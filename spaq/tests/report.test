@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set sizing_file [file join $test_build report reference sizing.tcl]
 file delete -force [file dirname $sizing_file]
 file mkdir [file dirname $sizing_file]
-spaq::sizing::write [reference_sizing] reference $sizing_file
+spaq::sizing_file::write [reference_sizing] reference $sizing_file
 
 # Report rows as lists of words
 proc report_rows {case} {

@@ -39,7 +39,7 @@ test spaq-1.1 {generate writes the sizing, the netlist and the bench} -body {
 } -result {reference 1 1 1}
 
 test spaq-1.2 {generated sizing equals the in-process sizing} -body {
-    set values [spaq::sizing::load [file join $cli_build reference sizing.tcl]]
+    set values [spaq::sizing_file::load [file join $cli_build reference sizing.tcl]]
     list [dict get $values if_c_units] [dict get $values if_r_series] [dict get $values if_r_parallel] \
         [expr {[dict get $values if_irr_pred_db]
                eq [lmap value [dict get [reference_sizing] if_irr_pred_db] {spaq::units::plain $value}]}]

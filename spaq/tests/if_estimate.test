@@ -1,5 +1,5 @@
 # ==============================================================================
-# wiring.test   Tests of the wiring estimate of the tiled filter
+# if_estimate.test   Tests of the wiring estimate of the tiled filter
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -99,7 +99,7 @@ proc wire {net y1_um width_um x1_um x2_um} {
 # Couplings that neighbours finds among a list of wires
 proc couplings_of {wires} {
     set pairs [dict create]
-    spaq::wiring::neighbours pairs $wires y x metal3
+    spaq::if_estimate::neighbours pairs $wires y x metal3
     return $pairs
 }
 
@@ -109,14 +109,14 @@ proc tiled_record {} {
     if {![info exists ::tiled_record]} {
         set sizing [dict create if_stages 4 if_c_units {6 4 2 2} \
             if_r_series {5 5 4 8} if_r_parallel {2 2 2 2}]
-        spaq::tiling::if_script $sizing {cells}
-        set ::tiled_record [spaq::tiling::record]
+        spaq::if_tiling::if_script $sizing {cells}
+        set ::tiled_record [spaq::if_tiling::record]
     }
     return $::tiled_record
 }
 
 proc tiled_estimate {} {
-    return [spaq::wiring::estimate [tiled_record] 4 593.8]
+    return [spaq::if_estimate::estimate [tiled_record] 4 593.8]
 }
 
 # Record with one field of its first entry of a kind replaced
@@ -134,118 +134,118 @@ proc altered_record {kind field value} {
 # One wire and one via
 # ------------------------------------------------------------------------------
 
-test wiring-1.1 {Metal3 bus of 200 by 1.2 um against the hand values} -body {
+test if_estimate-1.1 {Metal3 bus of 200 by 1.2 um against the hand values} -body {
     set ohm [expr {0.088 * 200.0 / 1.2}]
     set ground [expr {(200.0 * 1.2 * 11.994 + 2.0 * (200.0 + 1.2) * 31.352) * 1e-18}]
     set coupling [expr {37.679 * 150.0 / (1.0 - 0.045) * 1e-18}]
-    list [within_ratio [spaq::wiring::wire_ohm metal3 200.0 1.2] $ohm 1e-9] \
-         [within_ratio [spaq::wiring::ground_f metal3 200.0 1.2] $ground 1e-9] \
-         [within_ratio [spaq::wiring::sidewall_f metal3 150.0 1.0] $coupling 1e-9]
+    list [within_ratio [spaq::if_estimate::wire_ohm metal3 200.0 1.2] $ohm 1e-9] \
+         [within_ratio [spaq::if_estimate::ground_f metal3 200.0 1.2] $ground 1e-9] \
+         [within_ratio [spaq::if_estimate::sidewall_f metal3 150.0 1.0] $coupling 1e-9]
 } -result {1 1 1}
 
-test wiring-1.2 {a wire drawn right to left has the same values} -body {
-    list [expr {[spaq::wiring::wire_ohm metal3 -200.0 1.2] == [spaq::wiring::wire_ohm metal3 200.0 1.2]}] \
-         [expr {[spaq::wiring::ground_f metal3 -200.0 1.2] == [spaq::wiring::ground_f metal3 200.0 1.2]}]
+test if_estimate-1.2 {a wire drawn right to left has the same values} -body {
+    list [expr {[spaq::if_estimate::wire_ohm metal3 -200.0 1.2] == [spaq::if_estimate::wire_ohm metal3 200.0 1.2]}] \
+         [expr {[spaq::if_estimate::ground_f metal3 -200.0 1.2] == [spaq::if_estimate::ground_f metal3 200.0 1.2]}]
 } -result {1 1}
 
-test wiring-1.3 {via2 cuts: one over 0.5 by 0.5 um, 3 by 7 over 1.1 by 2.9 um} -body {
-    list [spaq::wiring::cut_count 0.5 0.19 0.22 0.005] \
-         [spaq::wiring::cut_count 1.1 0.19 0.22 0.005] \
-         [spaq::wiring::cut_count 2.9 0.19 0.22 0.005] \
-         [spaq::wiring::via_ohm via2 0.5 0.5] \
-         [within_ratio [spaq::wiring::via_ohm via2 1.1 2.9] [expr {9.0 / 21}] 1e-12]
+test if_estimate-1.3 {via2 cuts: one over 0.5 by 0.5 um, 3 by 7 over 1.1 by 2.9 um} -body {
+    list [spaq::if_estimate::cut_count 0.5 0.19 0.22 0.005] \
+         [spaq::if_estimate::cut_count 1.1 0.19 0.22 0.005] \
+         [spaq::if_estimate::cut_count 2.9 0.19 0.22 0.005] \
+         [spaq::if_estimate::via_ohm via2 0.5 0.5] \
+         [within_ratio [spaq::if_estimate::via_ohm via2 1.1 2.9] [expr {9.0 / 21}] 1e-12]
 } -result {1 3 7 9.0 1}
 
 # Two cuts of 0.19 um with 0.22 um between and 5 nm borders need 0.61 um
-test wiring-1.4 {a side just short of two cuts holds one} -body {
-    list [spaq::wiring::cut_count 0.61 0.19 0.22 0.005] [spaq::wiring::cut_count 0.609 0.19 0.22 0.005]
+test if_estimate-1.4 {a side just short of two cuts holds one} -body {
+    list [spaq::if_estimate::cut_count 0.61 0.19 0.22 0.005] [spaq::if_estimate::cut_count 0.609 0.19 0.22 0.005]
 } -result {2 1}
 
-test wiring-1.5 {head contacts of unit_rppd} -body {
-    list [spaq::wiring::via_ohm pc 0.86 0.16] [spaq::wiring::via_ohm via1 0.86 0.28] \
-         [spaq::wiring::vias_ohm $spaq::wiring::rppd_head] \
-         [within [spaq::wiring::rppd_head_excess_ohm 4.5e-6] 10.0 1e-9]
+test if_estimate-1.5 {head contacts of unit_rppd} -body {
+    list [spaq::if_estimate::via_ohm pc 0.86 0.16] [spaq::if_estimate::via_ohm via1 0.86 0.28] \
+         [spaq::if_estimate::vias_ohm $spaq::if_estimate::rppd_head] \
+         [within [spaq::if_estimate::rppd_head_excess_ohm 4.5e-6] 10.0 1e-9]
 } -result {5.0 4.5 9.5 1}
 
-test wiring-1.6 {a layer without sheet resistance fails} -body {
-    spaq::wiring::wire_ohm metal9 100.0 1.2
+test if_estimate-1.6 {a layer without sheet resistance fails} -body {
+    spaq::if_estimate::wire_ohm metal9 100.0 1.2
 } -returnCodes error -result {no sheet resistance for metal9}
 
-test wiring-1.7 {a wire of zero width fails} -body {
-    spaq::wiring::wire_ohm metal3 100.0 0.0
+test if_estimate-1.7 {a wire of zero width fails} -body {
+    spaq::if_estimate::wire_ohm metal3 100.0 0.0
 } -returnCodes error -result {metal3 wire of width 0.0 um}
 
-test wiring-1.8 {a cut without resistance fails} -body {
-    spaq::wiring::via_ohm via9 0.5 0.5
+test if_estimate-1.8 {a cut without resistance fails} -body {
+    spaq::if_estimate::via_ohm via9 0.5 0.5
 } -returnCodes error -result {no cut resistance for via9}
 
-test wiring-1.9 {a layer without capacitance values fails} -body {
-    spaq::wiring::ground_f metal1 100.0 1.2
+test if_estimate-1.9 {a layer without capacitance values fails} -body {
+    spaq::if_estimate::ground_f metal1 100.0 1.2
 } -returnCodes error -result {no capacitance values for metal1}
 
 # Metal3's offset is -0.045 um, so a spacing of 0.045 um or less has no
 # meaning in the sidewall formula
-test wiring-1.10 {sidewall spacing at the offset fails, just past it does not} -body {
-    list [catch {spaq::wiring::sidewall_f metal3 100.0 0.045} message] $message \
-         [expr {[spaq::wiring::sidewall_f metal3 100.0 0.046] > 0}]
+test if_estimate-1.10 {sidewall spacing at the offset fails, just past it does not} -body {
+    list [catch {spaq::if_estimate::sidewall_f metal3 100.0 0.045} message] $message \
+         [expr {[spaq::if_estimate::sidewall_f metal3 100.0 0.046] > 0}]
 } -result {1 {metal3 wires 0.045 um apart} 1}
 
 # ------------------------------------------------------------------------------
 # Kit's extraction rules
 # ------------------------------------------------------------------------------
 
-test wiring-2.1 {sheet resistance of metal1 to metal6 equals the kit's} -body {
+test if_estimate-2.1 {sheet resistance of metal1 to metal6 equals the kit's} -body {
     set rules [extract_rules $extract_tech]
     set wrong {}
-    dict for {layer ohm} $spaq::wiring::sheet_ohm {
+    dict for {layer ohm} $spaq::if_estimate::sheet_ohm {
         if {$ohm != [dict get $rules sheet_ohm $layer]} {
             lappend wrong "$layer $ohm [dict get $rules sheet_ohm $layer]"
         }
     }
-    list [dict keys $spaq::wiring::sheet_ohm] $wrong
+    list [dict keys $spaq::if_estimate::sheet_ohm] $wrong
 } -result {{metal1 metal2 metal3 metal4 metal5 metal6} {}}
 
-test wiring-2.2 {resistance per cut of pc and via1 to via5 equals the kit's} -body {
+test if_estimate-2.2 {resistance per cut of pc and via1 to via5 equals the kit's} -body {
     set rules [extract_rules $extract_tech]
     set wrong {}
-    dict for {cut values} $spaq::wiring::cuts {
+    dict for {cut values} $spaq::if_estimate::cuts {
         set ohm [lindex $values 0]
         if {$ohm != [dict get $rules cut_ohm $cut]} {
             lappend wrong "$cut $ohm [dict get $rules cut_ohm $cut]"
         }
     }
-    list [dict keys $spaq::wiring::cuts] $wrong
+    list [dict keys $spaq::if_estimate::cuts] $wrong
 } -result {{pc via1 via2 via3 via4 via5} {}}
 
-test wiring-2.3 {area, fringe, sidewall and offset of metal2 to metal6 equal the kit's} -body {
+test if_estimate-2.3 {area, fringe, sidewall and offset of metal2 to metal6 equal the kit's} -body {
     set rules [extract_rules $extract_tech]
     set wrong {}
-    dict for {layer values} $spaq::wiring::capacitance {
+    dict for {layer values} $spaq::if_estimate::capacitance {
         foreach key {area fringe sidewall offset} value $values {
             if {$value != [dict get $rules $key $layer]} {
                 lappend wrong "$layer $key $value [dict get $rules $key $layer]"
             }
         }
     }
-    list [dict keys $spaq::wiring::capacitance] $wrong
+    list [dict keys $spaq::if_estimate::capacitance] $wrong
 } -result {{metal2 metal3 metal4 metal5 metal6} {}}
 
-test wiring-2.4 {overlap of crossing metals and the sidehalo equal the kit's} -body {
+test if_estimate-2.4 {overlap of crossing metals and the sidehalo equal the kit's} -body {
     set rules [extract_rules $extract_tech]
     set wrong {}
-    dict for {pair value} $spaq::wiring::overlap_af {
+    dict for {pair value} $spaq::if_estimate::overlap_af {
         if {$value != [dict get $rules overlap $pair]} {
             lappend wrong "$pair $value [dict get $rules overlap $pair]"
         }
     }
-    list [dict size $spaq::wiring::overlap_af] $wrong [expr {$spaq::wiring::halo_um == [dict get $rules halo_um]}]
+    list [dict size $spaq::if_estimate::overlap_af] $wrong [expr {$spaq::if_estimate::halo_um == [dict get $rules halo_um]}]
 } -result {3 {} 1}
 
-test wiring-2.5 {a missing tech file fails} -body {
+test if_estimate-2.5 {a missing tech file fails} -body {
     extract_rules [file join $test_build wiring nokit-extract.tech]
 } -returnCodes error -match glob -result {Magic extract tech file */nokit-extract.tech not found}
 
-test wiring-2.6 {a tech file without its (),(lvs) block fails} -body {
+test if_estimate-2.6 {a tech file without its (),(lvs) block fails} -body {
     set file [file join $test_build wiring garbled-extract.tech]
     write_text $file [string map {"variants (),(lvs)" "variants (lvs)"} [read_text $extract_tech]]
     extract_rules $file
@@ -255,40 +255,40 @@ test wiring-2.6 {a tech file without its (),(lvs) block fails} -body {
 # Nodes
 # ------------------------------------------------------------------------------
 
-test wiring-3.1 {nets of a four-stage filter as nodes} -body {
-    lmap net {if_i_p if2_q_n if3_i_p if_out_p if_out_n vss} {spaq::wiring::node $net 4}
+test if_estimate-3.1 {nets of a four-stage filter as nodes} -body {
+    lmap net {if_i_p if2_q_n if3_i_p if_out_p if_out_n vss} {spaq::if_estimate::node $net 4}
 } -result {{0 0} {2 3} {3 0} {4 0} {4 2} ground}
 
-test wiring-3.2 {a net past the last stage fails} -body {
-    spaq::wiring::node if4_i_p 4
+test if_estimate-3.2 {a net past the last stage fails} -body {
+    spaq::if_estimate::node if4_i_p 4
 } -returnCodes error -result {net if4_i_p lies past stage 4}
 
-test wiring-3.3 {a net that is not the filter's fails} -body {
-    spaq::wiring::node foo 4
+test if_estimate-3.3 {a net that is not the filter's fails} -body {
+    spaq::if_estimate::node foo 4
 } -returnCodes error -result {net foo is not a net of the filter}
 
 # Output k of a stage is fed from input k-1 through its capacitor
-test wiring-3.4 {the capacitor across two nodes in both orders} -body {
-    list [spaq::wiring::across {0 3} {1 0} 4] [spaq::wiring::across {1 0} {0 3} 4] \
-         [spaq::wiring::across {1 1} {2 2} 4] [spaq::wiring::across {2 2} {1 1} 4]
+test if_estimate-3.4 {the capacitor across two nodes in both orders} -body {
+    list [spaq::if_estimate::across {0 3} {1 0} 4] [spaq::if_estimate::across {1 0} {0 3} 4] \
+         [spaq::if_estimate::across {1 1} {2 2} 4] [spaq::if_estimate::across {2 2} {1 1} 4]
 } -result {{1 0} {1 0} {2 2} {2 2}}
 
-test wiring-3.5 {capacitors into the joined outputs in both orders} -body {
-    list [spaq::wiring::across {3 3} {4 0} 4] [spaq::wiring::across {4 0} {3 0} 4] \
-         [spaq::wiring::across {3 1} {4 2} 4] [spaq::wiring::across {4 2} {3 2} 4]
+test if_estimate-3.5 {capacitors into the joined outputs in both orders} -body {
+    list [spaq::if_estimate::across {3 3} {4 0} 4] [spaq::if_estimate::across {4 0} {3 0} 4] \
+         [spaq::if_estimate::across {3 1} {4 2} 4] [spaq::if_estimate::across {4 2} {3 2} 4]
 } -result {{4 0} {4 1} {4 2} {4 3}}
 
-test wiring-3.6 {nodes that no capacitor joins} -body {
-    list [spaq::wiring::across {0 0} {1 0} 4] [spaq::wiring::across {1 0} {1 1} 4] \
-         [spaq::wiring::across {0 3} {2 0} 4] [spaq::wiring::across {3 0} {4 2} 4] \
-         [spaq::wiring::across {4 0} {3 2} 4]
+test if_estimate-3.6 {nodes that no capacitor joins} -body {
+    list [spaq::if_estimate::across {0 0} {1 0} 4] [spaq::if_estimate::across {1 0} {1 1} 4] \
+         [spaq::if_estimate::across {0 3} {2 0} 4] [spaq::if_estimate::across {3 0} {4 2} 4] \
+         [spaq::if_estimate::across {4 0} {3 2} 4]
 } -result {{} {} {} {} {}}
 
 # ------------------------------------------------------------------------------
 # Estimate of a tiled filter
 # ------------------------------------------------------------------------------
 
-test wiring-4.1 {every branch has wire resistance to its resistor and capacitor} -body {
+test if_estimate-4.1 {every branch has wire resistance to its resistor and capacitor} -body {
     set estimate [tiled_estimate]
     set series 0
     set caps 0
@@ -301,7 +301,7 @@ test wiring-4.1 {every branch has wire resistance to its resistor and capacitor}
     list $series $caps
 } -result {16 16}
 
-test wiring-4.2 {every node of the filter has a positive shunt} -body {
+test if_estimate-4.2 {every node of the filter has a positive shunt} -body {
     set shunts [dict get [tiled_estimate] shunts]
     set nodes [lsort -unique [lmap shunt $shunts {lindex $shunt 0}]]
     list [llength $shunts] [llength $nodes] [llength [lmap shunt $shunts {
@@ -309,7 +309,7 @@ test wiring-4.2 {every node of the filter has a positive shunt} -body {
     }]]
 } -result {18 18 18}
 
-test wiring-4.3 {the four phases' series resistances lie within 10 percent} -body {
+test if_estimate-4.3 {the four phases' series resistances lie within 10 percent} -body {
     set estimate [tiled_estimate]
     lmap s {1 2 3 4} {
         set values [dict values [dict get $estimate series_ohm $s]]
@@ -317,60 +317,60 @@ test wiring-4.3 {the four phases' series resistances lie within 10 percent} -bod
     }
 } -result {1 1 1 1}
 
-test wiring-4.4 {a record without strings, caps, trunks or buses fails} -body {
+test if_estimate-4.4 {a record without strings, caps, trunks or buses fails} -body {
     lmap key {strings caps trunks buses} {
-        catch {spaq::wiring::estimate [dict remove [tiled_record] $key] 4 593.8} message
+        catch {spaq::if_estimate::estimate [dict remove [tiled_record] $key] 4 593.8} message
         set message
     }
 } -result {{wiring record has no strings} {wiring record has no caps} {wiring record has no trunks} {wiring record has no buses}}
 
-test wiring-4.5 {a bus on an unknown layer fails} -body {
-    spaq::wiring::estimate [altered_record buses layer metal9] 4 593.8
+test if_estimate-4.5 {a bus on an unknown layer fails} -body {
+    spaq::if_estimate::estimate [altered_record buses layer metal9] 4 593.8
 } -returnCodes error -result {no capacitance values for metal9}
 
-test wiring-4.6 {a bus of zero width fails} -body {
+test if_estimate-4.6 {a bus of zero width fails} -body {
     set bus [lindex [dict get [tiled_record] buses] 0]
-    spaq::wiring::estimate [altered_record buses y2_um [dict get $bus y1_um]] 4 593.8
+    spaq::if_estimate::estimate [altered_record buses y2_um [dict get $bus y1_um]] 4 593.8
 } -returnCodes error -match glob -result {*width*}
 
-test wiring-4.7 {a trunk of zero width fails} -body {
+test if_estimate-4.7 {a trunk of zero width fails} -body {
     set trunk [lindex [dict get [tiled_record] trunks] 0]
-    spaq::wiring::estimate [altered_record trunks x2_um [dict get $trunk x1_um]] 4 593.8
+    spaq::if_estimate::estimate [altered_record trunks x2_um [dict get $trunk x1_um]] 4 593.8
 } -returnCodes error -result {metal2 wire of width 0.0 um}
 
-test wiring-4.8 {a stage count other than the record's fails} -body {
-    set fewer [catch {spaq::wiring::estimate [tiled_record] 3 593.8} message]
+test if_estimate-4.8 {a stage count other than the record's fails} -body {
+    set fewer [catch {spaq::if_estimate::estimate [tiled_record] 3 593.8} message]
     lappend fewer [string match {net if3_* lies past stage 3} $message]
-    set more [catch {spaq::wiring::estimate [tiled_record] 5 593.8} message]
+    set more [catch {spaq::if_estimate::estimate [tiled_record] 5 593.8} message]
     list $fewer $more $message
 } -result {{1 1} 1 {wiring record has no resistor string of stage 5 phase i_p}}
 
-test wiring-4.9 {a pair found either way adds up under one key} -body {
+test if_estimate-4.9 {a pair found either way adds up under one key} -body {
     set forward [dict create]
-    spaq::wiring::add_pair forward b a 1e-15
-    spaq::wiring::add_pair forward a b 2e-15
+    spaq::if_estimate::add_pair forward b a 1e-15
+    spaq::if_estimate::add_pair forward a b 2e-15
     set backward [dict create]
-    spaq::wiring::add_pair backward a b 2e-15
-    spaq::wiring::add_pair backward b a 1e-15
-    spaq::wiring::add_pair backward a a 5e-15
+    spaq::if_estimate::add_pair backward a b 2e-15
+    spaq::if_estimate::add_pair backward b a 1e-15
+    spaq::if_estimate::add_pair backward a a 5e-15
     list [dict keys $forward] [within_ratio [dict get $forward {a b}] 3e-15 1e-12] \
          [dict keys $backward] [within_ratio [dict get $backward {a b}] 3e-15 1e-12]
 } -result {{{a b}} 1 {{a b}} 1}
 
-test wiring-4.10 {three parallel wires: each couples to its nearest, in either order} -body {
+test if_estimate-4.10 {three parallel wires: each couples to its nearest, in either order} -body {
     set a [wire a 0.0 1.2 0.0 100.0]
     set b [wire b 2.2 1.2 0.0 100.0]
     set c [wire c 5.4 1.2 0.0 100.0]
     set forward [couplings_of [list $a $b $c]]
     set backward [couplings_of [list $c $a $b]]
     list [dict keys $forward] [expr {$forward eq $backward}] \
-         [within_ratio [dict get $forward {a b}] [spaq::wiring::sidewall_f metal3 100.0 1.0] 1e-12] \
-         [within_ratio [dict get $forward {b c}] [spaq::wiring::sidewall_f metal3 100.0 2.0] 1e-12]
+         [within_ratio [dict get $forward {a b}] [spaq::if_estimate::sidewall_f metal3 100.0 1.0] 1e-12] \
+         [within_ratio [dict get $forward {b c}] [spaq::if_estimate::sidewall_f metal3 100.0 2.0] 1e-12]
 } -result {{{a b} {b c}} 1 1 1}
 
 # A wire of 10 um between two of 100 um shields them over its own length
 # only. The other 90 um face each other 3.2 um apart.
-test wiring-4.11 {a wire shorter than the run does not shield the whole run} -body {
+test if_estimate-4.11 {a wire shorter than the run does not shield the whole run} -body {
     set pairs [couplings_of [list [wire a 0.0 1.2 0.0 100.0] [wire s 2.2 1.2 0.0 10.0] \
         [wire c 4.4 1.2 0.0 100.0]]]
     set outer 0.0
@@ -378,11 +378,11 @@ test wiring-4.11 {a wire shorter than the run does not shield the whole run} -bo
         set outer [dict get $pairs {a c}]
     }
     list [lsort [dict keys $pairs]] \
-         [expr {$outer >= [spaq::wiring::sidewall_f metal3 90.0 3.2] * (1 - 1e-12)
-                && $outer <= [spaq::wiring::sidewall_f metal3 100.0 3.2] * (1 + 1e-12)}]
+         [expr {$outer >= [spaq::if_estimate::sidewall_f metal3 90.0 3.2] * (1 - 1e-12)
+                && $outer <= [spaq::if_estimate::sidewall_f metal3 100.0 3.2] * (1 + 1e-12)}]
 } -result {{{a c} {a s} {c s}} 1}
 
-test wiring-4.12 {wires 8 um apart couple, 8.01 um apart do not} -body {
+test if_estimate-4.12 {wires 8 um apart couple, 8.01 um apart do not} -body {
     list [dict keys [couplings_of [list [wire a 0.0 1.0 0.0 50.0] [wire b 9.0 1.0 0.0 50.0]]]] \
          [dict keys [couplings_of [list [wire a 0.0 1.0 0.0 50.0] [wire b 9.01 1.0 0.0 50.0]]]]
 } -result {{{a b}} {}}

@@ -1,8 +1,8 @@
 # ==============================================================================
-# tiling.tcl   Magic script writer for the tiled IF polyphase filter
+# if_tiling.tcl   Magic script writer for the tiled IF polyphase filter
 # ==============================================================================
 
-namespace eval spaq::tiling {
+namespace eval spaq::if_tiling {
 
     # Unit cells, from cells/unit_cmim.mag and cells/unit_rppd.mag
     variable cap_pitch_um      22.4
@@ -49,21 +49,21 @@ namespace eval spaq::tiling {
 # Geometry output
 # ------------------------------------------------------------------------------
 
-proc spaq::tiling::fmt {value} {
+proc spaq::if_tiling::fmt {value} {
     return [format %.3f $value]
 }
 
-proc spaq::tiling::rect {layer x1 y1 x2 y2} {
+proc spaq::if_tiling::rect {layer x1 y1 x2 y2} {
     variable lines
     lappend lines "box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um" "paint $layer"
 }
 
-proc spaq::tiling::via {layer x1 y1 x2 y2} {
+proc spaq::if_tiling::via {layer x1 y1 x2 y2} {
     variable vias
     lappend vias "box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um" "paint $layer"
 }
 
-proc spaq::tiling::place {cell name x y {orientation ""}} {
+proc spaq::if_tiling::place {cell name x y {orientation ""}} {
     variable lines
     set command "getcell $cell"
     if {$orientation ne ""} {
@@ -75,7 +75,7 @@ proc spaq::tiling::place {cell name x y {orientation ""}} {
 
 # Via where a vertical feeder crosses a horizontal bus, returned as
 # {layer width height}
-proc spaq::tiling::crossing {layer xrange yrange} {
+proc spaq::if_tiling::crossing {layer xrange yrange} {
     variable via_inset_um
     lassign $xrange x1 x2
     lassign $yrange y1 y2
@@ -89,7 +89,7 @@ proc spaq::tiling::crossing {layer xrange yrange} {
 # ------------------------------------------------------------------------------
 
 # Rows of phase indices: ABCD DCBA along a row, the next row reversed
-proc spaq::tiling::centroid_rows {count per_row} {
+proc spaq::if_tiling::centroid_rows {count per_row} {
     set rows {}
     set left $count
     set row 0
@@ -115,7 +115,7 @@ proc spaq::tiling::centroid_rows {count per_row} {
 
 # Units of each phase in a row: the largest divisor of count up to limit, so
 # that every row is full
-proc spaq::tiling::row_length {count limit} {
+proc spaq::if_tiling::row_length {count limit} {
     for {set length [expr {min($count, $limit)}]} {$length > 1} {incr length -1} {
         if {$count % $length == 0} {
             return $length
@@ -128,7 +128,7 @@ proc spaq::tiling::row_length {count limit} {
 # Nets
 # ------------------------------------------------------------------------------
 
-proc spaq::tiling::stage_nets {stage stages} {
+proc spaq::if_tiling::stage_nets {stage stages} {
     variable phases
     if {$stage == 0} {
         return [lmap phase $phases {string cat if_ $phase}]
@@ -140,7 +140,7 @@ proc spaq::tiling::stage_nets {stage stages} {
 }
 
 # Channel buses from the row downwards: vss, then the unique nets
-proc spaq::tiling::channel_buses {inputs outputs} {
+proc spaq::if_tiling::channel_buses {inputs outputs} {
     set buses {vss}
     foreach net [concat $inputs $outputs] {
         if {$net ni $buses} {
@@ -158,7 +158,7 @@ proc spaq::tiling::channel_buses {inputs outputs} {
 # of net to bus y range; the buses span x_left to x_right.
 # A vss shield follows every signal bus, so that each phase's bus faces
 # vss on both sides and the phases do not couple to one another.
-proc spaq::tiling::channel {buses top_um x_left x_right} {
+proc spaq::if_tiling::channel {buses top_um x_left x_right} {
     variable channel_margin_um
     variable channel_y
     set ranges [dict create]
@@ -170,14 +170,14 @@ proc spaq::tiling::channel {buses top_um x_left x_right} {
             dict set ranges $net [list $y1 $y]
         }
         lappend channel_y($net) [list $y1 $y]
-        set y [expr {$y1 - $spaq::tiling::track_space_um}]
+        set y [expr {$y1 - $spaq::if_tiling::track_space_um}]
     }
     return $ranges
 }
 
 # Tracks of a channel from the top as net and width: the vss bus, then
 # each signal bus with its shield
-proc spaq::tiling::tracks {buses} {
+proc spaq::if_tiling::tracks {buses} {
     variable bus_width_um
     variable shield_width_um
     set result {}
@@ -190,7 +190,7 @@ proc spaq::tiling::tracks {buses} {
     return $result
 }
 
-proc spaq::tiling::channel_height {buses} {
+proc spaq::if_tiling::channel_height {buses} {
     variable channel_margin_um
     variable track_space_um
     return [stack_height [tracks $buses] $channel_margin_um $track_space_um]
@@ -198,7 +198,7 @@ proc spaq::tiling::channel_height {buses} {
 
 # Height of tracks {net width ...} with a margin at each end and a space
 # between neighbours
-proc spaq::tiling::stack_height {tracks margin_um space_um} {
+proc spaq::if_tiling::stack_height {tracks margin_um space_um} {
     set height [expr {2 * $margin_um - $space_um}]
     foreach {net width} $tracks {
         set height [expr {$height + $width + $space_um}]
@@ -208,7 +208,7 @@ proc spaq::tiling::stack_height {tracks margin_um space_um} {
 
 # Vertical feeder from y_top down to the bus of net, with the via on it.
 # Returns the attachment: net, bus y, feeder x, wire segments and vias.
-proc spaq::tiling::feeder {layer via_layer xrange y_top ranges net} {
+proc spaq::if_tiling::feeder {layer via_layer xrange y_top ranges net} {
     lassign $xrange x1 x2
     lassign [dict get $ranges $net] y1 y2
     rect $layer $x1 $y1 $x2 $y_top
@@ -218,7 +218,7 @@ proc spaq::tiling::feeder {layer via_layer xrange y_top ranges net} {
         [list $crossed]]
 }
 
-proc spaq::tiling::attachment {net xrange yrange segments vias} {
+proc spaq::if_tiling::attachment {net xrange yrange segments vias} {
     lassign $xrange x1 x2
     lassign $yrange y1 y2
     return [dict create net $net x_um [expr {($x1 + $x2) / 2.0}] \
@@ -231,7 +231,7 @@ proc spaq::tiling::attachment {net xrange yrange segments vias} {
 # ------------------------------------------------------------------------------
 
 # Caps of one row and their feeders; a turned row lies below its channel
-proc spaq::tiling::cap_units {stage order inputs outputs x_center y_cell flipped ranges} {
+proc spaq::if_tiling::cap_units {stage order inputs outputs x_center y_cell flipped ranges} {
     variable cap_pitch_um
     variable cap_stub_um
     variable cap_top_um
@@ -279,7 +279,7 @@ proc spaq::tiling::cap_units {stage order inputs outputs x_center y_cell flipped
 }
 
 # Metal4 feeder from a flipped row's stub up to its bus
-proc spaq::tiling::rising_feeder {xrange y_bottom ranges net} {
+proc spaq::if_tiling::rising_feeder {xrange y_bottom ranges net} {
     lassign $xrange x1 x2
     lassign [dict get $ranges $net] y1 y2
     rect metal4 $x1 $y_bottom $x2 $y2
@@ -291,7 +291,7 @@ proc spaq::tiling::rising_feeder {xrange y_bottom ranges net} {
 
 # One or two rows of caps around a shared channel: the first row flipped
 # below it, the second above it
-proc spaq::tiling::cap_rows {stage orders inputs outputs y_um x_center trunk_right x_right} {
+proc spaq::if_tiling::cap_rows {stage orders inputs outputs y_um x_center trunk_right x_right} {
     variable cap_top_um
     variable cap_stub_um
     variable row_gap_um
@@ -316,7 +316,7 @@ proc spaq::tiling::cap_rows {stage orders inputs outputs y_um x_center trunk_rig
 # ------------------------------------------------------------------------------
 
 # One rppd unit; odd units of a string are flipped so that heads meet
-proc spaq::tiling::rppd_unit {name x y flipped} {
+proc spaq::if_tiling::rppd_unit {name x y flipped} {
     variable rppd_flip_um
     if {$flipped} {
         place unit_rppd $name $x [expr {$y + $rppd_flip_um}] v
@@ -326,7 +326,7 @@ proc spaq::tiling::rppd_unit {name x y flipped} {
 }
 
 # Head of a placed unit: a or b, at the bottom or the top of the row
-proc spaq::tiling::head_y {head flipped y} {
+proc spaq::if_tiling::head_y {head flipped y} {
     variable rppd_head_a_um
     variable rppd_head_b_um
     variable rppd_flip_um
@@ -339,7 +339,7 @@ proc spaq::tiling::head_y {head flipped y} {
 
 # Feeder from a head to the channel below: Metal2 from a bottom head, and
 # Metal4 through a Via2 and Via3 stack from a top head
-proc spaq::tiling::head_feeder {x head_range y_row ranges net} {
+proc spaq::if_tiling::head_feeder {x head_range y_row ranges net} {
     variable rppd_head_x_um
     set xrange [lmap v $rppd_head_x_um {expr {$x + $v}}]
     lassign $head_range h1 h2
@@ -358,7 +358,7 @@ proc spaq::tiling::head_feeder {x head_range y_row ranges net} {
     return $attached
 }
 
-proc spaq::tiling::rppd_row {stage order series inputs outputs y_um x_center trunk_right x_right} {
+proc spaq::if_tiling::rppd_row {stage order series inputs outputs y_um x_center trunk_right x_right} {
     variable rppd_pitch_um
     variable rppd_low_um
     variable rppd_high_um
@@ -410,7 +410,7 @@ proc spaq::tiling::rppd_row {stage order series inputs outputs y_um x_center tru
 }
 
 # A dummy's heads and its ring tied to the vss bus
-proc spaq::tiling::dummy_ties {x y_row ranges} {
+proc spaq::if_tiling::dummy_ties {x y_row ranges} {
     variable rppd_head_x_um
     lassign [lmap v $rppd_head_x_um {expr {$x + $v}}] x1 x2
     set top [lindex [head_y b 0 $y_row] 1]
@@ -426,7 +426,7 @@ proc spaq::tiling::dummy_ties {x y_row ranges} {
 
 # Metal2 trunks left of the rows join each net's buses in every channel.
 # Columns are counted leftwards from trunk_right.
-proc spaq::tiling::trunks {trunk_right} {
+proc spaq::if_tiling::trunks {trunk_right} {
     variable channel_y
     variable trunk_pitch_um
     variable trunk_width_um
@@ -476,7 +476,7 @@ proc spaq::tiling::trunks {trunk_right} {
 
 # Writes the Magic script that tiles if_polyphase from the sizing in sizing
 # (a dict of the names in build/NAME/sizing.tcl), and returns its text.
-proc spaq::tiling::if_script {sizing mag_path} {
+proc spaq::if_tiling::if_script {sizing mag_path} {
     variable lines {}
     variable vias {}
     variable counter
@@ -552,7 +552,7 @@ proc spaq::tiling::if_script {sizing mag_path} {
     set port_lines [ports $columns]
 
     set out {}
-    lappend out "# Generated by spaq/tiling.tcl from the design's sizing; not edited by hand"
+    lappend out "# Generated by spaq/if_tiling.tcl from the design's sizing; not edited by hand"
     lappend out "drc off"
     foreach folder $mag_path {
         lappend out "addpath $folder"
@@ -564,7 +564,7 @@ proc spaq::tiling::if_script {sizing mag_path} {
 }
 
 # Port labels on each port's Metal3 bus, at the trunk end of its lowest channel
-proc spaq::tiling::ports {columns} {
+proc spaq::if_tiling::ports {columns} {
     variable channel_y
     set result {}
     set index 0
@@ -581,7 +581,7 @@ proc spaq::tiling::ports {columns} {
 }
 
 # Wiring of the last script written by if_script
-proc spaq::tiling::record {} {
+proc spaq::if_tiling::record {} {
     variable strings
     variable caps
     variable trunk_list
@@ -593,9 +593,9 @@ proc spaq::tiling::record {} {
 }
 
 # Entry point from spaq generate: reads outdir/sizing.tcl, writes the script
-proc spaq::tiling::write {name outdir} {
+proc spaq::if_tiling::write {name outdir} {
     variable root
-    set sizing [spaq::sizing::load [file join $outdir sizing.tcl]]
+    set sizing [spaq::sizing_file::load [file join $outdir sizing.tcl]]
     set layout [file join $outdir layout]
     file mkdir $layout
 
@@ -618,6 +618,6 @@ proc spaq::tiling::write {name outdir} {
     puts -nonewline $file $script
     close $file
     if {[dict exists $sizing rf_stages]} {
-        spaq::networks::write $sizing $cells $outdir
+        spaq::network_tiling::write $sizing $cells $outdir
     }
 }

@@ -1,8 +1,8 @@
 # ==============================================================================
-# layout_check.tcl   Unit counts and Magic log of the tiled filter
+# if_layout_check.tcl   Unit counts and Magic log of the tiled filter
 # ==============================================================================
 
-namespace eval spaq::layout_check {
+namespace eval spaq::if_layout_check {
     variable phases {i_p q_p i_n q_n}
     variable cells  {c unit_cmim r unit_rppd}
     variable kinds  {c cap_cmim r rppd}
@@ -17,11 +17,11 @@ namespace eval spaq::layout_check {
     }
 }
 
-proc spaq::layout_check::fail {message} {
+proc spaq::if_layout_check::fail {message} {
     return -code error -errorcode {SPAQ LAYOUT} $message
 }
 
-proc spaq::layout_check::read_file {file what} {
+proc spaq::if_layout_check::read_file {file what} {
     if {[file isdirectory $file]} {
         fail "$what $file not found"
     }
@@ -32,7 +32,7 @@ proc spaq::layout_check::read_file {file what} {
 # Magic log
 # ------------------------------------------------------------------------------
 
-proc spaq::layout_check::magic_log {file} {
+proc spaq::if_layout_check::magic_log {file} {
     variable log_errors
     set text [read_file $file "Magic log"]
     if {![regexp -line {^Magic \d+\.\d+ revision} $text]} {
@@ -60,7 +60,7 @@ proc spaq::layout_check::magic_log {file} {
 # ------------------------------------------------------------------------------
 
 # Use lines of a .mag as line number, cell, instance name and path
-proc spaq::layout_check::uses {file} {
+proc spaq::if_layout_check::uses {file} {
     variable cells
     set text [read_file $file layout]
     if {[lindex [split $text \n] 0] ne "magic"} {
@@ -97,11 +97,11 @@ proc spaq::layout_check::uses {file} {
 # Active units of each stage and kind in the .mag against the sizing, dummies
 # counted alongside. Returns the table, and raises it as the error when a
 # count differs.
-proc spaq::layout_check::units {sizing_file mag_file} {
+proc spaq::if_layout_check::units {sizing_file mag_file} {
     variable phases
     variable cells
     variable kinds
-    set sizing [spaq::sizing::load $sizing_file]
+    set sizing [spaq::sizing_file::load $sizing_file]
 
     # Expected counts
     set stages [dict get $sizing if_stages]

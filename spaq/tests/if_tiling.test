@@ -1,5 +1,5 @@
 # ==============================================================================
-# tiling.test   Tests of the IF filter's tiling script writer
+# if_tiling.test   Tests of the IF filter's tiling script writer
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -44,27 +44,27 @@ set sizing [dict create if_stages 4 if_c_units {21 9 4 1} \
 # ------------------------------------------------------------------------------
 
 test order-1 {a row is ABCD DCBA and the next row is reversed} -body {
-    spaq::tiling::centroid_rows 4 2
+    spaq::if_tiling::centroid_rows 4 2
 } -result {{0 1 2 3 3 2 1 0} {0 1 2 3 3 2 1 0}}
 
 test order-2 {an odd row length reverses the following row} -body {
-    spaq::tiling::centroid_rows 6 3
+    spaq::if_tiling::centroid_rows 6 3
 } -result {{0 1 2 3 3 2 1 0 0 1 2 3} {3 2 1 0 0 1 2 3 3 2 1 0}}
 
 test order-3 {a remainder row holds what is left} -body {
-    spaq::tiling::centroid_rows 5 2
+    spaq::if_tiling::centroid_rows 5 2
 } -result {{0 1 2 3 3 2 1 0} {0 1 2 3 3 2 1 0} {0 1 2 3}}
 
 test row-length-1 {rows are full: 21 units per phase go 3 to a row} -body {
-    spaq::tiling::row_length 21 3
+    spaq::if_tiling::row_length 21 3
 } -result 3
 
 test row-length-2 {a prime count above the limit goes one to a row} -body {
-    spaq::tiling::row_length 7 3
+    spaq::if_tiling::row_length 7 3
 } -result 1
 
 test row-length-3 {a count below the limit is one row} -body {
-    spaq::tiling::row_length 2 3
+    spaq::if_tiling::row_length 2 3
 } -result 2
 
 # ------------------------------------------------------------------------------
@@ -72,29 +72,29 @@ test row-length-3 {a count below the limit is one row} -body {
 # ------------------------------------------------------------------------------
 
 test nets-1 {the inputs are the filter's ports} -body {
-    spaq::tiling::stage_nets 0 4
+    spaq::if_tiling::stage_nets 0 4
 } -result {if_i_p if_q_p if_i_n if_q_n}
 
 test nets-2 {the last stage's outputs are joined I+ with Q+ and I- with Q-} -body {
-    spaq::tiling::stage_nets 4 4
+    spaq::if_tiling::stage_nets 4 4
 } -result {if_out_p if_out_p if_out_n if_out_n}
 
 test nets-3 {a channel holds vss and each net once} -body {
-    spaq::tiling::channel_buses {if3_i_p if3_q_p if3_i_n if3_q_n} \
+    spaq::if_tiling::channel_buses {if3_i_p if3_q_p if3_i_n if3_q_n} \
         {if_out_p if_out_p if_out_n if_out_n}
 } -result {vss if3_i_p if3_q_p if3_i_n if3_q_n if_out_p if_out_n}
 
 test nets-4 {every signal bus of a channel faces vss on both sides} -body {
-    set tracks [spaq::tiling::tracks {vss if_i_p if_q_p}]
-    list $tracks [expr {abs([spaq::tiling::channel_height {vss if_i_p if_q_p}]
-        - (2 * $spaq::tiling::channel_margin_um + 3 * 1.2 + 2 * 0.5 + 4 * 0.5)) < 1e-9}]
+    set tracks [spaq::if_tiling::tracks {vss if_i_p if_q_p}]
+    list $tracks [expr {abs([spaq::if_tiling::channel_height {vss if_i_p if_q_p}]
+        - (2 * $spaq::if_tiling::channel_margin_um + 3 * 1.2 + 2 * 0.5 + 4 * 0.5)) < 1e-9}]
 } -result {{vss 1.2 if_i_p 1.2 vss 0.5 if_q_p 1.2 vss 0.5} 1}
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
 
-set script [spaq::tiling::if_script $sizing {cells}]
+set script [spaq::if_tiling::if_script $sizing {cells}]
 set units [placements $script]
 
 test place-1 {every unit of the sizing is placed, with two dummies a row} -body {
@@ -126,7 +126,7 @@ test place-2 {stage 1 caps of all four phases share one centroid} -body {
         lappend spread $x
     }
     set spread [lsort -real $spread]
-    set bound [expr {$spaq::tiling::cap_pitch_um / 7 + 0.01}]
+    set bound [expr {$spaq::if_tiling::cap_pitch_um / 7 + 0.01}]
     list $counts [expr {[lindex $spread end] - [lindex $spread 0] <= $bound}]
 } -result {{21 21 21 21} 1}
 
@@ -139,7 +139,7 @@ test place-3 {stage 1 resistor strings lie within one string of a common centroi
         lappend spread $x
     }
     set spread [lsort -real $spread]
-    set bound [expr {5 * $spaq::tiling::rppd_pitch_um + 0.01}]
+    set bound [expr {5 * $spaq::if_tiling::rppd_pitch_um + 0.01}]
     list $counts [expr {[lindex $spread end] - [lindex $spread 0] <= $bound}]
 } -result {{15 15 15 15} 1}
 
@@ -148,7 +148,7 @@ test place-4 {the script saves if_polyphase and labels its seven ports} -body {
 } -result {1 7}
 
 test write-1 {a missing sizing file fails} -body {
-    spaq::tiling::write nokit [file join [temporaryDirectory] no_such_design]
+    spaq::if_tiling::write nokit [file join [temporaryDirectory] no_such_design]
 } -returnCodes error -match glob -result {*sizing.tcl*}
 
 cleanupTests

@@ -1,8 +1,8 @@
 # ==============================================================================
-# sizing.tcl   IF filter pole placement and unit snapping
+# if_sizing.tcl   IF filter pole placement and unit snapping
 # ==============================================================================
 
-namespace eval spaq::sizing {
+namespace eval spaq::if_sizing {
     # Pole search
     variable band_points      121
     variable search_steps     24
@@ -46,7 +46,7 @@ namespace eval spaq::sizing {
 
 # Unloaded product formula at one frequency, poles summed in ascending order
 # so that the result does not depend on the order of the list
-proc spaq::sizing::product_irr_db {poles_hz frequency_hz} {
+proc spaq::if_sizing::product_irr_db {poles_hz frequency_hz} {
     set total 0.0
     foreach pole_hz [lsort -real $poles_hz] {
         set x [expr {$frequency_hz / $pole_hz}]
@@ -60,7 +60,7 @@ proc spaq::sizing::product_irr_db {poles_hz frequency_hz} {
 }
 
 # RC product scales that the pole placement covers
-proc spaq::sizing::spread_scales {spread} {
+proc spaq::if_sizing::spread_scales {spread} {
     return [list [expr {1.0 - $spread}] 1.0 [expr {1.0 + $spread}]]
 }
 
@@ -68,7 +68,7 @@ proc spaq::sizing::spread_scales {spread} {
 # A scale a moves every pole to pole/a, which is the same as moving the
 # frequency to a f. shares gives, for each pole from the lowest, the parts
 # of its R and C that follow the corner; the wiring's part does not.
-proc spaq::sizing::ideal_floor_db {poles_hz band_hz spread {shares {}}} {
+proc spaq::if_sizing::ideal_floor_db {poles_hz band_hz spread {shares {}}} {
     variable band_points
     lassign $band_hz lower_hz upper_hz
     set sorted [lsort -real $poles_hz]
@@ -110,7 +110,7 @@ proc spaq::sizing::ideal_floor_db {poles_hz band_hz spread {shares {}}} {
 # ------------------------------------------------------------------------------
 
 # Geometric placement across the band widened by the RC spread
-proc spaq::sizing::place_poles {band_hz stages spread} {
+proc spaq::if_sizing::place_poles {band_hz stages spread} {
     lassign $band_hz lower_hz upper_hz
     set low_hz  [expr {$lower_hz * (1.0 - $spread)}]
     set high_hz [expr {$upper_hz * (1.0 + $spread)}]
@@ -126,7 +126,7 @@ proc spaq::sizing::place_poles {band_hz stages spread} {
 
 # Candidate moves of the search: each pole alone, all poles together, and
 # the spread of the poles about their geometric centre
-proc spaq::sizing::candidates {poles step} {
+proc spaq::if_sizing::candidates {poles step} {
     set count [llength $poles]
     set moves {}
     foreach direction {-1 1} {
@@ -157,7 +157,7 @@ proc spaq::sizing::candidates {poles step} {
 }
 
 # Ordering of candidate lists on a tie, element by element
-proc spaq::sizing::compare_lists {first second} {
+proc spaq::if_sizing::compare_lists {first second} {
     foreach a $first b $second {
         if {$a < $b} {
             return -1
@@ -173,7 +173,7 @@ proc spaq::sizing::compare_lists {first second} {
 # best of every candidate move, or halves the step when none improves. The
 # candidates are visited from the low or the high end, and a tie goes to the
 # lower list, so the result does not depend on either order.
-proc spaq::sizing::refine_poles {poles_hz band_hz spread {from low} {shares {}}} {
+proc spaq::if_sizing::refine_poles {poles_hz band_hz spread {from low} {shares {}}} {
     variable search_steps
     variable search_step
     set current [lsort -real $poles_hz]
@@ -209,7 +209,7 @@ proc spaq::sizing::refine_poles {poles_hz band_hz spread {from low} {shares {}}}
 # ------------------------------------------------------------------------------
 
 # Strings of p parallel by s series units, s p no more than the unit limit
-proc spaq::sizing::string_choices {} {
+proc spaq::if_sizing::string_choices {} {
     variable string_units_max
     set choices {}
     for {set series 1} {$series <= $string_units_max} {incr series} {
@@ -227,7 +227,7 @@ proc spaq::sizing::string_choices {} {
 # the snap window the count nearest the nominal wins, then the string of
 # fewest units; else the least RC error. Ties go the same way whatever the
 # order of the choices.
-proc spaq::sizing::snap_stage {pole_hz nominal unit_ohm unit_f across_f string_ohm \
+proc spaq::if_sizing::snap_stage {pole_hz nominal unit_ohm unit_f across_f string_ohm \
         {parallel_only 0} {choices {}}} {
     variable pi
     variable cap_steps
@@ -239,7 +239,7 @@ proc spaq::sizing::snap_stage {pole_hz nominal unit_ohm unit_f across_f string_o
     set steps [expr {max(2, round($cap_steps * $nominal))}]
     for {set units [expr {max(1, $nominal - $steps)}]} {$units <= $nominal + $steps} {incr units} {
         # A prime count of eight or more would tile one group a row
-        if {$units >= 8 && [spaq::tiling::row_length $units $spaq::tiling::caps_per_row] == 1} {
+        if {$units >= 8 && [spaq::if_tiling::row_length $units $spaq::if_tiling::caps_per_row] == 1} {
             continue
         }
         set c [expr {$units * $unit_f + $across_f}]
@@ -269,7 +269,7 @@ proc spaq::sizing::snap_stage {pole_hz nominal unit_ohm unit_f across_f string_o
 }
 
 # Whole number of unit capacitors, at least one
-proc spaq::sizing::snap_capacitor {target_f unit_f} {
+proc spaq::if_sizing::snap_capacitor {target_f unit_f} {
     set units [expr {round($target_f / $unit_f)}]
     if {$units < 1} {
         set units 1
@@ -283,7 +283,7 @@ proc spaq::sizing::snap_capacitor {target_f unit_f} {
 
 # First buffer output. The emitter follower at 0.4 mA gives Vt/Ic = 64.7 ohm
 # and reflects the 600 ohm Gilbert load over beta + 1 (3.0 ohm), 67.6 ohm.
-proc spaq::sizing::source_ohm {} {
+proc spaq::if_sizing::source_ohm {} {
     variable beta
     variable thermal_v
     variable first_buffer_a
@@ -294,7 +294,7 @@ proc spaq::sizing::source_ohm {} {
 # Output buffer input. The follower at 0.75 mA into 500 ohm per side shows
 # (beta + 1)(Vt/Ic + 500 ohm), 107 kohm. Its base-collector and bootstrapped
 # base-emitter capacitance with the joined output bus are taken as 100 fF.
-proc spaq::sizing::load_ohm {} {
+proc spaq::if_sizing::load_ohm {} {
     variable beta
     variable thermal_v
     variable output_buffer_a
@@ -302,7 +302,7 @@ proc spaq::sizing::load_ohm {} {
     return [expr {($beta + 1.0) * ($thermal_v / $output_buffer_a + $output_side_ohm)}]
 }
 
-proc spaq::sizing::load_f {} {
+proc spaq::if_sizing::load_f {} {
     variable output_buffer_f
     return $output_buffer_f
 }
@@ -314,7 +314,7 @@ proc spaq::sizing::load_f {} {
 # Nodal network of a sizing at one corner's unit values, with the wiring
 # estimate where the sizing has one. Wire resistance and the capacitance
 # of wires do not follow the corner.
-proc spaq::sizing::network {sizing corner {errors {}}} {
+proc spaq::if_sizing::network {sizing corner {errors {}}} {
     set unit_ohm [dict get $sizing corners $corner rppd_ohm]
     if {[dict exists $sizing if_rppd_head_ohm]} {
         set unit_ohm [expr {$unit_ohm + [dict get $sizing if_rppd_head_ohm]}]
@@ -348,12 +348,12 @@ proc spaq::sizing::network {sizing corner {errors {}}} {
     return $network
 }
 
-proc spaq::sizing::fail {message} {
+proc spaq::if_sizing::fail {message} {
     return -code error -errorcode {SPAQ SIZING} $message
 }
 
 # Mean over the four phases of a per-branch wiring figure of one stage
-proc spaq::sizing::stage_mean {wiring key stage} {
+proc spaq::if_sizing::stage_mean {wiring key stage} {
     if {$wiring eq ""} {
         return 0.0
     }
@@ -367,7 +367,7 @@ proc spaq::sizing::stage_mean {wiring key stage} {
 # Units and strings of every stage at one impedance level. Each capacitor is
 # snapped to whole units, then each resistor string is chosen for the rest
 # of the pole's R once the wire resistance in series with it is taken off.
-proc spaq::sizing::snap {poles_hz r_first unit_ohm unit_f wiring {previous {}} {keep_parallel 0}} {
+proc spaq::if_sizing::snap {poles_hz r_first unit_ohm unit_f wiring {previous {}} {keep_parallel 0}} {
     variable pi
     variable r_growth
     set stages {}
@@ -397,7 +397,7 @@ proc spaq::sizing::snap {poles_hz r_first unit_ohm unit_f wiring {previous {}} {
 }
 
 # Sizing dict of snapped stages, before wiring
-proc spaq::sizing::assemble {base stages unit_ohm unit_f} {
+proc spaq::if_sizing::assemble {base stages unit_ohm unit_f} {
     variable pi
     set sizing $base
     foreach key {if_pole_hz if_c_units if_r_series if_r_parallel if_r_ohm if_c_f} {
@@ -417,17 +417,17 @@ proc spaq::sizing::assemble {base stages unit_ohm unit_f} {
 }
 
 # Tiles a sizing and estimates its wiring. Returns {wiring record}.
-proc spaq::sizing::tile {sizing units} {
-    spaq::tiling::if_script $sizing {cells}
-    set record [spaq::tiling::record]
-    set wiring [spaq::wiring::estimate $record [dict get $sizing if_stages] \
+proc spaq::if_sizing::tile {sizing units} {
+    spaq::if_tiling::if_script $sizing {cells}
+    set record [spaq::if_tiling::record]
+    set wiring [spaq::if_estimate::estimate $record [dict get $sizing if_stages] \
         [expr {[dict get $units corners typical rppd_ohm] + [dict get $sizing if_rppd_head_ohm]}]]
     return [list $wiring $record]
 }
 
 # Filter figures of a tiled sizing: MIM area with dummies, layout area and
 # the snapped poles with wiring
-proc spaq::sizing::figures {sizing record wiring unit_ohm unit_f} {
+proc spaq::if_sizing::figures {sizing record wiring unit_ohm unit_f} {
     variable pi
     variable mim_unit_um2
     set cells [llength [dict get $record caps]]
@@ -442,7 +442,7 @@ proc spaq::sizing::figures {sizing record wiring unit_ohm unit_f} {
 }
 
 # Poles of the snapped stages with the wiring's mean over the phases
-proc spaq::sizing::figures_poles {sizing wiring unit_ohm unit_f} {
+proc spaq::if_sizing::figures_poles {sizing wiring unit_ohm unit_f} {
     variable pi
     set poles {}
     set stage 1
@@ -461,7 +461,7 @@ proc spaq::sizing::figures_poles {sizing wiring unit_ohm unit_f} {
 # until the filter fits its MIM and area shares, every stage's RC product
 # with wiring lies within rc_tolerance of its pole, and the predicted floor
 # clears the row by margin_db at every corner.
-proc spaq::sizing::size {design units {from low}} {
+proc spaq::if_sizing::size {design units {from low}} {
     variable r_first_ohm
     variable level_step
     variable level_count
@@ -483,7 +483,7 @@ proc spaq::sizing::size {design units {from low}} {
 
     # The extracted rppd unit carries its head contacts, less the share
     # that the kit's model drops under postsim
-    set head_ohm [spaq::wiring::rppd_head_excess_ohm [dict get $units parameters rppd_rqrc]]
+    set head_ohm [spaq::if_estimate::rppd_head_excess_ohm [dict get $units parameters rppd_rqrc]]
     set unit_ohm [expr {[dict get $corners typical rppd_ohm] + $head_ohm}]
     set unit_f [dict get $corners typical cmim_f]
     set points [spaq::polyphase::linear_points 61 {*}$band]
@@ -595,7 +595,7 @@ proc spaq::sizing::size {design units {from low}} {
 }
 
 # Largest error of a stage's RC product, wiring included, against its pole
-proc spaq::sizing::rc_error {sizing wiring poles_hz unit_ohm unit_f} {
+proc spaq::if_sizing::rc_error {sizing wiring poles_hz unit_ohm unit_f} {
     set worst 0.0
     foreach pole_hz [figures_poles $sizing $wiring $unit_ohm $unit_f] target_hz $poles_hz {
         set worst [expr {max($worst, abs($target_hz / $pole_hz - 1.0))}]
@@ -604,7 +604,7 @@ proc spaq::sizing::rc_error {sizing wiring poles_hz unit_ohm unit_f} {
 }
 
 # Parts of each stage's R and C, lowest pole first, that follow the corner
-proc spaq::sizing::wiring_shares {sizing wiring unit_ohm unit_f} {
+proc spaq::if_sizing::wiring_shares {sizing wiring unit_ohm unit_f} {
     set shares {}
     set stage 1
     foreach series [dict get $sizing if_r_series] parallel [dict get $sizing if_r_parallel] \
@@ -620,7 +620,7 @@ proc spaq::sizing::wiring_shares {sizing wiring unit_ohm unit_f} {
 
 # Buses of a tiled filter as {net layer width_um length_um}, one per bus,
 # with each net's trunk last
-proc spaq::sizing::bus_table {record} {
+proc spaq::if_sizing::bus_table {record} {
     set table {}
     foreach bus [dict get $record buses] {
         if {[dict get $bus net] eq "vss"} {
@@ -636,184 +636,4 @@ proc spaq::sizing::bus_table {record} {
             [expr {[dict get $trunk y2_um] - [dict get $trunk y1_um]}]]
     }
     return $table
-}
-
-# ------------------------------------------------------------------------------
-# sizing.tcl
-# ------------------------------------------------------------------------------
-
-proc spaq::sizing::format_values {values} {
-    set words {}
-    foreach value $values {
-        if {[string is integer -strict $value]} {
-            lappend words $value
-        } else {
-            lappend words [spaq::units::plain $value]
-        }
-    }
-    if {[llength $words] == 1} {
-        return [lindex $words 0]
-    }
-    return "{[join $words]}"
-}
-
-# Nested lists of numbers, each number in the form of format_values
-# Nested lists of numbers with ten significant digits, so that the wiring
-# read back predicts the same figures
-proc spaq::sizing::format_nested {values} {
-    if {[llength $values] == 1 && [lindex $values 0] eq $values} {
-        if {[string is integer -strict $values]} {
-            return $values
-        }
-        return [spaq::units::plain $values 10]
-    }
-    set words {}
-    foreach value $values {
-        lappend words [format_nested $value]
-    }
-    return "{[join $words]}"
-}
-
-# Per-branch wiring figure as one list of four phases per stage
-proc spaq::sizing::wiring_rows {wiring key stages} {
-    set rows {}
-    for {set s 1} {$s <= $stages} {incr s} {
-        set row {}
-        for {set k 0} {$k < 4} {incr k} {
-            lappend row [dict get $wiring $key $s $k]
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-
-# Write the sizing as set commands, lists with stage 1 or the typical
-# corner first. A row is a ruled title, a note or a value.
-proc spaq::sizing::write {sizing name file} {
-    set corners [dict get $sizing corners]
-    set wiring [dict get $sizing if_wiring]
-    set stages [dict get $sizing if_stages]
-    set rc_scale {}
-    foreach corner {typical slow_hot fast_cold} {
-        lappend rc_scale [dict get $corners $corner rc_scale]
-    }
-    set rows [list \
-        title  "Unit values" \
-        value  [list unit_rppd_ohm      [dict get $corners typical rppd_ohm]] \
-        value  [list unit_cmim_f        [dict get $corners typical cmim_f]] \
-        value  [list rc_scale           $rc_scale] \
-        title  "IF filter" \
-        value  [list if_stages          [dict get $sizing if_stages]] \
-        value  [list if_band_hz         [dict get $sizing if_band_hz]] \
-        value  [list if_pole_hz         [dict get $sizing if_pole_hz]] \
-        value  [list if_c_units         [dict get $sizing if_c_units]] \
-        value  [list if_r_series        [dict get $sizing if_r_series]] \
-        value  [list if_r_parallel      [dict get $sizing if_r_parallel]] \
-        value  [list if_r_ohm           [dict get $sizing if_r_ohm]] \
-        value  [list if_c_f             [dict get $sizing if_c_f]] \
-        title  "Source and load" \
-        note   "First buffer, Vt/0.4 mA plus 600 ohm over beta + 1" \
-        value  [list if_src_ohm         [dict get $sizing if_src_ohm]] \
-        note   "Output buffer, (beta + 1)(Vt/0.75 mA + 500 ohm) and 100 fF" \
-        value  [list if_load_ohm        [dict get $sizing if_load_ohm]] \
-        value  [list if_load_f          [dict get $sizing if_load_f]] \
-        title  "Impedance level and area" \
-        value  [list if_level           [dict get $sizing if_level]] \
-        note   "Head contacts of one extracted rppd unit, less the model's postsim share" \
-        nested [list if_rppd_head_ohm   [dict get $sizing if_rppd_head_ohm]] \
-        value  [list if_row_db          [dict get $sizing if_row_db]] \
-        value  [list if_ideal_pole_hz   [dict get $sizing if_ideal_pole_hz]] \
-        value  [list if_mim_um2         [dict get $sizing if_mim_um2]] \
-        value  [list if_area_um2        [dict get $sizing if_area_um2]] \
-        title  "Wiring estimate" \
-        note   "Per stage, phases i_p q_p i_n q_n, nodes as {stage phase}" \
-        nested [list if_wire_series_ohm [wiring_rows $wiring series_ohm $stages]] \
-        nested [list if_wire_cap_ohm    [wiring_rows $wiring cap_series_ohm $stages]] \
-        nested [list if_wire_across_f   [wiring_rows $wiring across_f $stages]] \
-        nested [list if_wire_shunts     [dict get $wiring shunts]] \
-        nested [list if_wire_couplings  [dict get $wiring couplings]] \
-        title  "Prediction with wiring" \
-        value  [list if_irr_pred_db     [dict get $sizing if_irr_pred_db]] \
-    ]
-    if {[dict exists $sizing rf_stages]} {
-        lappend rows {*}[spaq::networks::rows $sizing]
-    }
-    if {[dict exists $sizing mult_tail_units]} {
-        lappend rows {*}[spaq::multiplier::rows $sizing]
-    }
-    set rule [string repeat - 78]
-    set lines [list "# [string repeat = 78]" \
-        "# sizing.tcl   Sizing of $name, generated by spaq generate" \
-        "# [string repeat = 78]"]
-    if {[dict exists $sizing if_lower_levels]} {
-        set at [lsearch -exact $rows "Wiring estimate"]
-        set notes {}
-        foreach shortfall [dict get $sizing if_lower_levels] {
-            lappend notes note "Not taken, $shortfall"
-        }
-        set rows [linsert $rows [expr {$at - 1}] {*}$notes]
-    }
-    foreach {kind row} $rows {
-        switch -- $kind {
-            title {
-                lappend lines "" "# $rule" "# $row" "# $rule" ""
-            }
-            note {
-                lappend lines "# $row"
-            }
-            nested {
-                lassign $row key value
-                lappend lines [format "set %-18s %s" $key [format_nested $value]]
-            }
-            value {
-                lassign $row key value
-                lappend lines [format "set %-18s %s" $key [format_values $value]]
-            }
-        }
-    }
-    set channel [open $file w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-# Read a sizing.tcl back as a dict, in the same restricted reader as the
-# design points
-proc spaq::sizing::load {file} {
-    if {![file readable $file]} {
-        fail "sizing $file not found, run spaq generate first"
-    }
-    set values [spaq::design::evaluate $file]
-    foreach key {unit_rppd_ohm unit_cmim_f rc_scale if_stages if_band_hz if_pole_hz
-                 if_c_units if_r_series if_r_parallel if_r_ohm if_c_f if_src_ohm
-                 if_load_ohm if_load_f if_irr_pred_db if_level if_rppd_head_ohm
-                 if_row_db if_ideal_pole_hz if_mim_um2 if_area_um2
-                 if_wire_series_ohm if_wire_cap_ohm if_wire_across_f
-                 if_wire_shunts if_wire_couplings} {
-        if {![dict exists $values $key]} {
-            fail "$file has no $key"
-        }
-    }
-
-    # Wiring estimate as the dict that the prediction takes
-    set wiring [dict create shunts [dict get $values if_wire_shunts] \
-        couplings [dict get $values if_wire_couplings]]
-    foreach {key name} {if_wire_series_ohm series_ohm if_wire_cap_ohm cap_series_ohm
-                        if_wire_across_f across_f} {
-        set rows [dict get $values $key]
-        if {[llength $rows] != [dict get $values if_stages]} {
-            fail "$file gives $key for [llength $rows] stages"
-        }
-        set s 1
-        foreach row $rows {
-            if {[llength $row] != 4} {
-                fail "$file gives $key stage $s as \"$row\""
-            }
-            for {set k 0} {$k < 4} {incr k} {
-                dict set wiring $name $s $k [lindex $row $k]
-            }
-            incr s
-        }
-    }
-    dict set values if_wiring $wiring
-    return $values
 }

@@ -1,8 +1,8 @@
 # ==============================================================================
-# wiring.tcl   Wire resistance and capacitance of the tiled filter
+# if_estimate.tcl   Wire resistance and capacitance of the tiled filter
 # ==============================================================================
 
-namespace eval spaq::wiring {
+namespace eval spaq::if_estimate {
 
     # Magic's extraction rules of the kit, style ngspice, typical variant
     #   Layer    Sheet ohm
@@ -55,7 +55,7 @@ namespace eval spaq::wiring {
     variable rppd_width_um  1.0
 }
 
-proc spaq::wiring::fail {message} {
+proc spaq::if_estimate::fail {message} {
     return -code error -errorcode {SPAQ WIRING} $message
 }
 
@@ -64,14 +64,14 @@ proc spaq::wiring::fail {message} {
 # ------------------------------------------------------------------------------
 
 # Cuts along one side of a via area
-proc spaq::wiring::cut_count {length_um size_um spacing_um border_um} {
+proc spaq::if_estimate::cut_count {length_um size_um spacing_um border_um} {
     set count [expr {int(floor(($length_um - 2.0 * $border_um + $spacing_um) \
         / ($size_um + $spacing_um) + 1e-9))}]
     return [expr {max(1, $count)}]
 }
 
 # Via of a layer over an area of width by height, as Magic extracts it
-proc spaq::wiring::via_ohm {layer width_um height_um} {
+proc spaq::if_estimate::via_ohm {layer width_um height_um} {
     variable cuts
     if {![dict exists $cuts $layer]} {
         fail "no cut resistance for $layer"
@@ -81,7 +81,7 @@ proc spaq::wiring::via_ohm {layer width_um height_um} {
         / [cut_count $height_um $size $spacing $border]}]
 }
 
-proc spaq::wiring::wire_ohm {layer length_um width_um} {
+proc spaq::if_estimate::wire_ohm {layer length_um width_um} {
     variable sheet_ohm
     if {![dict exists $sheet_ohm $layer]} {
         fail "no sheet resistance for $layer"
@@ -92,7 +92,7 @@ proc spaq::wiring::wire_ohm {layer length_um width_um} {
     return [expr {[dict get $sheet_ohm $layer] * abs($length_um) / $width_um}]
 }
 
-proc spaq::wiring::vias_ohm {vias} {
+proc spaq::if_estimate::vias_ohm {vias} {
     set total 0.0
     foreach via $vias {
         set total [expr {$total + [via_ohm {*}$via]}]
@@ -102,14 +102,14 @@ proc spaq::wiring::vias_ohm {vias} {
 
 # Extracted rppd unit less the schematic one: both heads' contacts, less
 # the contact share that the kit's model drops when postsim is set
-proc spaq::wiring::rppd_head_excess_ohm {rqrc_ohm_m} {
+proc spaq::if_estimate::rppd_head_excess_ohm {rqrc_ohm_m} {
     variable rppd_head
     variable rppd_width_um
     set head [vias_ohm $rppd_head]
     return [expr {2.0 * ($head - $rqrc_ohm_m / ($rppd_width_um * 1e-6))}]
 }
 
-proc spaq::wiring::cmim_stub_ohm {plate} {
+proc spaq::if_estimate::cmim_stub_ohm {plate} {
     variable cmim_top
     variable cmim_bottom
     variable cmim_bottom_wire
@@ -123,7 +123,7 @@ proc spaq::wiring::cmim_stub_ohm {plate} {
 # Capacitance
 # ------------------------------------------------------------------------------
 
-proc spaq::wiring::layer_values {layer} {
+proc spaq::if_estimate::layer_values {layer} {
     variable capacitance
     if {![dict exists $capacitance $layer]} {
         fail "no capacitance values for $layer"
@@ -132,7 +132,7 @@ proc spaq::wiring::layer_values {layer} {
 }
 
 # Area and fringe capacitance of a wire to the substrate, in farad
-proc spaq::wiring::ground_f {layer length_um width_um} {
+proc spaq::if_estimate::ground_f {layer length_um width_um} {
     if {$width_um <= 0} {
         fail "$layer wire of width $width_um um"
     }
@@ -142,7 +142,7 @@ proc spaq::wiring::ground_f {layer length_um width_um} {
 }
 
 # Coupling of two parallel wires of one layer over a run, in farad
-proc spaq::wiring::sidewall_f {layer run_um spacing_um} {
+proc spaq::if_estimate::sidewall_f {layer run_um spacing_um} {
     lassign [layer_values $layer] area fringe sidewall offset
     if {$spacing_um + $offset <= 0} {
         fail "$layer wires $spacing_um um apart"
@@ -150,7 +150,7 @@ proc spaq::wiring::sidewall_f {layer run_um spacing_um} {
     return [expr {$sidewall * $run_um / ($spacing_um + $offset) * 1e-18}]
 }
 
-proc spaq::wiring::crossing_f {lower upper area_um2} {
+proc spaq::if_estimate::crossing_f {lower upper area_um2} {
     variable overlap_af
     foreach pair [list [list $lower $upper] [list $upper $lower]] {
         if {[dict exists $overlap_af $pair]} {
@@ -165,7 +165,7 @@ proc spaq::wiring::crossing_f {lower upper area_um2} {
 # ------------------------------------------------------------------------------
 
 # Node {stage k} of a net of the filter, or "ground" for vss
-proc spaq::wiring::node {net stages} {
+proc spaq::if_estimate::node {net stages} {
     set phases {i_p q_p i_n q_n}
     if {$net eq "vss"} {
         return ground
@@ -200,7 +200,7 @@ proc spaq::wiring::node {net stages} {
 #   shunts          {node farad} to ground
 #   couplings       {node node farad} between nets of the filter
 #   nets            net -> bus_um trunk_um ground_f
-proc spaq::wiring::estimate {record stages unit_ohm} {
+proc spaq::if_estimate::estimate {record stages unit_ohm} {
     variable cmim_plate_um
     variable mim_side_um
     set phases {i_p q_p i_n q_n}
@@ -405,7 +405,7 @@ proc spaq::wiring::estimate {record stages unit_ohm} {
 
 # Resistance from an attachment to its net's star point: the feeder and its
 # vias, the bus to the trunk, the trunk's via and the trunk to the star
-proc spaq::wiring::path_ohm {attached trunks star} {
+proc spaq::if_estimate::path_ohm {attached trunks star} {
     set net [dict get $attached net]
     if {![dict exists $trunks $net]} {
         fail "net $net has no trunk"
@@ -430,7 +430,7 @@ proc spaq::wiring::path_ohm {attached trunks star} {
 }
 
 # Branch {stage k} whose capacitor joins the two nodes, or ""
-proc spaq::wiring::across {node_a node_b stages} {
+proc spaq::if_estimate::across {node_a node_b stages} {
     foreach {input output} [list $node_a $node_b $node_b $node_a] {
         lassign $input s_in k_in
         lassign $output s_out k_out
@@ -458,7 +458,7 @@ proc spaq::wiring::across {node_a node_b stages} {
 # Sidewall coupling of parallel wires of one layer, each with the nearest
 # wire on either side over the same run. across is the axis on which they
 # are spaced (y for buses) and along the axis of their run.
-proc spaq::wiring::neighbours {name wires across along layer} {
+proc spaq::if_estimate::neighbours {name wires across along layer} {
     variable halo_um
     upvar 1 $name pairs
     set sorted [lsort -real -command {apply {{a b} {expr {$a < $b ? -1 : $a > $b}}}} \
@@ -503,14 +503,14 @@ proc spaq::wiring::neighbours {name wires across along layer} {
 # Helpers
 # ------------------------------------------------------------------------------
 
-proc spaq::wiring::dict_or {values keys default} {
+proc spaq::if_estimate::dict_or {values keys default} {
     if {[dict exists $values {*}$keys]} {
         return [dict get $values {*}$keys]
     }
     return $default
 }
 
-proc spaq::wiring::add {name key value} {
+proc spaq::if_estimate::add {name key value} {
     upvar 1 $name values
     if {![info exists values]} {
         set values [dict create]
@@ -523,7 +523,7 @@ proc spaq::wiring::add {name key value} {
 }
 
 # Pairs are kept in name order, so that a pair found either way adds up
-proc spaq::wiring::add_pair {name a b value} {
+proc spaq::if_estimate::add_pair {name a b value} {
     upvar 1 $name pairs
     if {$a eq $b} {
         return
@@ -532,7 +532,7 @@ proc spaq::wiring::add_pair {name a b value} {
 }
 
 # Length of the union of ranges
-proc spaq::wiring::covered {ranges} {
+proc spaq::if_estimate::covered {ranges} {
     set total 0.0
     set reach -Inf
     foreach range [lsort -real -index 0 $ranges] {
@@ -547,11 +547,11 @@ proc spaq::wiring::covered {ranges} {
 }
 
 # Space between two ranges, zero or less where they overlap
-proc spaq::wiring::gap {a1 a2 b1 b2} {
+proc spaq::if_estimate::gap {a1 a2 b1 b2} {
     return [expr {max($a1, $b1) - min($a2, $b2)}]
 }
 
 # Length over which two ranges overlap
-proc spaq::wiring::run {a1 a2 b1 b2} {
+proc spaq::if_estimate::run {a1 a2 b1 b2} {
     return [expr {max(0.0, min($a2, $b2) - max($a1, $b1))}]
 }

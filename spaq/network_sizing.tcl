@@ -1,0 +1,360 @@
+# ==============================================================================
+# network_sizing.tcl   Sizing of the RF and LO quadrature networks
+# ==============================================================================
+
+namespace eval spaq::network_sizing {
+    # Sizing
+    variable src_ohm        25.0
+    variable span_hz        50e6
+    variable points         41
+    variable cap_counts     {1 2 3}
+    variable parallel_max   16
+    variable margin_db      2.0
+    variable wiring_passes  3
+}
+
+proc spaq::network_sizing::fail {message} {
+    return -code error -errorcode {SPAQ NETWORKS} $message
+}
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# Carrier and AC band of a network. The RF band holds the wanted and the
+# image band and at least the carrier plus and minus span_hz.
+proc spaq::network_sizing::carrier {kind design} {
+    variable span_hz
+    set lo_hz [dict get $design lo_hz]
+    lassign [dict get $design if_band_hz] if_low_hz if_high_hz
+    if {$kind eq "lo"} {
+        return [list $lo_hz [list [expr {$lo_hz - $span_hz}] [expr {$lo_hz + $span_hz}]]]
+    }
+    set centre_hz [expr {$lo_hz + ($if_low_hz + $if_high_hz) / 2.0}]
+    return [list $centre_hz [list [expr {min($lo_hz - $if_high_hz, $centre_hz - $span_hz)}] \
+        [expr {max($lo_hz + $if_high_hz, $centre_hz + $span_hz)}]]]
+}
+
+# Poles spread geometrically from carrier / sqrt(1 + spread) to carrier *
+# sqrt(1 + spread); one stage sits on the carrier
+proc spaq::network_sizing::place_poles {carrier_hz stages spread} {
+    if {$stages == 1} {
+        return [list $carrier_hz]
+    }
+    set low [expr {$carrier_hz / sqrt(1.0 + $spread)}]
+    set ratio [expr {(1.0 + $spread) ** (1.0 / ($stages - 1))}]
+    set poles {}
+    for {set s 0} {$s < $stages} {incr s} {
+        lappend poles [expr {$low * $ratio ** $s}]
+    }
+    return $poles
+}
+
+# Parallel units and cap count of one stage whose RC, with the wiring in
+# series with its resistor, lies nearest its pole; fewer units on a tie
+proc spaq::network_sizing::snap_stage {pole_hz unit_ohm unit_f wire_ohm} {
+    return [lindex [stage_options $pole_hz $unit_ohm $unit_f $wire_ohm] 0]
+}
+
+# Choices of one stage, {parallel caps}, whose RC with the wiring in series
+# lies within 15 percent of the pole, the four nearest, fewer units first on
+# a tie
+proc spaq::network_sizing::stage_options {pole_hz unit_ohm unit_f wire_ohm} {
+    variable cap_counts
+    variable parallel_max
+    set options {}
+    foreach caps $cap_counts {
+        for {set p 1} {$p <= $parallel_max} {incr p} {
+            set rc [expr {($unit_ohm / $p + $wire_ohm) * $caps * $unit_f}]
+            set error [expr {2.0 * acos(-1) * $pole_hz * $rc - 1.0}]
+            if {abs($error) <= 0.15} {
+                lappend options [list [format %.9f [expr {abs($error)}]] [expr {$p + $caps}] $p $caps]
+            }
+        }
+    }
+    if {[llength $options] == 0} {
+        fail [format "no rppd and unit_cmim_rf choice comes within 15 percent of a %.4g GHz pole" \
+            [expr {$pole_hz / 1e9}]]
+    }
+    set options [lsort -real -index 0 [lsort -integer -index 1 $options]]
+    return [lmap option [lrange $options 0 3] {lrange $option 2 3}]
+}
+
+# Every combination of one choice per stage
+proc spaq::network_sizing::combinations {options} {
+    set result {{}}
+    foreach choices $options {
+        set next {}
+        foreach partial $result {
+            foreach choice $choices {
+                lappend next [concat $partial [list $choice]]
+            }
+        }
+        set result $next
+    }
+    return $result
+}
+
+# Network of a sizing at one corner, with wiring and base load
+proc spaq::network_sizing::network {sizing kind corner} {
+    variable src_ohm
+    set values [dict get $sizing corners $corner]
+    set head_ohm [dict get $sizing ${kind}_rppd_head_ohm]
+    set wiring [dict get $sizing ${kind}_wiring]
+    set r {}
+    set c {}
+    foreach p [dict get $sizing ${kind}_r_parallel] n [dict get $sizing ${kind}_c_units] {
+        lappend r [expr {([dict get $values rppd_ohm] + $head_ohm) / $p}]
+        lappend c [expr {$n * [dict get $values cmim_rf_f]}]
+    }
+    set load {}
+    foreach point [dict get $sizing ${kind}_load $corner] {
+        lassign $point f g cap
+        lappend load [list $f [expr {$g * [dict get $sizing ${kind}_bases]}] \
+            [expr {$cap * [dict get $sizing ${kind}_bases]}]]
+    }
+    set network [spaq::quadrature::network $r $c $src_ohm $load]
+    set branches [dict get $network branches]
+    dict for {s row} [dict get $wiring series_ohm] {
+        dict for {k ohm} $row {
+            dict set branches $s $k r [expr {[dict get $branches $s $k r] + $ohm}]
+            dict set branches $s $k rc [dict get $wiring cap_series_ohm $s $k]
+        }
+    }
+    dict set network branches $branches
+    dict set network shunts [dict get $wiring shunts]
+    dict set network couplings [dict get $wiring couplings]
+    return $network
+}
+
+# Mean wiring resistance in series with a stage's resistor branches
+proc spaq::network_sizing::stage_wire {wiring stage} {
+    set total 0.0
+    for {set k 0} {$k < 4} {incr k} {
+        set total [expr {$total + [dict get $wiring series_ohm $stage $k]}]
+    }
+    return [expr {$total / 4.0}]
+}
+
+# Sizes the network of kind for a design point. loads is the base
+# admittance, corner -> list of {g_s c_f} per frequency of frequencies_hz.
+proc spaq::network_sizing::size_kind {kind design units loads frequencies_hz bases} {
+    variable wiring_passes
+    variable margin_db
+    variable points
+    set stages [dict get $design ${kind}_stages]
+    lassign [carrier $kind $design] carrier_hz band_hz
+    set poles [place_poles $carrier_hz $stages [dict get $design rc_spread]]
+    set corners [dict get $units corners]
+    set head_ohm [spaq::if_estimate::rppd_head_excess_ohm [dict get $units parameters rppd_rqrc]]
+    set unit_ohm [expr {[dict get $corners typical rppd_ohm] + $head_ohm}]
+    set unit_f [dict get $corners typical cmim_rf_f]
+
+    # Snap, tile and estimate until the choice holds
+    set wire [lrepeat $stages 0.0]
+    set choice {}
+    for {set pass 0} {$pass < $wiring_passes} {incr pass} {
+        set next {}
+        foreach pole_hz $poles ohm $wire {
+            lappend next [snap_stage $pole_hz $unit_ohm $unit_f $ohm]
+        }
+        set record [spaq::network_tiling::tile $kind [lmap stage $next {lindex $stage 0}] [lmap stage $next {lindex $stage 1}]]
+        set wiring [spaq::network_estimate::estimate $kind $record $stages]
+        set wire {}
+        for {set s 1} {$s <= $stages} {incr s} {
+            lappend wire [stage_wire $wiring $s]
+        }
+        if {$next eq $choice} {
+            break
+        }
+        set choice $next
+    }
+
+    set load [dict create]
+    dict for {corner values} $loads {
+        dict set load $corner [lmap f $frequencies_hz point $values {list $f {*}$point}]
+    }
+    set base [dict create corners $corners \
+        ${kind}_stages $stages ${kind}_carrier_hz $carrier_hz ${kind}_band_hz $band_hz \
+        ${kind}_ideal_pole_hz $poles ${kind}_rppd_head_ohm $head_ohm ${kind}_load $load \
+        ${kind}_bases $bases ${kind}_row_db [dict get $units ${kind}_row_db]]
+
+    # Whole units put each RC product some percent off its pole, and the
+    # corners move it by about 20 percent. Of the choices near each pole,
+    # the set whose predicted floor over the corners is highest wins.
+    set options {}
+    foreach pole_hz $poles ohm $wire {
+        lappend options [stage_options $pole_hz $unit_ohm $unit_f $ohm]
+    }
+    set coarse [spaq::polyphase::linear_points 11 {*}$band_hz]
+    set best {}
+    foreach combination [combinations $options] {
+        set parallel [lmap stage $combination {lindex $stage 0}]
+        set caps [lmap stage $combination {lindex $stage 1}]
+        set record [spaq::network_tiling::tile $kind $parallel $caps]
+        set trial [dict merge $base [dict create ${kind}_r_parallel $parallel ${kind}_c_units $caps \
+            ${kind}_wiring [spaq::network_estimate::estimate $kind $record $stages]]]
+        set floor Inf
+        foreach corner {typical slow_hot fast_cold} {
+            set floor [expr {min($floor, [dict get [spaq::quadrature::sweep \
+                [network $trial $kind $corner] $coarse] seq_rej_min_db])}]
+        }
+        set count [expr {[tcl::mathop::+ {*}$parallel] + [tcl::mathop::+ {*}$caps]}]
+        if {$best eq "" || $floor > [lindex $best 0] + 0.01
+                || (abs($floor - [lindex $best 0]) <= 0.01 && $count < [lindex $best 1])} {
+            set best [list $floor $count $trial $record]
+        }
+    }
+    lassign $best - - sizing record
+    set parallel [dict get $sizing ${kind}_r_parallel]
+    set caps [dict get $sizing ${kind}_c_units]
+    set wiring [dict get $sizing ${kind}_wiring]
+
+    # Poles as built, wiring included, at the typical corner
+    set built {}
+    for {set s 1} {$s <= $stages} {incr s} {
+        set p [lindex $parallel $s-1]
+        set rc [expr {($unit_ohm / $p + [stage_wire $wiring $s]) * [lindex $caps $s-1] * $unit_f}]
+        lappend built [expr {1.0 / (2.0 * acos(-1) * $rc)}]
+    }
+    dict set sizing ${kind}_pole_hz $built
+    set outline [dict get $record outline]
+    dict set sizing ${kind}_area_um2 [expr {([lindex $outline 2] - [lindex $outline 0]) \
+        * ([lindex $outline 3] - [lindex $outline 1])}]
+
+    # Prediction at every corner
+    set sweep [spaq::polyphase::linear_points $points {*}$band_hz]
+    set predicted {}
+    set misses {}
+    foreach corner {typical slow_hot fast_cold} {
+        set figures [spaq::quadrature::sweep [network $sizing $kind $corner] $sweep]
+        lappend predicted [dict get $figures seq_rej_min_db]
+        dict set sizing ${kind}_figures $corner $figures
+        set floor [expr {[dict get $units ${kind}_row_db] + $margin_db}]
+        if {[dict get $figures seq_rej_min_db] < $floor} {
+            lappend misses [format "%s %.2f dB" $corner [dict get $figures seq_rej_min_db]]
+        }
+    }
+    dict set sizing ${kind}_seq_pred_db $predicted
+    if {[llength $misses] > 0} {
+        fail [format "the %s network keeps under %.1f dB of sequence rejection (row %.1f dB and %.1f dB margin): %s" \
+            $kind [expr {[dict get $units ${kind}_row_db] + $margin_db}] \
+            [dict get $units ${kind}_row_db] $margin_db [join $misses ", "]]
+    }
+    return $sizing
+}
+
+# Both networks. The base load is simulated once per corner at the sweep
+# points of each network, in folder.
+proc spaq::network_sizing::size {design units folder} {
+    variable points
+    set corners [dict create]
+    dict for {name values} [dict get $units corners] {
+        dict set corners $name [dict create hbt [dict get $values hbt] temp_c [dict get $values temp_c]]
+    }
+    set sizing [dict create]
+    foreach kind {rf lo} {
+        lassign [carrier $kind $design] - band_hz
+        set frequencies [spaq::polyphase::linear_points $points {*}$band_hz]
+        set loads [spaq::bases::admittance $kind $corners $frequencies [file join $folder $kind]]
+        set bases [dict get $spaq::bases::devices $kind bases_per_net]
+        set sizing [dict merge $sizing [size_kind $kind $design $units $loads $frequencies $bases]]
+    }
+    dict set sizing sign_rule [sign_rule $sizing $design]
+    return $sizing
+}
+
+# ------------------------------------------------------------------------------
+# Sign rule on the sized networks
+# ------------------------------------------------------------------------------
+
+# Sign rule figures at each corner, worst over seven IF offsets across the
+# band: the largest wanted error, the highest image and the crossed-LO case
+proc spaq::network_sizing::sign_rule {sizing design} {
+    set lo_hz [dict get $design lo_hz]
+    lassign [dict get $design if_band_hz] low_hz high_hz
+    set result [dict create]
+    foreach corner {typical slow_hot fast_cold} {
+        set rf [network $sizing rf $corner]
+        set lo_network [network $sizing lo $corner]
+        set lo [spaq::quadrature::iq $lo_network $lo_hz]
+        set crossed [list [lindex $lo 1] [lindex $lo 0]]
+        set wanted 0.0
+        set image -Inf
+        set crossed_gain -Inf
+        set crossed_irr {}
+        foreach offset_hz [spaq::polyphase::linear_points 7 $low_hz $high_hz] {
+            set upper [spaq::quadrature::iq $rf [expr {$lo_hz + $offset_hz}]]
+            set lower [spaq::quadrature::iq $rf [expr {$lo_hz - $offset_hz}]]
+            set figures [spaq::quadrature::rule $upper $lower $lo]
+            if {abs([dict get $figures wanted_db]) > abs($wanted)} {
+                set wanted [dict get $figures wanted_db]
+            }
+            set image [expr {max($image, [dict get $figures image_db])}]
+            set swapped [spaq::quadrature::rule $upper $lower $crossed]
+            set crossed_gain [expr {max($crossed_gain, [dict get $swapped wanted_db])}]
+            lappend crossed_irr [dict get $swapped irr_db]
+        }
+        dict set result $corner [dict create wanted_db $wanted image_db $image \
+            crossed_gain_db $crossed_gain crossed_irr_db $crossed_irr]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# sizing.tcl rows
+# ------------------------------------------------------------------------------
+
+# Rows of the networks for spaq::sizing_file::write, lists with stage 1 or the
+# typical corner first
+proc spaq::network_sizing::rows {sizing} {
+    set rows {}
+    foreach kind {rf lo} title {"RF quadrature network" "LO quadrature network"} {
+        set stages [dict get $sizing ${kind}_stages]
+        set wiring [dict get $sizing ${kind}_wiring]
+        set carrier_hz [dict get $sizing ${kind}_carrier_hz]
+        set loads {}
+        foreach corner {typical slow_hot fast_cold} {
+            set points [dict get $sizing ${kind}_load $corner]
+            set middle [lindex $points [expr {[llength $points] / 2}]]
+            lappend loads [lrange $middle 1 2]
+        }
+        set figures [dict create]
+        foreach corner {typical slow_hot fast_cold} {
+            dict for {key value} [dict get $sizing ${kind}_figures $corner] {
+                dict lappend figures $key $value
+            }
+        }
+        lappend rows \
+            title  $title \
+            value  [list ${kind}_stages          $stages] \
+            value  [list ${kind}_carrier_hz      $carrier_hz] \
+            value  [list ${kind}_band_hz         [dict get $sizing ${kind}_band_hz]] \
+            value  [list ${kind}_ideal_pole_hz   [dict get $sizing ${kind}_ideal_pole_hz]] \
+            note   "Poles as built, wiring in series with the resistors included" \
+            value  [list ${kind}_pole_hz         [dict get $sizing ${kind}_pole_hz]] \
+            value  [list ${kind}_r_parallel      [dict get $sizing ${kind}_r_parallel]] \
+            value  [list ${kind}_c_units         [dict get $sizing ${kind}_c_units]] \
+            value  [list ${kind}_area_um2        [dict get $sizing ${kind}_area_um2]] \
+            note   "Per stage, phases i_p q_p i_n q_n" \
+            nested [list ${kind}_wire_series_ohm [spaq::sizing_file::wiring_rows $wiring series_ohm $stages]] \
+            nested [list ${kind}_wire_cap_ohm    [spaq::sizing_file::wiring_rows $wiring cap_series_ohm $stages]] \
+            note   "One base, {g_s c_f} at the band centre, [dict get $sizing ${kind}_bases] on each phase net" \
+            nested [list ${kind}_base_load       $loads] \
+            value  [list ${kind}_row_db          [dict get $sizing ${kind}_row_db]] \
+            value  [list ${kind}_seq_pred_db     [dict get $figures seq_rej_min_db]] \
+            value  [list ${kind}_phase_pred_deg  [dict get $figures phase_qi_deg]] \
+            value  [list ${kind}_phase_error_pred_deg [dict get $figures phase_error_max_deg]] \
+            value  [list ${kind}_amplitude_pred_db [dict get $figures amplitude_error_max_db]] \
+            value  [list ${kind}_gain_pred_db    [dict get $figures gain_db]]
+    }
+    set rule [dict get $sizing sign_rule]
+    lappend rows title "Sign rule of the complex mixer" \
+        note "Worst of seven IF offsets, against twice the mix_ii product" \
+        value [list sign_wanted_db       [lmap corner {typical slow_hot fast_cold} {dict get $rule $corner wanted_db}]] \
+        value [list sign_image_db        [lmap corner {typical slow_hot fast_cold} {dict get $rule $corner image_db}]] \
+        note "LO I and Q crossed" \
+        value [list sign_crossed_gain_db [lmap corner {typical slow_hot fast_cold} {dict get $rule $corner crossed_gain_db}]]
+    return $rows
+}
+

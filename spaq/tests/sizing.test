@@ -1,426 +1,0 @@
-# ==============================================================================
-# sizing.test   Tests of the IF pole placement and snapping
-# ==============================================================================
-
-source [file join [file dirname [file normalize [info script]]] common.tcl]
-
-set band {15e6 45e6}
-
-# ------------------------------------------------------------------------------
-# Ideal filter
-# ------------------------------------------------------------------------------
-
-test sizing-1.1 {product formula of one pole} -body {
-    list [format %.4f [spaq::sizing::product_irr_db {20e6} 10e6]] \
-         [format %.4f [spaq::sizing::product_irr_db {20e6} 30e6]]
-} -result {9.5424 13.9794}
-
-test sizing-1.2 {product formula does not depend on the order of the poles} -body {
-    expr {[spaq::sizing::product_irr_db {12e6 50e6 21e6} 33e6]
-          == [spaq::sizing::product_irr_db {50e6 21e6 12e6} 33e6]}
-} -result 1
-
-test sizing-1.3 {poles of the plan keep 51 dB from 0.79 to 1.21} -body {
-    format %.1f [spaq::sizing::ideal_floor_db {12.6e6 20.4e6 33.0e6 53.5e6} $band 0.21]
-} -result 51.0
-
-test sizing-1.4 {the floor is the lowest of the three RC scales} -body {
-    set poles {12.6e6 20.4e6 33.0e6 53.5e6}
-    set spread [spaq::sizing::ideal_floor_db $poles $band 0.21]
-    set scales {}
-    foreach scale {0.79 1.0 1.21} {
-        set lowest Inf
-        foreach frequency [spaq::polyphase::linear_points 121 {*}$band] {
-            set value [spaq::sizing::product_irr_db $poles [expr {$frequency * $scale}]]
-            set lowest [expr {min($lowest, $value)}]
-        }
-        lappend scales $lowest
-    }
-    expr {abs($spread - min(0.0 + [lindex $scales 0], [lindex $scales 1], [lindex $scales 2])) < 1e-9}
-} -result 1
-
-# ------------------------------------------------------------------------------
-# Pole placement
-# ------------------------------------------------------------------------------
-
-test sizing-2.1 {geometric placement across the widened band} -body {
-    lmap pole [spaq::sizing::place_poles $band 4 0.21] {format %.3f [expr {$pole / 1e6}]}
-} -result {11.850 19.701 32.752 54.450}
-
-test sizing-2.2 {one stage sits at the geometric centre} -body {
-    format %.4g [spaq::sizing::place_poles $band 1 0.21]
-} -result 2.54e+07
-
-test sizing-2.3 {the search raises the floor above the plan's 51 dB} -body {
-    set start [spaq::sizing::place_poles $band 4 0.21]
-    set refined [spaq::sizing::refine_poles $start $band 0.21]
-    list [expr {[spaq::sizing::ideal_floor_db $start $band 0.21] < 50.0}] \
-         [expr {[spaq::sizing::ideal_floor_db $refined $band 0.21] > 52.0}]
-} -result {1 1}
-
-test sizing-2.4 {the search gives the same poles from both ends} -body {
-    set start [spaq::sizing::place_poles $band 4 0.21]
-    set low [spaq::sizing::refine_poles $start $band 0.21 low]
-    set high [spaq::sizing::refine_poles [lreverse $start] $band 0.21 high]
-    list [expr {$low eq $high}] [llength $low]
-} -result {1 4}
-
-test sizing-2.5 {the sizing is the same from both ends} -body {
-    set design [spaq::design::parse [file join $repo designs reference.tcl]]
-    set high [spaq::sizing::size $design [reference_units] high]
-    expr {$high eq [reference_sizing]}
-} -result 1
-
-# ------------------------------------------------------------------------------
-# Snapping
-# ------------------------------------------------------------------------------
-
-test sizing-3.1 {strings stay within 48 units} -body {
-    set choices [spaq::sizing::string_choices]
-    set largest 0
-    foreach choice $choices {
-        lassign $choice series parallel
-        set largest [expr {max($largest, $series * $parallel)}]
-    }
-    list $largest [expr {{48 1} in $choices}] [expr {{1 48} in $choices}] \
-        [expr {{6 8} in $choices}] [expr {{7 7} in $choices}]
-} -result {48 1 1 1 0}
-
-# A pole of 1/(2 pi) Hz asks for an RC product of 1, so that units of
-# 1 ohm and 1 F make the counts and strings easy to follow
-set unit_pole_hz [expr {1.0 / (2.0 * acos(-1))}]
-
-test sizing-3.2 {within the window the count nearest the nominal wins, then the fewest units} -body {
-    list [spaq::sizing::snap_stage $unit_pole_hz 4 1.0 1.0 0.0 0.0] \
-         [spaq::sizing::snap_stage $unit_pole_hz 4 1.0 1.0 0.0 0.0 0 {{2 8} {1 4} {1 2}}] \
-         [spaq::sizing::snap_stage $unit_pole_hz 4 1.0 1.0 0.0 0.0 0 {{1 2} {1 4} {2 8}}]
-} -result {{4 1 4} {4 1 4} {4 1 4}}
-
-test sizing-3.3 {with nothing in the window the least RC error wins} -body {
-    list [spaq::sizing::snap_stage $unit_pole_hz 1 1.0 1.0 0.0 0.0 0 {{2 1} {3 1}}] \
-         [spaq::sizing::snap_stage $unit_pole_hz 1 1.0 1.0 0.0 0.0 0 {{3 1} {2 1}}]
-} -result {{1 2 1} {1 2 1}}
-
-test sizing-3.4 {a tie goes to the fewer units in either order of the choices} -body {
-    # 2/1 and 8/4 of 0.5 ohm units both give 1 ohm
-    list [spaq::sizing::snap_stage $unit_pole_hz 1 0.5 1.0 0.0 0.0 0 {{8 4} {2 1}}] \
-         [spaq::sizing::snap_stage $unit_pole_hz 1 0.5 1.0 0.0 0.0 0 {{2 1} {8 4}}]
-} -result {{1 2 1} {1 2 1}}
-
-test sizing-3.5 {unequal errors outside the window pick the smaller in either order} -body {
-    set unit_ohm [expr {1.0 / 2.9}]
-    list [spaq::sizing::snap_stage $unit_pole_hz 1 $unit_ohm 1.0 0.0 0.0 0 {{2 1} {3 1}}] \
-         [spaq::sizing::snap_stage $unit_pole_hz 1 $unit_ohm 1.0 0.0 0.0 0 {{3 1} {2 1}}]
-} -result {{1 3 1} {1 3 1}}
-
-test sizing-3.7 {the wiring of one string and the capacitance across the branch count} -body {
-    # Units of 0.5 F: bare, two units and one string give RC 1. With 0.25 F
-    # across and 1/3 ohm on the string, one unit and one string do.
-    set wire_ohm [expr {1.0 / 3.0}]
-    list [spaq::sizing::snap_stage $unit_pole_hz 1 1.0 0.5 0.0 0.0 0 {{1 1} {1 2}}] \
-         [spaq::sizing::snap_stage $unit_pole_hz 1 1.0 0.5 0.25 $wire_ohm 0 {{1 1} {1 2}}]
-} -result {{2 1 1} {1 1 1}}
-
-test sizing-3.8 {parallel strings can be held, and a stage with no string fails} -body {
-    list [spaq::sizing::snap_stage $unit_pole_hz 4 1.0 1.0 0.0 0.0 2] \
-         [catch {spaq::sizing::snap_stage $unit_pole_hz 4 1.0 1.0 0.0 0.0 99} message] $message
-} -match glob -result {{2 1 2} 1 {no string of * choices serves a pole of *}}
-
-test sizing-3.6 {capacitors round to whole units, at least one} -body {
-    list [spaq::sizing::snap_capacitor 1.49e-12 1e-12] [spaq::sizing::snap_capacitor 1.51e-12 1e-12] \
-         [spaq::sizing::snap_capacitor 0.2e-12 1e-12]
-} -result {1 2 1}
-
-# ------------------------------------------------------------------------------
-# Reference sizing
-# ------------------------------------------------------------------------------
-
-test sizing-4.1 {reference stages} -body {
-    set sizing [reference_sizing]
-    list [dict get $sizing if_c_units] [dict get $sizing if_r_series] \
-        [dict get $sizing if_r_parallel] \
-        [lmap pole [dict get $sizing if_pole_hz] {format %.2f [expr {$pole / 1e6}]}]
-} -result {{20 8 3 2} {7 11 9 13} {4 4 2 3} {12.55 20.03 32.61 50.90}}
-
-test sizing-4.2 {poles are recomputed from the snapped values and the wiring} -body {
-    set sizing [reference_sizing]
-    set wiring [dict get $sizing if_wiring]
-    set result {}
-    set s 1
-    foreach r [dict get $sizing if_r_ohm] c [dict get $sizing if_c_f] pole [dict get $sizing if_pole_hz] {
-        set wire_ohm 0.0
-        set across_f 0.0
-        foreach k {0 1 2 3} {
-            set wire_ohm [expr {$wire_ohm + [dict get $wiring series_ohm $s $k] / 4.0}]
-            set across_f [expr {$across_f + [dict get $wiring across_f $s $k] / 4.0}]
-        }
-        lappend result [within_ratio [expr {1.0 / (2 * acos(-1) * ($r + $wire_ohm) * ($c + $across_f))}] \
-            $pole 1e-12]
-        incr s
-    }
-    set result
-} -result {1 1 1 1}
-
-test sizing-4.3 {source and load of the filter} -body {
-    set sizing [reference_sizing]
-    list [format %.1f [dict get $sizing if_src_ohm]] [format %.0f [dict get $sizing if_load_ohm]] \
-        [dict get $sizing if_load_f]
-} -result {67.6 107432 100e-15}
-
-test sizing-4.4 {predicted image rejection per corner} -body {
-    lmap value [dict get [reference_sizing] if_irr_pred_db] {format %.1f $value}
-} -result {51.9 52.0 51.9}
-
-# ------------------------------------------------------------------------------
-# sizing.tcl
-# ------------------------------------------------------------------------------
-
-test sizing-5.1 {sizing.tcl holds the agreed names and reads back} -body {
-    set file [file join $test_build sizing_file sizing.tcl]
-    file mkdir [file dirname $file]
-    spaq::sizing::write [reference_sizing] reference $file
-    set values [spaq::sizing::load $file]
-    list [lsort [dict keys $values]] [dict get $values if_c_units] \
-        [llength [dict get $values if_pole_hz]] [llength [dict get $values rc_scale]] \
-        [string match "*generated by spaq generate*" [read_text $file]]
-} -result {{if_area_um2 if_band_hz if_c_f if_c_units if_ideal_pole_hz if_irr_pred_db if_level if_load_f if_load_ohm if_mim_um2 if_pole_hz if_r_ohm if_r_parallel if_r_series if_row_db if_rppd_head_ohm if_src_ohm if_stages if_wire_across_f if_wire_cap_ohm if_wire_couplings if_wire_series_ohm if_wire_shunts if_wiring rc_scale unit_cmim_f unit_rppd_ohm} {20 8 3 2} 4 3 1}
-
-test sizing-5.2 {a sizing.tcl without a name fails} -body {
-    set file [file join $test_build sizing_file short.tcl]
-    write_text $file "set if_stages 4\n"
-    spaq::sizing::load $file
-} -returnCodes error -match glob -result {*short.tcl has no unit_rppd_ohm}
-
-test sizing-5.3 {a missing sizing.tcl fails} -body {
-    spaq::sizing::load [file join $test_build sizing_file none.tcl]
-} -returnCodes error -match glob -result {sizing */none.tcl not found, run spaq generate first}
-
-# ------------------------------------------------------------------------------
-# Layout-aware sizing
-# ------------------------------------------------------------------------------
-
-# Sizing of the low band case, computed once per run
-proc low_band_sizing {} {
-    global cases
-    if {![info exists ::low_band_sizing]} {
-        set design [spaq::design::parse [file join $cases low_band.tcl]]
-        set ::low_band_sizing [spaq::sizing::size $design [reference_units]]
-    }
-    return $::low_band_sizing
-}
-
-test sizing-6.1 {snapped poles with wiring lie within 2 percent of the searched poles} -body {
-    set sizing [reference_sizing]
-    lmap pole [dict get $sizing if_pole_hz] target [dict get $sizing if_ideal_pole_hz] {
-        expr {abs($target / $pole - 1.0) <= 0.02}
-    }
-} -result {1 1 1 1}
-
-test sizing-6.2 {MIM area with dummies and area of the reference lie under their shares} -body {
-    set sizing [reference_sizing]
-    list [expr {[dict get $sizing if_mim_um2] <= $spaq::sizing::mim_share_um2}] \
-         [expr {[dict get $sizing if_area_um2] <= $spaq::sizing::area_share_um2}]
-} -result {1 1}
-
-test sizing-6.3 {the MIM share lies within the chip's limit of rule MIM.gR} -body {
-    list [expr {$spaq::sizing::mim_share_um2 <= $spaq::sizing::mim_limit_um2}] $spaq::sizing::mim_limit_um2
-} -result {1 174800.0}
-
-test sizing-6.4 {a band three times lower sizes at impedance level 2 within its shares} -body {
-    set sizing [low_band_sizing]
-    set mim [dict get $sizing if_mim_um2]
-    list [dict get $sizing if_level] [expr {$mim <= $spaq::sizing::mim_share_um2}] [expr {$mim <= 174800.0}] \
-         [expr {[dict get $sizing if_area_um2] <= $spaq::sizing::area_share_um2}] \
-         [llength [dict get $sizing if_lower_levels]]
-} -result {2 1 1 1 2}
-
-# ------------------------------------------------------------------------------
-# Checks of an impedance level
-# ------------------------------------------------------------------------------
-
-proc size_reference {} {
-    global repo
-    set design [spaq::design::parse [file join $repo designs reference.tcl]]
-    return [spaq::sizing::size $design [reference_units]]
-}
-
-# Limits of the sizing, kept before a test changes them. The reference is
-# sized first, so that its kept sizing has the project's limits.
-proc save_limits {} {
-    reference_sizing
-    set ::saved_limits [dict create]
-    foreach name {level_count mim_share_um2 area_share_um2 margin_db rc_tolerance} {
-        dict set ::saved_limits $name [set spaq::sizing::$name]
-    }
-    set spaq::sizing::level_count 1
-}
-
-proc restore_limits {} {
-    dict for {name value} $::saved_limits {
-        set spaq::sizing::$name $value
-    }
-}
-
-proc lowest_prediction {} {
-    return [tcl::mathfunc::min {*}[dict get [reference_sizing] if_irr_pred_db]]
-}
-
-test sizing-7.1 {a MIM share one unit under the reference's MIM area fails} -setup {
-    save_limits
-    set spaq::sizing::mim_share_um2 [expr {[dict get [reference_sizing] if_mim_um2] - 400.0}]
-} -body {
-    size_reference
-} -cleanup {
-    restore_limits
-} -returnCodes error -match glob -result {*MIM area*over its share*}
-
-test sizing-7.2 {an area share 1 um2 under the reference's area fails} -setup {
-    save_limits
-    set spaq::sizing::area_share_um2 [expr {[dict get [reference_sizing] if_area_um2] - 1.0}]
-} -body {
-    size_reference
-} -cleanup {
-    restore_limits
-} -returnCodes error -match regexp -result {(: |, )area [0-9]+ um2 over its share}
-
-test sizing-7.3 {a margin 0.01 dB over the lowest prediction fails} -setup {
-    save_limits
-    set spaq::sizing::margin_db [expr {[lowest_prediction] - [dict get [reference_sizing] if_row_db] + 0.01}]
-} -body {
-    size_reference
-} -cleanup {
-    restore_limits
-} -returnCodes error -match glob -result {*predicted floor*}
-
-test sizing-7.4 {an RC tolerance just under the reference's largest RC error fails} -setup {
-    save_limits
-    set worst 0.0
-    foreach pole [dict get [reference_sizing] if_pole_hz] target [dict get [reference_sizing] if_ideal_pole_hz] {
-        set worst [expr {max($worst, abs($target / $pole - 1.0))}]
-    }
-    set spaq::sizing::rc_tolerance [expr {$worst - 1e-6}]
-} -body {
-    size_reference
-} -cleanup {
-    restore_limits
-} -returnCodes error -match glob -result {*RC product*off its pole*}
-
-test sizing-7.5 {shares at the reference's own figures and a margin 0.01 dB under pass} -setup {
-    save_limits
-    set spaq::sizing::mim_share_um2 [dict get [reference_sizing] if_mim_um2]
-    set spaq::sizing::area_share_um2 [dict get [reference_sizing] if_area_um2]
-    set spaq::sizing::margin_db [expr {[lowest_prediction] - [dict get [reference_sizing] if_row_db] - 0.01}]
-} -body {
-    set sizing [size_reference]
-    list [dict get $sizing if_level] [expr {[dict get $sizing if_c_units] eq [dict get [reference_sizing] if_c_units]}]
-} -cleanup {
-    restore_limits
-} -result {0 1}
-
-test sizing-7.6 {the largest RC error is the worst stage's in either order} -body {
-    set pole [expr {1.0 / (2 * acos(-1) * 1000.0 * 1e-12)}]
-    set first [dict create if_r_series {1 2} if_r_parallel {1 1} if_c_units {1 1}]
-    set second [dict create if_r_series {2 1} if_r_parallel {1 1} if_c_units {1 1}]
-    set low [expr {$pole / 2.0 * 0.97}]
-    set high [expr {$pole * 1.01}]
-    list [within [spaq::sizing::rc_error $first "" [list $high $low] 1000.0 1e-12] 0.03 1e-12] \
-         [within [spaq::sizing::rc_error $second "" [list $low $high] 1000.0 1e-12] 0.03 1e-12] \
-         [within [spaq::sizing::rc_error $first "" [list [expr {$pole * 0.99}] [expr {$pole / 2.0 * 1.02}]] \
-             1000.0 1e-12] 0.02 1e-12]
-} -result {1 1 1}
-
-# ------------------------------------------------------------------------------
-# Wiring in sizing.tcl
-# ------------------------------------------------------------------------------
-
-# The reference written once as sizing.tcl, and its text
-proc written_reference {} {
-    global test_build
-    set file [file join $test_build sizing_file round_trip.tcl]
-    if {![info exists ::written_reference]} {
-        file mkdir [file dirname $file]
-        spaq::sizing::write [reference_sizing] reference $file
-        set ::written_reference 1
-    }
-    return $file
-}
-
-# sizing.tcl of the reference with the value of one name replaced, or its
-# line left out for an empty value
-proc altered_sizing {name key value} {
-    global test_build
-    set lines [split [read_text [written_reference]] \n]
-    set at [lsearch -regexp $lines "^set $key "]
-    if {$at < 0} {
-        error "sizing.tcl has no line for $key"
-    }
-    if {$value eq ""} {
-        set lines [lreplace $lines $at $at]
-    } else {
-        lset lines $at [list set $key $value]
-    }
-    set file [file join $test_build sizing_file $name.tcl]
-    write_text $file [join $lines \n]
-    return $file
-}
-
-# Wire rows of the reference, one list of four phases per stage
-proc wire_rows {key} {
-    set sizing [reference_sizing]
-    return [spaq::sizing::wiring_rows [dict get $sizing if_wiring] $key [dict get $sizing if_stages]]
-}
-
-# Lowest rejection over the band at typical of a sizing
-proc lowest_typical {sizing} {
-    set points [spaq::polyphase::linear_points 61 {*}[dict get $sizing if_band_hz]]
-    return [lindex [spaq::polyphase::irr_min [spaq::sizing::network $sizing typical] $points] 0]
-}
-
-# Six significant digits in the file
-test sizing-8.1 {sizing.tcl gives back the wiring estimate} -body {
-    set wiring [dict get [reference_sizing] if_wiring]
-    set loaded [dict get [spaq::sizing::load [written_reference]] if_wiring]
-    set wrong {}
-    foreach key {series_ohm cap_series_ohm across_f} {
-        foreach s {1 2 3 4} {
-            foreach k {0 1 2 3} {
-                if {![within_ratio [dict get $loaded $key $s $k] [dict get $wiring $key $s $k] 1e-5]} {
-                    lappend wrong "$key $s $k"
-                }
-            }
-        }
-    }
-    foreach key {shunts couplings} {
-        foreach entry [dict get $wiring $key] read [dict get $loaded $key] {
-            if {[lrange $entry 0 end-1] ne [lrange $read 0 end-1]
-                    || ![within_ratio [lindex $read end] [lindex $entry end] 1e-5]} {
-                lappend wrong "$key $entry"
-            }
-        }
-    }
-    list [llength [dict get $loaded shunts]] \
-        [expr {[llength [dict get $loaded couplings]] == [llength [dict get $wiring couplings]]}] $wrong
-} -result {18 1 {}}
-
-test sizing-8.2 {the network of a loaded sizing.tcl gives the same lowest rejection} -body {
-    set values [spaq::sizing::load [written_reference]]
-    dict set values corners typical [dict create rppd_ohm [dict get $values unit_rppd_ohm] \
-        cmim_f [dict get $values unit_cmim_f]]
-    within [lowest_typical $values] [lowest_typical [reference_sizing]] 1e-6
-} -result 1
-
-test sizing-8.3 {a wire row of three phases fails to load} -body {
-    set rows [wire_rows series_ohm]
-    lset rows 0 [lrange [lindex $rows 0] 0 2]
-    spaq::sizing::load [altered_sizing three_phases if_wire_series_ohm $rows]
-} -returnCodes error -match glob -result {*three_phases.tcl gives if_wire_series_ohm stage 1 as "* * *"}
-
-test sizing-8.4 {a wire table of three stages fails to load} -body {
-    spaq::sizing::load [altered_sizing three_stages if_wire_cap_ohm [lrange [wire_rows cap_series_ohm] 0 2]]
-} -returnCodes error -match glob -result {*three_stages.tcl gives if_wire_cap_ohm for 3 stages}
-
-test sizing-8.5 {a sizing.tcl without its couplings fails to load} -body {
-    spaq::sizing::load [altered_sizing no_couplings if_wire_couplings ""]
-} -returnCodes error -match glob -result {*no_couplings.tcl has no if_wire_couplings}
-
-cleanupTests
