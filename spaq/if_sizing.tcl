@@ -14,6 +14,9 @@ namespace eval spaq::if_sizing {
     variable level_step       1.5
     variable level_count      7
     variable string_units_max 48
+
+    # Strings are polished towards half this RC error. The error is printed
+    # but gates no level, because the predicted floor already holds it.
     variable rc_tolerance     0.02
     variable snap_window      0.01
     variable cap_steps        0.15
@@ -458,8 +461,7 @@ proc spaq::if_sizing::figures_poles {sizing wiring unit_ohm unit_f} {
 
 # Size the IF filter of a design point with the unit values of each corner.
 # The impedance level is raised from r_first_ohm in steps of level_step
-# until the filter fits its MIM and area shares, every stage's RC product
-# with wiring lies within rc_tolerance of its pole, and the predicted floor
+# until the filter fits its MIM and area shares and the predicted floor
 # clears the row by margin_db at every corner.
 proc spaq::if_sizing::size {design units {from low}} {
     variable r_first_ohm
@@ -566,15 +568,6 @@ proc spaq::if_sizing::size {design units {from low}} {
         if {$area > $area_share_um2} {
             lappend misses [format "area %.0f um2 over its share of %.0f um2" $area $area_share_um2]
         }
-        set stage 1
-        foreach pole_hz [dict get $sizing if_pole_hz] target_hz $poles {
-            set error [expr {$target_hz / $pole_hz - 1.0}]
-            if {abs($error) > $rc_tolerance} {
-                lappend misses [format "stage %d RC product %+.1f percent off its pole" \
-                    $stage [expr {100.0 * $error}]]
-            }
-            incr stage
-        }
         set predicted {}
         foreach corner {typical slow_hot fast_cold} {
             lappend predicted [lindex [spaq::polyphase::irr_min [network $sizing $corner] $points] 0]
@@ -592,6 +585,14 @@ proc spaq::if_sizing::size {design units {from low}} {
         lappend shortfalls [format "level %d (%.0f ohm): %s" $level $r_first [join $misses ", "]]
     }
     fail "no impedance level of the IF filter serves: [join $shortfalls {; }]"
+}
+
+# RC error of each stage, wiring included: the built RC product over the
+# searched pole's, less one
+proc spaq::if_sizing::stage_errors {sizing} {
+    return [lmap pole_hz [dict get $sizing if_pole_hz] target_hz [dict get $sizing if_ideal_pole_hz] {
+        expr {$target_hz / $pole_hz - 1.0}
+    }]
 }
 
 # Largest error of a stage's RC product, wiring included, against its pole

@@ -140,17 +140,18 @@ proc spaq::prediction_lines {name sizing_file} {
     set lines [list [format "IF filter of %s, %d stages, %.4g to %.4g MHz, impedance level %d (%.0f ohm)" \
         $name [dict get $sizing if_stages] [expr {$lower_hz / 1e6}] [expr {$upper_hz / 1e6}] \
         $level [expr {$spaq::if_sizing::r_first_ohm * pow($spaq::if_sizing::level_step, $level)}]]]
-    lappend lines [format "%-6s %9s %8s %10s %10s %9s %9s %10s" stage pole_mhz c_units r_string r_ohm \
-        c_pf wire_ohm across_ff]
+    lappend lines [format "%-6s %9s %8s %10s %10s %9s %9s %10s %11s" stage pole_mhz c_units r_string r_ohm \
+        c_pf wire_ohm across_ff rc_err_pct]
     set wiring [dict get $sizing if_wiring]
     set stage 1
     foreach pole_hz [dict get $sizing if_pole_hz] units [dict get $sizing if_c_units] \
             series [dict get $sizing if_r_series] parallel [dict get $sizing if_r_parallel] \
-            r_ohm [dict get $sizing if_r_ohm] c_f [dict get $sizing if_c_f] {
-        lappend lines [format "%-6d %9.3f %8d %10s %10.1f %9.3f %9.1f %10.1f" $stage [expr {$pole_hz / 1e6}] \
-            $units "${parallel}x$series" $r_ohm [expr {$c_f * 1e12}] \
+            r_ohm [dict get $sizing if_r_ohm] c_f [dict get $sizing if_c_f] \
+            error [spaq::if_sizing::stage_errors $sizing] {
+        lappend lines [format "%-6d %9.3f %8d %10s %10.1f %9.3f %9.1f %10.1f %+11.2f" $stage \
+            [expr {$pole_hz / 1e6}] $units "${parallel}x$series" $r_ohm [expr {$c_f * 1e12}] \
             [spaq::if_sizing::stage_mean $wiring series_ohm $stage] \
-            [expr {[spaq::if_sizing::stage_mean $wiring across_f $stage] * 1e15}]]
+            [expr {[spaq::if_sizing::stage_mean $wiring across_f $stage] * 1e15}] [expr {100.0 * $error}]]
         incr stage
     }
     lappend lines [format "MIM %.0f um2 with dummies (share %.0f um2 of the chip's %.0f um2), area %.0f um2 (share %.0f um2)" \

@@ -268,18 +268,20 @@ test if_sizing-7.3 {a margin 0.01 dB over the lowest prediction fails} -setup {
     restore_limits
 } -returnCodes error -match glob -result {*predicted floor*}
 
-test if_sizing-7.4 {an RC tolerance just under the reference's largest RC error fails} -setup {
+# Review finding R19: the RC error gates no level, the floor does
+test if_sizing-7.4 {an RC tolerance just under the reference's largest RC error refuses no level} -setup {
     save_limits
-    set worst 0.0
-    foreach pole [dict get [reference_sizing] if_pole_hz] target [dict get [reference_sizing] if_ideal_pole_hz] {
-        set worst [expr {max($worst, abs($target / $pole - 1.0))}]
-    }
+    set worst [tcl::mathfunc::max {*}[lmap error [spaq::if_sizing::stage_errors [reference_sizing]] {
+        expr {abs($error)}
+    }]]
     set spaq::if_sizing::rc_tolerance [expr {$worst - 1e-6}]
 } -body {
-    size_reference
+    set sizing [size_reference]
+    list [dict get $sizing if_level] \
+        [expr {[tcl::mathfunc::min {*}[dict get $sizing if_irr_pred_db]] >= [dict get $sizing if_row_db] + 2.0}]
 } -cleanup {
     restore_limits
-} -returnCodes error -match glob -result {*RC product*off its pole*}
+} -result {0 1}
 
 test if_sizing-7.5 {shares at the reference's own figures and a margin 0.01 dB under pass} -setup {
     save_limits
@@ -292,6 +294,46 @@ test if_sizing-7.5 {shares at the reference's own figures and a margin 0.01 dB u
 } -cleanup {
     restore_limits
 } -result {0 1}
+
+# Five stages over 44 to 132 MHz, whose last stage of two capacitor units
+# no string of unit_rppd brings within 2 percent of its pole
+proc five_stage_last {} {
+    global cases
+    if {![info exists ::five_stage_last]} {
+        set design [spaq::design::parse [file join $cases five_stage_last.tcl]]
+        set ::five_stage_last [spaq::if_sizing::size $design [reference_units]]
+    }
+    return $::five_stage_last
+}
+
+test if_sizing-7.7 {a last stage over 2 percent off its pole sizes, and its floor clears the row plus margin} -body {
+    set sizing [five_stage_last]
+    set errors [spaq::if_sizing::stage_errors $sizing]
+    list [dict get $sizing if_level] [expr {abs([lindex $errors end]) > 0.02}] \
+        [lsort -unique [lmap irr [dict get $sizing if_irr_pred_db] {
+            expr {$irr >= [dict get $sizing if_row_db] + $spaq::if_sizing::margin_db}
+        }]]
+} -result {0 1 1}
+
+test if_sizing-7.8 {the RC error of every stage is printed with the prediction} -body {
+    global test_build
+    set file [file join $test_build five_stage_last sizing.tcl]
+    file mkdir [file dirname $file]
+    spaq::sizing_file::write [five_stage_last] five_stage_last $file
+    set printed {}
+    foreach line [spaq::prediction_lines five_stage_last $file] {
+        if {[regexp {^([1-5]) } $line -> stage]} {
+            lappend printed $stage [lindex $line end]
+        }
+    }
+    set expected {}
+    set stage 1
+    foreach error [spaq::if_sizing::stage_errors [five_stage_last]] {
+        lappend expected $stage [format %+.2f [expr {100.0 * $error}]]
+        incr stage
+    }
+    list [expr {$printed eq $expected}] [lindex $printed end]
+} -result {1 -2.81}
 
 test if_sizing-7.6 {the largest RC error is the worst stage's in either order} -body {
     set pole [expr {1.0 / (2 * acos(-1) * 1000.0 * 1e-12)}]

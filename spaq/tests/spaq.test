@@ -90,11 +90,11 @@ test spaq-1.6 {a missing PDK_ROOT stops with a message} -setup {
 test spaq-2.1 {predict prints the sizing, the wiring and the predictions} -body {
     spaq_main {predict reference}
 } -match regexp -output {^IF filter of reference, 4 stages, 15 to 45 MHz, impedance level 0 \(1000 ohm\)
-stage +pole_mhz +c_units +r_string +r_ohm +c_pf +wire_ohm +across_ff
-1 +12\.546 +20 +4x7 +1039\.2 +12\.064 +12\.1 +2\.7
-2 +20\.027 +8 +4x11 +1633\.0 +4\.826 +12\.7 +3\.2
-3 +32\.610 +3 +2x9 +2672\.2 +1\.810 +23\.4 +0\.9
-4 +50\.903 +2 +3x13 +2573\.3 +1\.206 +14\.3 +1\.9
+stage +pole_mhz +c_units +r_string +r_ohm +c_pf +wire_ohm +across_ff +rc_err_pct
+1 +12\.546 +20 +4x7 +1039\.2 +12\.064 +12\.1 +2\.7 +\+1\.00
+2 +20\.027 +8 +4x11 +1633\.0 +4\.826 +12\.7 +3\.2 +-0\.74
+3 +32\.610 +3 +2x9 +2672\.2 +1\.810 +23\.4 +0\.9 +-0\.45
+4 +50\.903 +2 +3x13 +2573\.3 +1\.206 +14\.3 +1\.9 +\+0\.15
 MIM 65600 um2 with dummies \(share 160000 um2 of the chip's 174800 um2\), area 279169 um2 \(share 360000 um2\)
 source 67\.6 ohm, load 107\.4 kohm and 100 fF per joined output
 corner +rc_scale +irr_pred_db +\(with the wiring estimate, row 45\.0 dB\)
