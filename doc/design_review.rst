@@ -83,8 +83,8 @@ run that covers it. A cover that does not exist yet is named as not yet run.
      - major
      - The fault sits on the tail mirror's common reference device, at one
        third of its width, so all four tails triple.
-     - tcltest multiplier-3.1 on the faulted sizing (finding F15). The
-       fault entry comes with the top layout.
+     - tcltest multiplier_sizing-3.1 on the faulted sizing (finding F15).
+       The fault entry comes with the top layout.
    * - R8
      - A compression ladder that stops below P1dB prints no figure and fails a
        compliant design; interpolation in dB erred by 3 dB.
@@ -321,7 +321,7 @@ design. The runs are those of doc/measurements.rst, section 7.
      - Step 4 takes the degeneration from none upwards and the gain at the
        worst corner. The reference takes no degeneration and 11 units
        (1.04 mA) per tail, with 0.34 dB of estimated gain at slow_hot.
-       tcltests multiplier-2.1 to 2.5.
+       tcltests multiplier_sizing-2.1 to 2.5.
    * - F10
      - The plan's Vce corners assumed a Vbe-referenced bias, under which
        every rppd drop follows the corner. The reference current is taken
@@ -357,14 +357,14 @@ design. The runs are those of doc/measurements.rst, section 7.
        transient of the generated cell at typical, and the networks'
        wiring estimate takes 3.8 dB of the extracted RF network's 5.5 dB
        loss. Both shrink the 3 dB margin of step 4 on the extracted top.
-     - Run M and tcltest multiplier-5.1 (within 2 dB); the 1 dB agreement
-       is listed as a miss (multiplier-5.2). The conversion bench on the
-       extracted top settles the gain row.
+     - Run M and tcltest multiplier_sizing-5.1 (within 2 dB); the 1 dB
+       agreement is listed as a miss (multiplier_sizing-5.2). The conversion
+       bench on the extracted top settles the gain row.
    * - F15
      - R7's fault on the reference device cannot be solved by the operating
        point, because the tails and the followers leave their active
        regions. Spaq adds the faulted current by the mirror ratios instead:
        21.2, 18.9 and 23.7 mA at typical, slow_hot and fast_cold.
-     - tcltest multiplier-3.1 (at least 14 mA at every corner) and
-       multiplier-3.3 (the mirror-ratio sum within 3 percent of the
+     - tcltest multiplier_sizing-3.1 (at least 14 mA at every corner) and
+       multiplier_sizing-3.3 (the mirror-ratio sum within 3 percent of the
        operating point on the unfaulted design).

@@ -608,7 +608,7 @@ within 10 mV.
 7.4 Gain and linearity estimates
 --------------------------------
 
-The estimates are those of spaq::multiplier::estimates, printed by
+The estimates are those of spaq::multiplier_sizing::estimates, printed by
 `spaq report` beside the rows that measure them. The pair's emitter
 resistance and the quad's switching voltage are taken from the slope of the
 kit's Vbe table, which holds the model's series resistances: at 0.28 mA,
@@ -635,14 +635,14 @@ dVbe/dIc is 124 ohm against 92 ohm of Vt/Ic at typical.
      - -11.34
 
 Run M is a throw-away ngspice transient of one multiplier of the
-generated netlist at typical (tcltest multiplier-5.1 writes it), with the
-bases and tail gate at the solved levels, the LO at the amplitude that the
-LO network's prediction gives and an RF of 5 mV. Its gain from the RF
+generated netlist at typical (tcltest multiplier_sizing-5.1 writes it), with
+the bases and tail gate at the solved levels, the LO at the amplitude that
+the LO network's prediction gives and an RF of 5 mV. Its gain from the RF
 bases to the differential IF at the collectors is 4.10, against 4.96
 estimated, 1.6 dB less. With an LO of 0.8 V differential the gap is
 0.7 dB, so about half of it lies in the switching and half in the pair.
-The gap is listed as a miss against a 1 dB agreement (multiplier-5.2), and
-the CI test holds it to 2 dB.
+The gap is listed as a miss against a 1 dB agreement
+(multiplier_sizing-5.2), and the CI test holds it to 2 dB.
 
 Run N is a throw-away ngspice transient of the whole schematic at typical
 with an RF tone at LO + 30 MHz of 10 mV available and the LO at 0 dBm

@@ -261,7 +261,7 @@ proc spaq::benches::write_supply {sizing design name file {transient 1}} {
     set period_s [expr {1.0 / $lo_hz}]
     set start_s [expr {20 * $period_s}]
     set stop_s [expr {60 * $period_s}]
-    set lo_v [expr {2.0 * $spaq::multiplier::lo_available_v}]
+    set lo_v [expr {2.0 * $spaq::multiplier_sizing::lo_available_v}]
 
     set lines [list "supply bench of downconverter in $name" \
         "* $banner" \

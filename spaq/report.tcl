@@ -147,7 +147,7 @@ proc spaq::report::multiplier_lines {name sizing run_dir} {
     set lines [list "" "Supply current of $name (supply.idd_ma, row supply_current), predicted by the headroom solver"]
     lappend lines {*}[comparison [dict get $sizing idd_pred_ma] [measured $run_dir supply_current] ma]
     lappend lines "" "Largest Vce of $name (supply.vce_max_v, row hbt_vce), predicted by the headroom solver"
-    lappend lines {*}[comparison [spaq::multiplier::largest_vce $sizing] [measured $run_dir hbt_vce] v]
+    lappend lines {*}[comparison [spaq::multiplier_sizing::largest_vce $sizing] [measured $run_dir hbt_vce] v]
     lappend lines "" "Tail current of one multiplier, predicted (no bench measures it)"
     lappend lines [format "%-10s %14s %13s" corner predicted_ma measured_ma]
     foreach corner $corners value [dict get $sizing tail_pred_ma] {

@@ -739,7 +739,7 @@ proc spaq::sizing::write {sizing name file} {
         lappend rows {*}[spaq::networks::rows $sizing]
     }
     if {[dict exists $sizing mult_tail_units]} {
-        lappend rows {*}[spaq::multiplier::rows $sizing]
+        lappend rows {*}[spaq::multiplier_sizing::rows $sizing]
     }
     set rule [string repeat - 78]
     set lines [list "# [string repeat = 78]" \

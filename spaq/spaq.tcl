@@ -10,8 +10,8 @@ namespace eval spaq {
     variable configuration downconverter
 }
 
-foreach module {design units polyphase quadrature bases devices headroom multiplier wiring sizing netlist benches tiling
-                networks blocks layout_check guard report} {
+foreach module {design units polyphase quadrature bases devices headroom multiplier_sizing bias_sizing wiring sizing
+                netlist benches tiling networks cell_tiling multiplier_tiling bias_tiling layout_check guard report} {
     source [file join $spaq::here $module.tcl]
 }
 
@@ -87,8 +87,8 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
         }
         spaq::benches::write_supply $sizing $design $name [file join $temporary benches supply.sp]
         spaq::tiling::write $name $temporary
-        spaq::blocks::write_multiplier $sizing [file join $temporary layout]
-        spaq::blocks::write_bias $sizing [file join $temporary layout]
+        spaq::multiplier_tiling::write_multiplier $sizing [file join $temporary layout]
+        spaq::bias_tiling::write_bias $sizing [file join $temporary layout]
         write_buses $sizing $name [file join $temporary layout buses.txt]
         if {[file exists $target]} {
             file rename $target $replaced
@@ -112,7 +112,7 @@ proc spaq::operating_point {design units filter tables folder} {
     set previous {}
     for {set pass 0} {$pass < 3} {incr pass} {
         set sizing [dict merge $filter [spaq::networks::size $design $units $folder]]
-        set sizing [dict merge $sizing [spaq::multiplier::size $design $units $sizing $tables]]
+        set sizing [dict merge $sizing [spaq::multiplier_sizing::size $design $units $sizing $tables]]
         set choice [list [dict get $sizing mult_tail_units] [dict get $sizing mult_deg_parallel]]
         if {$choice eq $previous} {
             return $sizing
@@ -203,7 +203,7 @@ proc spaq::prediction_lines {name sizing_file} {
     lappend lines [format "%-10s %8s %8s %9s %9s %9s %9s %9s" corner tail_ma idd_ma vce_max_v margin_v \
         gain_db iip3_dbm p1db_dbm]
     foreach corner {typical slow_hot fast_cold} index {0 1 2} \
-            largest [spaq::multiplier::largest_vce $sizing] {
+            largest [spaq::multiplier_sizing::largest_vce $sizing] {
         lappend lines [format "%-10s %8.3f %8.2f %9.3f %9.3f %9.2f %9.2f %9.2f" $corner \
             [lindex [dict get $sizing tail_pred_ma] $index] [lindex [dict get $sizing idd_pred_ma] $index] \
             $largest [lindex [dict get $sizing tail_margin_v] $index] \

@@ -168,3 +168,22 @@ proc listed_miss {name description script expected} {
     lappend ::listed_misses "$name ($description): $outcome"
     puts "listed miss $name: $outcome"
 }
+
+# ------------------------------------------------------------------------------
+# Tiling scripts
+# ------------------------------------------------------------------------------
+
+# Instances of the written script as "cell prefix" -> count, the prefix
+# being the instance name without its number
+proc leaves {script} {
+    set result [dict create]
+    set lines [split $script \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {[regexp {^getcell (\S+)} [lindex $lines $i] -> cell]} {
+            set name [lindex [lindex $lines [expr {$i + 1}]] 1]
+            regsub {_[0-9]+$} $name {} prefix
+            dict incr result "$cell $prefix"
+        }
+    }
+    return [lsort -stride 2 $result]
+}

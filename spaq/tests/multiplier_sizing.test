@@ -1,5 +1,5 @@
 # ==============================================================================
-# multiplier.test   Tests of the multiplier sizing and its estimates
+# multiplier_sizing.test   Tests of the multiplier sizing and its estimates
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -17,34 +17,34 @@ proc design_point {args} {
 # Estimates
 # ------------------------------------------------------------------------------
 
-test multiplier-1.1 {a square-wave LO converts with 2/pi} -body {
-    within [spaq::multiplier::switching 1000.0] [expr {2.0 / acos(-1.0)}] 1e-4
+test multiplier_sizing-1.1 {a square-wave LO converts with 2/pi} -body {
+    within [spaq::multiplier_sizing::switching 1000.0] [expr {2.0 / acos(-1.0)}] 1e-4
 } -result 1
 
-test multiplier-1.2 {a small LO converts with x/2} -body {
-    within [spaq::multiplier::switching 0.01] 0.005 1e-6
+test multiplier_sizing-1.2 {a small LO converts with x/2} -body {
+    within [spaq::multiplier_sizing::switching 0.01] 0.005 1e-6
 } -result 1
 
 # Side re = 25 mV / 0.6 mA = 41.67 ohm. Gain 0.5 x (2/pi) 600/91.67 x
 # 500/531.25 = 1.9608 (5.848 dB). IIP3 at the bases 4 x 25 mV x 2.2^1.5 =
 # 0.3263 V, at the source 0.6526 V, 6.293 dBm.
-test multiplier-1.3 {gain and IIP3 against a hand calculation} -body {
-    set figures [spaq::multiplier::estimates $hand_context 1.2e-3 50.0]
+test multiplier_sizing-1.3 {gain and IIP3 against a hand calculation} -body {
+    set figures [spaq::multiplier_sizing::estimates $hand_context 1.2e-3 50.0]
     list [within [dict get $figures gain_db] 5.848 0.01] [within [dict get $figures iip3_dbm] 6.293 0.01] \
         [within [expr {[dict get $figures iip3_dbm] - [dict get $figures pair_p1db_dbm]}] 9.64 1e-6]
 } -result {1 1 1}
 
 # Cut-off: 0.4 mA into 500 ohm is 0.2 V at one phase, which a multiplier
 # gain of (2/pi) 600/91.67 = 4.167 and the 0.5 network reach from 0.096 V
-test multiplier-1.4 {first buffer cut-off against a hand calculation} -body {
-    set figures [spaq::multiplier::estimates $hand_context 1.2e-3 50.0]
+test multiplier_sizing-1.4 {first buffer cut-off against a hand calculation} -body {
+    set figures [spaq::multiplier_sizing::estimates $hand_context 1.2e-3 50.0]
     within [dict get $figures cutoff_p1db_dbm] [expr {10.0 * log10(0.0960 * 0.0960 / 100.0 / 1e-3)}] 0.02
 } -result 1
 
-test multiplier-1.5 {worst estimates over two unequal corners, in both orders} -body {
+test multiplier_sizing-1.5 {worst estimates over two unequal corners, in both orders} -body {
     set hot [dict merge $hand_context {vt 0.034 scale 0.9}]
-    set first [spaq::multiplier::worst [dict create typical $hand_context slow_hot $hot] 1.2e-3 50.0]
-    set second [spaq::multiplier::worst [dict create slow_hot $hot typical $hand_context] 1.2e-3 50.0]
+    set first [spaq::multiplier_sizing::worst [dict create typical $hand_context slow_hot $hot] 1.2e-3 50.0]
+    set second [spaq::multiplier_sizing::worst [dict create slow_hot $hot typical $hand_context] 1.2e-3 50.0]
     list [dict get $first gain_db_corner] [dict get $second gain_db_corner] \
         [expr {[dict get $first gain_db] == [dict get $second gain_db]}]
 } -result {slow_hot slow_hot 1}
@@ -53,28 +53,28 @@ test multiplier-1.5 {worst estimates over two unequal corners, in both orders} -
 # Step 4
 # ------------------------------------------------------------------------------
 
-test multiplier-2.1 {the smallest tail that meets the gain target with its margin} -body {
-    set choice [spaq::multiplier::choose_tail [design_point] [dict create typical $hand_context] 583.834 3e-3]
+test multiplier_sizing-2.1 {the smallest tail that meets the gain target with its margin} -body {
+    set choice [spaq::multiplier_sizing::choose_tail [design_point] [dict create typical $hand_context] 583.834 3e-3]
     set units [dict get $choice mult_tail_units]
     set parallel [dict get $choice mult_deg_parallel]
-    set fewer [spaq::multiplier::worst [dict create typical $hand_context] \
+    set fewer [spaq::multiplier_sizing::worst [dict create typical $hand_context] \
         [expr {($units - 1) * 1e-4}] [expr {583.834 / $parallel}]]
     list $parallel [expr {[dict get $choice worst gain_db] >= 0.0}] [expr {[dict get $fewer gain_db] < 0.0}]
 } -result {0 1 1}
 
-test multiplier-2.2 {an unreachable gain stops and names its shortfall} -body {
-    spaq::multiplier::choose_tail [design_point gain_db 30] [dict create typical $hand_context] 583.834 3e-3
+test multiplier_sizing-2.2 {an unreachable gain stops and names its shortfall} -body {
+    spaq::multiplier_sizing::choose_tail [design_point gain_db 30] [dict create typical $hand_context] 583.834 3e-3
 } -returnCodes error -match glob -result {within 12 mA the multiplier does not meet its targets: gain * dB short of 33.00 dB (target 30.0 dB and 3 dB margin) (tail *}
 
-test multiplier-2.3 {an unreachable IIP3 and gain stop and name both shortfalls} -body {
-    spaq::multiplier::choose_tail [design_point gain_db 30 iip3_dbm 40] [dict create typical $hand_context] 583.834 3e-3
+test multiplier_sizing-2.3 {an unreachable IIP3 and gain stop and name both shortfalls} -body {
+    spaq::multiplier_sizing::choose_tail [design_point gain_db 30 iip3_dbm 40] [dict create typical $hand_context] 583.834 3e-3
 } -returnCodes error -match glob -result {*gain * dB short of 33.00 dB*, IIP3 * dB short of 43.00 dBm (target 40.0 dBm and 3 dB margin)*}
 
-test multiplier-2.4 {a budget without room for a tail stops} -body {
-    spaq::multiplier::choose_tail [design_point current_ma 3] [dict create typical $hand_context] 583.834 3e-3
+test multiplier_sizing-2.4 {a budget without room for a tail stops} -body {
+    spaq::multiplier_sizing::choose_tail [design_point current_ma 3] [dict create typical $hand_context] 583.834 3e-3
 } -returnCodes error -result {the current budget of 3 mA leaves no tail current}
 
-test multiplier-2.5 {the reference design's tail and degeneration} -body {
+test multiplier_sizing-2.5 {the reference design's tail and degeneration} -body {
     set sizing [reference_generated]
     list [dict get $sizing mult_tail_units] [dict get $sizing mult_deg_parallel] \
         [expr {[lindex [dict get $sizing gain_pred_db] 1] >= 0.0}]
@@ -89,46 +89,34 @@ proc supply_estimate_ma {sizing corner} {
         [dict get [reference_units] corners $corner rppd_ohm] 3.3] * 1e3}
 }
 
-test multiplier-3.1 {the tail fault raises the predicted current over 14 mA at every corner} -body {
+test multiplier_sizing-3.1 {the tail fault raises the predicted current over 14 mA at every corner} -body {
     set faulted [dict replace [reference_generated] bias_ref_units 1]
     lmap corner {typical slow_hot fast_cold} {expr {[supply_estimate_ma $faulted $corner] >= 14.0}}
 } -result {1 1 1}
 
-test multiplier-3.3 {the mirror-ratio sum agrees with the operating point within 3 percent} -body {
+test multiplier_sizing-3.3 {the mirror-ratio sum agrees with the operating point within 3 percent} -body {
     set sizing [reference_generated]
     lmap corner {typical slow_hot fast_cold} idd [dict get $sizing idd_pred_ma] {
         within_ratio [supply_estimate_ma $sizing $corner] $idd 0.03
     }
 } -result {1 1 1}
 
-test multiplier-3.2 {the unfaulted design stays under 12 mA at every corner} -body {
+test multiplier_sizing-3.2 {the unfaulted design stays under 12 mA at every corner} -body {
     lmap idd [dict get [reference_generated] idd_pred_ma] {expr {$idd <= 12.0}}
 } -result {1 1 1}
 
 # ------------------------------------------------------------------------------
-# Strings
+# Largest Vce
 # ------------------------------------------------------------------------------
 
-test multiplier-4.1 {the fewest units within 5 percent win over a nearer longer string} -body {
-    spaq::multiplier::string_for 1000.0 583.834
-} -result {5 3}
-
-test multiplier-4.2 {a resistance under a quarter unit takes four in parallel} -body {
-    spaq::multiplier::string_for 100.0 583.834
-} -result {1 4}
-
-test multiplier-4.3 {one unit where it is within 5 percent} -body {
-    spaq::multiplier::string_for 600.0 583.834
-} -result {1 1}
-
-test multiplier-4.4 {the largest Vce takes the greatest group at each corner} -body {
+test multiplier_sizing-4.4 {the largest Vce takes the greatest group at each corner} -body {
     set sizing {}
     foreach group [dict keys $spaq::headroom::groups] {
         dict set sizing vce_${group}_v {0.5 0.5 0.5}
     }
     dict set sizing vce_lo_quad_v {1.3 0.9 1.1}
     dict set sizing vce_rf_pair_v {0.8 1.2 1.1}
-    spaq::multiplier::largest_vce $sizing
+    spaq::multiplier_sizing::largest_vce $sizing
 } -result {1.3 1.2 1.1}
 
 # ------------------------------------------------------------------------------
@@ -150,7 +138,7 @@ proc gilbert_gain {} {
     set tail_a [expr {[lindex [dict get $sizing tail_pred_ma] 0] * 1e-3}]
     set top_v [expr {[lindex [dict get $sizing load_v] 0] + $tail_a / 2.0 * $load_ohm}]
     set lo_v [expr {pow(10.0, [lindex [dict get $sizing lo_gain_pred_db] 0] / 20.0) \
-        * $spaq::multiplier::lo_available_v / 2.0}]
+        * $spaq::multiplier_sizing::lo_available_v / 2.0}]
     set rf_cm [lindex [dict get $sizing rf_cm_v] 0]
     set lo_cm [lindex [dict get $sizing lo_cm_v] 0]
 
@@ -182,11 +170,11 @@ proc gilbert_error_db {} {
     return $::gilbert_error_db
 }
 
-test multiplier-5.1 {the estimate's multiplier gain agrees with one Gilbert cell in ngspice within 2 dB} -body {
+test multiplier_sizing-5.1 {the estimate's multiplier gain agrees with one Gilbert cell in ngspice within 2 dB} -body {
     within [gilbert_error_db] 0.0 2.0
 } -result 1
 
-listed_miss multiplier-5.2 {the estimate's multiplier gain within 1 dB of one Gilbert cell in ngspice} {
+listed_miss multiplier_sizing-5.2 {the estimate's multiplier gain within 1 dB of one Gilbert cell in ngspice} {
     within [gilbert_error_db] 0.0 1.0
 } 1
 
@@ -211,23 +199,23 @@ proc reference_design {args} {
     return [dict merge [spaq::design::parse [file join $repo designs reference.tcl]] $args]
 }
 
-test multiplier-6.1 {the reference's networks give the reference's tail and bias} -body {
-    set result [spaq::multiplier::size [reference_design] [reference_units] [network_sizing] [reference_tables]]
+test multiplier_sizing-6.1 {the reference's networks give the reference's tail and bias} -body {
+    set result [spaq::multiplier_sizing::size [reference_design] [reference_units] [network_sizing] [reference_tables]]
     set generated [reference_generated]
     lmap key {mult_tail_units mult_deg_parallel bias_ref_series bias_cm_top_series bias_cm_bottom_series
               bias_rep_series bias_feed_series} {expr {[dict get $result $key] == [dict get $generated $key]}}
 } -result {1 1 1 1 1 1 1}
 
-test multiplier-6.2 {a supply too low for the levels stops and names each shortfall} -body {
-    spaq::multiplier::size [reference_design vdd 2.8] [reference_units] [network_sizing] [reference_tables]
+test multiplier_sizing-6.2 {a supply too low for the levels stops and names each shortfall} -body {
+    spaq::multiplier_sizing::size [reference_design vdd 2.8] [reference_units] [network_sizing] [reference_tables]
 } -returnCodes error -match glob -result {headroom: *Vce * V at *, outside 0.5 to 1.5 V*}
 
-test multiplier-6.3 {a current budget under the design's current stops} -body {
-    spaq::multiplier::size [reference_design current_ma 8] [reference_units] [network_sizing] [reference_tables]
+test multiplier_sizing-6.3 {a current budget under the design's current stops} -body {
+    spaq::multiplier_sizing::size [reference_design current_ma 8] [reference_units] [network_sizing] [reference_tables]
 } -returnCodes error -match glob -result {*8 mA*}
 
-test multiplier-6.4 {a budget that step 4 meets at typical but fast_cold exceeds stops with the corner} -body {
-    spaq::multiplier::size [reference_design current_ma 8.5] [reference_units] [network_sizing] [reference_tables]
+test multiplier_sizing-6.4 {a budget that step 4 meets at typical but fast_cold exceeds stops with the corner} -body {
+    spaq::multiplier_sizing::size [reference_design current_ma 8.5] [reference_units] [network_sizing] [reference_tables]
 } -returnCodes error -match glob -result {headroom: supply current 8.8* mA at fast_cold, over 8.5 mA}
 
 cleanupTests

@@ -1,8 +1,8 @@
 # ==============================================================================
-# multiplier.tcl   Multiplier, bias and headroom sizing, gain estimates
+# multiplier_sizing.tcl   Multiplier and headroom sizing, gain estimates
 # ==============================================================================
 
-namespace eval spaq::multiplier {
+namespace eval spaq::multiplier_sizing {
     # Unit currents and fixed counts of the leaf cells
     variable unit_a          1.0e-4
     variable ref_units       3
@@ -16,13 +16,6 @@ namespace eval spaq::multiplier {
     variable tail_units_max  40
     variable feed_min_ohm    2000.0
 
-    # Levels aimed at, typical corner
-    variable tail_target_v   0.63
-    variable quad_vce_v      1.20
-    variable fb_vce_v        1.10
-    variable ob_vce_v        1.00
-    variable cm_current_a    1.0e-4
-
     # Budget margins, dB
     variable margin_db       3.0
 
@@ -34,16 +27,16 @@ namespace eval spaq::multiplier {
     variable corners_order   {typical slow_hot fast_cold}
 }
 
-proc spaq::multiplier::fail {message} {
+proc spaq::multiplier_sizing::fail {message} {
     return -code error -errorcode {SPAQ MULTIPLIER} $message
 }
 
-proc spaq::multiplier::thermal_v {temp_c} {
+proc spaq::multiplier_sizing::thermal_v {temp_c} {
     variable boltzmann_over_q
     return [expr {$boltzmann_over_q * ($temp_c + 273.15)}]
 }
 
-proc spaq::multiplier::dbm {peak_v} {
+proc spaq::multiplier_sizing::dbm {peak_v} {
     variable source_ohm
     return [expr {10.0 * log10($peak_v * $peak_v / (2.0 * $source_ohm) / 1e-3)}]
 }
@@ -54,7 +47,7 @@ proc spaq::multiplier::dbm {peak_v} {
 
 # Conversion factor of a commutating pair driven by x cos(wt) in units of
 # 2 Vt: half the fundamental of tanh(x cos), 2/pi for a square wave
-proc spaq::multiplier::switching {x} {
+proc spaq::multiplier_sizing::switching {x} {
     set points 720
     set sum 0.0
     set pi [expr {acos(-1.0)}]
@@ -67,7 +60,7 @@ proc spaq::multiplier::switching {x} {
 
 # Lowest wanted gain of the IF filter over its band, joined output against
 # one phase's amplitude
-proc spaq::multiplier::if_gain {sizing corner} {
+proc spaq::multiplier_sizing::if_gain {sizing corner} {
     set network [spaq::sizing::network $sizing $corner]
     set lowest Inf
     foreach frequency_hz [spaq::polyphase::linear_points 31 {*}[dict get $sizing if_band_hz]] {
@@ -80,7 +73,7 @@ proc spaq::multiplier::if_gain {sizing corner} {
 # Estimates at the typical corner for a tail current and a degeneration.
 # The RF network gives each pair a base voltage of rf_gain times the
 # available voltage, the LO network sets the quad's drive.
-proc spaq::multiplier::estimates {context tail_a degeneration_ohm} {
+proc spaq::multiplier_sizing::estimates {context tail_a degeneration_ohm} {
     variable lo_available_v
     variable if_load_ohm
     set vt [dict get $context vt]
@@ -136,7 +129,7 @@ proc spaq::multiplier::estimates {context tail_a degeneration_ohm} {
 # Smallest tail (in hv_mirror units) that meets the gain target, with the
 # smallest degeneration that meets the IIP3 target, both with their margin.
 # The current of the rest of the chip is fixed_a.
-proc spaq::multiplier::choose_tail {design contexts unit_ohm fixed_a} {
+proc spaq::multiplier_sizing::choose_tail {design contexts unit_ohm fixed_a} {
     variable unit_a
     variable margin_db
     variable deg_parallel_max
@@ -186,7 +179,7 @@ proc spaq::multiplier::choose_tail {design contexts unit_ohm fixed_a} {
 
 # Degeneration choices from the least resistance up: none, then strings of
 # one unit each in parallel
-proc spaq::multiplier::degeneration_options {} {
+proc spaq::multiplier_sizing::degeneration_options {} {
     variable deg_parallel_max
     set options {0}
     for {set parallel $deg_parallel_max} {$parallel >= 1} {incr parallel -1} {
@@ -196,7 +189,7 @@ proc spaq::multiplier::degeneration_options {} {
 }
 
 # Lowest of each estimate over the corners' contexts, with its corner
-proc spaq::multiplier::worst {contexts tail_a degeneration_ohm} {
+proc spaq::multiplier_sizing::worst {contexts tail_a degeneration_ohm} {
     set worst [dict create]
     dict for {corner context} $contexts {
         dict for {key value} [estimates $context $tail_a $degeneration_ohm] {
@@ -210,92 +203,12 @@ proc spaq::multiplier::worst {contexts tail_a degeneration_ohm} {
 }
 
 # ------------------------------------------------------------------------------
-# Step 6: bias network and collector resistors
-# ------------------------------------------------------------------------------
-
-proc spaq::multiplier::nearest_count {value} {
-    return [expr {max(1, int(round($value)))}]
-}
-
-# String of whole units for a resistance, as {series parallel}: the fewest
-# units within 5 percent of it, else the nearest, with at most four
-# strings in parallel
-proc spaq::multiplier::string_for {target_ohm unit_ohm} {
-    set best {}
-    for {set parallel 1} {$parallel <= 4} {incr parallel} {
-        set series [nearest_count [expr {$target_ohm * $parallel / $unit_ohm}]]
-        set error [expr {abs($unit_ohm * $series / $parallel / $target_ohm - 1.0)}]
-        set key [list [expr {$error > 0.05}] [expr {$error > 0.05 ? $error : $series * $parallel}]]
-        if {$best eq "" || [lindex $key 0] < [lindex $best 2 0]
-                || ([lindex $key 0] == [lindex $best 2 0] && [lindex $key 1] < [lindex $best 2 1])} {
-            set best [list $series $parallel $key]
-        }
-    }
-    return [lrange $best 0 1]
-}
-
-proc spaq::multiplier::bias_network {sizing table unit_ohm vdd} {
-    variable unit_a
-    variable ref_units
-    variable tail_target_v
-    variable quad_vce_v
-    variable fb_vce_v
-    variable ob_vce_v
-    variable cm_current_a
-    variable buffer_sink_units
-    variable ob_cells
-    variable load_series
-    variable load_parallel
-    set tail_a [expr {[dict get $sizing mult_tail_units] * $unit_a}]
-    set degeneration_ohm [spaq::headroom::degeneration_ohm $sizing $unit_ohm]
-
-    # Reference string for ref_units diodes at the unit current
-    set vgs [spaq::devices::diode_vgs $table $unit_a]
-    set ref_series [nearest_count [expr {($vdd - $vgs) / ($ref_units * $unit_a * $unit_ohm)}]]
-
-    # RF common mode: one Vbe of the pair and its degeneration above the
-    # tail level aimed at
-    set pair_vbe [spaq::devices::vbe $table [expr {$tail_a / 4.0}]]
-    set rf_cm_v [expr {$tail_target_v + $pair_vbe + $tail_a / 2.0 * $degeneration_ohm}]
-    set diode_vbe [spaq::devices::vbe $table [expr {$cm_current_a / 2.0}]]
-    set bottom [nearest_count [expr {($rf_cm_v - $diode_vbe) / ($cm_current_a * $unit_ohm)}]]
-    set top [nearest_count [expr {($vdd - $rf_cm_v) / ($cm_current_a * $unit_ohm)}]]
-
-    # LO common mode: quad Vce aimed at below the loaded collector, then
-    # the follower's Vbe up to the replica node
-    set load_ohm [expr {$unit_ohm * $load_series / $load_parallel}]
-    set load_v [expr {$vdd - $tail_a * $load_ohm}]
-    set quad_vbe [spaq::devices::vbe $table [expr {$tail_a / 4.0}]]
-    set lo_cm_v [expr {$load_v - $quad_vce_v + $quad_vbe}]
-    set follower_vbe [spaq::devices::vbe $table [expr {$unit_a / 2.0}]]
-    set rep_series [nearest_count [expr {($vdd - $lo_cm_v - $follower_vbe) / ($unit_a * $unit_ohm)}]]
-
-    # Feeds of at least feed_min_ohm at the lowest rppd corner, set later
-    # Collector resistors of the buffers
-    set fb_a [expr {$buffer_sink_units * $unit_a}]
-    set fb_emitter_v [expr {$load_v - [spaq::devices::vbe $table $fb_a]}]
-    lassign [string_for [expr {($vdd - $fb_emitter_v - $fb_vce_v) / $fb_a}] $unit_ohm] fb_series fb_parallel
-    set ob_side_a [expr {$ob_cells * $fb_a}]
-    set ob_emitter_v [expr {$fb_emitter_v - [spaq::devices::vbe $table $fb_a]}]
-    lassign [string_for [expr {($vdd - $ob_emitter_v - $ob_vce_v) / $ob_side_a}] $unit_ohm] ob_series ob_parallel
-
-    return [dict create \
-        bias_ref_series $ref_series bias_ref_units $ref_units \
-        bias_cm_top_series $top bias_cm_bottom_series $bottom \
-        bias_rep_series $rep_series bias_rep_units 1 bias_lo_units 1 \
-        load_series $load_series load_parallel $load_parallel \
-        buffer_sink_units $buffer_sink_units ob_cells $ob_cells \
-        fb_collector_series $fb_series fb_collector_parallel $fb_parallel \
-        ob_collector_series $ob_series ob_collector_parallel $ob_parallel]
-}
-
-# ------------------------------------------------------------------------------
 # Steps 4 to 7
 # ------------------------------------------------------------------------------
 
 # Context of the estimates at one corner: network gains, loads, the
 # filter's gain and the corner's unit current against the typical one
-proc spaq::multiplier::context {sizing units tables corner vdd} {
+proc spaq::multiplier_sizing::context {sizing units tables corner vdd} {
     variable load_series
     variable load_parallel
     variable buffer_sink_units
@@ -323,7 +236,7 @@ proc spaq::multiplier::context {sizing units tables corner vdd} {
 
 # Reference current at a corner, for a reference string sized at the
 # typical corner: vdd less one diode's Vgs across the string
-proc spaq::multiplier::reference_a {tables corners corner vdd} {
+proc spaq::multiplier_sizing::reference_a {tables corners corner vdd} {
     variable unit_a
     variable ref_units
     set typical [dict get $tables typical]
@@ -336,7 +249,7 @@ proc spaq::multiplier::reference_a {tables corners corner vdd} {
 
 # Sizing steps 4 to 7 on a sizing that holds the IF filter and both
 # networks. tables maps each corner to its device tables.
-proc spaq::multiplier::size {design units sizing tables} {
+proc spaq::multiplier_sizing::size {design units sizing tables} {
     variable unit_a
     variable pair_devices
     variable emitter_max_a
@@ -350,14 +263,14 @@ proc spaq::multiplier::size {design units sizing tables} {
     set contexts [dict create]
     foreach corner $corners_order {
         set context [context $sizing $units $tables $corner $vdd]
-        dict set context typical_load_ohm [expr {$unit_ohm * $spaq::multiplier::load_series \
-            / $spaq::multiplier::load_parallel}]
+        dict set context typical_load_ohm [expr {$unit_ohm * $spaq::multiplier_sizing::load_series \
+            / $spaq::multiplier_sizing::load_parallel}]
         dict set contexts $corner $context
     }
 
     # Step 4, with the rest of the chip at its typical share: bias about
     # five units, replica and follower one each, buffers their sinks
-    set fixed_a [expr {(5 + 2 + 4 * $buffer_sink_units + 2 * $spaq::multiplier::ob_cells \
+    set fixed_a [expr {(5 + 2 + 4 * $buffer_sink_units + 2 * $spaq::multiplier_sizing::ob_cells \
         * $buffer_sink_units) * $unit_a}]
     set step4 [choose_tail $design $contexts $unit_ohm $fixed_a]
     set result [dict create mult_tail_units [dict get $step4 mult_tail_units] \
@@ -378,7 +291,7 @@ proc spaq::multiplier::size {design units sizing tables} {
     dict set result mult_pair_devices $pair_devices
 
     # Step 6
-    set result [dict merge $result [bias_network $result $table $unit_ohm $vdd]]
+    set result [dict merge $result [spaq::bias_sizing::bias_network $result $table $unit_ohm $vdd]]
     set lowest_ohm Inf
     foreach corner $corners_order {
         set lowest_ohm [expr {min($lowest_ohm, [dict get $corners $corner rppd_ohm])}]
@@ -415,18 +328,18 @@ proc spaq::multiplier::size {design units sizing tables} {
 # sizing.tcl rows
 # ------------------------------------------------------------------------------
 
-proc spaq::multiplier::per_corner {sizing path} {
+proc spaq::multiplier_sizing::per_corner {sizing path} {
     variable corners_order
     return [lmap corner $corners_order {dict get $sizing levels $corner {*}$path}]
 }
 
-proc spaq::multiplier::estimate_list {sizing key} {
+proc spaq::multiplier_sizing::estimate_list {sizing key} {
     variable corners_order
     return [lmap corner $corners_order {dict get $sizing estimates $corner $key}]
 }
 
 # Counts of the sizing.tcl rows, by title
-variable spaq::multiplier::count_rows {
+variable spaq::multiplier_sizing::count_rows {
     Multiplier {mult_tail_units mult_deg_parallel mult_pair_devices load_series load_parallel}
     Buffers    {buffer_sink_units ob_cells fb_collector_series fb_collector_parallel
                 ob_collector_series ob_collector_parallel if_chain_ohm}
@@ -435,13 +348,13 @@ variable spaq::multiplier::count_rows {
 }
 
 # Estimates as row and key of one corner's estimates
-variable spaq::multiplier::estimate_rows {
+variable spaq::multiplier_sizing::estimate_rows {
     gain_pred_db gain_db iip3_pred_dbm iip3_dbm p1db_pred_dbm p1db_dbm
     pair_p1db_pred_dbm pair_p1db_dbm cutoff_p1db_pred_dbm cutoff_p1db_dbm
     switching_factor switching multiplier_gain_pred_db multiplier_gain_db
 }
 
-proc spaq::multiplier::rows {sizing} {
+proc spaq::multiplier_sizing::rows {sizing} {
     variable count_rows
     variable estimate_rows
     set rows {}
@@ -469,7 +382,7 @@ proc spaq::multiplier::rows {sizing} {
 }
 
 # Largest Vce of any group at each corner, from the rows of sizing.tcl
-proc spaq::multiplier::largest_vce {sizing} {
+proc spaq::multiplier_sizing::largest_vce {sizing} {
     set largest {}
     foreach index {0 1 2} {
         set value 0.0
