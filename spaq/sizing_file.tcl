@@ -105,7 +105,7 @@ proc spaq::sizing_file::write {sizing name file} {
         lappend rows {*}[spaq::network_sizing::rows $sizing]
     }
     if {[dict exists $sizing mult_tail_units]} {
-        lappend rows {*}[spaq::multiplier::rows $sizing]
+        lappend rows {*}[spaq::multiplier_sizing::rows $sizing]
     }
     set rule [string repeat - 78]
     set lines [list "# [string repeat = 78]" \

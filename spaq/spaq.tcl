@@ -10,9 +10,9 @@ namespace eval spaq {
     variable configuration downconverter
 }
 
-foreach module {design units polyphase quadrature bases devices headroom multiplier if_estimate if_sizing sizing_file
-                netlist benches if_tiling network_tiling network_estimate network_sizing blocks if_layout_check
-                guard report} {
+foreach module {design units polyphase quadrature bases devices headroom multiplier_sizing bias_sizing
+                if_estimate if_sizing sizing_file netlist benches if_tiling network_tiling network_estimate
+                network_sizing cell_tiling multiplier_tiling bias_tiling if_layout_check guard report} {
     source [file join $spaq::here $module.tcl]
 }
 
@@ -88,8 +88,8 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
         }
         spaq::benches::write_supply $sizing $design $name [file join $temporary benches supply.sp]
         spaq::if_tiling::write $name $temporary
-        spaq::blocks::write_multiplier $sizing [file join $temporary layout]
-        spaq::blocks::write_bias $sizing [file join $temporary layout]
+        spaq::multiplier_tiling::write_multiplier $sizing [file join $temporary layout]
+        spaq::bias_tiling::write_bias $sizing [file join $temporary layout]
         write_buses $sizing $name [file join $temporary layout buses.txt]
         if {[file exists $target]} {
             file rename $target $replaced
@@ -113,7 +113,7 @@ proc spaq::operating_point {design units filter tables folder} {
     set previous {}
     for {set pass 0} {$pass < 3} {incr pass} {
         set sizing [dict merge $filter [spaq::network_sizing::size $design $units $folder]]
-        set sizing [dict merge $sizing [spaq::multiplier::size $design $units $sizing $tables]]
+        set sizing [dict merge $sizing [spaq::multiplier_sizing::size $design $units $sizing $tables]]
         set choice [list [dict get $sizing mult_tail_units] [dict get $sizing mult_deg_parallel]]
         if {$choice eq $previous} {
             return $sizing
@@ -205,7 +205,7 @@ proc spaq::prediction_lines {name sizing_file} {
     lappend lines [format "%-10s %8s %8s %9s %9s %9s %9s %9s" corner tail_ma idd_ma vce_max_v margin_v \
         gain_db iip3_dbm p1db_dbm]
     foreach corner {typical slow_hot fast_cold} index {0 1 2} \
-            largest [spaq::multiplier::largest_vce $sizing] {
+            largest [spaq::multiplier_sizing::largest_vce $sizing] {
         lappend lines [format "%-10s %8.3f %8.2f %9.3f %9.3f %9.2f %9.2f %9.2f" $corner \
             [lindex [dict get $sizing tail_pred_ma] $index] [lindex [dict get $sizing idd_pred_ma] $index] \
             $largest [lindex [dict get $sizing tail_margin_v] $index] \

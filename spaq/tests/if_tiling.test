@@ -43,27 +43,27 @@ set sizing [dict create if_stages 4 if_c_units {21 9 4 1} \
 # Order
 # ------------------------------------------------------------------------------
 
-test order-1 {a row is ABCD DCBA and the next row is reversed} -body {
+test if_tiling-1.1 {a row is ABCD DCBA and the next row is reversed} -body {
     spaq::if_tiling::centroid_rows 4 2
 } -result {{0 1 2 3 3 2 1 0} {0 1 2 3 3 2 1 0}}
 
-test order-2 {an odd row length reverses the following row} -body {
+test if_tiling-1.2 {an odd row length reverses the following row} -body {
     spaq::if_tiling::centroid_rows 6 3
 } -result {{0 1 2 3 3 2 1 0 0 1 2 3} {3 2 1 0 0 1 2 3 3 2 1 0}}
 
-test order-3 {a remainder row holds what is left} -body {
+test if_tiling-1.3 {a remainder row holds what is left} -body {
     spaq::if_tiling::centroid_rows 5 2
 } -result {{0 1 2 3 3 2 1 0} {0 1 2 3 3 2 1 0} {0 1 2 3}}
 
-test row-length-1 {rows are full: 21 units per phase go 3 to a row} -body {
+test if_tiling-1.4 {rows are full: 21 units per phase go 3 to a row} -body {
     spaq::if_tiling::row_length 21 3
 } -result 3
 
-test row-length-2 {a prime count above the limit goes one to a row} -body {
+test if_tiling-1.5 {a prime count above the limit goes one to a row} -body {
     spaq::if_tiling::row_length 7 3
 } -result 1
 
-test row-length-3 {a count below the limit is one row} -body {
+test if_tiling-1.6 {a count below the limit is one row} -body {
     spaq::if_tiling::row_length 2 3
 } -result 2
 
@@ -71,20 +71,20 @@ test row-length-3 {a count below the limit is one row} -body {
 # Nets
 # ------------------------------------------------------------------------------
 
-test nets-1 {the inputs are the filter's ports} -body {
+test if_tiling-2.1 {the inputs are the filter's ports} -body {
     spaq::if_tiling::stage_nets 0 4
 } -result {if_i_p if_q_p if_i_n if_q_n}
 
-test nets-2 {the last stage's outputs are joined I+ with Q+ and I- with Q-} -body {
+test if_tiling-2.2 {the last stage's outputs are joined I+ with Q+ and I- with Q-} -body {
     spaq::if_tiling::stage_nets 4 4
 } -result {if_out_p if_out_p if_out_n if_out_n}
 
-test nets-3 {a channel holds vss and each net once} -body {
+test if_tiling-2.3 {a channel holds vss and each net once} -body {
     spaq::if_tiling::channel_buses {if3_i_p if3_q_p if3_i_n if3_q_n} \
         {if_out_p if_out_p if_out_n if_out_n}
 } -result {vss if3_i_p if3_q_p if3_i_n if3_q_n if_out_p if_out_n}
 
-test nets-4 {every signal bus of a channel faces vss on both sides} -body {
+test if_tiling-2.4 {every signal bus of a channel faces vss on both sides} -body {
     set tracks [spaq::if_tiling::tracks {vss if_i_p if_q_p}]
     list $tracks [expr {abs([spaq::if_tiling::channel_height {vss if_i_p if_q_p}]
         - (2 * $spaq::if_tiling::channel_margin_um + 3 * 1.2 + 2 * 0.5 + 4 * 0.5)) < 1e-9}]
@@ -97,7 +97,7 @@ test nets-4 {every signal bus of a channel faces vss on both sides} -body {
 set script [spaq::if_tiling::if_script $sizing {cells}]
 set units [placements $script]
 
-test place-1 {every unit of the sizing is placed, with two dummies a row} -body {
+test if_tiling-3.1 {every unit of the sizing is placed, with two dummies a row} -body {
     set caps 0
     set rppd 0
     set dummies 0
@@ -117,7 +117,7 @@ test place-1 {every unit of the sizing is placed, with two dummies a row} -body 
 # A row of three units a phase (ABCD DCBA ABCD) leaves the phases' centroids
 # one pitch apart; the reversed rows bring this down to a pitch over the
 # number of rows, which is the bound below.
-test place-2 {stage 1 caps of all four phases share one centroid} -body {
+test if_tiling-3.2 {stage 1 caps of all four phases share one centroid} -body {
     set spread {}
     set counts {}
     dict for {phase entry} [centroids $units xc1] {
@@ -130,7 +130,7 @@ test place-2 {stage 1 caps of all four phases share one centroid} -body {
     list $counts [expr {[lindex $spread end] - [lindex $spread 0] <= $bound}]
 } -result {{21 21 21 21} 1}
 
-test place-3 {stage 1 resistor strings lie within one string of a common centroid} -body {
+test if_tiling-3.3 {stage 1 resistor strings lie within one string of a common centroid} -body {
     set spread {}
     set counts {}
     dict for {phase entry} [centroids $units xr1] {
@@ -143,11 +143,11 @@ test place-3 {stage 1 resistor strings lie within one string of a common centroi
     list $counts [expr {[lindex $spread end] - [lindex $spread 0] <= $bound}]
 } -result {{15 15 15 15} 1}
 
-test place-4 {the script saves if_polyphase and labels its seven ports} -body {
+test if_tiling-3.4 {the script saves if_polyphase and labels its seven ports} -body {
     list [regexp {save if_polyphase} $script] [regexp -all {\nport \S+ make} $script]
 } -result {1 7}
 
-test write-1 {a missing sizing file fails} -body {
+test if_tiling-4.1 {a missing sizing file fails} -body {
     spaq::if_tiling::write nokit [file join [temporaryDirectory] no_such_design]
 } -returnCodes error -match glob -result {*sizing.tcl*}
 

@@ -322,12 +322,12 @@ test polyphase-5.2 {the same wire resistance moves the rejection by more than 0.
 # Wiring parasitics
 # ------------------------------------------------------------------------------
 
-test parasitics-1.1 {equal shunts of 0.1 and 2 pF on the outputs leave the lowest rejection} -body {
+test polyphase-6.1 {equal shunts of 0.1 and 2 pF on the outputs leave the lowest rejection} -body {
     set clean [wired_floor {} {}]
     lmap farad {0.1e-12 2e-12} {within [wired_floor [every_phase 4 $farad] {}] $clean 1e-6}
 } -result {1 1}
 
-test parasitics-1.2 {equal shunts of 2 pF on the outputs do load them} -body {
+test polyphase-6.2 {equal shunts of 2 pF on the outputs do load them} -body {
     lassign [spaq::polyphase::response [wired_reference {} {}] 45e6] clean
     lassign [spaq::polyphase::response [wired_reference [every_phase 4 2e-12] {}] 45e6] loaded
     expr {hypot([lindex $loaded 0], [lindex $loaded 1]) < 0.9 * hypot([lindex $clean 0], [lindex $clean 1])}
@@ -337,27 +337,27 @@ test parasitics-1.2 {equal shunts of 2 pF on the outputs do load them} -body {
 # of both sequences. These ladders are transposes of each other with one
 # determinant, so the rejection stays while the gain moves. The measured
 # change is below 1e-13 dB at stage 2 and at the inputs.
-test parasitics-1.3 {equal 0.5 pF shunts on the stage 2 nodes leave the lowest rejection} -body {
+test polyphase-6.3 {equal 0.5 pF shunts on the stage 2 nodes leave the lowest rejection} -body {
     within [wired_floor [every_phase 2 0.5e-12] {}] [wired_floor {} {}] 1e-6
 } -result 1
 
-test parasitics-1.4 {equal 0.5 pF shunts on the filter inputs leave the lowest rejection} -body {
+test polyphase-6.4 {equal 0.5 pF shunts on the filter inputs leave the lowest rejection} -body {
     within [wired_floor [every_phase 0 0.5e-12] {}] [wired_floor {} {}] 1e-6
 } -result 1
 
-test parasitics-1.5 {a capacitance of 0 is accepted and changes nothing} -body {
+test polyphase-6.5 {a capacitance of 0 is accepted and changes nothing} -body {
     set points [spaq::polyphase::linear_points 7 {*}$band]
     set clean [spaq::polyphase::irr_curve [wired_reference {} {}] $points]
     set zero [spaq::polyphase::irr_curve [wired_reference {{{1 0} 0}} {{{1 0} {2 3} 0.0}}] $points]
     expr {$zero eq $clean}
 } -result 1
 
-test parasitics-2.1 {asymmetric shunt and couplings within 0.01 dB of ngspice at 7 points} -body {
+test polyphase-7.1 {asymmetric shunt and couplings within 0.01 dB of ngspice at 7 points} -body {
     set network [wired_reference {{{1 0} 0.3e-12}} {{{1 0} {1 1} 0.15e-12} {{0 3} {2 1} 0.2e-12}}]
     expr {[ideal_difference polyphase_parasitics $network 7] < 0.01}
 } -result 1
 
-test parasitics-2.2 {the same asymmetric wiring moves the rejection by more than 0.1 dB} -body {
+test polyphase-7.2 {the same asymmetric wiring moves the rejection by more than 0.1 dB} -body {
     set points [spaq::polyphase::linear_points 7 {*}$band]
     set clean [spaq::polyphase::irr_curve [wired_reference {} {}] $points]
     set wired [spaq::polyphase::irr_curve [wired_reference {{{1 0} 0.3e-12}} \
@@ -365,69 +365,69 @@ test parasitics-2.2 {the same asymmetric wiring moves the rejection by more than
     expr {[largest_difference $clean $wired] > 0.1}
 } -result 1
 
-test parasitics-3.1 {a stage past the last fails} -body {
+test polyphase-8.1 {a stage past the last fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {{{5 0} 1e-13}} {}
 } -returnCodes error -result {shunt "{5 0} 1e-13": stage 5 is not 0 to 4}
 
-test parasitics-3.2 {a stage below the input fails} -body {
+test polyphase-8.2 {a stage below the input fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {{{-1 0} 1e-13}} {}
 } -returnCodes error -result {shunt "{-1 0} 1e-13": stage -1 is not 0 to 4}
 
-test parasitics-3.3 {phase 4 fails} -body {
+test polyphase-8.3 {phase 4 fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {{{1 4} 1e-13}} {}
 } -returnCodes error -result {shunt "{1 4} 1e-13": phase 4 is not 0 to 3 or one of i_p q_p i_n q_n}
 
-test parasitics-3.4 {an unknown phase name fails} -body {
+test polyphase-8.4 {an unknown phase name fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {} {{{1 0} {1 x_p} 1e-13}}
 } -returnCodes error -result {coupling "{1 0} {1 x_p} 1e-13": phase x_p is not 0 to 3 or one of i_p q_p i_n q_n}
 
-test parasitics-3.5 {a negative capacitance fails} -body {
+test polyphase-8.5 {a negative capacitance fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {{{1 0} -1e-15}} {}
 } -returnCodes error -result {shunt "{1 0} -1e-15": capacitance -1e-15 is not a finite number of 0 or more}
 
-test parasitics-3.6 {a capacitance that is not a number fails} -body {
+test polyphase-8.6 {a capacitance that is not a number fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {} {{{1 0} {1 1} abc}}
 } -returnCodes error -result {coupling "{1 0} {1 1} abc": capacitance abc is not a finite number of 0 or more}
 
-test parasitics-3.7 {an infinite capacitance fails} -body {
+test polyphase-8.7 {an infinite capacitance fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {{{1 0} Inf}} {}
 } -returnCodes error -result {shunt "{1 0} Inf": capacitance Inf is not a finite number of 0 or more}
 
-test parasitics-3.8 {a coupling of a node to itself fails} -body {
+test polyphase-8.8 {a coupling of a node to itself fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {} {{{2 0} {2 0} 1e-13}}
 } -returnCodes error -result {coupling "{2 0} {2 0} 1e-13": both ends are if2_i_p}
 
-test parasitics-3.9 {a coupling of a node to itself by name and index fails} -body {
+test polyphase-8.9 {a coupling of a node to itself by name and index fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {} {{{2 i_p} {2 0} 1e-13}}
 } -returnCodes error -result {coupling "{2 i_p} {2 0} 1e-13": both ends are if2_i_p}
 
-test parasitics-3.10 {a coupling across the joined output fails} -body {
+test polyphase-8.10 {a coupling across the joined output fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {} {{{4 0} {4 1} 1e-13}}
 } -returnCodes error -result {coupling "{4 0} {4 1} 1e-13": both ends are if_out_p}
 
-test parasitics-3.11 {a shunt with three words fails} -body {
+test polyphase-8.11 {a shunt with three words fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {{{1 0} 1e-13 1e-13}} {}
 } -returnCodes error -result {shunt "{1 0} 1e-13 1e-13" is not {node farad}}
 
-test parasitics-3.12 {a coupling with two words fails} -body {
+test polyphase-8.12 {a coupling with two words fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {} {{{1 0} 1e-13}}
 } -returnCodes error -result {coupling "{1 0} 1e-13" is not {node node farad}}
 
-test parasitics-3.13 {a node of one word fails} -body {
+test polyphase-8.13 {a node of one word fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {{1 1e-13}} {}
 } -returnCodes error -result {shunt "1 1e-13": node "1" is not {stage phase}}
 
-test parasitics-3.14 {a garbled list fails} -body {
+test polyphase-8.14 {a garbled list fails} -body {
     spaq::polyphase::with_parasitics [four_stages] {{1 0} "1e-13} {}
 } -returnCodes error -result {shunts "{1 0} "1e-13" are not a list}
 
-test parasitics-3.15 {a bad shunt set by hand fails in the solver} -body {
+test polyphase-8.15 {a bad shunt set by hand fails in the solver} -body {
     set network [four_stages]
     dict set network shunts {{{1 q_n} 1e-13} {{1 0} -1e-13}}
     spaq::polyphase::response $network 30e6
 } -returnCodes error -result {shunt "{1 0} -1e-13": capacitance -1e-13 is not a finite number of 0 or more}
 
-test parasitics-4.1 {two unequal couplings give the same rejection in either order} -body {
+test polyphase-9.1 {two unequal couplings give the same rejection in either order} -body {
     set points [spaq::polyphase::linear_points 7 {*}$band]
     set first {{1 0} {1 1} 0.15e-12}
     set second {{1 0} {2 3} 0.4e-12}
@@ -438,13 +438,13 @@ test parasitics-4.1 {two unequal couplings give the same rejection in either ord
          [expr {[largest_difference $forward $alone] > 0.1}]
 } -result {1 1}
 
-test parasitics-4.2 {a second call appends to the wiring already there} -body {
+test polyphase-9.2 {a second call appends to the wiring already there} -body {
     set network [wired_reference {{{1 0} 0.3e-12}} {{{1 0} {1 1} 0.15e-12}}]
     set network [spaq::polyphase::with_parasitics $network {{{3 i_n} 0.1e-12}} {{{0 3} {2 1} 0.2e-12}}]
     list [dict get $network shunts] [dict get $network couplings]
 } -result {{{{1 0} 3e-13} {{3 2} 1e-13}} {{{1 0} {1 1} 1.5e-13} {{0 3} {2 1} 2e-13}}}
 
-test parasitics-4.3 {an RC scale keeps the wiring} -body {
+test polyphase-9.3 {an RC scale keeps the wiring} -body {
     set network [wired_reference {{{1 0} 0.3e-12}} {{{1 0} {1 1} 0.15e-12}}]
     set scaled [spaq::polyphase::rc_scaled $network 1.2]
     list [expr {[dict get $scaled shunts] eq [dict get $network shunts]}] \

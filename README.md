@@ -70,8 +70,8 @@ The folders of the project are given below.
 
 | Folder          | Contents                                                  |
 |-----------------|-----------------------------------------------------------|
-| spaq/           | the Tcl package: sizing, wiring estimate, prediction, netlist, bench and tiling writers, layout check, report |
-| spaq/tests/     | the tcltest suite                                         |
+| spaq/           | the Tcl package, one file for each block and role, and the shared solvers, netlist and bench writers, checks and report |
+| spaq/tests/     | the tcltest suite, one file for each source file          |
 | designs/        | design points                                             |
 | cells/          | Magic leaf cells, their schematics and the scripts that drew them |
 | signoff/        | sign-off configurations, the locked limits and pending    |
@@ -79,6 +79,26 @@ The folders of the project are given below.
 | tests/faults/   | planted faults, one patch each                            |
 | doc/            | datasheet notes, the design review table and measurements |
 | build/          | everything generated; not committed                       |
+
+A file of one block carries the block's prefix and ends in its role, so
+the IF filter's sizing, tiling and wiring estimate are spaq/if_sizing.tcl,
+spaq/if_tiling.tcl and spaq/if_estimate.tcl. The table below lists the
+files of the blocks.
+
+| Block                  | Sizing                 | Tiling                  | Estimate              |
+|------------------------|------------------------|-------------------------|-----------------------|
+| IF filter              | if_sizing.tcl          | if_tiling.tcl           | if_estimate.tcl       |
+| RF and LO networks     | network_sizing.tcl     | network_tiling.tcl      | network_estimate.tcl  |
+| Multiplier             | multiplier_sizing.tcl  | multiplier_tiling.tcl   | multiplier_sizing.tcl |
+| Bias                   | bias_sizing.tcl        | bias_tiling.tcl         |                       |
+
+The files without a prefix are shared. polyphase.tcl and quadrature.tcl
+solve the IF filter and the quadrature networks by nodal analysis,
+headroom.tcl sets the node levels of the whole chain, sizing_file.tcl
+writes and reads build/NAME/sizing.tcl, and cell_tiling.tcl holds the
+leaf-cell geometry of the multiplier and bias tilers. Each file's
+namespace is its name (spaq::if_sizing), and its tests are
+spaq/tests/NAME.test with ids that begin with NAME.
 
 The locked files in signoff/ are copies of the shared lock, made with
 `rsync -rl --exclude pending ../shared/lock/ .`, and are never edited here.
