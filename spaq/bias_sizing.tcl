@@ -1,5 +1,5 @@
 # ==============================================================================
-# bias_sizing.tcl   Bias network and buffer collector resistors, step 6
+# bias_sizing.tcl   Bias network and buffer collector resistors
 # ==============================================================================
 
 namespace eval spaq::bias_sizing {
