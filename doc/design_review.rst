@@ -75,16 +75,17 @@ run that covers it. A cover that does not exist yet is named as not yet run.
        about 22.5 dB) and polyphase-3.2 (stage 4 stays above 40 dB). Test
        polyphase-3.3 repeats the review's case on the plan's filter and gives
        22.6, 28.2, 36.4 and 46.4 dB for stages 1 to 4, against the review's
-       22.6, 27.8, 37.4 and 43.8 dB; the conclusion holds. The fault run is
-       not yet run.
+       22.6, 27.8, 37.4 and 43.8 dB; the conclusion holds. The fault
+       if_resistor_double_width and tcltest polyphase-3.4 (section 6).
    * - R7
      - One tail at three times its width failed the current row only at
        fast_cold.
      - major
      - The fault sits on the tail mirror's common reference device, at one
        third of its width, so all four tails triple.
-     - tcltest multiplier_sizing-3.1 on the faulted sizing (finding F15).
-       The fault entry comes with the top layout.
+     - tcltest multiplier_sizing-3.1 on the faulted sizing (finding F15) and
+       the fault tail_missized on the schematic item of the current row
+       (section 6).
    * - R8
      - A compression ladder that stops below P1dB prints no figure and fails a
        compliant design; interpolation in dB erred by 3 dB.
@@ -369,3 +370,56 @@ design. The runs are those of doc/measurements.rst, section 7.
      - tcltest multiplier_sizing-3.1 (at least 14 mA at every corner) and
        multiplier_sizing-3.3 (the mirror-ratio sum within 3 percent of the
        operating point on the unfaulted design).
+
+
+6. Findings of the third review
+===============================
+
+The third review ran the chain before its top cell. The table below lists
+the findings that this release acts on, with the fix and its cover. The
+runs are those of doc/measurements.rst, section 8. R20 to R23, R25 and
+R27 to R29 concern the networks' estimate, the top cell, the conversion
+bench and the generality of the sizing, and have no cover yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R19
+     - A five-stage point above the reference's band was refused at every
+       impedance level for a last stage 2.0 to 2.2 percent off its pole,
+       although its floor cleared the row.
+     - major
+     - The RC error of each stage is printed by `spaq predict` and gates no
+       level. The predicted floor at every corner, with its 2 dB margin,
+       does.
+     - tcltests if_sizing-7.4 (an RC tolerance under the reference's
+       largest error refuses no level), if_sizing-7.7 and 7.8 on
+       tests/cases/five_stage_last.tcl (44 to 132 MHz, five stages), whose
+       last stage stays 2.81 percent off its pole. It sizes at level 0 with
+       a predicted floor of 62.5 dB and prints the error. Its whole
+       generation then stops at the multiplier, 7.78 dB short of the gain
+       target (run P), which is left to the generality work of R23.
+   * - R24
+     - The yield row named the conversion bench, which would run 60
+       whole-top transients.
+     - critical
+     - The locked yield row names mismatch.irr_ok, and the study rows
+       spaq:study:mismatch_against_conversion, spaq:study:transient_cost
+       and spaq:study:ci_time stand in signoff/pending.
+     - `signoff lock` on the copied lock. The mismatch bench is not built.
+   * - R26
+     - The IF resistor and tail faults were scheduled after the parts that
+       they test.
+     - major
+     - Both faults are entered. The IF resistor fault is judged on the
+       filter's own row and the tail fault on the schematic item of the
+       current row.
+     - Run O: if_resistor_double_width is caught by
+       spec:if_image_rejection and tail_missized by
+       spec:supply_current/schematic, each at every corner.

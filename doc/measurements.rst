@@ -714,3 +714,92 @@ extracted conversion run that the plan's budget assumes. The schematic
 holds about 900 rppd instances of the kit's r3_cmc model, most of them in
 the IF filter. Which part of the netlist sets the run time was not
 measured.
+
+8. Planted faults
+=================
+
+Run O is `signoff run signoff/downconverter.toml` on the reference at the
+commit that enters the faults if_resistor_double_width and tail_missized.
+signoff plants each fault in a copy of the project, runs the fault's build
+and simulates only the named row. Both faults are caught at every corner,
+and guard_ring_deleted is still caught by `spaq check-guard`. The faults
+check took 73 s of the run on eight cores.
+
+The IF resistor fault tiles twice the strings of phase i_p in stage 1 (8
+strings of 7 unit_rppd instead of 4), which halves that resistor. The table
+below gives the extracted filter's if_ac.irr_min_db beside Spaq's
+prediction of the same error (the predictor with the stage 1 I+ resistor at
+half its value, tcltest polyphase-3.4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clean, extracted (dB)
+     - Faulted, extracted (dB)
+     - Faulted, predicted (dB)
+   * - typical
+     - 51.28
+     - 22.66
+     - 22.53
+   * - slow_hot
+     - 51.58
+     - 22.97
+     - 22.82
+   * - fast_cold
+     - 51.16
+     - 22.54
+     - 22.44
+
+The prediction lies within 0.15 dB of the extracted filter. LVS fails on
+the faulted filter as well (the stage 1 I+ resistor is W=8 in the layout
+against W=4 in the schematic), and `make layout` refuses it in
+check-layout (140 rppd units in stage 1 against 112). The fault's build
+therefore tiles the filter again from the built sizing and writes its GDS
+without the count, so that the filter's own row is shown to catch the error.
+
+The tail fault writes one hv_mirror unit for the tail mirror's reference
+instead of three, after the sizing's checks, so that every tail carries
+three times its current. The table below gives the supply bench on the
+faulted schematic beside the clean one and the mirror-ratio sum of tcltest
+multiplier_sizing-3.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clean idd_ma
+     - Faulted idd_ma
+     - Mirror-ratio sum (mA)
+     - Faulted vce_max_v
+   * - typical
+     - 7.95
+     - 17.12
+     - 21.2
+     - 2.49
+   * - slow_hot
+     - 7.20
+     - 16.35
+     - 18.9
+     - 1.36
+   * - fast_cold
+     - 8.82
+     - 18.34
+     - 23.7
+     - 3.30
+
+The simulated current stays 2.5 to 5.4 mA under the mirror-ratio sum,
+because the tails and the followers leave their active regions and the
+levels collapse (finding F15), which also drives an LO quad's Vce past the
+1.6 V of the hbt_vce row at two corners. Both figures lie well over the
+12 mA row.
+
+Run P is `tclsh spaq/spaq.tcl generate tests/cases/five_stage_last.tcl`,
+five IF stages over 44 to 132 MHz. At commit eb646a4, where the RC error
+still gated a level, the same IF sizing was refused at every level for
+stage 5 at -2.8 to -2.9 percent off its pole. It now sizes at level 0 with stage errors of
++0.69, -0.57, +1.17, +0.43 and -2.81 percent and a predicted floor of
+62.6, 62.5 and 66.0 dB at typical, slow_hot and fast_cold. The generation
+then stops at the multiplier, whose gain estimate is 7.78 dB short of the
+target with its 3 dB margin (tail 2.00 mA, as the refusal prints). The point
+was not laid out or signed off.

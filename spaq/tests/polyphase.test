@@ -256,6 +256,22 @@ test polyphase-3.2 {the same error in stage 4 leaves the filter above 40 dB} -bo
     lmap scale {0.82 1.0 1.20} {expr {[faulted_floor 4 0.5 $scale] > 40.0}}
 } -result {1 1 1}
 
+# The fault if_resistor_double_width tiles twice the strings of the stage 1
+# I+ resistor, which halves its rppd and keeps its wiring. The predictor
+# takes the reference sizing at each corner's own unit values.
+proc corner_floors {errors} {
+    global band
+    set points [spaq::polyphase::linear_points 61 {*}$band]
+    return [lmap corner {typical slow_hot fast_cold} {
+        lindex [spaq::polyphase::irr_min [spaq::if_sizing::network [reference_sizing] $corner $errors] $points] 0
+    }]
+}
+
+test polyphase-3.4 {the fault if_resistor_double_width predicts a floor under 45 dB at every corner} -body {
+    list [lmap floor [corner_floors {}] {expr {$floor >= 45.0}}] \
+        [lmap floor [corner_floors {{1 i_p r 0.5}}] {expr {$floor < 45.0}}]
+} -result {{1 1 1} {1 1 1}}
+
 # The design review gives 22.6, 27.8, 37.4 and 43.8 dB for the error in
 # stages 1 to 4 of the plan's filter (poles 12.6, 20.4, 33.0 and 53.5 MHz,
 # 1.0 to 3.4 kohm). The solver repeats stage 1, comes within 0.4 dB on
