@@ -6,24 +6,7 @@ namespace eval spaq::bias_tiling {
     namespace path ::spaq::cell_tiling
 
     # Shared leaf-cell geometry and outline
-    namespace upvar ::spaq::cell_tiling \
-        hbt_ring_y_um  hbt_ring_y_um \
-        hbt_track_x_um hbt_track_x_um \
-        hbt_axis_um    hbt_axis_um \
-        pair_tracks    pair_tracks \
-        rppd_pitch_um  rppd_pitch_um \
-        rppd_height_um rppd_height_um \
-        hv_pitch_um    hv_pitch_um \
-        hv_height_um   hv_height_um \
-        hv_strap_x_um  hv_strap_x_um \
-        hv_d_um        hv_d_um \
-        hv_g_um        hv_g_um \
-        hv_via_x_um    hv_via_x_um \
-        ring_half_um   ring_half_um \
-        row_limit_um   row_limit_um \
-        gap_um         gap_um \
-        hv_gap_um      hv_gap_um \
-        outline        outline
+    spaq::cell_tiling::link [namespace current]
 
     # Channels and trunks of the bias block
     variable bus_um           0.5

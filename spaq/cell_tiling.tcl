@@ -42,6 +42,14 @@ namespace eval spaq::cell_tiling {
     variable outline          {}
 }
 
+# Links every variable of the shared geometry into a tiler's namespace
+proc spaq::cell_tiling::link {namespace} {
+    foreach name [info vars ::spaq::cell_tiling::*] {
+        set name [namespace tail $name]
+        namespace eval $namespace [list namespace upvar ::spaq::cell_tiling $name $name]
+    }
+}
+
 proc spaq::cell_tiling::fail {message} {
     return -code error -errorcode {SPAQ BLOCKS} $message
 }
