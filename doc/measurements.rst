@@ -755,8 +755,9 @@ The prediction lies within 0.15 dB of the extracted filter. LVS fails on
 the faulted filter as well (the stage 1 I+ resistor is W=8 in the layout
 against W=4 in the schematic), and `make layout` refuses it in
 check-layout (140 rppd units in stage 1 against 112). The fault's build
-therefore tiles the filter again from the built sizing and writes its GDS
-without the count, so that the filter's own row is shown to catch the error.
+therefore tiles the filter again from the built sizing without the count,
+and make's own rule writes its GDS, so that the filter's own row is shown
+to catch the error.
 
 The tail fault writes one hv_mirror unit for the tail mirror's reference
 instead of three, after the sizing's checks, so that every tail carries

@@ -292,8 +292,7 @@ proc spaq::bias_tiling::bias_script {sizing cells} {
     variable trunk_um
     variable trunk_pitch_um
     variable edge_um
-    set spaq::if_tiling::lines {}
-    set spaq::if_tiling::vias {}
+    spaq::if_tiling::clear
     set counts [counts $sizing $bias_keys]
     set elements [bias_plan $counts]
 

@@ -152,8 +152,7 @@ proc spaq::cell_tiling::script {cell cells port_lines} {
         "addpath $cells" "load $cell -silent" "box 0 0 0 0"]
     lappend out {*}$spaq::if_tiling::lines {*}$spaq::if_tiling::vias {*}$port_lines
     lappend out "select top cell" "save $cell" "quit -noprompt"
-    set spaq::if_tiling::lines {}
-    set spaq::if_tiling::vias {}
+    spaq::if_tiling::clear
     return [join $out \n]\n
 }
 

@@ -49,6 +49,14 @@ namespace eval spaq::if_tiling {
 # Geometry output
 # ------------------------------------------------------------------------------
 
+# Empties the lines and vias that every tiler draws through this namespace
+proc spaq::if_tiling::clear {} {
+    variable lines
+    variable vias
+    set lines {}
+    set vias {}
+}
+
 proc spaq::if_tiling::fmt {value} {
     return [format %.3f $value]
 }

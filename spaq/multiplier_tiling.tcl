@@ -91,8 +91,7 @@ proc spaq::multiplier_tiling::multiplier_script {sizing cells} {
     variable hv_gap_um
     variable mult_x_um
     variable vertical_um
-    set spaq::if_tiling::lines {}
-    set spaq::if_tiling::vias {}
+    spaq::if_tiling::clear
     set counts [counts $sizing $multiplier_keys mult_deg_parallel]
     set parallel [dict get $counts mult_deg_parallel]
     set tail_units [dict get $counts mult_tail_units]

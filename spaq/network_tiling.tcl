@@ -3,7 +3,6 @@
 # ==============================================================================
 
 namespace eval spaq::network_tiling {
-    variable kinds          {rf lo}
     variable phases         {i_p q_p i_n q_n}
 
     # Unit cells, from cells/unit_rppd.mag and cells/unit_cmim_rf.mag
@@ -264,8 +263,7 @@ proc spaq::network_tiling::script {kind parallel caps mag_path} {
     variable buses {}
     variable outline
     variable strap_um
-    set spaq::if_tiling::lines {}
-    set spaq::if_tiling::vias {}
+    spaq::if_tiling::clear
     set stages [llength $parallel]
     set name [cell $kind]
 
@@ -318,8 +316,7 @@ proc spaq::network_tiling::script {kind parallel caps mag_path} {
     lappend out "load $name -silent" "box 0 0 0 0"
     lappend out {*}$spaq::if_tiling::lines {*}$spaq::if_tiling::vias {*}$port_lines
     lappend out "select top cell" "save $name" "quit -noprompt"
-    set spaq::if_tiling::lines {}
-    set spaq::if_tiling::vias {}
+    spaq::if_tiling::clear
     return [join $out \n]\n
 }
 
