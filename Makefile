@@ -17,7 +17,7 @@ TILED      := $(NETWORKS) $(MIXER)
 BLOCKS     := if_polyphase $(TILED)
 SPAQ       := $(wildcard spaq/*.tcl)
 
-.PHONY: all generate cells layout predict test unit check-guard sim clean
+.PHONY: all generate cells layout predict test unit check-guard sim standin clean
 
 all: layout predict
 
@@ -101,6 +101,17 @@ check-guard:
 
 sim: all
 	signoff sim signoff/downconverter.toml $(BENCH)
+
+# Stand-in of the extracted downconverter: the schematic top with the blocks
+# of the last sign-off run's extraction, one at a time and all together.
+# A study, not a bench of the sign-off; each deck runs on one core.
+STANDIN_RUN ?= build/signoff/downconverter
+JOBS        ?= 1
+standin: $(BUILD)/sizing.tcl
+	$(TCLSH) spaq/spaq.tcl standin $(DESIGN_FILE) $(STANDIN_RUN)
+	ls -d $(BUILD)/standin/*/ | xargs -P $(JOBS) -I{} sh -c \
+		'cd {} && PDK=ihp-sg13g2 ngspice -b standin.sp > standin.log 2>&1'
+	@grep -H -E '^(gain_db|irr_db|rf_i_db|lo_i_v) =' $(BUILD)/standin/*/standin.log
 
 clean:
 	rm -rf build

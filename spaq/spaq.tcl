@@ -12,7 +12,8 @@ namespace eval spaq {
 
 foreach module {design units polyphase quadrature bases devices headroom multiplier_sizing bias_sizing
                 if_estimate if_sizing sizing_file netlist benches if_tiling network_tiling network_estimate
-                network_sizing cell_tiling multiplier_tiling bias_tiling if_layout_check guard report} {
+                network_sizing cell_tiling multiplier_tiling bias_tiling if_layout_check guard report
+                standin} {
     source [file join $spaq::here $module.tcl]
 }
 
@@ -232,12 +233,12 @@ proc spaq::write_buses {sizing name file} {
 # ------------------------------------------------------------------------------
 
 proc spaq::usage {} {
-    return "usage: spaq generate FILE | spaq predict NAME | spaq report NAME \[RUN_FOLDER\] | spaq check-layout NAME | spaq check-guard \[MAG_FILE ...\] | spaq check-sign \[RUN_FOLDER\]"
+    return "usage: spaq generate FILE | spaq predict NAME | spaq report NAME \[RUN_FOLDER\] | spaq check-layout NAME | spaq check-guard \[MAG_FILE ...\] | spaq check-sign \[RUN_FOLDER\] | spaq standin FILE \[RUN_FOLDER\]"
 }
 
 proc spaq::main {arguments} {
     lassign $arguments command value run_dir
-    if {[llength $arguments] != 2 && !($command eq "report" && [llength $arguments] == 3)
+    if {[llength $arguments] != 2 && !($command in {report standin} && [llength $arguments] == 3)
             && $command ne "check-guard" && !($command eq "check-sign" && [llength $arguments] == 1)} {
         puts stderr [usage]
         return 1
@@ -265,6 +266,11 @@ proc spaq::main {arguments} {
                 spaq::if_layout_check::magic_log [file join $folder layout if_polyphase.log]
                 puts [join [spaq::if_layout_check::units [file join $folder sizing.tcl] \
                     [file join $folder layout if_polyphase.mag]] \n]
+            }
+            standin {
+                foreach folder [spaq::standin::write $value $run_dir] {
+                    puts "spaq: wrote [file join $folder standin.sp]"
+                }
             }
             check-sign {
                 set folder [expr {$value eq "" ? [report_dir] : $value}]

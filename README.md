@@ -44,6 +44,17 @@ The schematic of the whole downconverter is build/NAME/NAME.spice, and the
 supply bench (build/NAME/benches/supply.sp) holds it to the supply current
 and Vce rows until the top cell is laid out.
 
+Until the top cell exists, the conversion gain of the extracted blocks is
+studied on a stand-in: the schematic top with the extracted netlist of one
+block of the last sign-off run in place of its schematic, for each block
+and for all of them together, at each corner. `make standin JOBS=6` writes
+the decks to build/NAME/standin/ (`bin/spaq standin FILE [RUN_FOLDER]`),
+runs each on one core and prints the gain, the image rejection at one
+offset, the RF drive at the pairs and the LO swing at the quads. A wanted
+tone at LO + 30 MHz and an image tone at LO - 20 MHz of -26 dBm each are
+read by one DFT bin over 100 to 300 ns. The stand-in is a study and not a
+bench of the sign-off.
+
 ## 2. Tools
 
 The project needs the tools below on the PATH, and the IHP kit in
@@ -95,8 +106,9 @@ files of the blocks.
 The files without a prefix are shared. polyphase.tcl and quadrature.tcl
 solve the IF filter and the quadrature networks by nodal analysis,
 headroom.tcl sets the node levels of the whole chain, sizing_file.tcl
-writes and reads build/NAME/sizing.tcl, and cell_tiling.tcl holds the
-leaf-cell geometry of the multiplier and bias tilers. Each file's
+writes and reads build/NAME/sizing.tcl, cell_tiling.tcl holds the
+leaf-cell geometry of the multiplier and bias tilers, and standin.tcl writes
+the stand-in decks. Each file's
 namespace is its name (spaq::if_sizing), and its tests are
 spaq/tests/NAME.test with ids that begin with NAME.
 
