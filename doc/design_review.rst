@@ -359,9 +359,11 @@ design. The runs are those of doc/measurements.rst, section 7.
        transient of the generated cell at typical, and the networks'
        wiring estimate takes 3.8 dB of the extracted RF network's 5.5 dB
        loss. Both shrink the 3 dB margin of step 4 on the extracted top.
-     - Run M and tcltest multiplier_sizing-5.1 (within 2 dB); the 1 dB
-       agreement is listed as a miss (multiplier_sizing-5.2). The conversion
-       bench on the extracted top settles the gain row.
+     - Run M and tcltest multiplier_sizing-5.1 (within 2 dB). The 1 dB
+       agreement (multiplier_sizing-5.2) was listed as a miss and holds
+       since the networks' redesign of section 7, where the quads switch
+       fully. The conversion bench on the extracted top settles the gain
+       row.
    * - F15
      - R7's fault on the reference device cannot be solved by the operating
        point, because the tails and the followers leave their active
@@ -377,9 +379,10 @@ design. The runs are those of doc/measurements.rst, section 7.
 
 The third review ran the chain before its top cell. The table below lists
 the findings that this release acts on, with the fix and its cover. The
-runs are those of doc/measurements.rst, section 8. R20 to R23, R25 and
-R27 to R29 concern the networks' estimate, the top cell, the conversion
-bench and the generality of the sizing, and have no cover yet.
+runs are those of doc/measurements.rst, section 8. R20 to R23, R25, R27
+and R28 concern the networks' estimate, the top cell, the conversion bench
+and the generality of the sizing, and have no cover yet. R29 is covered in
+section 7.
 
 .. list-table::
    :header-rows: 1
@@ -423,3 +426,92 @@ bench and the generality of the sizing, and have no cover yet.
      - Run O: if_resistor_double_width is caught by
        spec:if_image_rejection and tail_missized by
        spec:supply_current/schematic, each at every corner.
+
+
+7. Findings of the networks' gain
+=================================
+
+The findings below came from the stand-in of the extracted chain and the
+redesign of the RF and LO networks that it led to. The runs are those of
+doc/measurements.rst, section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R29
+     - The extracted blocks took the chain to -1.56 dB at typical and
+       -6.01 dB at slow_hot, under the row before any top wiring.
+     - critical
+     - The breakdown put 7.9 to 8.7 dB of the loss in the two networks
+       (RF 5.4 dB, LO 1.7 to 3.3 dB), 1.9 dB in the IF filter and under
+       0.5 dB in the rest. The networks were redesigned (F16 to F18).
+     - Runs Q and S: 4.07, 0.42 and 7.12 dB at typical, slow_hot and
+       fast_cold with every block extracted. rf_ac and lo_ac hold 38.73 dB
+       or more at every corner (run R3).
+   * - F16
+     - The unit set of the networks was chosen by its floor alone. The
+       second stage of 13 units and two caps (45 ohm) lost 4.7 dB more
+       than one cap per stage, before any wiring.
+     - major
+     - Each stage takes the choices near either pole. Of the sets whose
+       floor clears the row by 2 dB, those within 1 dB of the least loss
+       are kept and the highest floor wins (spaq::network_sizing::choose).
+     - tcltests network_sizing-5.1 to 5.6, with unequal pairs in both
+       orders, a floor just under the row and margin, a gain just past
+       the tolerance and no candidate. network_sizing-4.1 is listed as a
+       miss: with its fixed test load a crossed LO leaves the wanted band
+       38 dB down at slow_hot, not 40 dB.
+   * - F17
+     - The channel layout equalised the phases with 10 um buses, whose
+       wiring cost the extracted networks 5.5 dB of gain each.
+     - critical
+     - Four quadrants turned about a common centre, so that the phases
+       see the same wiring by the geometry; the cell is 89.5 um square.
+     - tcltests network_tiling-2.2 (a half turn maps the drawing onto
+       itself, a quarter turn all but the two input joins) and 2.5; DRC,
+       LVS and "rc" extraction in run R3. rf_ac reads -2.09 dB of gain
+       against -10.56 dB.
+   * - F18
+     - A set whose fast_cold floor leaned on the estimated wire in series
+       with its branches read 33.06 dB extracted against 43.33 dB
+       predicted. The estimate of that wire is about twice the extracted
+       one, and the wire does not follow the corners.
+     - major
+     - The sizing takes each set's floor with the estimated wire, half of
+       it and none of it (wire_scales).
+     - Runs R1 to R3. The estimate at each tap is left to the next step,
+       and the prediction stays 1.8 to 5.6 dB from the extracted
+       rejection.
+   * - F19
+     - With the networks' gain recovered, the smallest tail that meets the
+       gain leaves the LO quad at 1.529 V at fast_cold.
+     - major
+     - Steps 5 to 7 run from the tail of step 4 upwards, and the first
+       tail whose levels hold at every corner is taken (5 units, 0.47 mA).
+       A sizing that no tail serves names the first and the last tail
+       tried.
+     - tcltests multiplier_sizing-6.4 and 6.5.
+   * - F20
+     - The sizing's gain estimate lies 1.94, 2.71 and 1.58 dB over the
+       stand-in at typical, slow_hot and fast_cold. It leaves out the
+       multipliers' input wiring (4.15 fF between rf_p and rf_n in each),
+       the networks' extracted shunts beyond the estimate, and the bias.
+     - major
+     - Not fixed. The miss stands in signoff/pending under
+       spaq:study:predicted_beside_measured.
+     - Run S.
+   * - F21
+     - With half the tail current the tail fault adds less: the mirror-ratio
+       sum reads 13.2 mA at slow_hot.
+     - minor
+     - The fault is still caught at every corner (12.86 mA at slow_hot in
+       the supply bench).
+     - tcltest multiplier_sizing-3.4 (over the 12 mA row); the 14 mA of
+       multiplier_sizing-3.1 is listed as a miss. Run R3's faults check.
+

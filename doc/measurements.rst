@@ -357,11 +357,13 @@ measured yet.
 Each network has two RC-CR stages in the phase rule of the IF filter. The p
 input feeds the first stage's i_p and q_p inputs, and the n input its i_n
 and q_n inputs. Spaq places the poles at the carrier divided and multiplied
-by sqrt(1 + rc_spread), then picks, of the four unit choices nearest each
-pole, the set whose predicted floor over the three corners is highest, with
-the wiring estimate and the multiplier base load in the prediction. The
-reference's choice is the same for both networks and is listed below, as
-`make` prints it.
+by sqrt(1 + rc_spread) and lets each stage take any of the four unit
+choices nearest either pole. Of the sets whose predicted floor clears the
+row by 2 dB at every corner, with the wiring estimate, half of it and none
+of it in series with the branches, those within 1 dB of the least loss are
+kept and the highest floor of them wins (section 9.3). The reference's
+choice is the same for both networks and is listed below, as `make` prints
+it.
 
 .. list-table::
    :header-rows: 1
@@ -373,23 +375,31 @@ reference's choice is the same for both networks and is listed below, as
      - unit_cmim_rf
    * - 1
      - 4.727 / 4.700
-     - 4.475
-     - 5
+     - 4.742
+     - 6
      - 1
    * - 2
      - 5.720 / 5.687
-     - 5.803
-     - 13
-     - 2
+     - 5.159
+     - 6
+     - 1
 
 unit_cmim_rf is one cap_cmim of 14 um x 14 um (296 fF at typical). Its top
 plate leaves upwards through two TopVia1 cuts and its bottom plate leaves
-downwards, 1.06 and 2.07 ohm in the cell's extraction. Each network is a
-stack of three Metal3 channels and two stage rows. Every signal bus is
-10 um wide with a vss shield on each side, every feeder crosses all signal
-buses of its channel, and a vss Metal2 shield runs between the feeders of
-neighbouring rppd units. The rppd units of a row follow the order ABCD ABCD
-and the caps ABCD DCBA. The cell measures 49,020 um2.
+downwards, 1.06 and 2.07 ohm in the cell's extraction. Each network is four
+quadrants about a common centre, one for each phase, and the quadrant of
+phase k is the quadrant of i_p turned by k quarters, so the four branches
+of a stage see the same wiring by the geometry. A quadrant holds one slice
+per stage, the stage's cap below its row of rppd units with a dummy at each
+end. The heads of a row are joined by Metal2 bars under Metal3 straps with
+a via at every head. The nets that pass from one phase to the next (the
+input of phase k - 1 to the cap of phase k) cross the axis between two
+quadrants on Metal4, where the exit pad of one quadrant meets the cap stub
+of the next. The p input joins i_p and q_p where the wire of q_p passes
+under the stub of q_p's cap, in quadrants q_p and q_n only. A Metal1 strap
+ties the rings of the rows to a Metal2 vss frame about the quadrants. The
+cell measures 89.5 um x 89.5 um (8,014 um2). The channel layout of runs J
+and K, 292 um x 168 um, was replaced in section 9.
 
 The multiplier base load comes from an ngspice operating point and AC run
 of one kit npn13G2 per kind and corner (spaq::bases). At 5.2 GHz and the
@@ -402,7 +412,8 @@ bases.test).
 ----------------------
 
 Run J is `signoff run signoff/downconverter.toml` on the reference at the
-commit of this section, with rf_ac and lo_ac on the R and C extraction. The
+commit of this section, with the channel layout of 292 um x 168 um that
+section 9 replaced, and with rf_ac and lo_ac on the R and C extraction. The
 table below sets the lowest sequence rejection over each sweep (RF 5.125 to
 5.25 GHz, which holds the wanted and the image band, LO 5.12 to 5.22 GHz)
 beside Spaq's prediction. The row is 33 dB.
@@ -506,14 +517,21 @@ Spaq sizes the multiplier after the networks, in the steps below.
 3. The bias network is sized for the unit current (section 7.2).
 4. Every level, current and Vce is solved at each corner from the kit's
    Vbe and hv_mirror tables, which ngspice writes at generation
-   (build/NAME/devices/), and from the rppd unit of each corner.
+   (build/NAME/devices/), and from the rppd unit of each corner. Where a
+   level leaves its window, the next larger tail is tried, and the first
+   tail whose levels hold at every corner within the current budget is
+   taken. A smaller tail leaves a smaller load drop, which raises the LO
+   quad's Vce.
 
 The networks' base load is characterised again at the multiplier's
 operating point (0.52 mA per pair side, no degeneration, at typical) and
 the networks sized again with it, until the tail and the degeneration
 repeat. The reference's networks come out with the same units as in
 section 6. The reference design takes the figures below, as `make` writes
-them to build/reference/sizing.tcl.
+them to build/reference/sizing.tcl. Step 1 meets the gain with 4 units,
+which leave the LO quad at 1.529 V at fast_cold, and the tail of 5 units is
+the first whose levels hold. Runs L to N below were made with the channel networks
+and a tail of 11 units, 1.04 mA at typical.
 
 .. list-table::
    :header-rows: 1
@@ -521,21 +539,21 @@ them to build/reference/sizing.tcl.
    * - Part
      - Value
    * - Tail of each multiplier
-     - 11 hv_mirror units, 1.04 mA at typical
+     - 5 hv_mirror units, 0.47 mA at typical
    * - Degeneration
      - none
    * - Shared loads
      - 2 x 2 unit_rppd per collector net, 584 ohm at typical
    * - First buffer
-     - emitter_follower, 0.4 mA per side, collector string of 5 x 3 units
+     - emitter_follower, 0.4 mA per side, collector string of 1 x 4 units
    * - Output buffer
-     - two emitter_follower in parallel, 0.8 mA per side, collector string of 11 x 4 units
+     - two emitter_follower in parallel, 0.8 mA per side, collector string of 2 x 1 units
    * - Reference
      - 14 units in series from vdd into 3 hv_mirror diodes, 0.3 mA
    * - RF common mode
-     - 32 units from vdd into a pair of npn13G2 diodes over 12 units to vss
+     - 32 units from vdd into a pair of npn13G2 diodes over 11 units to vss
    * - LO common mode
-     - 4 replica units from vdd sunk by one hv_mirror, then a follower of two npn13G2 sunk by one more
+     - 1 replica unit from vdd sunk by one hv_mirror, then a follower of two npn13G2 sunk by one more
    * - Feeds
      - 4 units (2.34 kohm at typical) from each common mode to each network input
 
@@ -804,3 +822,273 @@ stage 5 at -2.8 to -2.9 percent off its pole. It now sizes at level 0 with stage
 then stops at the multiplier, whose gain estimate is 7.78 dB short of the
 target with its 3 dB margin (tail 2.00 mA, as the refusal prints). The point
 was not laid out or signed off.
+
+9. Gain of the extracted chain
+==============================
+
+9.1 Stand-in
+------------
+
+The top cell has no layout yet, so the conversion gain of the extracted
+blocks is read on a stand-in: the schematic top with the extracted R and C
+netlist of one block from a sign-off run in place of its schematic
+subcircuit, for each block alone and for all of them together, with no top
+wiring. `make standin JOBS=6` writes the decks with `bin/spaq standin
+designs/reference.tcl build/signoff/downconverter` and runs each with
+ngspice on one core. One 300 ns transient carries a wanted tone at LO + 30
+MHz and an image tone at LO - 20 MHz of -26 dBm available each, and the LO
+at 0 dBm, at a maximum step of a tenth of the LO period. Each tone is read
+by one DFT bin over 100 to 300 ns, where every tone fills whole periods.
+The gain is that of architecture section 2.3 at 30 MHz. The IF port and
+the eight phase nets are saved, and the RF drive at the pairs and the LO
+swing at the quads are read at their carriers. CPU times are of one core.
+
+9.2 Where the gain went
+-----------------------
+
+Run Q is the stand-in of the reference at commit e413b8a, with the
+networks of section 6 in their channel layout and a tail of 11 units,
+on the extracted netlists of that commit's sign-off run. The table below
+gives the gain with each block extracted alone and with all of them, and
+the loss against the schematic top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - typical (dB)
+     - slow_hot (dB)
+     - fast_cold (dB)
+     - Loss, typical / slow_hot / fast_cold (dB)
+     - CPU, typical (s)
+   * - schematic top
+     - 8.74
+     - 5.11
+     - 11.82
+     -
+     - 99
+   * - IF filter extracted
+     - 6.83
+     - 3.24
+     - 9.87
+     - 1.91 / 1.87 / 1.94
+     - 726
+   * - RF network extracted
+     - 3.32
+     - -0.30
+     - 6.34
+     - 5.42 / 5.41 / 5.48
+     - 140
+   * - LO network extracted
+     - 6.22
+     - 1.79
+     - 10.10
+     - 2.52 / 3.32 / 1.71
+     - 115
+   * - multipliers extracted
+     - 8.48
+     - 4.81
+     - 11.57
+     - 0.26 / 0.30 / 0.25
+     - 193
+   * - bias extracted
+     - 8.60
+     - 4.96
+     - 11.69
+     - 0.14 / 0.15 / 0.13
+     - 130
+   * - followers extracted
+     - 8.70
+     - 5.07
+     - 11.78
+     - 0.04 / 0.04 / 0.04
+     - 168
+   * - every block extracted
+     - -1.56
+     - -6.01
+     - 2.28
+     - 10.30 / 11.12 / 9.54
+     - 833
+
+The single losses add to 10.29, 11.09 and 9.55 dB, within 0.03 dB of the
+whole, so the blocks do not interact. The two networks take 7.9 to 8.7 dB
+of it. With the RF network extracted the RF drive at the pairs falls from
+-5.30 to -10.81 dB of the available voltage at typical, and with the LO
+network extracted the LO swing at the quads falls from 0.174 V to 0.092 V
+peak, where the quads no longer switch fully. The gain of the whole stays
+under the -3 dB row at slow_hot. The run with every block took 833, 809
+and 1199 s of one core at the three corners.
+
+9.3 Networks
+------------
+
+By Spaq's nodal solver without wiring, the schematic network of section 6
+already lost 4.7 dB more than one with a single cap in each stage: its
+second stage of 13 units and two caps is 45 ohm, against the 25 ohm of each
+source side. The sizing had chosen the unit set by its floor alone. The
+channel layout then added the wiring of its 10 um buses (section 6.2). The networks were redesigned in two steps, each measured
+by `signoff run signoff/downconverter.toml` (run R).
+
+1. The tiler draws the four quadrants of section 6.1, turned about the
+   centre, with 1 um bars, Metal3 straps and 1.5 um input wires.
+2. Sizing lets each stage take the choices near either pole, keeps the sets
+   within 1 dB of the least loss and takes the highest floor of them.
+
+The table below gives the attempts. The floor of a set whose fast_cold
+figure leaned on the estimated wire in series with its branches fell 10 dB
+short of its prediction. The extracted floors of R2 lie between the
+predictions with none and with half of the estimated wire, so the estimate
+of that wire reads about twice the extracted one, and the wire does not
+follow the corners. The sizing therefore takes the floor with the
+estimated wire, half of it and none of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - RF units (stage 1, 2)
+     - LO units (stage 1, 2)
+     - RF extracted, typical / slow_hot / fast_cold (dB)
+     - LO extracted (dB)
+     - RF predicted (dB)
+   * - R1, least loss, wire as estimated
+     - 14 and 2 caps, 7 and 1 cap
+     - 13 and 2 caps, 7 and 1 cap
+     - 47.49 / 43.62 / 33.06
+     - 45.17 / 41.79 / 35.83
+     - 45.77 / 44.83 / 43.33
+   * - R2, wire at 0.5, 1 and 1.5 times
+     - 6 and 1 cap, 7 and 1 cap
+     - as R1
+     - 47.89 / 44.23 / 35.23
+     - 45.17 / 41.79 / 35.83
+     - 48.29 / 45.55 / 40.14
+   * - R3, wire at 0, 0.5 and 1 times
+     - 6 and 1 cap, 6 and 1 cap
+     - 6 and 1 cap, 6 and 1 cap
+     - 51.06 / 38.73 / 39.84
+     - 51.33 / 39.16 / 39.75
+     - 56.64 / 36.93 / 44.69
+
+The schematic network of R2 reads 47.5, 58.7 and 31.0 dB in rf_ac without
+any wire, and Spaq's prediction without wire 50.4, 61.6 and 32.0 dB, so the
+solver holds the network and the gap lies in the wire. R3 is the
+reference now. The lowest extracted rejection is 38.73 dB (RF, slow_hot),
+5.7 dB over the row, and the prediction stays 1.8 to 5.6 dB from the
+extracted figure (the estimate at each tap is the next step's). rf_ac and
+lo_ac read -2.09, -2.10 and -2.03 dB of gain for RF and -2.09, -2.09 and
+-2.02 dB for LO at the three corners, against -10.56 dB before and -1.58 dB
+predicted. The extracted cell of R3 carries 25 fF to vss on each input net,
+14 fF on each stage-1 output and 6.3 fF on each output, against 23, 9.5
+and 2.0 fF in the estimate. The sign rule holds at every corner (`spaq check-sign`).
+
+With 8.5 dB more from each network, step 1 of the multiplier meets the gain
+with 4 tail units and step 4 takes 5 (section 7.1). The schematic draws
+5.76, 5.22 and 6.39 mA (supply bench in run R3) against 7.95, 7.20 and 8.82
+mA before, with the largest Vce 1.359, 1.251 and 1.478 V. The estimates
+of IIP3 and P1dB fall to -5.57, -3.09 and -8.00 dBm and -15.21, -12.73 and
+-17.64 dBm, against the rows' -12 and -22 dBm. The planted faults are still
+caught at every corner, tail_missized at 14.55, 12.86 and 16.35 mA and
+if_resistor_double_width at 22.66, 22.97 and 22.54 dB.
+
+9.4 Gain after the redesign
+---------------------------
+
+Run S is the stand-in of R3 on its own sign-off run, in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - typical (dB)
+     - slow_hot (dB)
+     - fast_cold (dB)
+     - Loss, typical / slow_hot / fast_cold (dB)
+     - CPU, typical (s)
+   * - schematic top
+     - 7.49
+     - 4.04
+     - 10.41
+     -
+     - 87
+   * - IF filter extracted
+     - 5.58
+     - 2.17
+     - 8.46
+     - 1.91 / 1.87 / 1.95
+     - 752
+   * - RF network extracted
+     - 6.71
+     - 3.23
+     - 9.68
+     - 0.78 / 0.81 / 0.74
+     - 95
+   * - LO network extracted
+     - 7.45
+     - 3.95
+     - 10.40
+     - 0.04 / 0.08 / 0.01
+     - 108
+   * - multipliers extracted
+     - 6.98
+     - 3.38
+     - 9.99
+     - 0.51 / 0.66 / 0.42
+     - 123
+   * - bias extracted
+     - 7.32
+     - 3.87
+     - 10.25
+     - 0.16 / 0.17 / 0.16
+     - 119
+   * - followers extracted
+     - 7.45
+     - 4.00
+     - 10.38
+     - 0.04 / 0.04 / 0.03
+     - 162
+   * - every block extracted
+     - 4.07
+     - 0.42
+     - 7.12
+     - 3.41 / 3.62 / 3.29
+     - 881
+
+The chain now converts at 4.07, 0.42 and 7.12 dB, against -1.56, -6.01
+and 2.28 dB before, with half the tail current. The RF drive at the pairs
+is -2.67 dB of the available voltage and the LO swing at the quads 0.237
+V at typical. The schematic top gives less than before (7.49 against 8.74
+dB at typical) because the tail was halved. The LO network's loss no
+longer costs gain, because the quads switch fully, and the multiplier's
+extraction now takes 0.5 dB: each multiplier couples 4.15 fF between its
+rf_p and rf_n wires, which loads the RF network (the drive at the pairs
+falls from -1.58 to -1.88 dB with the multipliers extracted). The image
+rejection at one offset reads 64.7, 58.5 and 50.4 dB. The run with every
+block took 881, 827 and 1160 s of one core.
+
+The sizing's gain estimate (6.01, 3.13 and 8.70 dB, the lowest over the IF
+band) lies 1.94, 2.71 and 1.58 dB over the stand-in. The 2 dB that the
+plan asks is missed at slow_hot. The estimate leaves out the multipliers'
+input wiring, the 0.5 dB by which each extracted network falls under its
+predicted gain (its inner and output shunts read 1.5 and 3 times the
+estimate), and the bias's
+0.16 dB; its IF filter term agrees with extraction (2.0 dB of wiring loss
+predicted at 30 MHz, 1.9 dB measured). The miss stands in signoff/pending
+under spaq:study:predicted_beside_measured.
+
+9.5 Outlines
+------------
+
+Each network measures 89.5 um x 89.5 um (8,014 um2, the sizing's and
+signoff's area), against 292 um x 168 um (49,020 um2) before, which frees
+82,000 um2 for the top cell. Its ports sit inside the cell: p and n on the
+Metal4 stubs next to the centre in quadrants q_p and q_n, each output at
+the frame on the right side of its quadrant, and vss on the frame. The
+multiplier with 5 tail units measures 941 um2 (1,336 um2 with 11), and the
+bias 3,623 um2. With the IF filter's 278,463 um2 the blocks take 0.30 mm2
+before loads, buffers and top routing, against 0.39 mm2 before.
+
+The generation of tests/cases/five_stage_last.tcl (run P) now passes the
+networks and the multiplier's gain with 15 tail units, and stops at the
+headroom: the RF pair's Vce is 0.439 V at fast_cold with 15 units and
+falls further with more.

@@ -247,35 +247,18 @@ proc spaq::multiplier_sizing::reference_a {tables corners corner vdd} {
     return [expr {($vdd - $vgs) / $ohm}]
 }
 
-# Sizing steps 4 to 7 on a sizing that holds the IF filter and both
-# networks. tables maps each corner to its device tables.
-proc spaq::multiplier_sizing::size {design units sizing tables} {
+# Steps 5 to 7 for a tail: devices, bias and the levels at every corner.
+# Returns the result and the headroom's failures.
+proc spaq::multiplier_sizing::operate {design units result tables} {
     variable unit_a
     variable pair_devices
     variable emitter_max_a
     variable feed_min_ohm
     variable corners_order
-    variable buffer_sink_units
     set corners [dict get $units corners]
     set vdd [dict get $design vdd]
     set unit_ohm [dict get $corners typical rppd_ohm]
     set table [dict get $tables typical]
-    set contexts [dict create]
-    foreach corner $corners_order {
-        set context [context $sizing $units $tables $corner $vdd]
-        dict set context typical_load_ohm [expr {$unit_ohm * $spaq::multiplier_sizing::load_series \
-            / $spaq::multiplier_sizing::load_parallel}]
-        dict set contexts $corner $context
-    }
-
-    # Step 4, with the rest of the chip at its typical share: bias about
-    # five units, replica and follower one each, buffers their sinks
-    set fixed_a [expr {(5 + 2 + 4 * $buffer_sink_units + 2 * $spaq::multiplier_sizing::ob_cells \
-        * $buffer_sink_units) * $unit_a}]
-    set step4 [choose_tail $design $contexts $unit_ohm $fixed_a]
-    set result [dict create mult_tail_units [dict get $step4 mult_tail_units] \
-        mult_deg_parallel [dict get $step4 mult_deg_parallel] \
-        if_chain_ohm [tcl::mathop::+ {*}[dict get $sizing if_r_ohm]]]
 
     # Step 5: devices per pair side and per quad device
     set tail_a [expr {[dict get $result mult_tail_units] * $unit_a}]
@@ -312,15 +295,74 @@ proc spaq::multiplier_sizing::size {design units sizing tables} {
                 $idd_ma $corner [dict get $design current_ma]]
         }
     }
+    dict set result levels $points
+    return [list $result $messages]
+}
+
+# Sizing steps 4 to 7 on a sizing that holds the IF filter and both
+# networks. tables maps each corner to its device tables.
+proc spaq::multiplier_sizing::size {design units sizing tables} {
+    variable unit_a
+    variable corners_order
+    variable buffer_sink_units
+    set corners [dict get $units corners]
+    set vdd [dict get $design vdd]
+    set unit_ohm [dict get $corners typical rppd_ohm]
+    set contexts [dict create]
+    foreach corner $corners_order {
+        set context [context $sizing $units $tables $corner $vdd]
+        dict set context typical_load_ohm [expr {$unit_ohm * $spaq::multiplier_sizing::load_series \
+            / $spaq::multiplier_sizing::load_parallel}]
+        dict set contexts $corner $context
+    }
+
+    # Step 4, with the rest of the chip at its typical share: bias about
+    # five units, replica and follower one each, buffers their sinks
+    set fixed_a [expr {(5 + 2 + 4 * $buffer_sink_units + 2 * $spaq::multiplier_sizing::ob_cells \
+        * $buffer_sink_units) * $unit_a}]
+    set step4 [choose_tail $design $contexts $unit_ohm $fixed_a]
+
+    # Steps 5 to 7 from the tail of step 4 up. A smaller tail leaves a
+    # smaller load drop, which raises the LO quad's Vce, so the first tail
+    # whose levels hold wins.
+    set tried {}
+    set messages [list "no tail within [dict get $design current_ma] mA"]
+    for {set tail_units [dict get $step4 mult_tail_units]} {$tail_units <= $spaq::multiplier_sizing::tail_units_max} \
+            {incr tail_units} {
+        if {$fixed_a + 4.0 * $tail_units * $unit_a > [dict get $design current_ma] * 1e-3} {
+            break
+        }
+        set result [dict create mult_tail_units $tail_units \
+            mult_deg_parallel [dict get $step4 mult_deg_parallel] \
+            if_chain_ohm [tcl::mathop::+ {*}[dict get $sizing if_r_ohm]]]
+
+        # A level that no operating point reaches ends the search
+        if {[catch {operate $design $units $result $tables} outcome options]} {
+            if {[llength $tried] == 0 || [lindex [dict get $options -errorcode] 0] ne "SPAQ"} {
+                return -options $options $outcome
+            }
+            break
+        }
+        lassign $outcome result messages
+        if {[llength $messages] == 0} {
+            break
+        }
+        lappend tried [format "%d tail units: %s" $tail_units [join $messages {; }]]
+    }
     if {[llength $messages] > 0} {
-        fail "headroom: [join $messages {; }]"
+        if {[llength $tried] == 0} {
+            set tried $messages
+        }
+        if {[llength $tried] > 2} {
+            set tried [list [lindex $tried 0] [lindex $tried end]]
+        }
+        fail "headroom: [join $tried {. }]"
     }
     set tail_a [expr {[dict get $result mult_tail_units] * $unit_a}]
     set degeneration_ohm [spaq::headroom::degeneration_ohm $result $unit_ohm]
     dict for {corner context} $contexts {
         dict set result estimates $corner [estimates $context $tail_a $degeneration_ohm]
     }
-    dict set result levels $points
     return $result
 }
 

@@ -10,6 +10,12 @@ namespace eval spaq::network_sizing {
     variable cap_counts     {1 2 3}
     variable parallel_max   16
     variable margin_db      2.0
+    variable gain_tolerance_db 1.0
+
+    # The wire in series with a branch does not follow the corners, and its
+    # estimate reads about twice the extracted one, so a floor is taken
+    # with none and half of the estimated wire as well
+    variable wire_scales    {0.0 0.5 1.0}
     variable wiring_passes  3
 }
 
@@ -80,6 +86,41 @@ proc spaq::network_sizing::stage_options {pole_hz unit_ohm unit_f wire_ohm} {
     return [lmap option [lrange $options 0 3] {lrange $option 2 3}]
 }
 
+# Choice among candidates {floor gain units sizing record}: of those whose
+# floor reaches wanted_db, the ones within gain_tolerance_db of the best
+# gain, then the highest floor by more than 0.01 dB, then fewer units.
+# Without a floor that reaches wanted_db, the highest floor.
+proc spaq::network_sizing::choose {candidates wanted_db} {
+    variable gain_tolerance_db
+    if {[llength $candidates] == 0} {
+        fail "no unit set to choose from"
+    }
+    set kept {}
+    set best_gain -Inf
+    foreach candidate $candidates {
+        if {[lindex $candidate 0] >= $wanted_db} {
+            set best_gain [expr {max($best_gain, [lindex $candidate 1])}]
+        }
+    }
+    foreach candidate $candidates {
+        if {[lindex $candidate 0] >= $wanted_db && [lindex $candidate 1] >= $best_gain - $gain_tolerance_db} {
+            lappend kept $candidate
+        }
+    }
+    if {[llength $kept] == 0} {
+        set kept $candidates
+    }
+    set best {}
+    foreach candidate $kept {
+        lassign $candidate floor - count
+        if {$best eq "" || $floor > [lindex $best 0] + 0.01
+                || (abs($floor - [lindex $best 0]) <= 0.01 && $count < [lindex $best 2])} {
+            set best $candidate
+        }
+    }
+    return [lrange $best 3 4]
+}
+
 # Every combination of one choice per stage
 proc spaq::network_sizing::combinations {options} {
     set result {{}}
@@ -96,7 +137,7 @@ proc spaq::network_sizing::combinations {options} {
 }
 
 # Network of a sizing at one corner, with wiring and base load
-proc spaq::network_sizing::network {sizing kind corner} {
+proc spaq::network_sizing::network {sizing kind corner {wire_scale 1.0}} {
     variable src_ohm
     set values [dict get $sizing corners $corner]
     set head_ohm [dict get $sizing ${kind}_rppd_head_ohm]
@@ -117,8 +158,8 @@ proc spaq::network_sizing::network {sizing kind corner} {
     set branches [dict get $network branches]
     dict for {s row} [dict get $wiring series_ohm] {
         dict for {k ohm} $row {
-            dict set branches $s $k r [expr {[dict get $branches $s $k r] + $ohm}]
-            dict set branches $s $k rc [dict get $wiring cap_series_ohm $s $k]
+            dict set branches $s $k r [expr {[dict get $branches $s $k r] + $wire_scale * $ohm}]
+            dict set branches $s $k rc [expr {$wire_scale * [dict get $wiring cap_series_ohm $s $k]}]
         }
     }
     dict set network branches $branches
@@ -139,6 +180,7 @@ proc spaq::network_sizing::stage_wire {wiring stage} {
 # Sizes the network of kind for a design point. loads is the base
 # admittance, corner -> list of {g_s c_f} per frequency of frequencies_hz.
 proc spaq::network_sizing::size_kind {kind design units loads frequencies_hz bases} {
+    variable wire_scales
     variable wiring_passes
     variable margin_db
     variable points
@@ -180,14 +222,27 @@ proc spaq::network_sizing::size_kind {kind design units loads frequencies_hz bas
         ${kind}_bases $bases ${kind}_row_db [dict get $units ${kind}_row_db]]
 
     # Whole units put each RC product some percent off its pole, and the
-    # corners move it by about 20 percent. Of the choices near each pole,
-    # the set whose predicted floor over the corners is highest wins.
+    # corners move it by about 20 percent. Each stage may take the choices
+    # near any pole, since the order of the poles changes the loss more
+    # than the rejection. Of the sets whose predicted floor over the corners
+    # clears the row by the margin, those within gain_tolerance_db of the
+    # least loss at the worst corner are kept, and the highest floor of
+    # these wins. Without such a set, the highest floor.
     set options {}
-    foreach pole_hz $poles ohm $wire {
-        lappend options [stage_options $pole_hz $unit_ohm $unit_f $ohm]
+    for {set s 0} {$s < $stages} {incr s} {
+        set choices {}
+        foreach pole_hz $poles {
+            foreach choice [stage_options $pole_hz $unit_ohm $unit_f [lindex $wire $s]] {
+                if {$choice ni $choices} {
+                    lappend choices $choice
+                }
+            }
+        }
+        lappend options $choices
     }
     set coarse [spaq::polyphase::linear_points 11 {*}$band_hz]
-    set best {}
+    set wanted [expr {[dict get $units ${kind}_row_db] + $margin_db}]
+    set candidates {}
     foreach combination [combinations $options] {
         set parallel [lmap stage $combination {lindex $stage 0}]
         set caps [lmap stage $combination {lindex $stage 1}]
@@ -195,17 +250,20 @@ proc spaq::network_sizing::size_kind {kind design units loads frequencies_hz bas
         set trial [dict merge $base [dict create ${kind}_r_parallel $parallel ${kind}_c_units $caps \
             ${kind}_wiring [spaq::network_estimate::estimate $kind $record $stages]]]
         set floor Inf
+        set gain Inf
         foreach corner {typical slow_hot fast_cold} {
-            set floor [expr {min($floor, [dict get [spaq::quadrature::sweep \
-                [network $trial $kind $corner] $coarse] seq_rej_min_db])}]
+            foreach scale $wire_scales {
+                set figures [spaq::quadrature::sweep [network $trial $kind $corner $scale] $coarse]
+                set floor [expr {min($floor, [dict get $figures seq_rej_min_db])}]
+                if {$scale == 1.0} {
+                    set gain [expr {min($gain, [dict get $figures gain_db])}]
+                }
+            }
         }
         set count [expr {[tcl::mathop::+ {*}$parallel] + [tcl::mathop::+ {*}$caps]}]
-        if {$best eq "" || $floor > [lindex $best 0] + 0.01
-                || (abs($floor - [lindex $best 0]) <= 0.01 && $count < [lindex $best 1])} {
-            set best [list $floor $count $trial $record]
-        }
+        lappend candidates [list $floor $gain $count $trial $record]
     }
-    lassign $best - - sizing record
+    lassign [choose $candidates $wanted] sizing record
     set parallel [dict get $sizing ${kind}_r_parallel]
     set caps [dict get $sizing ${kind}_c_units]
     set wiring [dict get $sizing ${kind}_wiring]

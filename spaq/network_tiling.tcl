@@ -8,33 +8,42 @@ namespace eval spaq::network_tiling {
     # Unit cells, from cells/unit_rppd.mag and cells/unit_cmim_rf.mag
     variable rppd_pitch_um  2.12
     variable rppd_low_um    -0.46
+    variable rppd_high_um   4.44
+    variable rppd_right_um  2.58
     variable rppd_head_x_um {0.63 1.49}
     variable rppd_head_a_um {0.565 0.935}
     variable rppd_head_b_um {3.045 3.415}
     variable cap_side_um    15.2
     variable cap_pitch_um   17.2
     variable cap_bottom_x_um {2.0 4.2}
-    variable cap_top_x_um   {11.0 13.2}
-    variable cap_bottom_um  -3.0
-    variable cap_top_um     18.8
+    variable cap_bottom_um  {-3.0 -0.8}
+    variable cap_top_um     {17.6 18.8}
     variable cap_bottom_stub {{via4 2.0 1.0}}
     variable cap_bottom_wire {metal5 3.0 2.2}
     variable cap_top_stub   {{via4 2.0 1.0}}
     variable cap_top_cuts   2
-    variable region_gap_um  3.0
 
-    # Channels
-    variable bus_width_um   10.0
-    variable vss_width_um   1.0
-    variable shield_width_um 0.5
-    variable space_um       0.5
-    variable margin_um      1.0
-    variable strap_um       {-3.0 -1.0}
+    # Quadrant: content keeps lane_um off each axis, where the wires of
+    # neighbouring quadrants meet
+    variable lane_um        3.0
+    variable slice_gap_um   3.0
+    variable wire_um        1.5
+    variable bar_um         1.0
+    variable riser_x_um     {11.4 12.8}
+    variable row_gap_um     0.6
+    variable frame_gap_um   1.5
+    variable frame_um       1.0
+    variable via_inset_um   0.1
 
     # Last tiling
-    variable units {}
-    variable buses {}
-    variable outline {}
+    variable local    {}
+    variable units    {}
+    variable segments {}
+    variable outline  {}
+}
+
+proc spaq::network_tiling::fail {message} {
+    return -code error -errorcode {SPAQ NETWORKS} $message
 }
 
 # ------------------------------------------------------------------------------
@@ -62,249 +71,357 @@ proc spaq::network_tiling::ports {kind} {
 }
 
 # ------------------------------------------------------------------------------
-# Channels
+# Quadrant geometry
 # ------------------------------------------------------------------------------
 
-# Tracks from the top: a vss bus, then each net with a vss shield below it
-proc spaq::network_tiling::tracks {nets} {
-    variable bus_width_um
-    variable vss_width_um
-    variable shield_width_um
-    set result [list vss $vss_width_um]
-    foreach net $nets {
-        lappend result $net $bus_width_um vss $shield_width_um
+# The four phases are four quadrants, each the quadrant of phase i_p turned
+# by a quarter about the centre, so that every branch sees the same wiring.
+# A quadrant's nets are named by stage and phase offset: "1 0" is its own
+# stage-1 output, "0 -1" the input of the phase before it.
+
+proc spaq::network_tiling::q_rect {layer x1 y1 x2 y2 {net ""}} {
+    variable local
+    variable segments
+    lappend local [list rect $layer $x1 $y1 $x2 $y2]
+    if {$net ne ""} {
+        set dx [expr {abs($x2 - $x1)}]
+        set dy [expr {abs($y2 - $y1)}]
+        lappend segments [list $net $layer [expr {max($dx, $dy)}] [expr {min($dx, $dy)}]]
     }
-    return $result
 }
 
-proc spaq::network_tiling::channel_height {nets} {
-    variable margin_um
-    variable space_um
-    return [spaq::if_tiling::stack_height [tracks $nets] $margin_um $space_um]
+proc spaq::network_tiling::q_via {layer x1 y1 x2 y2} {
+    variable local
+    variable via_inset_um
+    lappend local [list via $layer [expr {$x1 + $via_inset_um}] [expr {$y1 + $via_inset_um}] \
+        [expr {$x2 - $via_inset_um}] [expr {$y2 - $via_inset_um}]]
 }
 
-# Draws a channel from its bottom edge; returns net -> list of {y1 y2},
-# topmost first. Signal buses span 0 to width_um, vss tracks reach the
-# strap on the left.
-proc spaq::network_tiling::channel {nets bottom_um width_um} {
-    variable margin_um
-    variable space_um
-    variable strap_um
-    variable buses
-    set ranges [dict create]
-    set y [expr {$bottom_um + [channel_height $nets] - $margin_um}]
-    foreach {net width} [tracks $nets] {
-        set y1 [expr {$y - $width}]
-        set x1 [expr {$net eq "vss" ? [lindex $strap_um 0] : 0.0}]
-        spaq::if_tiling::rect metal3 $x1 $y1 $width_um $y
-        if {$net eq "vss"} {
-            spaq::if_tiling::crossing via2 $strap_um [list $y1 $y]
-        }
-        dict lappend ranges $net [list $y1 $y]
-        lappend buses [dict create net $net layer metal3 x1_um $x1 x2_um $width_um \
-            y1_um $y1 y2_um $y]
-        set y [expr {$y1 - $space_um}]
-    }
-    return $ranges
+# Drawn in the quadrants of odd phase only
+proc spaq::network_tiling::q_odd {args} {
+    variable local
+    set before [llength $local]
+    {*}$args
+    set local [lreplace $local $before end {*}[lmap item [lrange $local $before end] {
+        list odd {*}$item}]]
 }
 
-# Feeder from y_from across every signal bus of the channel below (down)
-# or above (up), with its via on the bus of net. Every feeder has the same
-# length and crosses the same buses, so that the four phases see equal
-# wiring. A vss feeder stops at its own track.
-# Returns the attachment.
-proc spaq::network_tiling::feeder {layer via_layer xrange y_from ranges net direction} {
-    lassign $xrange x1 x2
-    set edges {}
-    dict for {name spans} $ranges {
-        if {$name ne "vss"} {
-            foreach span $spans {
-                lappend edges {*}$span
-            }
-        }
-    }
-    set low [tcl::mathfunc::min {*}$edges]
-    set high [tcl::mathfunc::max {*}$edges]
-    if {$net eq "vss"} {
-        set low [lindex [dict get $ranges vss] 0 0]
-        set high [lindex [dict get $ranges vss] end 1]
-    }
-    if {$direction eq "down"} {
-        lassign [lindex [dict get $ranges $net] 0] y1 y2
-        spaq::if_tiling::rect $layer $x1 $low $x2 $y_from
-        set length [expr {$y_from - $low}]
-    } else {
-        lassign [lindex [dict get $ranges $net] end] y1 y2
-        spaq::if_tiling::rect $layer $x1 $y_from $x2 $high
-        set length [expr {$high - $y_from}]
-    }
-    set crossed [spaq::if_tiling::crossing $via_layer $xrange [list $y1 $y2]]
-    set attached [spaq::if_tiling::attachment $net $xrange [list $y1 $y2] \
-        [list [list $layer $length [expr {$x2 - $x1}]]] [list $crossed]]
-    dict set attached from_um $y_from
-    dict set attached to_um [expr {$direction eq "down" ? $low : $high}]
-    return $attached
+proc spaq::network_tiling::q_place {cell name x y} {
+    variable local
+    lappend local [list place $cell $name $x $y]
 }
 
-# ------------------------------------------------------------------------------
-# Stage row
-# ------------------------------------------------------------------------------
+proc spaq::network_tiling::q_label {net layer x1 y1 x2 y2 {phases {0 1 2 3}}} {
+    variable local
+    lappend local [list label $net $layer $x1 $y1 $x2 $y2 $phases]
+}
 
-# One row of rppd units and one of caps, each in common-centroid order with
-# a dummy at each end. Inputs lie in the channel below, outputs above.
-proc spaq::network_tiling::stage_row {stage parallel caps inputs outputs below above y_um r_end_um} {
-    variable phases
+# Width of the slice of one stage: its rppd row or its caps
+proc spaq::network_tiling::slice_width {parallel caps} {
     variable rppd_pitch_um
     variable rppd_low_um
+    variable rppd_right_um
+    variable cap_side_um
+    variable cap_pitch_um
+    set row [expr {($parallel + 1) * $rppd_pitch_um + $rppd_right_um - $rppd_low_um}]
+    return [expr {max($row, ($caps - 1) * $cap_pitch_um + $cap_side_um)}]
+}
+
+# Bar over the head of rppd unit i of a row at x0, y_row: {x1 y1 x2 y2}
+proc spaq::network_tiling::head {x0 y_row i end} {
+    variable rppd_pitch_um
     variable rppd_head_x_um
     variable rppd_head_a_um
     variable rppd_head_b_um
+    variable bar_um
+    set x [expr {$x0 + $i * $rppd_pitch_um}]
+    set ys [expr {$end eq "a" ? $rppd_head_a_um : $rppd_head_b_um}]
+    set middle [expr {$y_row + ([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+    return [list [expr {$x + [lindex $rppd_head_x_um 0]}] [expr {$middle - $bar_um / 2.0}] \
+        [expr {$x + [lindex $rppd_head_x_um 1]}] [expr {$middle + $bar_um / 2.0}]]
+}
+
+# Via of one cut size centred in a head-high bar
+proc spaq::network_tiling::bar_via {layer x1 x2 y1 y2} {
+    variable local
+    variable via_inset_um
+    set middle [expr {($y1 + $y2) / 2.0}]
+    lappend local [list via $layer [expr {$x1 + $via_inset_um}] [expr {$middle - 0.35}] \
+        [expr {$x2 - $via_inset_um}] [expr {$middle + 0.35}]]
+}
+
+# Quadrant of phase i_p from the parallel units and caps of each stage
+proc spaq::network_tiling::quadrant {parallel caps} {
+    variable local {}
+    variable segments {}
+    variable units {}
+    variable rppd_pitch_um
+    variable rppd_low_um
+    variable rppd_high_um
+    variable rppd_head_b_um
     variable cap_pitch_um
     variable cap_bottom_x_um
-    variable cap_top_x_um
     variable cap_bottom_um
     variable cap_top_um
-    variable region_gap_um
-    variable units
+    variable lane_um
+    variable slice_gap_um
+    variable wire_um
+    variable riser_x_um
+    variable row_gap_um
+    variable frame_gap_um
+    variable frame_um
+    set stages [llength $parallel]
+    if {$stages < 1 || $stages > 2} {
+        fail "the networks are tiled with one or two stages, not $stages"
+    }
+    set half [expr {$wire_um / 2.0}]
 
-    # Resistors
-    set y_row [expr {$y_um - $rppd_low_um + 0.5}]
-    set x [expr {$r_end_um - (4 * $parallel + 2) * $rppd_pitch_um}]
-    set x_first $x
-    set order [cyclic_order $parallel]
-    set count [dict create]
-    foreach slot [concat dummy $order dummy] {
-        if {$slot eq "dummy"} {
-            spaq::if_tiling::place unit_rppd "xr${stage}_dummy_[expr {$x == $x_first ? 1 : 2}]" $x $y_row
-            spaq::if_tiling::dummy_ties $x $y_row [dict create vss [lindex [dict get $below vss] 0]]
-        } else {
-            set phase [lindex $phases $slot]
-            dict incr count r$slot
-            spaq::if_tiling::place unit_rppd "xr${stage}_${phase}_[dict get $count r$slot]" $x $y_row
-            set xrange [lmap v $rppd_head_x_um {expr {$x + $v}}]
-            set input [feeder metal2 via2 $xrange [expr {$y_row + [lindex $rppd_head_a_um 1]}] \
-                $below [lindex $inputs $slot] down]
-            set output [feeder metal2 via2 $xrange [expr {$y_row + [lindex $rppd_head_b_um 0]}] \
-                $above [lindex $outputs $slot] up]
-            lappend units [dict create stage $stage phase $slot kind r input $input output $output]
+    # Slices left to right, one crossing per stage on each axis
+    set x $lane_um
+    set slices {}
+    foreach p $parallel n $caps {
+        set width [slice_width $p $n]
+        lappend slices [dict create x $x width $width parallel $p caps $n \
+            crossing [expr {$x + ([lindex $cap_bottom_x_um 0] + [lindex $cap_bottom_x_um 1]) / 2.0}]]
+        set x [expr {$x + $width + $slice_gap_um}]
+    }
+    set first_crossing [dict get [lindex $slices 0] crossing]
+    set cap_y [expr {$first_crossing + 4.0}]
+    set row_y [expr {$cap_y + [lindex $cap_top_um 1] + $row_gap_um - $rppd_low_um}]
+    set right [expr {$x - $slice_gap_um}]
+    set top [expr {$row_y + $rppd_high_um}]
+    set frame [expr {max($right, $top) + $frame_gap_um}]
+
+    set s 0
+    foreach slice $slices {
+        incr s
+        dict with slice {}
+        set input [list [expr {$s - 1}] 0]
+        set before [list [expr {$s - 1}] -1]
+        set output [list $s 0]
+        set x0 [expr {$x - $rppd_low_um}]
+
+        # Resistors, a dummy at each end, heads joined by Metal2 bars
+        for {set i 0} {$i <= $parallel + 1} {incr i} {
+            set xu [expr {$x0 + $i * $rppd_pitch_um}]
+            if {$i == 0 || $i == $parallel + 1} {
+                q_place unit_rppd r${s}_dummy_[expr {$i == 0 ? 1 : 2}] $xu $row_y
+                lassign [head $x0 $row_y $i a] hx1 - hx2 -
+                set b_top [expr {$row_y + [lindex $rppd_head_b_um 1]}]
+                q_rect metal1 [expr {$xu + 0.5}] [expr {$row_y - 0.2}] [expr {$xu + 1.62}] [expr {$row_y + 0.2}]
+                q_via via1 $hx1 [expr {$row_y - 0.25}] $hx2 [expr {$row_y + 0.25}]
+                q_rect metal2 $hx1 [expr {$row_y - 0.2}] $hx2 $b_top
+            } else {
+                q_place unit_rppd r${s}_$i $xu $row_y
+            }
         }
-        set x [expr {$x + $rppd_pitch_um}]
-    }
+        lassign [head $x0 $row_y 1 a] first_x1 out_y1 first_x2 out_y2
+        lassign [head $x0 $row_y $parallel a] last_x1 - last_x2 -
+        lassign [head $x0 $row_y 1 b] - in_y1 - in_y2
+        set riser_x1 [expr {$x + ($caps - 1) * $cap_pitch_um + [lindex $riser_x_um 0]}]
+        set riser_x2 [expr {$x + ($caps - 1) * $cap_pitch_um + [lindex $riser_x_um 1]}]
+        set out_x2 [expr {max($last_x2, $riser_x2)}]
+        q_rect metal2 $first_x1 $out_y1 $out_x2 $out_y2 $output
+        q_rect metal2 $first_x1 $in_y1 $last_x2 $in_y2 $input
 
-    # Shields between neighbouring units' feeders, from the lowest vss track
-    # below to the highest above. Without them a unit's feeders couple to its
-    # neighbours', and D never lies beside A in a row.
-    set low [lindex [dict get $below vss] end]
-    set high [lindex [dict get $above vss] 0]
-    for {set i 0} {$i <= 4 * $parallel} {incr i} {
-        set x1 [expr {$x_first + ($i + 1) * $rppd_pitch_um - 0.15}]
-        set x2 [expr {$x1 + 0.3}]
-        spaq::if_tiling::rect metal2 $x1 [lindex $low 0] $x2 [lindex $high 1]
-        spaq::if_tiling::crossing via2 [list $x1 $x2] $low
-        spaq::if_tiling::crossing via2 [list $x1 $x2] $high
-    }
-
-    # Capacitors, bottom plate on input k - 1 and top plate on output k
-    set x [expr {$r_end_um + $region_gap_um}]
-    set y_cell [expr {$y_um - $cap_bottom_um}]
-    set order [lindex [spaq::if_tiling::centroid_rows $caps $caps] 0]
-    set index 0
-    foreach slot [concat dummy $order dummy] {
-        set bottom [lmap v $cap_bottom_x_um {expr {$x + $v}}]
-        set top [lmap v $cap_top_x_um {expr {$x + $v}}]
-        if {$slot eq "dummy"} {
-            spaq::if_tiling::place unit_cmim_rf "xc${stage}_dummy_[incr index]" $x $y_cell
-            feeder metal4 via3 $bottom [expr {$y_cell + $cap_bottom_um}] $below vss down
-            feeder metal4 via3 $top [expr {$y_cell + $cap_top_um}] $above vss up
-        } else {
-            set phase [lindex $phases $slot]
-            dict incr count c$slot
-            spaq::if_tiling::place unit_cmim_rf "xc${stage}_${phase}_[dict get $count c$slot]" $x $y_cell
-            set input [feeder metal4 via3 $bottom [expr {$y_cell + $cap_bottom_um}] \
-                $below [lindex $inputs [expr {($slot + 3) % 4}]] down]
-            set output [feeder metal4 via3 $top [expr {$y_cell + $cap_top_um}] \
-                $above [lindex $outputs $slot] up]
-            lappend units [dict create stage $stage phase $slot kind c input $input output $output]
+        # A Metal3 strap over each bar, with a via at every head
+        q_rect metal3 $first_x1 $out_y1 $out_x2 $out_y2
+        q_rect metal3 $first_x1 $in_y1 $last_x2 $in_y2
+        for {set i 1} {$i <= $parallel} {incr i} {
+            lassign [head $x0 $row_y $i a] hx1 - hx2 -
+            bar_via via2 $hx1 $hx2 $out_y1 $out_y2
+            bar_via via2 $hx1 $hx2 $in_y1 $in_y2
         }
-        set x [expr {$x + $cap_pitch_um}]
+        lappend units [dict create stage $s kind r parallel $parallel \
+            bar_um [expr {$last_x2 - $first_x1}] height_um [expr {$out_y2 - $out_y1}]]
+
+        # Caps, bottom plates joined below and brought to the axis at the
+        # crossing, each top plate taken up to the output bar
+        for {set j 0} {$j < $caps} {incr j} {
+            set xc [expr {$x + $j * $cap_pitch_um}]
+            q_place unit_cmim_rf c${s}_[expr {$j + 1}] $xc $cap_y
+            set rx1 [expr {$xc + [lindex $riser_x_um 0]}]
+            set rx2 [expr {$xc + [lindex $riser_x_um 1]}]
+            set stub_y1 [expr {$cap_y + [lindex $cap_top_um 0]}]
+            set stub_y2 [expr {$cap_y + [lindex $cap_top_um 1]}]
+            q_rect metal3 $rx1 $stub_y1 $rx2 $out_y2 $output
+            q_via via3 $rx1 $stub_y1 $rx2 $stub_y2
+            bar_via via2 $rx1 $rx2 $out_y1 $out_y2
+        }
+        set bottom_y1 [expr {$cap_y + [lindex $cap_bottom_um 0]}]
+        set bottom_y2 [expr {$cap_y + [lindex $cap_bottom_um 1]}]
+        set stub_x1 [expr {$x + [lindex $cap_bottom_x_um 0]}]
+        set stub_x2 [expr {$x + [lindex $cap_bottom_x_um 1]}]
+        if {$caps > 1} {
+            q_rect metal4 $stub_x1 $bottom_y1 [expr {$stub_x2 + ($caps - 1) * $cap_pitch_um}] $bottom_y2 $before
+        }
+        q_rect metal4 $stub_x1 0.0 $stub_x2 $bottom_y2 $before
+        lappend units [dict create stage $s kind c caps $caps \
+            stub_um [expr {$bottom_y2}] riser_um [expr {$out_y2 - $stub_y1}]]
+
+        # Input of stage 1: down the gap on its right and left to the axis
+        if {$s == 1} {
+            set down_x1 [expr {$x + $width + $slice_gap_um / 2.0 - $half}]
+            set down_x2 [expr {$down_x1 + $wire_um}]
+            q_rect metal3 $last_x1 $in_y1 $down_x2 $in_y2 $input
+            bar_via via2 $down_x1 $down_x2 $in_y1 $in_y2
+            q_rect metal2 $down_x1 [expr {$crossing - $half}] $down_x2 $in_y2 $input
+            q_rect metal2 0.3 [expr {$crossing - $half}] $down_x2 [expr {$crossing + $half}] $input
+            lane_exit $crossing $input metal2
+
+            # The p input joins i_p and q_p where i_p's wire passes under
+            # the stub of q_p's cap, and n likewise
+            q_odd q_rect metal3 $stub_x1 [expr {$crossing - $half}] $stub_x2 [expr {$crossing + $half}]
+            q_odd q_via via2 $stub_x1 [expr {$crossing - $half}] [expr {$stub_x1 + 0.9}] [expr {$crossing + $half}]
+            q_odd q_via via3 [expr {$stub_x2 - 0.9}] [expr {$crossing - $half}] $stub_x2 [expr {$crossing + $half}]
+            q_label input metal4 $stub_x1 0.0 $stub_x2 0.5 {1 3}
+        } else {
+            # Output of the stage before: across the gap and up to the bar
+            # between the bars, clear of this stage's output strap
+            set previous [lindex $slices $s-2]
+            set mid_y1 [expr {$out_y2 + 0.4}]
+            set mid_y2 [expr {$in_y1 - 0.4}]
+            q_rect metal3 [expr {$previous_out_x2 - 0.86}] $out_y1 $previous_out_x2 $mid_y2 $input
+            q_rect metal3 [expr {$previous_out_x2 - 0.86}] $mid_y1 $first_x2 $mid_y2 $input
+            q_rect metal3 $first_x1 $mid_y1 $first_x2 $in_y2 $input
+
+            # and from the left end of its bar to the axis
+            set px2 [lindex $previous_first 1]
+            q_rect metal3 0.3 $out_y1 $px2 $out_y2 $input
+            q_rect metal3 0.3 [expr {$crossing - $half}] 1.1 $out_y2 $input
+            lane_exit $crossing $input metal3
+        }
+        set previous_out_x2 $out_x2
+        set previous_first [list $first_x1 $first_x2]
     }
-    return [list [expr {$y_cell + $cap_top_um}] $x]
+
+    # Last output to the frame's outside
+    set end [expr {$frame + $frame_um + 0.5}]
+    q_rect metal3 [expr {$previous_out_x2 - 0.86}] $out_y1 $end $out_y2 $output
+    q_label output metal3 [expr {$end - 0.5}] $out_y1 $end $out_y2
+
+    # vss: a Metal1 strap along the rings to a Metal2 frame about the
+    # quadrants, drawn here as its right and top edges
+    set strap_x1 [expr {[dict get [lindex $slices 0] x] + 0.3}]
+    q_rect metal1 $strap_x1 [expr {$row_y - 0.15}] [expr {$frame + $frame_um}] [expr {$row_y + 0.15}]
+    q_via via1 $frame [expr {$row_y - 0.2}] [expr {$frame + $frame_um}] [expr {$row_y + 0.2}]
+    q_rect metal2 $frame 0.0 [expr {$frame + $frame_um}] [expr {$frame + $frame_um}]
+    q_rect metal2 0.0 $frame [expr {$frame + $frame_um}] [expr {$frame + $frame_um}]
+    q_label vss metal2 [expr {$frame + $frame_um - 0.5}] 0.0 [expr {$frame + $frame_um}] 1.0 {0}
+    return [expr {$end}]
 }
 
-# Phases ABCD repeated. Neighbouring units of two phases couple, and in
-# this order each of the four cyclic pairs is neighbours equally often, so
-# the coupling acts alike on both sequences. The mirrored order of the IF
-# filter never puts D beside A.
-proc spaq::network_tiling::cyclic_order {count} {
-    set order {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend order 0 1 2 3
+# Exit of a net at the axis: a Metal4 pad as wide as the stub that meets
+# it from the next quadrant
+proc spaq::network_tiling::lane_exit {crossing net layer} {
+    variable lane_um
+    variable wire_um
+    variable cap_bottom_x_um
+    set half [expr {$wire_um / 2.0}]
+    set stub [expr {([lindex $cap_bottom_x_um 1] - [lindex $cap_bottom_x_um 0]) / 2.0}]
+    set pad_x2 [expr {$lane_um - 0.3}]
+    q_rect metal3 0.3 [expr {$crossing - $half}] $pad_x2 [expr {$crossing + $half}] $net
+    if {$layer eq "metal2"} {
+        q_via via2 0.3 [expr {$crossing - $half}] $pad_x2 [expr {$crossing + $half}]
     }
-    return $order
-}
-
-# Width of a stage row
-proc spaq::network_tiling::row_width {parallel caps} {
-    variable rppd_pitch_um
-    variable cap_pitch_um
-    variable region_gap_um
-    return [expr {(4 * $parallel + 2) * $rppd_pitch_um + $region_gap_um \
-        + (4 * $caps + 2) * $cap_pitch_um}]
+    q_via via3 0.3 [expr {$crossing - $half}] $pad_x2 [expr {$crossing + $half}]
+    q_rect metal4 0.0 [expr {$crossing - $stub}] $pad_x2 [expr {$crossing + $stub}] $net
 }
 
 # ------------------------------------------------------------------------------
 # Network script
 # ------------------------------------------------------------------------------
 
+# A point of the quadrant of phase i_p turned to phase k
+proc spaq::network_tiling::turn {x y k} {
+    switch -- $k {
+        0 { return [list $x $y] }
+        1 { return [list [expr {-$y}] $x] }
+        2 { return [list [expr {-$x}] [expr {-$y}]] }
+        3 { return [list $y [expr {-$x}]] }
+    }
+}
+
+proc spaq::network_tiling::turn_box {x1 y1 x2 y2 k} {
+    lassign [turn $x1 $y1 $k] ax ay
+    lassign [turn $x2 $y2 $k] bx by
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+}
+
+# Net of a quadrant's name {stage offset} in phase k
+proc spaq::network_tiling::quadrant_net {kind name k stages} {
+    lassign $name stage offset
+    return [lindex [stage_nets $kind $stage $stages] [expr {($k + $offset + 4) % 4}]]
+}
+
 # Magic script that tiles the network of kind from its parallel strings and
 # cap counts per stage, and returns its text
 proc spaq::network_tiling::script {kind parallel caps mag_path} {
-    variable units {}
-    variable buses {}
+    variable local
+    variable phases
     variable outline
-    variable strap_um
     spaq::if_tiling::clear
     set stages [llength $parallel]
     set name [cell $kind]
+    set end [quadrant $parallel $caps]
+    set outline [list [expr {-$end}] [expr {-$end}] $end $end]
 
-    # Resistor regions end at one x and cap regions start at one x, so that
-    # feeders of two rows meet only where they carry one net
-    set r_end 0.0
-    set cap_width 0.0
-    foreach p $parallel n $caps {
-        set r_end [expr {max($r_end, (4 * $p + 2) * $spaq::network_tiling::rppd_pitch_um)}]
-        set cap_width [expr {max($cap_width, (4 * $n + 2) * $spaq::network_tiling::cap_pitch_um)}]
+    # Magic turns a cell clockwise
+    set orientations {0 270 180 90}
+    set labels {}
+    for {set k 0} {$k < 4} {incr k} {
+        set phase [lindex $phases $k]
+        foreach item $local {
+            if {[lindex $item 0] eq "odd"} {
+                if {$k % 2 == 0} {
+                    continue
+                }
+                set item [lrange $item 1 end]
+            }
+            switch -- [lindex $item 0] {
+                rect {
+                    lassign $item - layer x1 y1 x2 y2
+                    spaq::if_tiling::rect $layer {*}[turn_box $x1 $y1 $x2 $y2 $k]
+                }
+                via {
+                    lassign $item - layer x1 y1 x2 y2
+                    spaq::if_tiling::via $layer {*}[turn_box $x1 $y1 $x2 $y2 $k]
+                }
+                place {
+                    lassign $item - unit unit_name x y
+                    lassign [turn $x $y $k] tx ty
+                    spaq::if_tiling::place $unit x${unit_name}_$phase $tx $ty [lindex $orientations $k]
+                }
+                label {
+                    lassign $item - net layer x1 y1 x2 y2 drawn
+                    if {$k ni $drawn} {
+                        continue
+                    }
+                    switch -- $net {
+                        input  { set text [quadrant_net $kind {0 0} $k $stages] }
+                        output { set text [quadrant_net $kind [list $stages 0] $k $stages] }
+                        default { set text $net }
+                    }
+                    lappend labels [list $text $layer [turn_box $x1 $y1 $x2 $y2 $k]]
+                }
+            }
+        }
     }
-    set width [expr {$r_end + $spaq::network_tiling::region_gap_um + $cap_width}]
 
-    set inputs [list ${kind}_p ${kind}_n]
-    set below [channel $inputs 0.0 $width]
-    set first $below
-    set y [channel_height $inputs]
-    for {set stage 1} {$stage <= $stages} {incr stage} {
-        set inputs [stage_nets $kind [expr {$stage - 1}] $stages]
-        set outputs [stage_nets $kind $stage $stages]
-        set row_top [expr {$y + [lindex [row_extent] 1]}]
-        set above [channel $outputs $row_top $width]
-        stage_row $stage [lindex $parallel $stage-1] [lindex $caps $stage-1] \
-            $inputs $outputs $below $above $y $r_end
-        set below $above
-        set y [expr {$row_top + [channel_height $outputs]}]
-    }
-    spaq::if_tiling::rect metal2 {*}[lindex $strap_um 0] 0.0 [lindex $strap_um 1] $y
-    set outline [list [lindex $strap_um 0] 0.0 $width $y]
-
-    # Port labels at the right end of each port's bus
+    # Port labels in the order of the subcircuit
     set port_lines {}
     set index 0
     foreach net [ports $kind] {
         incr index
-        set ranges [expr {$net in [stage_nets $kind 0 $stages] || $net eq "vss" ? $first : $below}]
-        lassign [lindex [dict get $ranges $net] 0] y1 y2
+        set found [lsearch -exact -index 0 $labels $net]
+        if {$found < 0} {
+            fail "no label for port $net of $name"
+        }
+        lassign [lindex $labels $found] - layer box
         set use [expr {$net eq "vss" ? "ground" : "signal"}]
         lappend port_lines \
-            "box [spaq::if_tiling::fmt [expr {$width - 0.6}]]um [spaq::if_tiling::fmt $y1]um [spaq::if_tiling::fmt $width]um [spaq::if_tiling::fmt $y2]um" \
-            "label $net FreeSans 0.5um 0 0 0 c metal3" "port $net make $index" \
+            "box [join [lmap v $box {string cat [spaq::if_tiling::fmt $v] um}] { }]" \
+            "label $net FreeSans 0.5um 0 0 0 c $layer" "port $net make $index" \
             "port $net class inout" "port $net use $use"
     }
 
@@ -320,19 +437,12 @@ proc spaq::network_tiling::script {kind parallel caps mag_path} {
     return [join $out \n]\n
 }
 
-# Bottom and top of a stage row above its lower channel
-proc spaq::network_tiling::row_extent {} {
-    variable cap_bottom_um
-    variable cap_top_um
-    return [list 0.0 [expr {$cap_top_um - $cap_bottom_um}]]
-}
-
-# Wiring of the last script
+# Wiring of the last script, in the quadrant of phase i_p
 proc spaq::network_tiling::record {} {
     variable units
-    variable buses
+    variable segments
     variable outline
-    return [dict create units $units buses $buses outline $outline]
+    return [dict create units $units segments $segments outline $outline]
 }
 
 # Tiles a network in memory and returns its record

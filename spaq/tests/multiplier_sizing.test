@@ -78,7 +78,7 @@ test multiplier_sizing-2.5 {the reference design's tail and degeneration} -body 
     set sizing [reference_generated]
     list [dict get $sizing mult_tail_units] [dict get $sizing mult_deg_parallel] \
         [expr {[lindex [dict get $sizing gain_pred_db] 1] >= 0.0}]
-} -result {11 0 1}
+} -result {5 0 1}
 
 # ------------------------------------------------------------------------------
 # Review case R7: tail reference at one third of its width
@@ -89,9 +89,16 @@ proc supply_estimate_ma {sizing corner} {
         [dict get [reference_units] corners $corner rppd_ohm] 3.3] * 1e3}
 }
 
-test multiplier_sizing-3.1 {the tail fault raises the predicted current over 14 mA at every corner} -body {
+# With the 0.5 mA tails of the compact networks the fault adds less, and
+# reads 13.2 mA at slow_hot
+listed_miss multiplier_sizing-3.1 {the tail fault raises the predicted current over 14 mA at every corner} {
     set faulted [dict replace [reference_generated] bias_ref_units 1]
     lmap corner {typical slow_hot fast_cold} {expr {[supply_estimate_ma $faulted $corner] >= 14.0}}
+} {1 1 1}
+
+test multiplier_sizing-3.4 {the tail fault raises the predicted current over the 12 mA row at every corner} -body {
+    set faulted [dict replace [reference_generated] bias_ref_units 1]
+    lmap corner {typical slow_hot fast_cold} {expr {[supply_estimate_ma $faulted $corner] > 12.0}}
 } -result {1 1 1}
 
 test multiplier_sizing-3.3 {the mirror-ratio sum agrees with the operating point within 3 percent} -body {
@@ -174,9 +181,9 @@ test multiplier_sizing-5.1 {the estimate's multiplier gain agrees with one Gilbe
     within [gilbert_error_db] 0.0 2.0
 } -result 1
 
-listed_miss multiplier_sizing-5.2 {the estimate's multiplier gain within 1 dB of one Gilbert cell in ngspice} {
+test multiplier_sizing-5.2 {the estimate's multiplier gain within 1 dB of one Gilbert cell in ngspice} -body {
     within [gilbert_error_db] 0.0 1.0
-} 1
+} -result 1
 
 # ------------------------------------------------------------------------------
 # Steps 4 to 7 on the reference's networks
@@ -211,11 +218,23 @@ test multiplier_sizing-6.2 {a supply too low for the levels stops and names each
 } -returnCodes error -match glob -result {headroom: *Vce * V at *, outside 0.5 to 1.5 V*}
 
 test multiplier_sizing-6.3 {a current budget under the design's current stops} -body {
-    spaq::multiplier_sizing::size [reference_design current_ma 8] [reference_units] [network_sizing] [reference_tables]
-} -returnCodes error -match glob -result {*8 mA*}
+    spaq::multiplier_sizing::size [reference_design current_ma 5] [reference_units] [network_sizing] [reference_tables]
+} -returnCodes error -match glob -result {*5 mA*}
 
 test multiplier_sizing-6.4 {a budget that step 4 meets at typical but fast_cold exceeds stops with the corner} -body {
-    spaq::multiplier_sizing::size [reference_design current_ma 8.5] [reference_units] [network_sizing] [reference_tables]
-} -returnCodes error -match glob -result {headroom: supply current 8.8* mA at fast_cold, over 8.5 mA}
+    spaq::multiplier_sizing::size [reference_design current_ma 6.0] [reference_units] [network_sizing] [reference_tables]
+} -returnCodes error -match glob -result {headroom: * tail units: LO quad Vce *. 5 tail units: supply current 6.3* mA at fast_cold, over 6 mA}
+
+test multiplier_sizing-6.5 {a tail whose levels leave the window is passed over for the next that holds} -body {
+    set design [reference_design]
+    set units [reference_units]
+    set tables [reference_tables]
+    set result [spaq::multiplier_sizing::size $design $units [network_sizing] $tables]
+    set tail_units [dict get $result mult_tail_units]
+    set smaller [dict replace $result mult_tail_units [expr {$tail_units - 1}]]
+    lassign [spaq::multiplier_sizing::operate $design $units $smaller $tables] - below
+    lassign [spaq::multiplier_sizing::operate $design $units $result $tables] - chosen
+    list [llength $chosen] [regexp {LO quad Vce 1\.5[0-9]* V at fast_cold} $below]
+} -result {0 1}
 
 cleanupTests

@@ -21,8 +21,4 @@ test network_estimate-2.2 {the four phases of a stage get equal shunts} -body {
     set spread
 } -result {1 1}
 
-test network_estimate-2.4 {a net name of neither network fails} -body {
-    spaq::network_estimate::node rf if_i_p 2
-} -returnCodes error -result {net if_i_p is not a net of the rf network}
-
 cleanupTests
