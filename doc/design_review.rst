@@ -498,14 +498,17 @@ doc/measurements.rst, section 9.
        tried.
      - tcltests multiplier_sizing-6.4 and 6.5.
    * - F20
-     - The sizing's gain estimate lies 1.94, 2.71 and 1.58 dB over the
-       stand-in at typical, slow_hot and fast_cold. It leaves out the
-       multipliers' input wiring (4.15 fF between rf_p and rf_n in each),
-       the networks' extracted shunts beyond the estimate, and the bias.
+     - The sizing's gain estimate lies 2.55, 3.44 and 2.11 dB over the
+       stand-in at typical, slow_hot and fast_cold. It left out the
+       multipliers' input tracks (4.15 fF between rf_p and rf_n in each)
+       and part of the networks' shunts, and its chain without wiring lies
+       1.0 to 2.0 dB over the schematic top.
      - major
-     - Not fixed. The miss stands in signoff/pending under
-       spaq:study:predicted_beside_measured.
-     - Run S.
+     - The networks' prediction takes the input tracks and the Metal3
+       straps (spaq::network_sizing::input_coupling_f), which brings the
+       gap to 2.36, 3.24 and 1.91 dB. The rest is not fixed, and the miss
+       stands in signoff/pending under spaq:study:predicted_beside_measured.
+     - Run S; tcltest network_sizing-5.7.
    * - F21
      - With half the tail current the tail fault adds less: the mirror-ratio
        sum reads 13.2 mA at slow_hot.

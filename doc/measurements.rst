@@ -977,17 +977,17 @@ reference now. The lowest extracted rejection is 38.73 dB (RF, slow_hot),
 5.7 dB over the row, and the prediction stays 1.8 to 5.6 dB from the
 extracted figure (the estimate at each tap is the next step's). rf_ac and
 lo_ac read -2.09, -2.10 and -2.03 dB of gain for RF and -2.09, -2.09 and
--2.02 dB for LO at the three corners, against -10.56 dB before and -1.58 dB
-predicted. The extracted cell of R3 carries 25 fF to vss on each input net,
-14 fF on each stage-1 output and 6.3 fF on each output, against 23, 9.5
-and 2.0 fF in the estimate. The sign rule holds at every corner (`spaq check-sign`).
+-2.02 dB for LO at the three corners, against -10.56 dB before and -1.77,
+-1.78 and -1.71 dB predicted. The extracted cell of R3 carries 25 fF to vss
+on each input net, 14 fF on each stage-1 output and 6.3 fF on each output,
+against 25, 11.4 and 3.0 fF in the estimate. The sign rule holds at every corner (`spaq check-sign`).
 
 With 8.5 dB more from each network, step 1 of the multiplier meets the gain
 with 4 tail units and step 4 takes 5 (section 7.1). The schematic draws
 5.76, 5.22 and 6.39 mA (supply bench in run R3) against 7.95, 7.20 and 8.82
 mA before, with the largest Vce 1.359, 1.251 and 1.478 V. The estimates
-of IIP3 and P1dB fall to -5.57, -3.09 and -8.00 dBm and -15.21, -12.73 and
--17.64 dBm, against the rows' -12 and -22 dBm. The planted faults are still
+of IIP3 and P1dB fall to -5.97, -3.58 and -8.33 dBm and -15.61, -13.22 and
+-17.97 dBm, against the rows' -12 and -22 dBm. The planted faults are still
 caught at every corner, tail_missized at 14.55, 12.86 and 16.35 mA and
 if_resistor_double_width at 22.66, 22.97 and 22.54 dB.
 
@@ -1066,15 +1066,24 @@ falls from -1.58 to -1.88 dB with the multipliers extracted). The image
 rejection at one offset reads 64.7, 58.5 and 50.4 dB. The run with every
 block took 881, 827 and 1160 s of one core.
 
-The sizing's gain estimate (6.01, 3.13 and 8.70 dB, the lowest over the IF
-band) lies 1.94, 2.71 and 1.58 dB over the stand-in. The 2 dB that the
-plan asks is missed at slow_hot. The estimate leaves out the multipliers'
-input wiring, the 0.5 dB by which each extracted network falls under its
-predicted gain (its inner and output shunts read 1.5 and 3 times the
-estimate), and the bias's
-0.16 dB; its IF filter term agrees with extraction (2.0 dB of wiring loss
-predicted at 30 MHz, 1.9 dB measured). The miss stands in signoff/pending
-under spaq:study:predicted_beside_measured.
+The sizing's gain estimate takes the lowest IF gain over the band. It
+read 6.62, 3.86 and 9.23 dB on R3, 2.55, 3.44 and 2.11 dB over the
+stand-in with every block extracted. The networks' estimate then took in
+the coupling of the multipliers' input tracks (each hbt_pair and hbt_quad
+runs its input pair as Metal3 tracks 0.3 um apart over 18.6 um, 2.7 fF,
+against 4.15 fF extracted with the tiler's leads) and the ground
+capacitance of the Metal3 straps. The design is unchanged by it (the same
+units, tail and netlist), and the estimate reads 6.43, 3.66 and 9.03 dB,
+2.36, 3.24 and 1.91 dB over the stand-in. The 2 dB that the plan asks is
+met at fast_cold only. Against the schematic top the estimate lies 1.06,
+0.38 and 1.38 dB under, while its wiring terms take about 2.4 dB (2.0 dB
+of it in the IF filter, where extraction takes 1.9 dB) against the 3.3 to
+3.6 dB that extraction takes. About 1.2 dB of the extracted loss is
+outside the estimate (the networks 0.3 dB under their prediction, the
+multipliers' other wiring and the bias), and the estimate of the chain
+without wiring lies 1.0 to 2.0 dB over the schematic, most at slow_hot.
+The miss stands in signoff/pending under
+spaq:study:predicted_beside_measured.
 
 9.5 Outlines
 ------------

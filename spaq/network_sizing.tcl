@@ -16,6 +16,11 @@ namespace eval spaq::network_sizing {
     # estimate reads about twice the extracted one, so a floor is taken
     # with none and half of the estimated wire as well
     variable wire_scales    {0.0 0.5 1.0}
+
+    # Each multiplier takes its input pair on two Metal3 tracks of hbt_pair
+    # or hbt_quad, 0.3 um wide, which couple the p and n phase nets
+    variable multipliers_per_net 2
+    variable input_track_um 0.3
     variable wiring_passes  3
 }
 
@@ -136,6 +141,15 @@ proc spaq::network_sizing::combinations {options} {
     return $result
 }
 
+# Coupling of one multiplier's input tracks, over their run in the cell
+proc spaq::network_sizing::input_coupling_f {} {
+    variable input_track_um
+    lassign $spaq::cell_tiling::hbt_track_x_um x1 x2
+    set tracks $spaq::cell_tiling::pair_tracks
+    set pitch [expr {abs([dict get $tracks rf_p] - [dict get $tracks rf_n])}]
+    return [spaq::if_estimate::sidewall_f metal3 [expr {$x2 - $x1}] [expr {$pitch - $input_track_um}]]
+}
+
 # Network of a sizing at one corner, with wiring and base load
 proc spaq::network_sizing::network {sizing kind corner {wire_scale 1.0}} {
     variable src_ohm
@@ -164,7 +178,12 @@ proc spaq::network_sizing::network {sizing kind corner {wire_scale 1.0}} {
     }
     dict set network branches $branches
     dict set network shunts [dict get $wiring shunts]
-    dict set network couplings [dict get $wiring couplings]
+
+    # Input tracks of the multipliers between opposite phases
+    set last [llength [dict get $sizing ${kind}_r_parallel]]
+    set pair_f [dict get $sizing ${kind}_input_f]
+    dict set network couplings [concat [dict get $wiring couplings] \
+        [list [list [list $last 0] [list $last 2] $pair_f] [list [list $last 1] [list $last 3] $pair_f]]]
     return $network
 }
 
@@ -180,6 +199,7 @@ proc spaq::network_sizing::stage_wire {wiring stage} {
 # Sizes the network of kind for a design point. loads is the base
 # admittance, corner -> list of {g_s c_f} per frequency of frequencies_hz.
 proc spaq::network_sizing::size_kind {kind design units loads frequencies_hz bases} {
+    variable multipliers_per_net
     variable wire_scales
     variable wiring_passes
     variable margin_db
@@ -217,6 +237,7 @@ proc spaq::network_sizing::size_kind {kind design units loads frequencies_hz bas
         dict set load $corner [lmap f $frequencies_hz point $values {list $f {*}$point}]
     }
     set base [dict create corners $corners \
+        ${kind}_input_f [expr {$multipliers_per_net * [input_coupling_f]}] \
         ${kind}_stages $stages ${kind}_carrier_hz $carrier_hz ${kind}_band_hz $band_hz \
         ${kind}_ideal_pole_hz $poles ${kind}_rppd_head_ohm $head_ohm ${kind}_load $load \
         ${kind}_bases $bases ${kind}_row_db [dict get $units ${kind}_row_db]]
@@ -399,6 +420,8 @@ proc spaq::network_sizing::rows {sizing} {
             nested [list ${kind}_wire_cap_ohm    [spaq::sizing_file::wiring_rows $wiring cap_series_ohm $stages]] \
             note   "One base, {g_s c_f} at the band centre, [dict get $sizing ${kind}_bases] on each phase net" \
             nested [list ${kind}_base_load       $loads] \
+            note   "Multipliers' input tracks between opposite output phases" \
+            value  [list ${kind}_input_f         [dict get $sizing ${kind}_input_f]] \
             value  [list ${kind}_row_db          [dict get $sizing ${kind}_row_db]] \
             value  [list ${kind}_seq_pred_db     [dict get $figures seq_rej_min_db]] \
             value  [list ${kind}_phase_pred_deg  [dict get $figures phase_qi_deg]] \

@@ -225,8 +225,8 @@ proc spaq::network_tiling::quadrant {parallel caps} {
         q_rect metal2 $first_x1 $in_y1 $last_x2 $in_y2 $input
 
         # A Metal3 strap over each bar, with a via at every head
-        q_rect metal3 $first_x1 $out_y1 $out_x2 $out_y2
-        q_rect metal3 $first_x1 $in_y1 $last_x2 $in_y2
+        q_rect metal3 $first_x1 $out_y1 $out_x2 $out_y2 $output
+        q_rect metal3 $first_x1 $in_y1 $last_x2 $in_y2 $input
         for {set i 1} {$i <= $parallel} {incr i} {
             lassign [head $x0 $row_y $i a] hx1 - hx2 -
             bar_via via2 $hx1 $hx2 $out_y1 $out_y2

@@ -142,4 +142,19 @@ test network_sizing-5.6 {the reference takes one cap per stage and loses under 3
         expr {[dict get $sizing rf_figures $corner gain_db] > -3.0}}]]
 } -result {{1 1} 1}
 
+test network_sizing-5.7 {the multipliers' input tracks couple 2.75 fF each, which costs gain and no rejection} -body {
+    # Hand value: 37.679 aF/um of Metal3 sidewall over 18.6 um at 0.3 um,
+    # less the 0.045 um offset of the kit's table
+    set hand_f [expr {37.679e-18 * 18.6 / (0.3 - 0.045)}]
+    set sizing [sized rf]
+    set without [dict replace $sizing rf_input_f 0.0]
+    set band [spaq::polyphase::linear_points 11 {*}[dict get $sizing rf_band_hz]]
+    set with_figures [spaq::quadrature::sweep [spaq::network_sizing::network $sizing rf typical] $band]
+    set without_figures [spaq::quadrature::sweep [spaq::network_sizing::network $without rf typical] $band]
+    list [expr {abs([spaq::network_sizing::input_coupling_f] / $hand_f - 1.0) < 1e-3}] \
+        [expr {abs([dict get $sizing rf_input_f] - 2.0 * $hand_f) < 1e-18}] \
+        [expr {abs([dict get $with_figures seq_rej_min_db] - [dict get $without_figures seq_rej_min_db]) < 1e-6}] \
+        [expr {[dict get $with_figures gain_db] < [dict get $without_figures gain_db] - 0.01}]
+} -result {1 1 1 1}
+
 cleanupTests
