@@ -5,10 +5,19 @@
 package require json
 
 namespace eval spaq::report {
-    variable corners {typical slow_hot fast_cold}
-    variable row     if_image_rejection
-    variable figure  if_ac.irr_min_db
-    variable header  {row where value unit netlist}
+    variable corners  {typical slow_hot fast_cold}
+    variable netlists {layout schematic}
+    variable header   {row where value unit netlist}
+
+    # Rows of the specification that the sizing does not predict
+    variable unpredicted {
+        image_rejection          conversion.irr_min_db          db     "Image rejection"
+        image_rejection_yield    mismatch.irr_ok                share  "Image rejection yield"
+        core_area                downconverter.area_um2         um2    "Core area"
+        image_rejection_stretch  conversion.irr_min_db          db     "Image rejection goal"
+        lo_if_isolation          conversion.lo_if_isolation_db  db     "LO-to-IF isolation"
+        rf_if_isolation          conversion.rf_if_isolation_db  db     "RF-to-IF isolation"
+    }
 }
 
 proc spaq::report::fail {message} {
@@ -23,59 +32,131 @@ proc spaq::report::read_file {file what} {
 # Run folder
 # ------------------------------------------------------------------------------
 
-# The one reader of a signoff run folder. report.json must hold the spec
-# check; spec/values.csv gives the row's value at each corner. Returns a dict
-# of run_dir, verdict, and each corner's value, "missing" where it has none.
-proc spaq::report::measured {run_dir row} {
-    variable corners
-    variable header
-    set report_file [file join $run_dir report.json]
-    set text [read_file $report_file report]
+# report.json of a run folder as a dict
+proc spaq::report::record {run_dir} {
+    set file [file join $run_dir report.json]
+    set text [read_file $file report]
     if {[catch {json::validate $text} valid] || !$valid
         || [catch {json::json2dict $text} report]} {
-        fail "signoff report $report_file is not valid JSON"
+        fail "signoff report $file is not valid JSON"
     }
-    if {[catch {dict size $report}] || ![dict exists $report checks spec]
-            || ![dict exists $report verdict]} {
-        fail "signoff report $report_file has no verdict or spec check"
-    }
+    return $report
+}
 
-    set values_file [file join $run_dir spec values.csv]
-    set lines [split [string trim [read_file $values_file values]] \n]
-    if {[split [lindex $lines 0] ,] ne $header} {
-        fail "signoff values $values_file has no header \"[join $header ,]\""
+# The design that a run signed off, the NAME of the build/NAME/ paths among
+# the inputs of its report.json. The leaf cells of build/cells name none.
+proc spaq::report::run_design {run_dir} {
+    set file [file join $run_dir report.json]
+    set report [record $run_dir]
+    if {![dict exists $report inputs] || [catch {dict keys [dict get $report inputs]} paths]} {
+        fail "signoff report $file has no inputs"
     }
-    set found [dict create]
+    set designs {}
+    foreach path $paths {
+        if {[regexp {^build/([^/]+)/} $path -> design] && $design ne "cells"
+                && $design ni $designs} {
+            lappend designs $design
+        }
+    }
+    if {[llength $designs] == 0} {
+        fail "signoff report $file names no design among its inputs"
+    }
+    if {[llength $designs] > 1} {
+        fail "signoff report $file names the designs [join $designs { and }] among its inputs, not one"
+    }
+    return [lindex $designs 0]
+}
+
+# Figures of spec/values.csv as row, corner, netlist and value. Every line
+# must give a number at a corner, measured on the schematic or the layout.
+proc spaq::report::figures {run_dir} {
+    variable corners
+    variable netlists
+    variable header
+    set file [file join $run_dir spec values.csv]
+    set lines [split [string trim [read_file $file values]] \n]
+    if {[split [lindex $lines 0] ,] ne $header} {
+        fail "signoff values $file has no header \"[join $header ,]\""
+    }
+    set figures [dict create]
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [split $line ,]
         if {[llength $fields] != [llength $header]} {
-            fail "signoff values $values_file line $number is not understood: $line"
+            fail "signoff values $file line $number is not understood: $line"
         }
-        lassign $fields name where value
-        if {$name ne $row} {
-            continue
-        }
+        lassign $fields row where value unit netlist
         if {![spaq::units::is_number $value]} {
-            fail "signoff values $values_file gives $row at $where as \"$value\""
+            fail "signoff values $file gives $row at $where as \"$value\""
         }
-        dict set found $where $value
+        if {$where ni $corners} {
+            fail "signoff values $file line $number gives $row at $where, not at a corner"
+        }
+        if {$netlist ni $netlists} {
+            fail "signoff values $file line $number gives $row on \"$netlist\", not on the schematic or the layout"
+        }
+        if {[dict exists $figures $row $where $netlist]} {
+            fail "signoff values $file line $number gives $row at $where on the $netlist a second time"
+        }
+        dict set figures $row $where $netlist $value
     }
+    return $figures
+}
+
+# The one reader of a signoff run folder. report.json must hold the spec
+# check. Returns a dict of run_dir, verdict, and each corner's figures of
+# the row by netlist, empty where it has none.
+proc spaq::report::measured {run_dir row} {
+    variable corners
+    set report [record $run_dir]
+    if {[catch {dict size $report}] || ![dict exists $report checks spec]
+            || ![dict exists $report verdict]} {
+        fail "signoff report [file join $run_dir report.json] has no verdict or spec check"
+    }
+    set figures [figures $run_dir]
 
     set measured [dict create run_dir $run_dir verdict [dict get $report verdict]]
     foreach corner $corners {
-        if {[dict exists $found $corner]} {
-            dict set measured $corner [dict get $found $corner]
+        if {[dict exists $figures $row $corner]} {
+            dict set measured $corner [dict get $figures $row $corner]
         } else {
-            dict set measured $corner missing
+            dict set measured $corner {}
         }
     }
     return $measured
 }
 
 # ------------------------------------------------------------------------------
-# Table
+# Predictions
+# ------------------------------------------------------------------------------
+
+# A sizing value at each corner, missing at every corner where the sizing
+# has none
+proc spaq::report::prediction {name sizing key} {
+    variable corners
+    if {![dict exists $sizing $key]} {
+        return [lrepeat [llength $corners] missing]
+    }
+    set values [dict get $sizing $key]
+    if {[llength $values] != [llength $corners]} {
+        fail "sizing of $name gives [llength $values] values of $key for [llength $corners] corners"
+    }
+    return $values
+}
+
+proc spaq::report::largest_vce {name sizing} {
+    variable corners
+    foreach group [dict keys $spaq::headroom::groups] {
+        if {[lindex [prediction $name $sizing vce_${group}_v] 0] eq "missing"} {
+            return [lrepeat [llength $corners] missing]
+        }
+    }
+    return [spaq::multiplier_sizing::largest_vce $sizing]
+}
+
+# ------------------------------------------------------------------------------
+# Tables
 # ------------------------------------------------------------------------------
 
 proc spaq::report::cell {value} {
@@ -85,41 +166,61 @@ proc spaq::report::cell {value} {
     return [format %.2f $value]
 }
 
-# Predicted beside measured at each corner, with their difference
-proc spaq::report::comparison {predicted measured {unit db}} {
+# Predicted beside measured at each corner, with their difference and the
+# netlist measured. A corner with figures of both netlists gets a line for
+# each, the layout first.
+proc spaq::report::comparison {predicted measured unit} {
     variable corners
-    set lines [list [format "%-10s %14s %13s %15s" corner predicted_$unit measured_$unit difference_$unit]]
+    variable netlists
+    set columns "%-10s %16s %15s %17s  %s"
+    set lines [list [format $columns corner predicted_$unit measured_$unit difference_$unit measured_on]]
     foreach corner $corners prediction $predicted {
-        set value [dict get $measured $corner]
-        set difference [expr {$value eq "missing" ? "missing" : $value - $prediction}]
-        lappend lines [format "%-10s %14s %13s %15s" $corner [cell $prediction] \
-            [cell $value] [cell $difference]]
+        set found [dict get $measured $corner]
+        if {[dict size $found] == 0} {
+            lappend lines [format $columns $corner [cell $prediction] missing missing none]
+        }
+        foreach netlist $netlists {
+            if {![dict exists $found $netlist]} {
+                continue
+            }
+            set value [dict get $found $netlist]
+            set difference [expr {$prediction eq "missing" ? "missing" : $value - $prediction}]
+            lappend lines [format $columns $corner [cell $prediction] [cell $value] \
+                [cell $difference] $netlist]
+        }
     }
     return $lines
 }
 
-# Lines of the report of one design
+# Title and comparison of one row of the specification
+proc spaq::report::table {title figure row unit predicted how run_dir} {
+    if {[lsearch -exact -not $predicted missing] < 0} {
+        set how "not predicted by the sizing"
+    }
+    return [list "$title ($figure, row $row), $how" \
+        {*}[comparison $predicted [measured $run_dir $row] $unit]]
+}
+
+# Lines of the report of one design. A run of another design is refused.
 proc spaq::report::lines {name sizing_file run_dir} {
     variable corners
-    variable row
-    variable figure
-    set sizing [spaq::sizing_file::load $sizing_file]
-    set predicted [dict get $sizing if_irr_pred_db]
-    if {[llength $predicted] != [llength $corners]} {
-        fail "$sizing_file gives [llength $predicted] predictions for [llength $corners] corners"
+    variable unpredicted
+    set design [run_design $run_dir]
+    if {$design ne $name} {
+        fail "signoff run $run_dir signed off the design $design, not $name"
     }
-    set measured [measured $run_dir $row]
+    set sizing [spaq::sizing_file::load $sizing_file]
+    set measured [measured $run_dir if_image_rejection]
 
-    set lines [list "IF image rejection of $name ($figure, row $row), predicted with the wiring estimate"]
-    lappend lines {*}[comparison $predicted $measured]
+    # Filter and networks
+    set lines [table "IF image rejection of $name" if_ac.irr_min_db if_image_rejection db \
+        [prediction $name $sizing if_irr_pred_db] "predicted with the wiring estimate" $run_dir]
+    foreach kind {rf lo} title {RF LO} {
+        lappend lines "" {*}[table "$title sequence rejection of $name" ${kind}_ac.seq_rej_min_db \
+            ${kind}_sequence_rejection db [prediction $name $sizing ${kind}_seq_pred_db] \
+            "predicted with the wiring estimate and base load" $run_dir]
+    }
     if {[dict exists $sizing rf_seq_pred_db]} {
-        foreach kind {rf lo} title {RF LO} {
-            set rows [dict create rf rf_sequence_rejection lo lo_sequence_rejection]
-            set row [dict get $rows $kind]
-            set seen [measured $run_dir $row]
-            lappend lines "" "$title sequence rejection of $name (${kind}_ac.seq_rej_min_db, row $row), predicted with the wiring estimate and base load"
-            lappend lines {*}[comparison [dict get $sizing ${kind}_seq_pred_db] $seen]
-        }
         lappend lines "" "Sign rule on the phases that rf_ac and lo_ac printed (dB against twice one product)"
         lappend lines [format "%-10s %11s %11s  %s" corner wanted_db image_db result]
         foreach corner $corners {
@@ -133,8 +234,12 @@ proc spaq::report::lines {name sizing_file run_dir} {
             }
         }
     }
-    if {[dict exists $sizing idd_pred_ma]} {
-        lappend lines {*}[multiplier_lines $name $sizing $run_dir]
+
+    # Multiplier and the rows no sizing predicts
+    lappend lines {*}[multiplier_lines $name $sizing $run_dir]
+    foreach {row figure unit title} $unpredicted {
+        lappend lines "" {*}[table "$title of $name" $figure $row $unit \
+            [lrepeat [llength $corners] missing] "not predicted by the sizing" $run_dir]
     }
     lappend lines "run folder [dict get $measured run_dir] (verdict [dict get $measured verdict])"
     return $lines
@@ -144,21 +249,23 @@ proc spaq::report::lines {name sizing_file run_dir} {
 # the multiplier's sizing beside the rows that measure them
 proc spaq::report::multiplier_lines {name sizing run_dir} {
     variable corners
-    set lines [list "" "Supply current of $name (supply.idd_ma, row supply_current), predicted by the headroom solver"]
-    lappend lines {*}[comparison [dict get $sizing idd_pred_ma] [measured $run_dir supply_current] ma]
-    lappend lines "" "Largest Vce of $name (supply.vce_max_v, row hbt_vce), predicted by the headroom solver"
-    lappend lines {*}[comparison [spaq::multiplier_sizing::largest_vce $sizing] [measured $run_dir hbt_vce] v]
-    lappend lines "" "Tail current of one multiplier, predicted (no bench measures it)"
-    lappend lines [format "%-10s %14s %13s" corner predicted_ma measured_ma]
-    foreach corner $corners value [dict get $sizing tail_pred_ma] {
-        lappend lines [format "%-10s %14.3f %13s" $corner $value missing]
+    set lines [list "" {*}[table "Supply current of $name" supply.idd_ma supply_current ma \
+        [prediction $name $sizing idd_pred_ma] "predicted by the headroom solver" $run_dir]]
+    lappend lines "" {*}[table "Largest Vce of $name" supply.vce_max_v hbt_vce v \
+        [largest_vce $name $sizing] "predicted by the headroom solver" $run_dir]
+    if {[dict exists $sizing tail_pred_ma]} {
+        lappend lines "" "Tail current of one multiplier, predicted (no bench measures it)"
+        lappend lines [format "%-10s %14s %13s" corner predicted_ma measured_ma]
+        foreach corner $corners value [prediction $name $sizing tail_pred_ma] {
+            lappend lines [format "%-10s %14.3f %13s" $corner $value missing]
+        }
     }
-    foreach {key row title} {gain_pred_db conversion_gain "Conversion gain"
-                             iip3_pred_dbm iip3 "IIP3"
-                             p1db_pred_dbm input_p1db "Input P1dB"} {
+    foreach {key row figure title} {gain_pred_db  conversion_gain conversion.gain_min_db "Conversion gain"
+                                    iip3_pred_dbm iip3            twotone.iip3_dbm       "IIP3"
+                                    p1db_pred_dbm input_p1db      compression.p1db_dbm   "Input P1dB"} {
         set unit [lindex [split $key _] end]
-        lappend lines "" "$title of $name (row $row), estimated by the multiplier's sizing"
-        lappend lines {*}[comparison [dict get $sizing $key] [measured $run_dir $row] $unit]
+        lappend lines "" {*}[table "$title of $name" $figure $row $unit \
+            [prediction $name $sizing $key] "estimated by the multiplier's sizing" $run_dir]
     }
     return $lines
 }

@@ -30,11 +30,11 @@ proc measured {case} {
 
 test report-1.1 {each corner's value, the verdict and the run folder} -body {
     measured report_ok
-} -result {run_dir report_ok verdict OPEN typical 52.5 slow_hot 50.75 fast_cold 54.0}
+} -result {run_dir report_ok verdict OPEN typical {layout 52.5} slow_hot {layout 50.75} fast_cold {layout 54.0}}
 
 test report-1.2 {a corner without a value is missing} -body {
     measured report_missing_figure
-} -result {run_dir report_missing_figure verdict OPEN typical 52.5 slow_hot missing fast_cold missing}
+} -result {run_dir report_missing_figure verdict OPEN typical {layout 52.5} slow_hot {} fast_cold {}}
 
 test report-1.3 {a missing run folder fails} -body {
     measured report_none
@@ -64,32 +64,60 @@ test report-1.9 {a values file without its header fails} -body {
     measured report_no_header
 } -returnCodes error -match glob -result {*values.csv has no header*}
 
+test report-1.10 {a netlist other than the schematic or the layout fails} -body {
+    measured report_unknown_netlist
+} -returnCodes error -match glob -result {*values.csv line 3 gives supply_current on "extracted", not on the schematic or the layout}
+
+test report-1.11 {a figure at a place other than a corner fails} -body {
+    measured report_no_corner
+} -returnCodes error -match glob -result {*values.csv line 3 gives core_area at nominal, not at a corner}
+
+test report-1.12 {a figure given twice at one corner on one netlist fails} -body {
+    measured report_twice
+} -returnCodes error -match glob -result {*values.csv line 4 gives supply_current at typical on the schematic a second time}
+
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
 
 # Predictions of the reference with wiring, each with its difference to
-# the measured figures of report_ok
+# the measured figures of report_ok, laid out
 proc expected_rows {measured} {
     set rows {}
     foreach corner {typical slow_hot fast_cold} \
             predicted [dict get [reference_sizing] if_irr_pred_db] value $measured {
         if {$value eq "missing"} {
-            lappend rows [list $corner [format %.2f $predicted] missing missing]
+            lappend rows [list $corner [format %.2f $predicted] missing missing none]
         } else {
             lappend rows [list $corner [format %.2f $predicted] [format %.2f $value] \
-                [format %.2f [expr {$value - $predicted}]]]
+                [format %.2f [expr {$value - $predicted}]] layout]
         }
     }
     return $rows
 }
 
+# Title and lines of one row's table in a report
+proc row_table {rows row} {
+    set index [lsearch -glob $rows "* row $row),*"]
+    if {$index < 0} {
+        error "the report has no table of the row $row"
+    }
+    set lines [list [join [lindex $rows $index]]]
+    foreach words [lrange $rows $index+1 end] {
+        if {$words eq {}} {
+            break
+        }
+        lappend lines $words
+    }
+    return $lines
+}
+
 test report-2.1 {predicted beside measured with the difference and the run folder} -body {
     set rows [report_rows report_ok]
-    expr {[lrange $rows 1 4] eq [list {corner predicted_db measured_db difference_db} \
+    expr {[lrange $rows 1 4] eq [list {corner predicted_db measured_db difference_db measured_on} \
         {*}[expected_rows {52.5 50.75 54.0}]]
-        && [lrange [lindex $rows 5] 0 1] eq {run folder}
-        && [lrange [lindex $rows 5] end-1 end] eq {(verdict OPEN)}
+        && [lrange [lindex $rows end] 0 1] eq {run folder}
+        && [lrange [lindex $rows end] end-1 end] eq {(verdict OPEN)}
         && [string match {*predicted with the wiring estimate} [join [lindex $rows 0]]]}
 } -result 1
 
@@ -118,12 +146,17 @@ foreach group [dict keys $spaq::headroom::groups] value {1.26 0.76 1.08 0.95 1.0
 test report-2.5 {supply current and largest Vce beside the schematic's figures, a corner missing} -body {
     set lines [spaq::report::multiplier_lines reference $multiplier_sizing [file join $cases report_supply]]
     list [lindex $lines 3] [lindex $lines 4] [lindex $lines 5] [lindex $lines 9]
-} -result {{typical              8.00          8.32            0.32} {slow_hot             7.50       missing         missing} {fast_cold            9.00          9.20            0.20} {typical              1.26          1.26            0.00}}
+} -result {{typical                8.00            8.32              0.32  schematic} {slow_hot               7.50         missing           missing  none} {fast_cold              9.00            9.20              0.20  schematic} {typical                1.26            1.26              0.00  schematic}}
 
 test report-2.6 {tail current and the estimates print as missing without their benches} -body {
     set lines [spaq::report::multiplier_lines reference $multiplier_sizing [file join $cases report_supply]]
-    list [lindex $lines 15] [llength [lsearch -all -glob [lrange $lines 19 end] {*missing*missing}]]
+    list [lindex $lines 15] [llength [lsearch -all -glob [lrange $lines 19 end] {*missing*missing*none}]]
 } -result {{typical             1.130       missing} 9}
+
+test report-2.7 {a prediction that misses a corner fails} -body {
+    spaq::report::multiplier_lines reference [dict replace $multiplier_sizing idd_pred_ma {8.0 7.5}] \
+        [file join $cases report_supply]
+} -returnCodes error -result {sizing of reference gives 2 values of idd_pred_ma for 3 corners}
 
 # ------------------------------------------------------------------------------
 # Sign rule on measured phases
@@ -183,5 +216,109 @@ test report-3.4 {a missing log, a missing figure and a garbled figure fail} -bod
     }
     set results
 } -result {1 1 1 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Design of the run
+# ------------------------------------------------------------------------------
+
+test report-4.1 {a run of another design is refused, naming both} -body {
+    report_rows report_other_design
+} -returnCodes error -match glob -result {signoff run */report_other_design signed off the design low_band, not reference}
+
+test report-4.2 {the reference's run is refused to a report of another design} -body {
+    spaq::report::lines low_band $sizing_file [file join $cases report_ok]
+} -returnCodes error -match glob -result {signoff run */report_ok signed off the design reference, not low_band}
+
+test report-4.3 {a run whose record names no design is refused} -body {
+    report_rows report_no_design
+} -returnCodes error -match glob -result {signoff report */report_no_design/report.json names no design among its inputs}
+
+test report-4.4 {a run whose record names two designs is refused to either} -body {
+    set messages {}
+    foreach name {reference low_band} {
+        catch {spaq::report::lines $name $sizing_file [file join $cases report_two_designs]} message
+        lappend messages [string map [list [file join $cases report_two_designs] RUN] $message]
+    }
+    set messages
+} -result {{signoff report RUN/report.json names the designs reference and low_band among its inputs, not one} {signoff report RUN/report.json names the designs reference and low_band among its inputs, not one}}
+
+test report-4.5 {a record without inputs is refused} -body {
+    report_rows report_no_inputs
+} -returnCodes error -match glob -result {signoff report */report_no_inputs/report.json has no inputs}
+
+test report-4.6 {a missing record fails} -body {
+    spaq::report::run_design [file join $cases report_none]
+} -returnCodes error -match glob -result {signoff report */report_none/report.json not found}
+
+test report-4.7 {a garbled record fails} -body {
+    spaq::report::run_design [file join $cases report_garbled]
+} -returnCodes error -match glob -result {signoff report */report_garbled/report.json is not valid JSON}
+
+test report-4.8 {the design of a run is read past the leaf cells} -body {
+    spaq::report::run_design [file join $cases report_ok]
+} -result reference
+
+# ------------------------------------------------------------------------------
+# Tables of every row
+# ------------------------------------------------------------------------------
+
+# Names of the rows of the specification, in its order
+proc spec_rows {} {
+    global repo
+    set rows {}
+    set in_spec 0
+    foreach line [split [read_text [file join $repo signoff downconverter.limits.toml]] \n] {
+        if {[regexp {^\[\[(\w+)\]\]$} [string trim $line] -> section]} {
+            set in_spec [expr {$section eq "spec"}]
+        } elseif {$in_spec && [regexp {^name\s*=\s*"(\w+)"$} [string trim $line] -> name]} {
+            lappend rows $name
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "no rows read from downconverter.limits.toml"
+    }
+    return $rows
+}
+
+test report-5.1 {image_rejection has its table, printed as missing} -body {
+    row_table [report_rows report_ok] image_rejection
+} -result {{Image rejection of reference (conversion.irr_min_db, row image_rejection), not predicted by the sizing} {corner predicted_db measured_db difference_db measured_on} {typical missing missing missing none} {slow_hot missing missing missing none} {fast_cold missing missing missing none}}
+
+test report-5.2 {image_rejection_yield has its table, printed as missing} -body {
+    row_table [report_rows report_ok] image_rejection_yield
+} -result {{Image rejection yield of reference (mismatch.irr_ok, row image_rejection_yield), not predicted by the sizing} {corner predicted_share measured_share difference_share measured_on} {typical missing missing missing none} {slow_hot missing missing missing none} {fast_cold missing missing missing none}}
+
+test report-5.3 {core_area has its table, printed as missing} -body {
+    row_table [report_rows report_ok] core_area
+} -result {{Core area of reference (downconverter.area_um2, row core_area), not predicted by the sizing} {corner predicted_um2 measured_um2 difference_um2 measured_on} {typical missing missing missing none} {slow_hot missing missing missing none} {fast_cold missing missing missing none}}
+
+test report-5.4 {every row of the specification has one table} -body {
+    set rows [report_rows report_ok]
+    lmap row [spec_rows] {
+        set count [llength [lsearch -all -glob $rows "* row $row),*"]]
+        if {$count == 1} continue
+        list $row $count
+    }
+} -result {}
+
+test report-5.5 {figures of the schematic are labelled so} -body {
+    set rows [report_rows report_supply]
+    list [lrange [row_table $rows supply_current] 2 end] [lrange [row_table $rows hbt_vce] 2 end]
+} -result {{{typical missing 8.32 missing schematic} {slow_hot missing missing missing none} {fast_cold missing 9.20 missing schematic}} {{typical missing 1.26 missing schematic} {slow_hot missing 1.10 missing schematic} {fast_cold missing 1.37 missing schematic}}}
+
+test report-5.6 {figures of the layout are labelled so, never schematic} -body {
+    set rows [report_rows report_ok]
+    list [lmap words [lrange [row_table $rows if_image_rejection] 2 end] {lindex $words end}] \
+        [string match *schematic* [join $rows]]
+} -result {{layout layout layout} 0}
+
+test report-5.7 {a corner measured on both netlists prints the layout first, then the schematic} -body {
+    lrange [row_table [report_rows report_netlists] supply_current] 2 end
+} -result {{typical missing 8.61 missing layout} {typical missing 8.32 missing schematic} {slow_hot missing 7.71 missing schematic} {fast_cold missing 9.47 missing layout} {fast_cold missing 9.20 missing schematic}}
+
+test report-5.8 {a row the sizing does not predict says so and prints no zero} -body {
+    set table [row_table [report_rows report_ok] rf_sequence_rejection]
+    list [lindex $table 0] [llength [lsearch -all -glob [lrange $table 2 end] {*missing missing missing none}]]
+} -result {{RF sequence rejection of reference (rf_ac.seq_rej_min_db, row rf_sequence_rejection), not predicted by the sizing} 3}
 
 cleanupTests
