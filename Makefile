@@ -4,12 +4,19 @@
 
 DESIGN     ?= reference
 DESIGN_FILE = $(firstword $(wildcard designs/$(DESIGN).tcl tests/cases/$(DESIGN).tcl) designs/$(DESIGN).tcl)
+ifeq ($(wildcard $(DESIGN_FILE)),)
+$(error no design point $(DESIGN): neither designs/$(DESIGN).tcl nor tests/cases/$(DESIGN).tcl exists (designs/ holds $(basename $(notdir $(wildcard designs/*.tcl)))))
+endif
 BUILD      := build/$(DESIGN)
 PYTHON_EXE ?= python3
 TCLSH      := tclsh
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS    := signoff/downconverter.toml
+SIGNOFF    ?= signoff
+SUITE      ?= $(TCLSH) spaq/tests/all.tcl
+CHECK_SIGN ?= $(TCLSH) spaq/spaq.tcl check-sign
+SIGNOFF_LOGS ?= build/signoff
 LEAVES     := unit_rppd unit_cmim unit_cmim_rf hbt_quad hbt_pair emitter_follower hv_mirror
 NETWORKS   := rf_polyphase lo_polyphase
 MIXER      := multiplier bias
@@ -17,7 +24,7 @@ TILED      := $(NETWORKS) $(MIXER)
 BLOCKS     := if_polyphase $(TILED)
 SPAQ       := $(wildcard spaq/*.tcl)
 
-.PHONY: all generate cells layout predict test unit check-guard sim standin clean
+.PHONY: all generate cells layout predict test unit check-guard sim signoff standin clean
 
 all: layout predict
 
@@ -82,15 +89,21 @@ $(BLOCKS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(BUILD)/layout/%.mag spaq/w
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# The suite and every configuration run even when one of them fails
+# The suite and every configuration run even when one of them fails. The
+# sign-off's output is printed after the project's own checks, so that its
+# verdict is the last line.
 test: all
 	@status=0; \
-	$(TCLSH) spaq/tests/all.tcl || status=1; \
+	$(SUITE) || status=1; \
+	mkdir -p $(SIGNOFF_LOGS); \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	$(CHECK_SIGN) || status=1; \
 	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || status=1; \
+		cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
 	done; \
-	$(TCLSH) spaq/spaq.tcl check-sign || status=1; \
 	exit $$status
 
 unit: $(BUILD)/sizing.tcl
@@ -100,7 +113,13 @@ check-guard:
 	$(TCLSH) spaq/spaq.tcl check-guard
 
 sim: all
-	signoff sim signoff/downconverter.toml $(BENCH)
+	$(SIGNOFF) sim signoff/downconverter.toml -D design=$(DESIGN) $(BENCH)
+
+# Sign-off of the design point into a run folder of its own, then the
+# report of its predictions beside the run's figures
+signoff: all
+	$(SIGNOFF) run signoff/downconverter.toml -D design=$(DESIGN) --out build/signoff/point_$(DESIGN)
+	$(TCLSH) spaq/spaq.tcl report $(DESIGN) build/signoff/point_$(DESIGN)
 
 # Stand-in of the extracted downconverter: the schematic top with the blocks
 # of the last sign-off run's extraction, one at a time and all together.

@@ -54,7 +54,7 @@ proc spaq::sizing_file::wiring_rows {wiring key stages} {
 }
 
 # Write the sizing as set commands, lists with stage 1 or the typical
-# corner first. A row is a ruled title, a note or a value.
+# corner first. A row is a ruled title, a note, a value or a text.
 proc spaq::sizing_file::write {sizing name file} {
     set corners [dict get $sizing corners]
     set wiring [dict get $sizing if_wiring]
@@ -63,7 +63,15 @@ proc spaq::sizing_file::write {sizing name file} {
     foreach corner {typical slow_hot fast_cold} {
         lappend rc_scale [dict get $corners $corner rc_scale]
     }
-    set rows [list \
+    set rows {}
+    if {[dict exists $sizing design_file]} {
+        lappend rows \
+            title  "Design point" \
+            note   "The file sized and the CRC-32 of its text" \
+            text   [list design_file        [dict get $sizing design_file]] \
+            value  [list design_crc         [dict get $sizing design_crc]]
+    }
+    lappend rows \
         title  "Unit values" \
         value  [list unit_rppd_ohm      [dict get $corners typical rppd_ohm]] \
         value  [list unit_cmim_f        [dict get $corners typical cmim_f]] \
@@ -99,8 +107,7 @@ proc spaq::sizing_file::write {sizing name file} {
         nested [list if_wire_shunts     [dict get $wiring shunts]] \
         nested [list if_wire_couplings  [dict get $wiring couplings]] \
         title  "Prediction with wiring" \
-        value  [list if_irr_pred_db     [dict get $sizing if_irr_pred_db]] \
-    ]
+        value  [list if_irr_pred_db     [dict get $sizing if_irr_pred_db]]
     if {[dict exists $sizing rf_stages]} {
         lappend rows {*}[spaq::network_sizing::rows $sizing]
     }
@@ -134,6 +141,10 @@ proc spaq::sizing_file::write {sizing name file} {
             value {
                 lassign $row key value
                 lappend lines [format "set %-18s %s" $key [format_values $value]]
+            }
+            text {
+                lassign $row key value
+                lappend lines [format "set %-18s %s" $key [list $value]]
             }
         }
     }
@@ -183,3 +194,45 @@ proc spaq::sizing_file::load {file} {
     dict set values if_wiring $wiring
     return $values
 }
+
+# ------------------------------------------------------------------------------
+# Design point of a sizing
+# ------------------------------------------------------------------------------
+
+# CRC-32 of a design file's text
+proc spaq::sizing_file::design_crc {file} {
+    return [zlib crc32 [spaq::read_text $file "design file" {SPAQ SIZING}]]
+}
+
+# The sizing file of a design point, refused when it was made from another
+# design file than the one the name takes now (expected, "" for any) or
+# from an earlier text of its own
+proc spaq::sizing_file::current {file root expected} {
+    set values [load $file]
+    if {![dict exists $values design_file] || ![dict exists $values design_crc]} {
+        fail "$file names no design file, run spaq generate again"
+    }
+    set design_file [dict get $values design_file]
+    set path [file join $root $design_file]
+    if {$expected ne "" && [file normalize $expected] ne [file normalize $path]} {
+        fail "$file was made from $design_file, not from [relative $expected $root], run spaq generate [relative $expected $root]"
+    }
+    if {![file exists $path]} {
+        fail "$file was made from $design_file, which is missing"
+    }
+    if {[design_crc $path] != [dict get $values design_crc]} {
+        fail "$file is older than $design_file, which has changed since, run spaq generate $design_file"
+    }
+    return $file
+}
+
+# A path under root as seen from root, other paths as they are
+proc spaq::sizing_file::relative {path root} {
+    set path [file normalize $path]
+    set root [file normalize $root]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+

@@ -48,13 +48,33 @@ proc spaq::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
+# Design file that a name takes, as make takes it: designs/ first, then
+# tests/cases/; "" when there is none
+proc spaq::design_file {name} {
+    variable root
+    foreach folder {designs tests/cases} {
+        set file [file join $root $folder $name.tcl]
+        if {[file exists $file]} {
+            return $file
+        }
+    }
+    return ""
+}
+
+# Sizing file of a generated design point, refused when stale
+proc spaq::sizing_of {name} {
+    variable root
+    return [spaq::sizing_file::current [file join [build_dir] $name sizing.tcl] $root [design_file $name]]
+}
+
 # ------------------------------------------------------------------------------
 # Generation
 # ------------------------------------------------------------------------------
 
 # Generate a design point into build_dir/NAME. Everything is written to a
 # temporary folder beside it and renamed onto NAME only when every step has
-# passed, so a failed run leaves no partial output.
+# passed, so a failed run leaves no partial output. A refusal names the
+# design file and removes the earlier sizing of NAME.
 proc spaq::generate {file {build_dir ""} {limits_file ""}} {
     if {$build_dir eq ""} {
         set build_dir [build_dir]
@@ -64,6 +84,7 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
     }
     set design [spaq::design::parse $file]
     set name [dict get $design name]
+    variable root
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
         fail "$file: design name $name is not lower case letters, digits and underscores"
     }
@@ -80,6 +101,8 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
         set filter [spaq::if_sizing::size $design $units]
         set tables [spaq::devices::characterise [dict get $units corners] [file join $temporary devices]]
         set sizing [operating_point $design $units $filter $tables [file join $temporary bases]]
+        dict set sizing design_file [spaq::sizing_file::relative $file $root]
+        dict set sizing design_crc [spaq::sizing_file::design_crc $file]
         spaq::sizing_file::write $sizing $name [file join $temporary sizing.tcl]
         spaq::netlist::write_netlist $sizing $name [file join $temporary $name.spice]
         spaq::netlist::write_if_ac $sizing $name [file join $temporary benches if_ac.sp]
@@ -98,7 +121,10 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
         file rename $temporary $target
         file delete -force $replaced
     } on error {message options} {
-        file delete -force $temporary
+        file delete -force $temporary [file join $target sizing.tcl]
+        if {[lindex [dict get $options -errorcode] 0] eq "SPAQ"} {
+            set message "[spaq::sizing_file::relative $file $root]: $message"
+        }
         return -options $options $message
     } finally {
         set spaq::bases::devices $saved_devices
@@ -233,11 +259,44 @@ proc spaq::write_buses {sizing name file} {
 # ------------------------------------------------------------------------------
 
 proc spaq::usage {} {
-    return "usage: spaq generate FILE | spaq predict NAME | spaq report NAME \[RUN_FOLDER\] | spaq check-layout NAME | spaq check-guard \[MAG_FILE ...\] | spaq check-sign \[RUN_FOLDER\] | spaq standin FILE \[RUN_FOLDER\]"
+    return [join {
+        "usage: spaq COMMAND ..."
+        ""
+        "  generate FILE               size a design point into build/NAME/"
+        "  predict NAME                print its sizing and predictions"
+        "  report NAME \[RUN_FOLDER\]    predictions beside a sign-off run's figures"
+        "  check-layout NAME           the tiled IF filter against its sizing"
+        "  check-guard \[MAG_FILE ...\]  guard rings of the HBT cells"
+        "  check-sign \[RUN_FOLDER\]     the mixer's sign rule on a run's phases"
+        "  standin FILE \[RUN_FOLDER\]   stand-in decks of the extracted chain"
+        "  help                        this text"
+        ""
+        "A design point, designs/NAME.tcl, sets:"
+        "  lo_hz        LO frequency, Hz"
+        "  if_band_hz   IF band as {low high}, Hz"
+        "  rf_stages    stages of the RF network, 1 or 2"
+        "  lo_stages    stages of the LO network, 1 or 2"
+        "  if_stages    stages of the IF filter"
+        "  vdd          supply, V"
+        "  current_ma   supply current budget, mA"
+        "  gain_db      conversion gain target, dB, met with 3 dB margin at the worst corner"
+        "  iip3_dbm     input IP3 target, dBm, met with 3 dB margin"
+        "  rc_spread    relative spread of the RC products that the poles cover"
+    } \n]
 }
 
 proc spaq::main {arguments} {
     lassign $arguments command value run_dir
+    set commands {generate predict report check-layout check-guard check-sign standin help}
+    if {$command eq "help" && [llength $arguments] == 1} {
+        puts [usage]
+        return 0
+    }
+    if {[llength $arguments] > 0 && $command ni $commands} {
+        puts stderr "spaq: unknown command \"$command\""
+        puts stderr [usage]
+        return 1
+    }
     if {[llength $arguments] != 2 && !($command in {report standin} && [llength $arguments] == 3)
             && $command ne "check-guard" && !($command eq "check-sign" && [llength $arguments] == 1)} {
         puts stderr [usage]
@@ -255,16 +314,15 @@ proc spaq::main {arguments} {
                 puts [join [prediction_lines $name [file join [build_dir] $name sizing.tcl]] \n]
             }
             predict {
-                puts [join [prediction_lines $value [file join [build_dir] $value sizing.tcl]] \n]
+                puts [join [prediction_lines $value [sizing_of $value]] \n]
             }
             report {
-                puts [join [spaq::report::lines $value \
-                    [file join [build_dir] $value sizing.tcl] $run_dir] \n]
+                puts [join [spaq::report::lines $value [sizing_of $value] $run_dir] \n]
             }
             check-layout {
                 set folder [file join [build_dir] $value]
                 spaq::if_layout_check::magic_log [file join $folder layout if_polyphase.log]
-                puts [join [spaq::if_layout_check::units [file join $folder sizing.tcl] \
+                puts [join [spaq::if_layout_check::units [sizing_of $value] \
                     [file join $folder layout if_polyphase.mag]] \n]
             }
             standin {

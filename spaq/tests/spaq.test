@@ -51,7 +51,7 @@ test spaq-1.3 {a second generate replaces the folder} -body {
     list [entries $cli_build] [file exists [file join $cli_build reference stale.txt]]
 } -result {reference 0}
 
-test spaq-1.4 {a step that fails leaves the earlier output and no temporary folder} -setup {
+test spaq-1.4 {a step that fails removes the earlier sizing and leaves no temporary folder} -setup {
     rename spaq::netlist::write_if_ac saved_write_if_ac
     proc spaq::netlist::write_if_ac {args} {
         error "bench writer stopped by the test"
@@ -59,11 +59,13 @@ test spaq-1.4 {a step that fails leaves the earlier output and no temporary fold
 } -body {
     set status [catch {spaq::generate [file join $repo designs reference.tcl] $cli_build} message]
     list $status $message [entries $cli_build] \
+        [file exists [file join $cli_build reference sizing.tcl]] \
         [file exists [file join $cli_build reference benches if_ac.sp]]
 } -cleanup {
     rename spaq::netlist::write_if_ac {}
     rename saved_write_if_ac spaq::netlist::write_if_ac
-} -result {1 {bench writer stopped by the test} reference 1}
+    spaq::generate [file join $repo designs reference.tcl] $cli_build
+} -result {1 {bench writer stopped by the test} reference 0 1}
 
 test spaq-1.5 {a kit that is not installed stops before any output} -body {
     set folder [file join $test_build cli_nokit]
@@ -136,13 +138,83 @@ test spaq-2.7 {buses.txt lists every bus with its layer, width and length} -body
         [llength [lsearch -all -regexp $rows {^if1_i_p +metal2 +3\.00 }]]
 } -match glob -result {{net *layer *width_um *length_um} * 1}
 
-test spaq-2.4 {an unknown subcommand prints the usage} -body {
+test spaq-2.4 {an unknown subcommand is named before the usage} -body {
     spaq_main {tile reference}
-} -errorOutput "[spaq::usage]\n" -result 1
+} -errorOutput "spaq: unknown command \"tile\"\n[spaq::usage]\n" -result 1
 
-test spaq-2.5 {the shell wrapper passes arguments and the exit code} -body {
+test spaq-2.9 {help prints the usage with every command and design variable, and passes} -body {
+    set text [spaq::usage]
+    list [lmap command {generate predict report check-layout check-guard check-sign standin help} {
+            regexp "\n  $command " $text}] \
+        [lmap name [dict keys $spaq::design::inputs] {regexp "\n  $name +\\S" $text}] \
+        [regexp {gain_db +conversion gain target, dB} $text] [regexp {vdd +supply, V} $text]
+} -result {{1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1 1 1} 1 1}
+
+test spaq-2.10 {help goes to the output with exit 0, no command to the error output with exit 1} -body {
+    list [spaq_main {help}] [spaq_main {}]
+} -output "[spaq::usage]\n" -errorOutput "[spaq::usage]\n" -result {0 1}
+
+test spaq-2.11 {report refuses a run of another design and names both} -body {
+    spaq_main [list report reference [file join $cases report_other_design]]
+} -match glob -errorOutput {spaq: signoff run *report_other_design signed off the design low_band, not reference*} -result 1
+
+test spaq-2.8 {the shell wrapper passes arguments and the exit code} -body {
     set status [catch {exec [file join $repo bin spaq]} output options]
     list $status [lindex [dict get $options -errorcode] 2] $output
 } -result [list 1 1 [spaq::usage]]
+
+# ------------------------------------------------------------------------------
+# Stale builds
+# ------------------------------------------------------------------------------
+
+set stale_file [file join $cli_build points stale.tcl]
+write_text $stale_file [read_text [file join $repo designs reference.tcl]]
+
+test spaq-4.1 {the sizing names its design file and the text it was made from} -body {
+    spaq::generate $stale_file $cli_build
+    set values [spaq::sizing_file::load [file join $cli_build stale sizing.tcl]]
+    list [dict get $values design_file] \
+        [expr {[dict get $values design_crc] == [zlib crc32 [read_text $stale_file]]}]
+} -result {build/tests/cli/points/stale.tcl 1}
+
+test spaq-4.2 {predict refuses a sizing whose design file has changed since} -body {
+    write_text $stale_file [string map {"rc_spread   0.21" "rc_spread   0.22"} [read_text $stale_file]]
+    spaq_main {predict stale}
+} -match glob -errorOutput {spaq: */stale/sizing.tcl is older than build/tests/cli/points/stale.tcl, which has changed since, run spaq generate build/tests/cli/points/stale.tcl*} -result 1
+
+test spaq-4.3 {a refused generation removes the earlier sizing and names the design file} -body {
+    write_text $stale_file [string map {"vdd         3.3" "vdd         1.2"} [read_text $stale_file]]
+    set status [catch {spaq::generate $stale_file $cli_build} message]
+    list $status [string match {build/tests/cli/points/stale.tcl: *} $message] \
+        [file exists [file join $cli_build stale sizing.tcl]] [spaq_main {predict stale}]
+} -match glob -errorOutput {spaq: sizing */stale/sizing.tcl not found, run spaq generate first*} -result {1 1 0 1}
+
+test spaq-4.4 {report and check-layout refuse a sizing made from another design file of the name} -setup {
+    set sizing_file [file join $cli_build reference sizing.tcl]
+    set kept [read_text $sizing_file]
+    write_text $sizing_file [string map {"designs/reference.tcl" "tests/cases/five_stage_last.tcl"} $kept]
+    set log [file join $cli_build reference layout if_polyphase.log]
+    write_text $log "Magic 8.3 revision 1 - a clean log\n"
+} -body {
+    list [spaq_main [list report reference [file join $cases report_ok]]] [spaq_main {check-layout reference}]
+} -cleanup {
+    write_text $sizing_file $kept
+    file delete $log
+} -match glob -errorOutput {spaq: */reference/sizing.tcl was made from tests/cases/five_stage_last.tcl, not from designs/reference.tcl, run spaq generate designs/reference.tcl
+spaq: */reference/sizing.tcl was made from tests/cases/five_stage_last.tcl, not from designs/reference.tcl, run spaq generate designs/reference.tcl
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# make test
+# ------------------------------------------------------------------------------
+
+test spaq-5.1 {make test prints the project's checks first and ends with the sign-off verdict} -body {
+    set logs [file join $test_build make_test]
+    file delete -force $logs
+    set lines [split [string trim [exec make -s -C $repo -o all test \
+        "SUITE=echo 1 passed, 0 failed" "CHECK_SIGN=echo check-sign: PASS" \
+        SIGNOFF=tests/cases/signoff_stub.sh SIGNOFF_LOGS=$logs]] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines end]
+} -result {{1 passed, 0 failed} {check-sign: PASS} {signoff run signoff/downconverter.toml} {SIGNOFF OPEN downconverter (not signed off): stub}}
 
 cleanupTests

@@ -16,17 +16,24 @@ Two commands are used on a fresh machine, from the project's root.
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
 | `make`      | Generates designs/reference.tcl into build/reference/, tiles its IF filter, its RF and LO networks, one multiplier and the bias, writes their GDS there and prints Spaq's predictions |
-| `make test` | Runs the tcltest suite, then `signoff run` whole on each configuration in signoff/, then `bin/spaq check-sign` on that run |
+| `make test` | Runs the tcltest suite, then `signoff run` whole on each configuration in signoff/ and `bin/spaq check-sign` on that run, and prints the sign-off's output last, so that its verdict is the last line |
 
 `make DESIGN=NAME` takes another design point from designs/ or
-tests/cases/. The layout step stops when Magic could not read a leaf cell or
-when the tiled filter holds other unit counts than the sizing
-(`bin/spaq check-layout NAME`). A bench is run by hand with
-`make sim BENCH=if_ac`, and `bin/spaq report NAME [RUN_FOLDER]` prints each
-prediction beside the figure of the last sign-off run, from
-build/signoff/downconverter unless a run folder is given (a design point
-signed off with `signoff run signoff/downconverter.toml -D design=NAME
---out build/signoff/point_NAME`, say).
+tests/cases/, and names both folders when there is none. A refused
+generation removes the earlier sizing of NAME, and `bin/spaq predict`,
+`report` and `check-layout` refuse a sizing that was made from another
+design file or from an earlier text of its own. The layout step stops when
+Magic could not read a leaf cell or when the tiled filter holds other unit
+counts than the sizing (`bin/spaq check-layout NAME`). A bench is run by
+hand with `make sim BENCH=if_ac`. `bin/spaq help` lists the commands and
+the variables of a design point.
+
+`make signoff DESIGN=NAME` signs off a design point of one's own into
+build/signoff/point_NAME and prints `bin/spaq report NAME
+build/signoff/point_NAME`, each prediction beside the run's figure. The
+report reads the design that a run signed off from the run's record and
+refuses a run of another design, so `bin/spaq report NAME` without a run
+folder serves the reference's run of `make test` only.
 
 Two layout checks of the project stand beside `signoff`. `bin/spaq
 check-guard [MAG_FILE ...]` reads each HBT cell in Magic and fails unless a
@@ -55,7 +62,39 @@ tone at LO + 30 MHz and an image tone at LO - 20 MHz of -26 dBm each are
 read by one DFT bin over 100 to 300 ns. The stand-in is a study and not a
 bench of the sign-off.
 
-## 2. Tools
+## 2. Design points
+
+A design point is a Tcl file of set commands in designs/, read in a safe
+interpreter. Its variables are given below.
+
+| Variable     | Unit  | Meaning                                                        |
+|--------------|-------|----------------------------------------------------------------|
+| lo_hz        | Hz    | LO frequency                                                   |
+| if_band_hz   | Hz    | IF band as {low high}                                          |
+| rf_stages    |       | stages of the RF quadrature network, 1 or 2                    |
+| lo_stages    |       | stages of the LO quadrature network, 1 or 2                    |
+| if_stages    |       | stages of the IF polyphase filter                              |
+| vdd          | V     | supply                                                         |
+| current_ma   | mA    | supply current budget at every corner                          |
+| gain_db      | dB    | conversion gain target, as the specification defines the gain  |
+| iip3_dbm     | dBm   | input third-order intercept target                             |
+| rc_spread    |       | relative spread of the RC products that the poles must cover, 0.21 for plus and minus 21 percent |
+
+Every design point is bound by the same rows and shares, listed below. A
+point that misses one is refused with the figure that misses.
+
+| Bound                                   | Value                                               |
+|-----------------------------------------|-----------------------------------------------------|
+| IF filter's MIM, dummies included       | 160,000 um2, its share of the kit's 174,800 um2 per chip (rule MIM.gR) |
+| IF filter's area                        | 360,000 um2, its share of the 600,000 um2 core area row |
+| IF filter's predicted image rejection   | the 45 dB row plus 2 dB at every corner, wiring included |
+| RF and LO sequence rejection            | the 33 dB rows plus 2 dB at every corner             |
+| Conversion gain and IIP3                | gain_db and iip3_dbm plus 3 dB each, at the worst corner |
+| Supply current                          | current_ma at every corner                          |
+| Vce of every npn13G2                    | 0.5 to 1.5 V at every corner (the row allows 1.6 V) |
+| Saturation margin of each tail source   | 0.2 V at every corner                               |
+
+## 3. Tools
 
 The project needs the tools below on the PATH, and the IHP kit in
 $PDK_ROOT/ihp-sg13g2. .ci/run installs the Debian packages (make, tcl,
@@ -75,7 +114,7 @@ only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, the list of what is not
 met or not built yet.
 
-## 3. Folders
+## 4. Folders
 
 The folders of the project are given below.
 
