@@ -107,13 +107,13 @@ proc spaq::design::check {file name kind value} {
             return $number
         }
         stages {
+            if {[is_number $value] && [scan $value %g] < 1} {
+                fail "$file: $name is $value, below 1"
+            }
             if {![regexp {^\+?[0-9]+$} $value]} {
                 fail "$file: $name is \"$value\", not a whole number"
             }
             scan $value %d count
-            if {$count < 1} {
-                fail "$file: $name is $value, below 1"
-            }
             return $count
         }
         band {

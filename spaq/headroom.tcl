@@ -30,12 +30,19 @@ proc spaq::headroom::fail {message} {
 
 # Root of a rising or falling function between low and high, by a fixed
 # number of halvings. The function is a command prefix taking one value.
-proc spaq::headroom::bisect {function low high what} {
+# Where high is set below vdd, a root past high is refused as the supply's.
+# Without a root in the range, the function is nearer zero at the end that
+# faces its root.
+proc spaq::headroom::bisect {function low high what {vdd ""}} {
     variable steps
     set f_low [{*}$function $low]
     set f_high [{*}$function $high]
     if {$f_low * $f_high > 0} {
-        fail "no operating point of $what between [spaq::units::plain $low 4] and [spaq::units::plain $high 4] V"
+        set range "between [spaq::units::plain $low 4] and [spaq::units::plain $high 4] V"
+        if {$vdd ne "" && abs($f_high) < abs($f_low)} {
+            fail "the supply vdd of [spaq::units::plain $vdd 4] V leaves no operating point of $what $range"
+        }
+        fail "no operating point of $what $range"
     }
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
@@ -173,10 +180,10 @@ proc spaq::headroom::levels {sizing table unit_ohm vdd {options {}}} {
     set rf_base_a 0.0
     for {set pass 0} {$pass < 4} {incr pass} {
         set rf_cm_v [bisect [list [namespace current]::rf_gap $table $top_ohm $bottom_ohm $rf_base_a $vdd] \
-            0.5 [expr {$vdd - 0.05}] "the RF common mode"]
+            0.5 [expr {$vdd - 0.05}] "the RF common mode" $vdd]
         set rf_base_v [expr {$rf_cm_v - $rf_base_a / 2.0 * $feed_ohm}]
         set tail_v [bisect [list [namespace current]::tail_gap $table $tail_units $vgs $rf_base_v \
-            $degeneration_ohm] 0.05 [expr {$vdd - 1.0}] "the multiplier tail"]
+            $degeneration_ohm] 0.05 [expr {$vdd - 1.0}] "the multiplier tail" $vdd]
         set tail_a [expr {$tail_units * [spaq::devices::unit_id $table $vgs $tail_v]}]
         set pair_ie [expr {$tail_a / 4.0}]
         set pair_ic [expr {$pair_ie * [alpha $table $pair_ie]}]
@@ -195,7 +202,7 @@ proc spaq::headroom::levels {sizing table unit_ohm vdd {options {}}} {
     # LO common mode
     if {$lo_fixed_v eq ""} {
         set replica_v [bisect [list [namespace current]::replica_gap $table $sizing $vgs $unit_ohm $vdd \
-            $quad_base_a] 1.6 [expr {$vdd - 0.01}] "the LO replica"]
+            $quad_base_a] 1.6 [expr {$vdd - 0.01}] "the LO replica" $vdd]
         set lo_cm_v [bisect [list [namespace current]::follower_gap $table [count $sizing bias_lo_units] \
             $vgs $replica_v $quad_base_a] 0.25 [expr {$replica_v - 0.5}] "the LO common-mode follower"]
         set follower_a [emitter_current $table 2 [expr {$replica_v - $lo_cm_v}] 0.0]
@@ -340,7 +347,7 @@ proc spaq::headroom::supply_estimate {sizing table unit_ohm vdd} {
     set top_ohm [expr {$unit_ohm * [count $sizing bias_cm_top_series]}]
     set bottom_ohm [expr {$unit_ohm * [count $sizing bias_cm_bottom_series]}]
     set rf_cm_v [bisect [list [namespace current]::rf_gap $table $top_ohm $bottom_ohm 0.0 $vdd] \
-        0.5 [expr {$vdd - 0.05}] "the RF common mode"]
+        0.5 [expr {$vdd - 0.05}] "the RF common mode" $vdd]
 
     set sink_units [expr {4 * [count $sizing mult_tail_units] + 4 * [count $sizing buffer_sink_units] \
         + 2 * [count $sizing buffer_sink_units] * [count $sizing ob_cells] \

@@ -110,6 +110,30 @@ test design-2.18 {band edge at 0 Hz, just past the limit} -body {
     design_error band_zero
 } -result {band_zero: if_band_hz edge 0 is not above 0}
 
+test design-2.19 {RF stage count below 0 is below 1, not a fraction} -body {
+    design_error rf_stages_negative
+} -result {rf_stages_negative: rf_stages is -1, below 1}
+
+test design-2.20 {RF stage count of 0, just past the limit} -body {
+    design_error rf_stages_zero
+} -result {rf_stages_zero: rf_stages is 0, below 1}
+
+test design-2.21 {LO stage count below 0} -body {
+    design_error lo_stages_negative
+} -result {lo_stages_negative: lo_stages is -1, below 1}
+
+test design-2.22 {LO stage count of 0, just past the limit} -body {
+    design_error lo_stages_zero
+} -result {lo_stages_zero: lo_stages is 0, below 1}
+
+test design-2.23 {IF stage count below 0} -body {
+    design_error if_stages_negative
+} -result {if_stages_negative: if_stages is -1, below 1}
+
+test design-2.24 {stage count of two and a half is not a whole number} -body {
+    design_error stages_half
+} -result {stages_half: rf_stages is "2.5", not a whole number}
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -122,7 +146,8 @@ test design-3.1 {spaq generate stops on each bad design point and writes nothing
     foreach case {unknown_name missing_value band_descending band_equal band_one_edge
                   stages_zero stages_fraction non_numeric si_suffix lo_zero
                   spread_negative spread_one command substitution current_zero
-                  vdd_negative band_zero} {
+                  vdd_negative band_zero rf_stages_negative rf_stages_zero lo_stages_negative
+                  lo_stages_zero if_stages_negative stages_half} {
         set before [lsort [glob -nocomplain -directory $build -types hidden *]]
         set status [catch {
             exec tclsh [file join $repo spaq spaq.tcl] generate [file join $cases $case.tcl]

@@ -48,6 +48,22 @@ test headroom-1.1 {a function without a root in its range fails} -body {
     spaq::headroom::bisect {expr 1.0 +} 0.0 1.0 "a test node"
 } -returnCodes error -result {no operating point of a test node between 0 and 1 V}
 
+# Rising and falling functions, each with its root just past high and
+# just under low. Only a root past high is the supply's.
+test headroom-1.8 {a root just past a high end below vdd names the supply, one under low does not} -body {
+    lmap function {{expr -1.001 +} {expr 1.001 -} {expr 0.001 +} {expr -0.001 -}} {
+        catch {spaq::headroom::bisect $function 0.0 1.0 "a test node" 3.3} message
+        set message
+    }
+} -result {{the supply vdd of 3.3 V leaves no operating point of a test node between 0 and 1 V}\
+{the supply vdd of 3.3 V leaves no operating point of a test node between 0 and 1 V}\
+{no operating point of a test node between 0 and 1 V}\
+{no operating point of a test node between 0 and 1 V}}
+
+test headroom-1.9 {a root just inside a high end below vdd is solved} -body {
+    within [spaq::headroom::bisect {expr 0.999 -} 0.0 1.0 "a test node" 3.3] 0.999 1e-9
+} -result 1
+
 test headroom-1.2 {a missing count fails} -body {
     spaq::headroom::count {mult_tail_units 12} bias_ref_units
 } -returnCodes error -result {sizing has no bias_ref_units}
@@ -160,5 +176,33 @@ test headroom-3.8 {every group's Vce at slow_hot against an ngspice operating po
         within [figure $figures vce_${group}_v] [dict get $point vce $group] 0.01
     }
 } -result {1 1 1 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Supply too low for the levels
+# ------------------------------------------------------------------------------
+
+# The reference's bias strings sized again for a supply of vdd
+proc biased_levels {vdd} {
+    set sizing [reference_generated]
+    set table [dict get [reference_tables] typical]
+    set unit_ohm [dict get [reference_units] corners typical rppd_ohm]
+    set sizing [dict merge $sizing [spaq::bias_sizing::bias_network $sizing $table $unit_ohm $vdd]]
+    spaq::headroom::levels $sizing $table $unit_ohm $vdd
+}
+
+test headroom-4.1 {a 1.2 V supply under the RF common mode names vdd and its value} -body {
+    biased_levels 1.2
+} -returnCodes error -result {the supply vdd of 1.2 V leaves no operating point of the RF common mode between 0.5 and 1.15 V}
+
+test headroom-4.2 {a 1.5 V supply under the multiplier tail names vdd and its value} -body {
+    biased_levels 1.5
+} -returnCodes error -result {the supply vdd of 1.5 V leaves no operating point of the multiplier tail between 0.05 and 0.5 V}
+
+test headroom-4.3 {spaq generate of the vdd 1.2 case names vdd and 1.2 V and writes nothing} -body {
+    set status [catch {
+        exec tclsh [file join $repo spaq spaq.tcl] generate [file join $cases vdd_low.tcl]
+    } output options]
+    list [lindex [dict get $options -errorcode] 2] $output [file exists [file join [spaq::build_dir] vdd_low]]
+} -result {1 {spaq: the supply vdd of 1.2 V leaves no operating point of the RF common mode between 0.5 and 1.15 V} 0}
 
 cleanupTests
