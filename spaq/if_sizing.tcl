@@ -8,6 +8,9 @@ namespace eval spaq::if_sizing {
     variable search_steps     24
     variable search_step      0.1
 
+    # Stage counts tried for the remedy of a refused floor
+    variable stages_max       12
+
     # Snapping and impedance level
     variable r_first_ohm      1000.0
     variable r_growth         1.5
@@ -205,6 +208,23 @@ proc spaq::if_sizing::refine_poles {poles_hz band_hz spread {from low} {shares {
         }
     }
     return $current
+}
+
+# Fewest stages from first up whose searched ideal poles reach floor_db,
+# or none up to stages_max
+proc spaq::if_sizing::stages_reaching {band_hz spread floor_db first {from low}} {
+    variable stages_max
+    for {set stages $first} {$stages <= $stages_max} {incr stages} {
+        set start [place_poles $band_hz $stages $spread]
+        if {$from eq "high"} {
+            set start [lreverse $start]
+        }
+        set poles [refine_poles $start $band_hz $spread $from]
+        if {[ideal_floor_db $poles $band_hz $spread] >= $floor_db} {
+            return $stages
+        }
+    }
+    return ""
 }
 
 # ------------------------------------------------------------------------------
@@ -472,6 +492,7 @@ proc spaq::if_sizing::size {design units {from low}} {
     variable area_share_um2
     variable rc_tolerance
     variable margin_db
+    variable stages_max
     set band [dict get $design if_band_hz]
     set stages [dict get $design if_stages]
     set spread [dict get $design rc_spread]
@@ -584,7 +605,23 @@ proc spaq::if_sizing::size {design units {from low}} {
         }
         lappend shortfalls [format "level %d (%.0f ohm): %s" $level $r_first [join $misses ", "]]
     }
-    fail "no impedance level of the IF filter serves: [join $shortfalls {; }]"
+    set message "no impedance level of the IF filter serves: [join $shortfalls {; }]"
+
+    # Stage count that bounds the floor
+    set asked_db [expr {$row_db + $margin_db}]
+    set ideal_db [ideal_floor_db $ideal $band $spread]
+    if {$ideal_db < $asked_db} {
+        set reaching [stages_reaching $band $spread $asked_db [expr {$stages + 1}] $from]
+        if {$reaching eq ""} {
+            set remedy "no count up to $stages_max stages would reach"
+        } else {
+            set remedy "$reaching stages would reach"
+        }
+        append message [format ". The stage count bounds the floor, as the ideal poles of if_stages %d\
+            over the band widened by rc_spread %.2f reach %.2f dB, and %s %.1f dB" \
+            $stages $spread $ideal_db $remedy $asked_db]
+    }
+    fail $message
 }
 
 # RC error of each stage, wiring included: the built RC product over the

@@ -163,18 +163,22 @@ proc spaq::multiplier_sizing::choose_tail {design contexts unit_ohm fixed_a} {
         fail [format "the current budget of %.3g mA leaves no tail current" [dict get $design current_ma]]
     }
     lassign $last units parallel figures
-    set messages {}
-    if {[dict get $figures gain_db] < $gain_target} {
-        lappend messages [format "gain %.2f dB short of %.2f dB (target %.1f dB and %.0f dB margin)" \
-            [expr {$gain_target - [dict get $figures gain_db]}] $gain_target [dict get $design gain_db] $margin_db]
+
+    # Every target missed at the last tail, with the figure reached
+    set misses {}
+    foreach {key name unit} {gain_db gain dB iip3_dbm IIP3 dBm} {
+        set asked [expr {[dict get $design $key] + $margin_db}]
+        set reached [dict get $figures $key]
+        if {$reached < $asked} {
+            lappend misses [format "%s %.2f %s reached at %s against %.2f %s asked (%.1f %s and %.0f dB margin)" \
+                $name $reached $unit [dict get $figures ${key}_corner] $asked $unit [dict get $design $key] \
+                $unit $margin_db]
+        }
     }
-    if {[dict get $figures iip3_dbm] < $iip3_target} {
-        lappend messages [format "IIP3 %.2f dB short of %.2f dBm (target %.1f dBm and %.0f dB margin)" \
-            [expr {$iip3_target - [dict get $figures iip3_dbm]}] $iip3_target [dict get $design iip3_dbm] $margin_db]
-    }
-    fail [format "within %.3g mA the multiplier does not meet its targets: %s (tail %.2f mA, degeneration %.1f ohm)" \
-        [dict get $design current_ma] [join $messages ", "] [expr {$units * $unit_a * 1e3}] \
-        [expr {$parallel == 0 ? 0.0 : $unit_ohm / $parallel}]]
+    set degeneration [expr {$parallel == 0 ? "no degeneration"
+        : [format "%.1f ohm degeneration" [expr {$unit_ohm / $parallel}]]}]
+    fail [format "within %.3g mA the multiplier does not meet its targets at its largest tail of %.2f mA with %s: %s" \
+        [dict get $design current_ma] [expr {$units * $unit_a * 1e3}] $degeneration [join $misses " and "]]
 }
 
 # Degeneration choices from the least resistance up: none, then strings of

@@ -225,7 +225,7 @@ proc size_reference {} {
 proc save_limits {} {
     reference_sizing
     set ::saved_limits [dict create]
-    foreach name {level_count mim_share_um2 area_share_um2 margin_db rc_tolerance} {
+    foreach name {level_count mim_share_um2 area_share_um2 margin_db rc_tolerance stages_max} {
         dict set ::saved_limits $name [set spaq::if_sizing::$name]
     }
     set spaq::if_sizing::level_count 1
@@ -346,5 +346,85 @@ test if_sizing-7.6 {the largest RC error is the worst stage's in either order} -
          [within [spaq::if_sizing::rc_error $first "" [list [expr {$pole * 0.99}] [expr {$pole / 2.0 * 1.02}]] \
              1000.0 1e-12] 0.02 1e-12]
 } -result {1 1 1}
+
+# ------------------------------------------------------------------------------
+# Stage count that bounds the floor
+# ------------------------------------------------------------------------------
+
+proc size_case {case} {
+    global cases
+    spaq::if_sizing::size [spaq::design::parse [file join $cases $case.tcl]] [reference_units]
+}
+
+# Floor of the searched ideal poles of a stage count over the reference band
+proc stages_floor {stages} {
+    global band
+    set poles [spaq::if_sizing::refine_poles [spaq::if_sizing::place_poles $band $stages 0.21] $band 0.21]
+    return [spaq::if_sizing::ideal_floor_db $poles $band 0.21]
+}
+
+proc margin_at {floor_db} {
+    return [expr {$floor_db - [dict get [reference_sizing] if_row_db]}]
+}
+
+test if_sizing-8.1 {three stages over the 3:1 band name the stage count and the four that would serve} -body {
+    catch {size_case if_three_stage} message
+    list [string match {no impedance level of the IF filter serves: level 0 *. The stage count bounds the floor,\
+        as the ideal poles of if_stages 3 over the band widened by rc_spread 0.21 reach 38.33 dB,\
+        and 4 stages would reach 47.0 dB} $message] [regexp -all {stage count} $message]
+} -result {1 1}
+
+test if_sizing-8.2 {the reference's four stages refused by their prediction do not name the stage count} -setup {
+    save_limits
+    set spaq::if_sizing::margin_db [expr {[lowest_prediction] - [dict get [reference_sizing] if_row_db] + 0.01}]
+} -body {
+    catch {size_reference} message
+    list [string match {no impedance level of the IF filter serves: *predicted floor*} $message] \
+        [string match {*stage count*} $message]
+} -cleanup {
+    restore_limits
+} -result {1 0}
+
+test if_sizing-8.3 {the row plus margin just under and just over the ideal floor of four stages} -setup {
+    save_limits
+} -body {
+    set four [stages_floor 4]
+    set result {}
+    foreach offset {-0.01 0.01} {
+        set spaq::if_sizing::margin_db [margin_at [expr {$four + $offset}]]
+        catch {size_reference} message
+        lappend result [string match "*. The stage count bounds the floor, as the ideal poles of if_stages 4\
+            over the band widened by rc_spread 0.21 reach [format %.2f $four] dB, and 5 stages would reach\
+            [format %.1f [expr {$four + $offset}]] dB" $message] [regexp -all {stage count} $message]
+    }
+    set result
+} -cleanup {
+    restore_limits
+} -result {0 0 1 1}
+
+test if_sizing-8.4 {fewest stages for a floor either side of the four-stage floor, and none past the count searched} -setup {
+    save_limits
+} -body {
+    set four [stages_floor 4]
+    set found [list [spaq::if_sizing::stages_reaching $band 0.21 [expr {$four - 0.01}] 1] \
+        [spaq::if_sizing::stages_reaching $band 0.21 [expr {$four + 0.01}] 1] \
+        [spaq::if_sizing::stages_reaching $band 0.21 [expr {$four - 0.01}] 1 high]]
+    set spaq::if_sizing::stages_max 4
+    lappend found [spaq::if_sizing::stages_reaching $band 0.21 [expr {$four + 0.01}] 1]
+} -cleanup {
+    restore_limits
+} -result {4 5 4 {}}
+
+test if_sizing-8.5 {three stages with no count searched that reaches say so} -setup {
+    save_limits
+    set spaq::if_sizing::stages_max 4
+    set spaq::if_sizing::margin_db [margin_at [expr {[stages_floor 4] + 0.01}]]
+} -body {
+    catch {size_case if_three_stage} message
+    regexp -inline {reach [0-9.]+ dB, and .*} $message
+} -cleanup {
+    restore_limits
+} -result [list [format "reach 38.33 dB, and no count up to 4 stages would reach %.1f dB" \
+    [expr {[stages_floor 4] + 0.01}]]]
 
 cleanupTests

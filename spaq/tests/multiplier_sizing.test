@@ -62,13 +62,60 @@ test multiplier_sizing-2.1 {the smallest tail that meets the gain target with it
     list $parallel [expr {[dict get $choice worst gain_db] >= 0.0}] [expr {[dict get $fewer gain_db] < 0.0}]
 } -result {0 1 1}
 
-test multiplier_sizing-2.2 {an unreachable gain stops and names its shortfall} -body {
+# The budget of 12 mA with 3 mA for the rest of the chip takes at most 22
+# units, 2.20 mA. Without degeneration the gain reaches 17.96 dB and the
+# IIP3 -3.98 dBm, with one unit of 583.8 ohm -10.56 dB and 38.81 dBm.
+test multiplier_sizing-2.2 {an unreachable gain names the gain reached and asked, and not the IIP3 met} -body {
     spaq::multiplier_sizing::choose_tail [design_point gain_db 30] [dict create typical $hand_context] 583.834 3e-3
-} -returnCodes error -match glob -result {within 12 mA the multiplier does not meet its targets: gain * dB short of 33.00 dB (target 30.0 dB and 3 dB margin) (tail *}
+} -returnCodes error -result {within 12 mA the multiplier does not meet its targets at its largest tail of 2.20 mA with no degeneration: gain 17.96 dB reached at typical against 33.00 dB asked (30.0 dB and 3 dB margin)}
 
-test multiplier_sizing-2.3 {an unreachable IIP3 and gain stop and name both shortfalls} -body {
+test multiplier_sizing-2.3 {an unreachable IIP3 and gain name both, each with its figures} -body {
     spaq::multiplier_sizing::choose_tail [design_point gain_db 30 iip3_dbm 40] [dict create typical $hand_context] 583.834 3e-3
-} -returnCodes error -match glob -result {*gain * dB short of 33.00 dB*, IIP3 * dB short of 43.00 dBm (target 40.0 dBm and 3 dB margin)*}
+} -returnCodes error -result {within 12 mA the multiplier does not meet its targets at its largest tail of 2.20 mA with 583.8 ohm degeneration: gain -10.56 dB reached at typical against 33.00 dB asked (30.0 dB and 3 dB margin) and IIP3 38.81 dBm reached at typical against 43.00 dBm asked (40.0 dBm and 3 dB margin)}
+
+test multiplier_sizing-2.6 {an unreachable IIP3 names the IIP3 reached and asked, and not the gain met} -body {
+    spaq::multiplier_sizing::choose_tail [design_point gain_db -30 iip3_dbm 40] [dict create typical $hand_context] 583.834 3e-3
+} -returnCodes error -result {within 12 mA the multiplier does not meet its targets at its largest tail of 2.20 mA with 583.8 ohm degeneration: IIP3 38.81 dBm reached at typical against 43.00 dBm asked (40.0 dBm and 3 dB margin)}
+
+# The IIP3 of 33 dBm asked takes the whole unit of degeneration, which
+# leaves the gain short. The IIP3 is met and must not read as short.
+test multiplier_sizing-2.7 {a gain lost to the degeneration of a met IIP3 names the gain alone} -body {
+    catch {spaq::multiplier_sizing::choose_tail [design_point iip3_dbm 30] [dict create typical $hand_context] \
+        583.834 3e-3} message
+    list [string match "*: gain -10.56 dB reached at typical against 0.00 dB asked (-3.0 dB and 3 dB margin)" $message] \
+        [string match *IIP3* $message] [string match *short* $message]
+} -result {1 0 0}
+
+test multiplier_sizing-2.8 {the figures reached are the worst corner's, in both orders of the corners} -body {
+    set hot [dict merge $hand_context {vt 0.034 scale 0.9}]
+    set orders [list [dict create typical $hand_context slow_hot $hot] [dict create slow_hot $hot typical $hand_context]]
+    lmap contexts $orders {
+        catch {spaq::multiplier_sizing::choose_tail [design_point iip3_dbm 35] $contexts 583.834 3e-3} message
+        regexp -all -inline {reached at [a-z_]+} $message
+    }
+} -result {{{reached at slow_hot} {reached at slow_hot}} {{reached at slow_hot} {reached at slow_hot}}}
+
+# Gain targets 0.01 dB either side of the figure of the largest tail
+test multiplier_sizing-2.9 {a gain just over the largest tail's is refused, one just under is met there} -body {
+    set reached [dict get [spaq::multiplier_sizing::worst [dict create typical $hand_context] 2.2e-3 0.0] gain_db]
+    set over [catch {spaq::multiplier_sizing::choose_tail [design_point gain_db [expr {$reached - 3.0 + 0.01}]] \
+        [dict create typical $hand_context] 583.834 3e-3} message]
+    set under [spaq::multiplier_sizing::choose_tail [design_point gain_db [expr {$reached - 3.0 - 0.01}]] \
+        [dict create typical $hand_context] 583.834 3e-3]
+    list $over [string match "*: gain 17.96 dB reached at typical against 17.97 dB asked *" $message] \
+        [dict get $under mult_tail_units] [dict get $under mult_deg_parallel]
+} -result {1 1 22 0}
+
+test multiplier_sizing-2.10 {an IIP3 just over the largest tail's at most degeneration is refused, one just under is met} -body {
+    set reached [dict get [spaq::multiplier_sizing::worst [dict create typical $hand_context] 2.2e-3 583.834] iip3_dbm]
+    set over [catch {spaq::multiplier_sizing::choose_tail \
+        [design_point gain_db -30 iip3_dbm [expr {$reached - 3.0 + 0.01}]] \
+        [dict create typical $hand_context] 583.834 3e-3} message]
+    set under [spaq::multiplier_sizing::choose_tail [design_point gain_db -30 iip3_dbm [expr {$reached - 3.0 - 0.01}]] \
+        [dict create typical $hand_context] 583.834 3e-3]
+    list $over [string match "*: IIP3 38.81 dBm reached at typical against 38.82 dBm asked *" $message] \
+        [dict get $under mult_tail_units] [dict get $under mult_deg_parallel]
+} -result {1 1 22 1}
 
 test multiplier_sizing-2.4 {a budget without room for a tail stops} -body {
     spaq::multiplier_sizing::choose_tail [design_point current_ma 3] [dict create typical $hand_context] 583.834 3e-3
@@ -224,6 +271,26 @@ test multiplier_sizing-6.3 {a current budget under the design's current stops} -
 test multiplier_sizing-6.4 {a budget that step 4 meets at typical but fast_cold exceeds stops with the corner} -body {
     spaq::multiplier_sizing::size [reference_design current_ma 6.0] [reference_units] [network_sizing] [reference_tables]
 } -returnCodes error -match glob -result {headroom: * tail units: LO quad Vce *. 5 tail units: supply current 6.3* mA at fast_cold, over 6 mA}
+
+proc case_design {case} {
+    global cases
+    return [spaq::design::parse [file join $cases $case.tcl]]
+}
+
+test multiplier_sizing-6.6 {a gain of 20 dB and an IIP3 of 10 dBm name the gain reached and asked} -body {
+    catch {spaq::multiplier_sizing::size [case_design gain_iip3_high] [reference_units] [network_sizing] \
+        [reference_tables]} message
+    list [regexp {^within 12 mA the multiplier does not meet its targets at its largest tail of [0-9.]+ mA\
+        with [0-9.]+ ohm degeneration: gain -?[0-9.]+ dB reached at [a-z_]+ against 23.00 dB asked\
+        \(20.0 dB and 3 dB margin\)$} $message] [string match *IIP3* $message]
+} -result {1 0}
+
+# Step 4 meets an IIP3 of 10 dBm with degeneration, and the levels refuse it
+test multiplier_sizing-6.7 {an IIP3 of 10 dBm that step 4 meets is refused by the headroom alone} -body {
+    catch {spaq::multiplier_sizing::size [case_design iip3_high] [reference_units] [network_sizing] \
+        [reference_tables]} message
+    list [string match {headroom: * tail units: *} $message] [string match {*targets*} $message]
+} -result {1 0}
 
 test multiplier_sizing-6.5 {a tail whose levels leave the window is passed over for the next that holds} -body {
     set design [reference_design]

@@ -1,0 +1,14 @@
+# ==============================================================================
+# if_three_stage.tcl   Three IF stages over the 3:1 band
+# ==============================================================================
+
+set lo_hz       5.17e9
+set if_band_hz  {15e6 45e6}
+set rf_stages   2
+set lo_stages   2
+set if_stages   3
+set vdd         3.3
+set current_ma  12
+set gain_db     -3
+set iip3_dbm    -12
+set rc_spread   0.21
