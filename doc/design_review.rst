@@ -518,3 +518,70 @@ doc/measurements.rst, section 9.
      - tcltest multiplier_sizing-3.4 (over the 12 mA row); the 14 mA of
        multiplier_sizing-3.1 is listed as a miss. Run R3's faults check.
 
+
+
+8. Findings of a new user's trial
+=================================
+
+The findings below came from trying Spaq as a new user would, on a clean
+clone. Each line gives the repair and the tests that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Cover
+   * - U1
+     - `make test` ended with the check-sign line, five lines under the
+       sign-off's verdict.
+     - The sign-off's output is kept in build/signoff/CONFIG.log and
+       printed after the suite and check-sign, so its verdict is the last
+       line of `make test`.
+     - spaq-5.1, on a stand-in of the sign-off command.
+   * - U2
+     - A refused generation left the earlier sizing and GDS, and
+       `spaq predict` printed the old figures.
+     - A refusal removes the earlier sizing and names the design file.
+       The sizing records its design file and the CRC-32 of its text, and
+       predict, report and check-layout refuse a sizing made from another
+       design file of the name or from an earlier text.
+     - spaq-1.4 (now expects the sizing removed) and spaq-4.1 to 4.4.
+   * - U3
+     - `spaq report NAME` printed the figures of whatever design the run
+       signed off.
+     - The report takes the run's design from the inputs that its
+       report.json lists and refuses another design, no design or two.
+     - report-4.1 to 4.8, spaq-2.11.
+   * - U4
+     - Refusals named the wrong cause or no remedy: a gain shortfall that
+       read as met, IIP3 not named, no vdd or design file, no word on the
+       IF stage count, stage counts under 1 called fractions, and one line
+       of usage for every command-line mistake.
+     - Each missed target is named with the figure reached and asked; a
+       supply that leaves no operating point names vdd and the design
+       file; the IF refusal says when the stage count bounds the floor and
+       which count would reach it; counts under 1 are "below 1". `spaq
+       help` lists the commands and the design variables with their
+       units, an unknown command is named, and `make DESIGN=NAME` names
+       both folders when neither holds NAME.
+     - multiplier_sizing-2.2, 2.3, 2.6 to 2.10, 6.6 and 6.7;
+       headroom-1.8, 1.9 and 4.1 to 4.3; if_sizing-8.1 to 8.5;
+       design-2.19 to 2.24; spaq-2.4, 2.9, 2.10 and 5.2.
+   * - U5
+     - The report had no table for image_rejection, image_rejection_yield
+       and core_area, and printed schematic figures as extracted ones.
+     - Every row of the specification has a table, missing where the run
+       has no figure, and each figure names the netlist it was measured
+       on.
+     - report-1.10 to 1.12, 2.7 and 5.1 to 5.8.
+   * - U6
+     - The README did not say what gain_db, iip3_dbm and rc_spread mean,
+       what bounds every design point, or how to sign off one's own.
+     - README section 2, and `make signoff DESIGN=NAME` into
+       build/signoff/point_NAME with the report after it.
+     - `make signoff DESIGN=low_band` was run by hand: SIGNOFF OPEN, the
+       three faults caught on low_band's own build, and the report of
+       low_band from its run folder.

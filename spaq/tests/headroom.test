@@ -198,11 +198,11 @@ test headroom-4.2 {a 1.5 V supply under the multiplier tail names vdd and its va
     biased_levels 1.5
 } -returnCodes error -result {the supply vdd of 1.5 V leaves no operating point of the multiplier tail between 0.05 and 0.5 V}
 
-test headroom-4.3 {spaq generate of the vdd 1.2 case names vdd and 1.2 V and writes nothing} -body {
+test headroom-4.3 {spaq generate of the vdd 1.2 case names the design file, vdd and 1.2 V and writes nothing} -body {
     set status [catch {
         exec tclsh [file join $repo spaq spaq.tcl] generate [file join $cases vdd_low.tcl]
     } output options]
     list [lindex [dict get $options -errorcode] 2] $output [file exists [file join [spaq::build_dir] vdd_low]]
-} -result {1 {spaq: the supply vdd of 1.2 V leaves no operating point of the RF common mode between 0.5 and 1.15 V} 0}
+} -result {1 {spaq: tests/cases/vdd_low.tcl: the supply vdd of 1.2 V leaves no operating point of the RF common mode between 0.5 and 1.15 V} 0}
 
 cleanupTests

@@ -217,4 +217,9 @@ test spaq-5.1 {make test prints the project's checks first and ends with the sig
     list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines end]
 } -result {{1 passed, 0 failed} {check-sign: PASS} {signoff run signoff/downconverter.toml} {SIGNOFF OPEN downconverter (not signed off): stub}}
 
+test spaq-5.2 {make of a design point that no folder holds names both folders} -body {
+    set status [catch {exec make -s -C $repo DESIGN=nosuch predict} output]
+    list $status [regexp {no design point nosuch: neither designs/nosuch\.tcl nor tests/cases/nosuch\.tcl exists \(designs/ holds reference\)} $output]
+} -result {1 1}
+
 cleanupTests
