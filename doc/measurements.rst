@@ -1082,6 +1082,11 @@ of it in the IF filter, where extraction takes 1.9 dB) against the 3.3 to
 outside the estimate (the networks 0.3 dB under their prediction, the
 multipliers' other wiring and the bias), and the estimate of the chain
 without wiring lies 1.0 to 2.0 dB over the schematic, most at slow_hot.
+Run T is the deck of tcltest multiplier_sizing-5.1 (one multiplier with its
+loads, the bases and tail at the solved levels and the LO at its predicted
+swing) at each corner's levels and libraries, run by hand: the estimate's
+multiplier term lies 0.86, 0.88 and 1.00 dB over it at typical, slow_hot and
+fast_cold, so the excess at slow_hot lies after the multiplier.
 The miss stands in signoff/pending under
 spaq:study:predicted_beside_measured.
 
