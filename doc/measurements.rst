@@ -1064,7 +1064,9 @@ extraction now takes 0.5 dB: each multiplier couples 4.15 fF between its
 rf_p and rf_n wires, which loads the RF network (the drive at the pairs
 falls from -1.58 to -1.88 dB with the multipliers extracted). The image
 rejection at one offset reads 64.7, 58.5 and 50.4 dB. The run with every
-block took 881, 827 and 1160 s of one core.
+block took 881, 827 and 1160 s of one core. `make standin JOBS=6` on the
+sign-off run of commit 64a2786, which changes only the predictions, gave
+every gain of run S within 0.0001 dB in 20 minutes on six cores.
 
 The sizing's gain estimate takes the lowest IF gain over the band. It
 read 6.62, 3.86 and 9.23 dB on R3, 2.55, 3.44 and 2.11 dB over the
