@@ -123,7 +123,7 @@ signoff: all
 
 # Stand-in of the extracted downconverter: the schematic top with the blocks
 # of the last sign-off run's extraction, one at a time and all together.
-# A study, not a bench of the sign-off; each deck runs on one core.
+# A study, not a bench of the sign-off. Each deck runs on one core.
 STANDIN_RUN ?= build/signoff/downconverter
 JOBS        ?= 1
 standin: $(BUILD)/sizing.tcl

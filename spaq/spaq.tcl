@@ -48,8 +48,8 @@ proc spaq::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
-# Design file that a name takes, as make takes it: designs/ first, then
-# tests/cases/; "" when there is none
+# Design file that a name takes, as make takes it, from designs/ before
+# tests/cases/, or "" when neither holds it
 proc spaq::design_file {name} {
     variable root
     foreach folder {designs tests/cases} {

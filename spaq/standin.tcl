@@ -12,7 +12,7 @@ namespace eval spaq::standin {
     variable tone_dbm          -26.0
     variable source_ohm        50.0
 
-    # Run and window; every tone is read over whole periods of the window
+    # Run and window, over which every tone fills whole periods
     variable stop_s            300e-9
     variable window_s          {100e-9 300e-9}
     variable steps_per_lo      10
