@@ -148,8 +148,7 @@ proc spaq::bases::deck_lines {name corner frequencies_hz} {
         "* bases_$name.sp   Multiplier base admittance at $name, written by spaq" \
         "* $banner" \
         "" \
-        ".lib cornerHBT.lib hbt_[dict get $corner hbt]" \
-        ".temp [number [dict get $corner temp_c]]"]
+        {*}[spaq::devices::corner_lines $corner {hbt}]]
     foreach kind [dict keys $devices] {
         lappend lines {*}[device_lines $kind]
     }

@@ -40,6 +40,23 @@ proc spaq::devices::mos_library {corner} {
     return mos_$process
 }
 
+# .lib lines of a corner for the libraries named (hbt mos res cap), in that
+# order, and its temperature
+proc spaq::devices::corner_lines {corner libraries} {
+    set lines {}
+    foreach library $libraries {
+        switch -- $library {
+            hbt     { lappend lines ".lib cornerHBT.lib hbt_[dict get $corner hbt]" }
+            mos     { lappend lines ".lib cornerMOShv.lib [mos_library $corner]" }
+            res     { lappend lines ".lib cornerRES.lib res_[dict get $corner res]" }
+            cap     { lappend lines ".lib cornerCAP.lib cap_[dict get $corner cap]" }
+            default { fail "no corner library \"$library\"" }
+        }
+    }
+    lappend lines ".temp [number [dict get $corner temp_c]]"
+    return $lines
+}
+
 proc spaq::devices::deck_lines {name corner} {
     variable mos_unit
     variable vbe_sweep
@@ -52,9 +69,7 @@ proc spaq::devices::deck_lines {name corner} {
         "* devices_$name.sp   DC tables of npn13G2 and sg13_hv_nmos at $name, written by spaq" \
         "* $banner" \
         "" \
-        ".lib cornerHBT.lib hbt_[dict get $corner hbt]" \
-        ".lib cornerMOShv.lib [mos_library $corner]" \
-        ".temp [number [dict get $corner temp_c]]" \
+        {*}[corner_lines $corner {hbt mos}] \
         "" \
         "* npn13G2 Nx 1 at a fixed collector-emitter voltage" \
         "vc   c 0 [number $vce_v]" \

@@ -13,7 +13,7 @@ namespace eval spaq::network_estimate {}
 # A bar that feeds p units from one end acts as a third of its resistance.
 # Couplings between phases are cyclic and equal, and act alike on both
 # sequences, so none is listed.
-proc spaq::network_estimate::estimate {kind record stages} {
+proc spaq::network_estimate::estimate {record stages} {
     namespace upvar ::spaq::network_tiling cap_bottom_stub cap_bottom_stub cap_bottom_wire cap_bottom_wire \
         cap_top_stub cap_top_stub cap_top_cuts cap_top_cuts cap_side_um cap_side_um wire_um wire_um
 

@@ -221,7 +221,7 @@ proc spaq::network_sizing::size_kind {kind design units loads frequencies_hz bas
             lappend next [snap_stage $pole_hz $unit_ohm $unit_f $ohm]
         }
         set record [spaq::network_tiling::tile $kind [lmap stage $next {lindex $stage 0}] [lmap stage $next {lindex $stage 1}]]
-        set wiring [spaq::network_estimate::estimate $kind $record $stages]
+        set wiring [spaq::network_estimate::estimate $record $stages]
         set wire {}
         for {set s 1} {$s <= $stages} {incr s} {
             lappend wire [stage_wire $wiring $s]
@@ -269,7 +269,7 @@ proc spaq::network_sizing::size_kind {kind design units loads frequencies_hz bas
         set caps [lmap stage $combination {lindex $stage 1}]
         set record [spaq::network_tiling::tile $kind $parallel $caps]
         set trial [dict merge $base [dict create ${kind}_r_parallel $parallel ${kind}_c_units $caps \
-            ${kind}_wiring [spaq::network_estimate::estimate $kind $record $stages]]]
+            ${kind}_wiring [spaq::network_estimate::estimate $record $stages]]]
         set floor Inf
         set gain Inf
         foreach corner {typical slow_hot fast_cold} {

@@ -170,11 +170,7 @@ proc spaq::standin::deck_lines {design corner_name corner variant} {
         "* standin.sp   Stand-in of the extracted downconverter, written by spaq standin" \
         "* $banner" \
         "" \
-        ".lib cornerMOShv.lib [spaq::devices::mos_library $corner]" \
-        ".lib cornerRES.lib res_[dict get $corner res]" \
-        ".lib cornerCAP.lib cap_[dict get $corner cap]" \
-        ".lib cornerHBT.lib hbt_[dict get $corner hbt]" \
-        ".temp [number [dict get $corner temp_c]]" \
+        {*}[spaq::devices::corner_lines $corner {mos res cap hbt}] \
         ".option klu" \
         ".include cells.spice" \
         "" "* $rule" "* Wanted and image tones, LO, 50 ohm sources and the 1 kohm load" "* $rule" ""]

@@ -122,4 +122,12 @@ test devices-3.1 {npn13G2 Vbe at 0.3 mA at the three corners} -body {
 test devices-3.2 {hv_mirror unit Vgs at 0.1 mA} -body {
     within [spaq::devices::diode_vgs [dict get [reference_tables] typical] 1e-4] 0.93 0.03
 } -result 1
+test devices-5.1 {corner lines in the order asked, with the temperature} -body {
+    spaq::devices::corner_lines [dict get [reference_units] corners slow_hot] {mos res cap hbt}
+} -result {{.lib cornerMOShv.lib mos_ss} {.lib cornerRES.lib res_wcs} {.lib cornerCAP.lib cap_wcs} {.lib cornerHBT.lib hbt_wcs} {.temp 125}}
+
+test devices-5.2 {a library of no corner fails} -body {
+    spaq::devices::corner_lines [dict get [reference_units] corners typical] {hbt dio}
+} -returnCodes error -result {no corner library "dio"}
+
 cleanupTests

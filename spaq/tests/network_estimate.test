@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 test network_estimate-2.2 {the four phases of a stage get equal shunts} -body {
     set record [spaq::network_tiling::tile rf {5 6} {1 1}]
-    set wiring [spaq::network_estimate::estimate rf $record 2]
+    set wiring [spaq::network_estimate::estimate $record 2]
     set shunts [dict create]
     foreach entry [dict get $wiring shunts] {
         lassign $entry node farad
