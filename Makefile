@@ -19,9 +19,10 @@ CHECK_SIGN ?= $(TCLSH) spaq/spaq.tcl check-sign
 SIGNOFF_LOGS ?= build/signoff
 LEAVES     := unit_rppd unit_cmim unit_cmim_rf hbt_quad hbt_pair emitter_follower hv_mirror
 NETWORKS   := rf_polyphase lo_polyphase
-MIXER      := multiplier bias
+MIXER      := multiplier bias first_buffer output_buffer
 TILED      := $(NETWORKS) $(MIXER)
 BLOCKS     := if_polyphase $(TILED)
+TOP        := downconverter
 SPAQ       := $(wildcard spaq/*.tcl)
 
 .PHONY: all generate cells layout predict test unit check-guard sim signoff standin clean
@@ -52,7 +53,7 @@ build/cells/%.gds: cells/%.mag spaq/write_gds.tcl spaq/extblock.py
 	GDS_CELL=$* GDS_PATH=cells GDS_FILE=$@ $(MAGIC) spaq/write_gds.tcl < /dev/null > build/cells/$*.log 2>&1
 	$(PYTHON_EXE) spaq/extblock.py $@
 
-layout: cells $(BLOCKS:%=$(BUILD)/gds/%.gds)
+layout: cells $(BLOCKS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/$(TOP).gds
 
 # Magic saves the filter even when a child cell could not be read, so its
 # log and the units of the .mag are checked against the sizing. Its input is
@@ -74,8 +75,18 @@ $(TILED:%=$(BUILD)/layout/%.mag): $(BUILD)/layout/%.mag: $(BUILD)/sizing.tcl $(L
 		echo "$(BUILD)/layout/$*.log: Magic could not tile $*"; rm -f $@; exit 1; \
 	fi
 
-# GDS of the filter, the networks, the multiplier and the bias
-$(BLOCKS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(BUILD)/layout/%.mag spaq/write_gds.tcl spaq/extblock.py
+# The top cell, placed and routed from the blocks' tiled cells
+$(BUILD)/layout/$(TOP).mag: $(BLOCKS:%=$(BUILD)/layout/%.mag)
+	rm -f $@
+	(cd $(BUILD)/layout && $(MAGIC) $(TOP).tcl < /dev/null > $(TOP).log 2>&1) \
+		|| { tail -20 $(BUILD)/layout/$(TOP).log; rm -f $@; exit 1; }
+	@if grep -m 5 -e "couldn't be read" -e "[Ee]rror" $(BUILD)/layout/$(TOP).log; then \
+		echo "$(BUILD)/layout/$(TOP).log: Magic could not tile $(TOP)"; rm -f $@; exit 1; \
+	fi
+
+# GDS of the filter, the networks, the multiplier, the bias, the buffers
+# and the top
+$(BLOCKS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/$(TOP).gds: $(BUILD)/gds/%.gds: $(BUILD)/layout/%.mag spaq/write_gds.tcl spaq/extblock.py
 	@mkdir -p $(BUILD)/gds
 	rm -f $@
 	GDS_CELL=$* GDS_PATH=$(BUILD)/layout:cells GDS_FILE=$@ \

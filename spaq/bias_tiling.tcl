@@ -126,10 +126,13 @@ proc spaq::bias_tiling::element_height {element} {
     variable hv_height_um
     variable rppd_height_um
     variable hbt_ring_y_um
+    variable follower_y_um
     switch [dict get $element kind] {
         hv   {return [expr {$hv_height_um + 2 * $ring_half_um}]}
         rppd {return [expr {$rppd_height_um + 2 * $ring_half_um}]}
         pair {return [expr {[lindex $hbt_ring_y_um 1] - [lindex $hbt_ring_y_um 0]}]}
+        follower {return [expr {[lindex $follower_y_um 1] - [lindex $follower_y_um 0]}]}
+        edge {return 0.0}
     }
 }
 
@@ -284,8 +287,40 @@ proc spaq::bias_tiling::bias_pair {y pieces_var} {
     return [hbt_extent]
 }
 
+# An emitter_follower with its outer bottom edge at y; nets maps its
+# tracks c_p c_n e_p e_n b_p b_n and bias to the block's nets, and name
+# names the instance. Returns the x range of its lower ring.
+proc spaq::bias_tiling::follower {y nets pieces_var} {
+    variable follower_y_um
+    variable follower_x_um
+    variable follower_bias_um
+    variable hbt_axis_um
+    variable hbt_track_x_um
+    variable pair_tracks
+    upvar $pieces_var pieces
+    set origin [expr {$y - [lindex $follower_y_um 0]}]
+    spaq::if_tiling::place emitter_follower [dict get $nets name] [expr {-$hbt_axis_um}] $origin
+    set x_track [expr {[lindex $hbt_track_x_um 0] - $hbt_axis_um + 0.3}]
+    foreach {track offset} $pair_tracks base {c_p c_n e_p e_n b_p b_n} {
+        set y_track [expr {$origin + $offset}]
+        dict lappend pieces [dict get $nets $base] [list [expr {$y_track - 0.15}] [expr {$y_track + 0.15}] \
+            $x_track $x_track]
+    }
+    lassign $follower_bias_um x y1 y2
+    set x [expr {$x - $hbt_axis_um + 0.3}]
+    dict lappend pieces [dict get $nets bias] [list [expr {$origin + $y1}] [expr {$origin + $y2}] $x $x]
+    return [lmap x $follower_x_um {expr {$x - $hbt_axis_um}}]
+}
+
 proc spaq::bias_tiling::bias_script {sizing cells} {
     variable bias_keys
+    set counts [counts $sizing $bias_keys]
+    return [block_script bias [bias_plan $counts] {vdd rf_p rf_n lo_p lo_n bias} $cells]
+}
+
+# Magic script of a block of stacked elements, with Metal2 trunks on its
+# left and its ports on the left edge
+proc spaq::bias_tiling::block_script {cell elements ports cells} {
     variable outline
     variable bus_um
     variable ring_half_um
@@ -293,8 +328,6 @@ proc spaq::bias_tiling::bias_script {sizing cells} {
     variable trunk_pitch_um
     variable edge_um
     spaq::if_tiling::clear
-    set counts [counts $sizing $bias_keys]
-    set elements [bias_plan $counts]
 
     # Heights and channels, from the bottom
     set y 0.0
@@ -332,6 +365,12 @@ proc spaq::bias_tiling::bias_script {sizing cells} {
             pair {
                 lappend extents [bias_pair $y pieces]
             }
+            follower {
+                lappend extents [follower $y [dict get $element nets] pieces]
+            }
+            edge {
+                lappend extents {}
+            }
         }
     }
 
@@ -347,8 +386,14 @@ proc spaq::bias_tiling::bias_script {sizing cells} {
         ring_lines [dict get $element kind] $y [expr {$y + [element_height $element]}]
     }]
     for {set i 1} {$i < [llength $elements]} {incr i} {
+        if {"edge" in [list [dict get [lindex $elements $i-1] kind] [dict get [lindex $elements $i] kind]]} {
+            continue
+        }
         bridges [lindex $extents $i-1] [lindex $extents $i] [lindex $lines $i-1 1] [lindex $lines $i 0]
     }
+    set row [lsearch -regexp [lmap element $elements {dict get $element kind}] {^(hv|rppd)$}]
+    set vss_ring [list [expr {[lindex $extents $row 0] + 0.5}] [lindex $places $row]]
+    set extents [lsearch -all -inline -not -exact $extents {}]
 
     # Trunks: Metal2 columns left of the elements, one per net of two or
     # more pieces; nets whose spans keep 2 um apart share a column
@@ -389,7 +434,6 @@ proc spaq::bias_tiling::bias_script {sizing cells} {
     }
 
     # Pieces drawn to their trunk, and for a port to the left edge
-    set ports {vdd rf_p rf_n lo_p lo_n bias}
     set port_lines {}
     set labelled [dict create]
     dict for {net spans} $pieces {
@@ -412,13 +456,14 @@ proc spaq::bias_tiling::bias_script {sizing cells} {
         lassign [dict get $labelled $net] y1 y2
         lappend port_lines {*}[label $net metal3 $left $y1 [expr {$left + 0.6}] $y2 [incr number]]
     }
-    set x [expr {[lindex $extents 0 0] + 0.5}]
-    lappend port_lines {*}[label vss metal1 $x 0.0 [expr {$x + 0.3}] [expr {2 * $ring_half_um}] \
+    # vss on the ring of the lowest row
+    lassign $vss_ring x y
+    lappend port_lines {*}[label vss metal1 $x $y [expr {$x + 0.3}] [expr {$y + 2 * $ring_half_um}] \
         [incr number]]
 
     set right [tcl::mathfunc::max {*}[lmap extent $extents {lindex $extent 1}]]
     set outline [list $left 0.0 $right $top]
-    return [script bias $cells $port_lines]
+    return [script $cell $cells $port_lines]
 }
 
 # ------------------------------------------------------------------------------

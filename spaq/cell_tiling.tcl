@@ -13,6 +13,13 @@ namespace eval spaq::cell_tiling {
     variable hbt_track_x_um   {5.2 23.8}
     variable pair_tracks      {c_p 1.70 c_n 2.30 e_p 0.30 e_n -0.30 rf_p -1.70 rf_n -2.30}
 
+    # emitter_follower about its origin: outer bottom and top edges, the
+    # centre lines of its ring sides and the x range of its lower ring
+    variable follower_y_um    {-18.0 4.55}
+    variable follower_ring_um {-17.58 4.32}
+    variable follower_x_um    {-2.93 20.33}
+    variable follower_bias_um {-2.19 -11.65 -11.35}
+
     # unit_rppd, from cells/unit_rppd.mag
     variable rppd_pitch_um    2.12
     variable rppd_height_um   3.98
@@ -125,6 +132,12 @@ proc spaq::cell_tiling::bridges {lower upper y_low y_high} {
 proc spaq::cell_tiling::ring_lines {kind y1 y2} {
     variable ring_half_um
     variable hbt_ring_um
+    variable follower_y_um
+    variable follower_ring_um
+    if {$kind eq "follower"} {
+        return [list [expr {$y1 + [lindex $follower_ring_um 0] - [lindex $follower_y_um 0]}] \
+            [expr {$y2 + [lindex $follower_ring_um 1] - [lindex $follower_y_um 1]}]]
+    }
     set inset [expr {$kind in {pair quad} ? $hbt_ring_um / 2.0 : $ring_half_um}]
     return [list [expr {$y1 + $inset}] [expr {$y2 - $inset}]]
 }

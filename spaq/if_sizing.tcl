@@ -25,12 +25,10 @@ namespace eval spaq::if_sizing {
     variable cap_steps        0.15
     variable wiring_passes    4
 
-    # Shares of the chip's MIM limit (rule MIM.gR) and of the core area row
-    # held for the IF filter; the rest is for the 5 GHz networks, the LNA's
-    # coupling caps, the multipliers and the buffers
+    # Share of the chip's MIM limit (rule MIM.gR) held for the IF filter;
+    # the rest is for the 5 GHz networks and the LNA's coupling caps
     variable mim_limit_um2    174800.0
     variable mim_share_um2    160000.0
-    variable area_share_um2   360000.0
     variable mim_unit_um2     400.0
     variable margin_db        2.0
 
@@ -480,16 +478,15 @@ proc spaq::if_sizing::figures_poles {sizing wiring unit_ohm unit_f} {
 }
 
 # Size the IF filter of a design point with the unit values of each corner.
-# The impedance level is raised from r_first_ohm in steps of level_step
-# until the filter fits its MIM and area shares and the predicted floor
-# clears the row by margin_db at every corner.
-proc spaq::if_sizing::size {design units {from low}} {
+# The impedance level is raised from r_first_ohm in steps of level_step,
+# from level first, until the filter fits its MIM share and the predicted
+# floor clears the row by margin_db at every corner.
+proc spaq::if_sizing::size {design units {from low} {first 0}} {
     variable r_first_ohm
     variable level_step
     variable level_count
     variable wiring_passes
     variable mim_share_um2
-    variable area_share_um2
     variable rc_tolerance
     variable margin_db
     variable stages_max
@@ -522,7 +519,7 @@ proc spaq::if_sizing::size {design units {from low}} {
         if_rppd_head_ohm $head_ohm]
 
     set shortfalls {}
-    for {set level 0} {$level < $level_count} {incr level} {
+    for {set level $first} {$level < $level_count} {incr level} {
         set r_first [expr {$r_first_ohm * pow($level_step, $level)}]
 
         # Snap, tile and estimate until the strings no longer change. The
@@ -584,10 +581,6 @@ proc spaq::if_sizing::size {design units {from low}} {
         set mim [dict get $sizing if_mim_um2]
         if {$mim > $mim_share_um2} {
             lappend misses [format "MIM area %.0f um2 over its share of %.0f um2" $mim $mim_share_um2]
-        }
-        set area [dict get $sizing if_area_um2]
-        if {$area > $area_share_um2} {
-            lappend misses [format "area %.0f um2 over its share of %.0f um2" $area $area_share_um2]
         }
         set predicted {}
         foreach corner {typical slow_hot fast_cold} {

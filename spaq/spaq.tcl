@@ -8,12 +8,15 @@ namespace eval spaq {
     variable root          [file dirname $here]
     variable build         [file join $root build]
     variable configuration downconverter
+
+    # Share of the core area row kept free of the predicted top
+    variable core_margin   0.05
 }
 
 foreach module {design units polyphase quadrature bases devices headroom multiplier_sizing bias_sizing
                 if_estimate if_sizing sizing_file netlist benches if_tiling network_tiling network_estimate
-                network_sizing cell_tiling multiplier_tiling bias_tiling if_layout_check guard report
-                standin} {
+                network_sizing cell_tiling multiplier_tiling bias_tiling buffer_tiling top_tiling if_layout_check guard
+                report standin} {
     source [file join $spaq::here $module.tcl]
 }
 
@@ -98,9 +101,8 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
     file mkdir $temporary
     set saved_devices $spaq::bases::devices
     try {
-        set filter [spaq::if_sizing::size $design $units]
         set tables [spaq::devices::characterise [dict get $units corners] [file join $temporary devices]]
-        set sizing [operating_point $design $units $filter $tables [file join $temporary bases]]
+        set sizing [fitted_top $design $units $tables [file join $temporary bases]]
         dict set sizing design_file [spaq::sizing_file::relative $file $root]
         dict set sizing design_crc [spaq::sizing_file::design_crc $file]
         spaq::sizing_file::write $sizing $name [file join $temporary sizing.tcl]
@@ -114,6 +116,8 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
         spaq::if_tiling::write $name $temporary
         spaq::multiplier_tiling::write_multiplier $sizing [file join $temporary layout]
         spaq::bias_tiling::write_bias $sizing [file join $temporary layout]
+        spaq::buffer_tiling::write $sizing [file join $temporary layout]
+        spaq::top_tiling::write $sizing [file join $temporary layout]
         write_buses $sizing $name [file join $temporary layout buses.txt]
         if {[file exists $target]} {
             file rename $target $replaced
@@ -130,6 +134,38 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
         set spaq::bases::devices $saved_devices
     }
     return $sizing
+}
+
+# The IF filter's lowest impedance level whose top fits the core area row
+# less core_margin, with the blocks sized at that level. A level whose top
+# does not fit is passed over for the next.
+proc spaq::fitted_top {design units tables folder} {
+    variable core_margin
+    set limit [expr {(1.0 - $core_margin) * [dict get $units core_area_um2]}]
+    set first 0
+    set passed {}
+    while {1} {
+        try {
+            set filter [spaq::if_sizing::size $design $units low $first]
+        } trap {SPAQ} {message options} {
+            if {[llength $passed] > 0} {
+                set message "[join $passed {; }]; $message"
+            }
+            return -options $options $message
+        }
+        set sizing [operating_point $design $units $filter $tables $folder]
+        set top [spaq::top_tiling::predict $sizing]
+        set area [dict get $top top_area_pred_um2]
+        set level [dict get $filter if_level]
+        if {$area <= $limit} {
+            dict set sizing top_passed $passed
+            return [dict merge $sizing $top]
+        }
+        set blocks [join [lmap {name value} [dict get $top top_blocks_um2] {format "%s %.0f um2" $name $value}] ", "]
+        lappend passed [format "level %d: top %.0f um2 over %.0f um2, the core_area row less %.0f percent (%s)" \
+            $level $area $limit [expr {100.0 * $core_margin}] $blocks]
+        set first [expr {$level + 1}]
+    }
 }
 
 # The networks are sized with the multiplier bases at an operating point,
@@ -181,9 +217,13 @@ proc spaq::prediction_lines {name sizing_file} {
             [expr {[spaq::if_sizing::stage_mean $wiring across_f $stage] * 1e15}] [expr {100.0 * $error}]]
         incr stage
     }
-    lappend lines [format "MIM %.0f um2 with dummies (share %.0f um2 of the chip's %.0f um2), area %.0f um2 (share %.0f um2)" \
+    lappend lines [format "MIM %.0f um2 with dummies (share %.0f um2 of the chip's %.0f um2), area %.0f um2" \
         [dict get $sizing if_mim_um2] $spaq::if_sizing::mim_share_um2 $spaq::if_sizing::mim_limit_um2 \
-        [dict get $sizing if_area_um2] $spaq::if_sizing::area_share_um2]
+        [dict get $sizing if_area_um2]]
+    if {[dict exists $sizing top_area_pred_um2]} {
+        lappend lines [format "top %.0f um2 predicted (%s um)" [dict get $sizing top_area_pred_um2] \
+            [join [dict get $sizing top_outline_um] " "]]
+    }
     lappend lines [format "source %.1f ohm, load %.1f kohm and %.0f fF per joined output" \
         [dict get $sizing if_src_ohm] [expr {[dict get $sizing if_load_ohm] / 1e3}] \
         [expr {[dict get $sizing if_load_f] * 1e15}]]

@@ -145,17 +145,20 @@ proc spaq::units::read_limits {file} {
         dict set corners $name $corner
     }
 
-    # Lower limits of the rows
+    # Lower and upper limits of the rows
     set limits [dict create]
+    set upper [dict create]
     foreach row $rows {
-        if {[dict exists $row name] && [dict exists $row min]} {
-            if {![is_number [dict get $row min]]} {
-                fail "$file row at line [dict get $row line]: min [dict get $row min] is not a number"
+        foreach {bound key} {min limits max upper} {
+            if {[dict exists $row name] && [dict exists $row $bound]} {
+                if {![is_number [dict get $row $bound]]} {
+                    fail "$file row at line [dict get $row line]: $bound [dict get $row $bound] is not a number"
+                }
+                dict set $key [dict get $row name] [expr {double([dict get $row $bound])}]
             }
-            dict set limits [dict get $row name] [expr {double([dict get $row min])}]
         }
     }
-    return [dict create kit $kit corners $corners minimum $limits]
+    return [dict create kit $kit corners $corners minimum $limits maximum $upper]
 }
 
 # ------------------------------------------------------------------------------
@@ -403,8 +406,11 @@ proc spaq::units::values {limits_file pdk_root} {
             fail "$limits_file has no lower limit of the row $row"
         }
     }
+    if {![dict exists $limits maximum core_area]} {
+        fail "$limits_file has no upper limit of the row core_area"
+    }
     return [dict create kit [dict get $limits kit] models_dir $models_dir \
-        parameters $kit corners $corners \
+        parameters $kit corners $corners core_area_um2 [dict get $limits maximum core_area] \
         if_row_db [dict get $limits minimum if_image_rejection] \
         rf_row_db [dict get $limits minimum rf_sequence_rejection] \
         lo_row_db [dict get $limits minimum lo_sequence_rejection]]

@@ -192,23 +192,22 @@ test if_sizing-6.1 {snapped poles with wiring lie within 2 percent of the search
     }
 } -result {1 1 1 1}
 
-test if_sizing-6.2 {MIM area with dummies and area of the reference lie under their shares} -body {
+test if_sizing-6.2 {MIM area with dummies of the reference lies under its share} -body {
     set sizing [reference_sizing]
-    list [expr {[dict get $sizing if_mim_um2] <= $spaq::if_sizing::mim_share_um2}] \
-         [expr {[dict get $sizing if_area_um2] <= $spaq::if_sizing::area_share_um2}]
-} -result {1 1}
+    expr {[dict get $sizing if_mim_um2] <= $spaq::if_sizing::mim_share_um2}
+} -result 1
 
 test if_sizing-6.3 {the MIM share lies within the chip's limit of rule MIM.gR} -body {
     list [expr {$spaq::if_sizing::mim_share_um2 <= $spaq::if_sizing::mim_limit_um2}] $spaq::if_sizing::mim_limit_um2
 } -result {1 174800.0}
 
-test if_sizing-6.4 {a band three times lower sizes at impedance level 2 within its shares} -body {
+test if_sizing-6.4 {a band three times lower sizes at the first impedance level within its MIM share} -body {
     set sizing [low_band_sizing]
     set mim [dict get $sizing if_mim_um2]
     list [dict get $sizing if_level] [expr {$mim <= $spaq::if_sizing::mim_share_um2}] [expr {$mim <= 174800.0}] \
-         [expr {[dict get $sizing if_area_um2] <= $spaq::if_sizing::area_share_um2}] \
-         [llength [dict get $sizing if_lower_levels]]
-} -result {2 1 1 1 2}
+         [llength [dict get $sizing if_lower_levels]] [string match "*MIM area*over its share*" \
+         [lindex [dict get $sizing if_lower_levels] 0]]
+} -result {1 1 1 1 1}
 
 # ------------------------------------------------------------------------------
 # Checks of an impedance level
@@ -225,7 +224,7 @@ proc size_reference {} {
 proc save_limits {} {
     reference_sizing
     set ::saved_limits [dict create]
-    foreach name {level_count mim_share_um2 area_share_um2 margin_db rc_tolerance stages_max} {
+    foreach name {level_count mim_share_um2 margin_db rc_tolerance stages_max} {
         dict set ::saved_limits $name [set spaq::if_sizing::$name]
     }
     set spaq::if_sizing::level_count 1
@@ -249,15 +248,6 @@ test if_sizing-7.1 {a MIM share one unit under the reference's MIM area fails} -
 } -cleanup {
     restore_limits
 } -returnCodes error -match glob -result {*MIM area*over its share*}
-
-test if_sizing-7.2 {an area share 1 um2 under the reference's area fails} -setup {
-    save_limits
-    set spaq::if_sizing::area_share_um2 [expr {[dict get [reference_sizing] if_area_um2] - 1.0}]
-} -body {
-    size_reference
-} -cleanup {
-    restore_limits
-} -returnCodes error -match regexp -result {(: |, )area [0-9]+ um2 over its share}
 
 test if_sizing-7.3 {a margin 0.01 dB over the lowest prediction fails} -setup {
     save_limits
@@ -283,10 +273,9 @@ test if_sizing-7.4 {an RC tolerance just under the reference's largest RC error 
     restore_limits
 } -result {0 1}
 
-test if_sizing-7.5 {shares at the reference's own figures and a margin 0.01 dB under pass} -setup {
+test if_sizing-7.5 {a MIM share at the reference's own figure and a margin 0.01 dB under pass} -setup {
     save_limits
     set spaq::if_sizing::mim_share_um2 [dict get [reference_sizing] if_mim_um2]
-    set spaq::if_sizing::area_share_um2 [dict get [reference_sizing] if_area_um2]
     set spaq::if_sizing::margin_db [expr {[lowest_prediction] - [dict get [reference_sizing] if_row_db] - 0.01}]
 } -body {
     set sizing [size_reference]

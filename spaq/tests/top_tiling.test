@@ -1,0 +1,225 @@
+# ==============================================================================
+# top_tiling.test   Tests of the top cell's floorplan and routing
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Sizing of the built reference, and its tiled top once per run
+proc built_sizing {} {
+    global repo
+    if {![info exists ::built_sizing]} {
+        set ::built_sizing [spaq::sizing_file::load [file join $repo build reference sizing.tcl]]
+    }
+    return $::built_sizing
+}
+
+proc built_top {} {
+    if {![info exists ::built_top]} {
+        set ::built_top [spaq::top_tiling::layout [spaq::top_tiling::blocks [built_sizing]]]
+    }
+    return $::built_top
+}
+
+# Phase lines of a phase_lines.txt as net -> {length vias}
+proc read_phase_lines {file} {
+    set result [dict create]
+    foreach line [split [string trim [spaq::read_text $file "phase lines" {SPAQ TEST}]] \n] {
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 1]]} {
+            error "unparsed line \"$line\" in $file"
+        }
+        dict set result [lindex $line 0] [lrange $line 1 2]
+    }
+    return $result
+}
+
+# Four phases of one kind: equal lengths within tolerance and equal vias
+proc phases_equal {lines kind tolerance} {
+    set lengths {}
+    set vias {}
+    foreach phase {i_p q_p i_n q_n} {
+        if {![dict exists $lines ${kind}_$phase]} {
+            return "no line ${kind}_$phase"
+        }
+        lassign [dict get $lines ${kind}_$phase] length via
+        lappend lengths $length
+        lappend vias $via
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$lengths] - [tcl::mathfunc::min {*}$lengths]}]
+    if {$spread > $tolerance} {
+        return [format "%s lines differ by %.3f um" $kind $spread]
+    }
+    if {[llength [lsort -unique $vias]] != 1} {
+        return "$kind lines differ in vias: $vias"
+    }
+    return ok
+}
+
+# ------------------------------------------------------------------------------
+# Ports and transforms
+# ------------------------------------------------------------------------------
+
+test top_tiling-1.1 {ports are read from a tiler's box and label lines} -body {
+    spaq::top_tiling::script_ports "box 1.000um 2.000um 3.000um 4.000um\nlabel a FreeSans 0.5um 0 0 0 c metal3\npaint metal2"
+} -result {a {metal3 1.000 2.000 3.000 4.000}}
+
+test top_tiling-1.2 {a label without a box before it fails} -body {
+    spaq::top_tiling::script_ports "label a FreeSans 0.5um 0 0 0 c metal3"
+} -returnCodes error -result {a label of a has no box before it}
+
+test top_tiling-1.3 {points turn with each orientation, and an unknown one fails} -body {
+    list [lmap o {0 h v 180} {spaq::top_tiling::point $o 10.0 20.0 1.0 2.0}] \
+        [catch {spaq::top_tiling::point 90 0 0 1 1} message] $message
+} -result {{{11.0 22.0} {9.0 22.0} {11.0 18.0} {9.0 18.0}} 1 {unknown orientation 90}}
+
+test top_tiling-1.4 {a port's end lies on the outline side it touches} -body {
+    list [spaq::top_tiling::port_end {9.5 1.0 10.0 2.0} {-10 -10 10 10}] \
+        [spaq::top_tiling::port_end {-1.0 -10.0 1.0 -9.5} {-10 -10 10 10}]
+} -result {{10.0 1.5 1 0} {0.0 -10.0 0 -1}}
+
+test top_tiling-1.5 {a port box inside the outline fails} -body {
+    spaq::top_tiling::port_end {0.0 0.0 1.0 1.0} {-10 -10 10 10}
+} -returnCodes error -match glob -result {port box * is not on the outline *}
+
+# ------------------------------------------------------------------------------
+# Meanders and jogs
+# ------------------------------------------------------------------------------
+
+test top_tiling-2.1 {a meander adds its pad exactly, in legs of at most the amplitude} -body {
+    lassign [spaq::top_tiling::meander 0.0 0.0 25.0] legs points
+    set added 0.0
+    foreach {x1 y1 x2 y2} $points {
+        set added [expr {$added + abs($x2 - $x1)}]
+    }
+    list $legs [format %.6f $added] [expr {[lindex $points end-1] == 0.0}]
+} -result {4 25.000000 1}
+
+test top_tiling-2.2 {no pad draws no meander} -body {
+    spaq::top_tiling::meander 0.0 0.0 0.0
+} -result {0 {}}
+
+test top_tiling-2.3 {jogs to the left rise from the leftmost route} -body {
+    spaq::top_tiling::jog_order {10.0 30.0 50.0 70.0} {-2.0 -1.0 0.0 1.0}
+} -result {0 1 2 3}
+
+test top_tiling-2.4 {jogs to the right rise from the rightmost route} -body {
+    spaq::top_tiling::jog_order {-70.0 -50.0 -30.0 -10.0} {-1.0 0.0 1.0 2.0}
+} -result {3 2 1 0}
+
+test top_tiling-2.5 {routes that must cross fail} -body {
+    spaq::top_tiling::jog_order {0.0 10.0} {10.0 0.0}
+} -returnCodes error -result {no order of the jogs keeps the fan-in planar}
+
+test top_tiling-2.6 {simplify joins collinear points and drops repeats} -body {
+    spaq::top_tiling::simplify {0 0 0 1 0 1 0 2 3 2}
+} -result {0 0 0 2 3 2}
+
+# ------------------------------------------------------------------------------
+# Phase lines
+# ------------------------------------------------------------------------------
+
+test top_tiling-3.1 {the four RF and the four LO phase lines of the tiled top are equal} -body {
+    built_top
+    set lines [dict create]
+    foreach net [spaq::top_tiling::phase_nets] {
+        set counts [lsort [dict get $spaq::top_tiling::vias $net]]
+        dict set lines $net [list [dict get $spaq::top_tiling::lengths $net] [join $counts ,]]
+    }
+    list [phases_equal $lines rf 1e-6] [phases_equal $lines lo 1e-6]
+} -result {ok ok}
+
+test top_tiling-3.2 {the written phase lines of the built reference are equal} -body {
+    set lines [read_phase_lines [file join $repo build reference layout phase_lines.txt]]
+    list [phases_equal $lines rf 0.001] [phases_equal $lines lo 0.001]
+} -result {ok ok}
+
+test top_tiling-3.3 {a phase line 0.002 um longer than the others fails the comparison} -body {
+    set lines [dict create rf_i_p {100.000 via2x3} rf_q_p {100.002 via2x3} rf_i_n {100.000 via2x3} \
+        rf_q_n {100.000 via2x3}]
+    list [phases_equal $lines rf 0.001] [phases_equal [dict set lines rf_q_p {100.000 via2x4}] rf 0.001]
+} -result {{rf lines differ by 0.002 um} {rf lines differ in vias: via2x3 via2x4 via2x3 via2x3}}
+
+test top_tiling-3.4 {a missing or garbled phase line fails} -body {
+    set file [file join $test_build phase_lines_garbled.txt]
+    file mkdir $test_build
+    spaq::netlist::write_file $file {"rf_i_p 12.0 via2x3" "rf_q_p twelve via2x3"}
+    list [phases_equal [dict create rf_i_p {1 a}] rf 0.001] [catch {read_phase_lines $file} message] $message
+} -result [list {no line rf_q_p} 1 "unparsed line \"rf_q_p twelve via2x3\" in [file join $test_build phase_lines_garbled.txt]"]
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+test top_tiling-4.1 {the reference's predicted top fits the core area row less 5 percent} -body {
+    set sizing [built_sizing]
+    list [expr {[dict get $sizing top_area_pred_um2] <= 0.95 * 600000}] \
+        [dict get $sizing top_area_pred_um2]
+} -result {1 379795}
+
+test top_tiling-4.2 {the prediction is the tiled top's outline} -body {
+    lassign [dict get [built_top] outline] x1 y1 x2 y2
+    expr {abs(($x2 - $x1) * ($y2 - $y1) - [dict get [built_sizing] top_area_pred_um2]) < 1.0}
+} -result 1
+
+test top_tiling-4.3 {every port of the top is labelled on metal} -body {
+    built_top
+    lsort [lmap label $spaq::top_tiling::labels {lindex $label 0}]
+} -result {if_n if_p lo_n lo_p rf_n rf_p vdd vss}
+
+# ------------------------------------------------------------------------------
+# Impedance level gated on the predicted top
+# ------------------------------------------------------------------------------
+
+# fitted_top at the variant's band with the blocks other than the filter
+# taken from the built reference, under a core area row of limit um2
+proc fitted_half_band {limit} {
+    global cases
+    set design [spaq::design::parse [file join $cases half_band.tcl]]
+    set units [dict replace [reference_units] core_area_um2 $limit]
+    rename spaq::operating_point saved_operating_point
+    proc spaq::operating_point {design units filter tables folder} {
+        return [dict merge [built_sizing] $filter]
+    }
+    try {
+        return [spaq::fitted_top $design $units {} {}]
+    } finally {
+        rename spaq::operating_point {}
+        rename saved_operating_point spaq::operating_point
+    }
+}
+
+proc half_band_first {} {
+    if {![info exists ::half_band_first]} {
+        set ::half_band_first [fitted_half_band 600000.0]
+    }
+    return $::half_band_first
+}
+
+test top_tiling-5.1 {at 7.5 to 22.5 MHz the first level that fits the MIM share also fits the top} -body {
+    set sizing [half_band_first]
+    list [dict get $sizing if_level] [expr {[dict get $sizing top_area_pred_um2] <= 570000}] \
+        [dict get $sizing top_passed]
+} -result {0 1 {}}
+
+test top_tiling-5.2 {a top just under the row less 5 percent is taken} -body {
+    set area [dict get [half_band_first] top_area_pred_um2]
+    set sizing [fitted_half_band [expr {($area + 1.0) / 0.95}]]
+    list [dict get $sizing if_level] [dict get $sizing top_passed]
+} -result {0 {}}
+
+test top_tiling-5.3 {a top just past the row less 5 percent is passed over for the next level} -body {
+    set area [dict get [half_band_first] top_area_pred_um2]
+    set sizing [fitted_half_band [expr {($area - 1.0) / 0.95}]]
+    list [dict get $sizing if_level] [llength [dict get $sizing top_passed]] \
+        [string match "level 0: top $area um2 over *" [lindex [dict get $sizing top_passed] 0]] \
+        [expr {[dict get $sizing top_area_pred_um2] < $area}]
+} -result {1 1 1 1}
+
+test top_tiling-5.4 {when no level fits, sizing stops and names each block's area} -body {
+    catch {fitted_half_band 1000.0} message
+    list [string match "level 0: top * um2 over 950 um2, the core_area row less 5 percent (if_polyphase *" $message] \
+        [regexp {rf_polyphase \d+ um2, lo_polyphase \d+ um2, multiplier \d+ um2, bias \d+ um2} $message] \
+        [string match "*no impedance level of the IF filter serves*" $message]
+} -result {1 1 1}
