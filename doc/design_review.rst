@@ -377,12 +377,15 @@ design. The runs are those of doc/measurements.rst, section 7.
 6. Findings of the third review
 ===============================
 
-The third review ran the chain before its top cell. The table below lists
-the findings that this release acts on, with the fix and its cover. The
-runs are those of doc/measurements.rst, section 8. R20 to R23, R25, R27
-and R28 concern the networks' estimate, the top cell, the conversion bench
-and the generality of the sizing, and have no cover yet. R29 is covered in
-section 7.
+The third review ran the chain before its top cell, on a clean clone, at two
+held-out design points and on a stand-in of the extracted top. R19 to R23
+and R29 came from those runs, and R24 to R28 from a reading of the changed
+plan against the built project. The findings are those of "Design review of
+the architecture", section 5. The table below lists each finding with its
+failing case, severity, fix and cover. A cover that does not exist yet is
+named as not yet built or not yet run, with the open item of the pending
+list of the sign-off that holds it. The runs are those of "IF polyphase
+filter: results and run times".
 
 .. list-table::
    :header-rows: 1
@@ -394,38 +397,160 @@ section 7.
      - Fix
      - Cover
    * - R19
-     - A five-stage point above the reference's band was refused at every
-       impedance level for a last stage 2.0 to 2.2 percent off its pole,
-       although its floor cleared the row.
+     - A held-out point of five IF stages above the reference's band was
+       refused at every impedance level, its last stage 2.0 to 2.2 percent
+       off its pole. That stage holds one or two capacitor units and no
+       string of unit_rppd comes closer, although the predicted floor with
+       the snapped values cleared the row.
      - major
      - The RC error of each stage is printed by `spaq predict` and gates no
-       level. The predicted floor at every corner, with its 2 dB margin,
-       does.
-     - tcltests if_sizing-7.4 (an RC tolerance under the reference's
-       largest error refuses no level), if_sizing-7.7 and 7.8 on
-       tests/cases/five_stage_last.tcl (44 to 132 MHz, five stages), whose
-       last stage stays 2.81 percent off its pole. It sizes at level 0 with
-       a predicted floor of 62.5 dB and prints the error. Its whole
-       generation then stops at the multiplier, 7.78 dB short of the gain
-       target (run P), which is left to the generality work of R23.
-   * - R24
-     - The yield row named the conversion bench, which would run 60
-       whole-top transients.
+       level. A level is gated by the predicted floor at each corner with
+       its 2 dB margin.
+     - tcltests if_sizing-7.3 (a margin 0.01 dB past the floor of the
+       reference refuses it) and if_sizing-7.4 (an RC tolerance under its
+       largest error refuses no level). if_sizing-7.7 and 7.8 size the
+       design point five_stage_last (five stages over 44 to 132 MHz) at
+       level 0 with its last stage 2.81 percent off its pole, and check the
+       printed errors.
+       Run P gives its predicted floor, 62.5 dB at the lowest. Its
+       generation now stops at the headroom (R23).
+   * - R20
+     - The wiring estimate of the networks read 5 dB high at the
+       reference's extreme corners (rf_ac 36.6 dB and lo_ac 37.0 dB at
+       slow_hot against 41.4 and 41.9 dB predicted) and 12 dB high at a
+       held-out point with a lower LO (37.2 against 49.4 dB). The estimate
+       refers the bus resistance of each unit to the mean tap of its net,
+       which leaves out the difference between the four phases that sets
+       the sequence error.
+     - major
+     - Each unit is estimated at its tap along its bus, and the 2 dB
+       agreement of the IF prediction with extraction is extended to rf_ac
+       and lo_ac at each corner.
+     - Not yet built. No tcltest holds the networks to the 2 dB, and rf_ac
+       and lo_ac at two design points away from the reference are not yet
+       run. In run R3 the prediction lies 1.8 to 5.6 dB from the extracted
+       rejection. No open item of the pending list holds the finding.
+   * - R21
+     - The blocks of the reference measured 0.39 mm2 together before the
+       loads, the buffers and the top routing. Placed in a column beside
+       the tall IF filter they would take about 0.55 mm2 of the 0.6 mm2
+       core area row. The outline of the filter is 4.2 times its MIM area.
+     - major
+     - Spaq predicts the outline of the top before tiling and chooses the
+       arrangement of the IF filter and the placement of the blocks
+       together. The predicted area is to agree with the area figure of the
+       sign-off within 5 percent.
+     - Not yet run. The top cell has no layout yet, and the row
+       downconverter:spec:core_area stands open in the pending list.
+   * - R22
+     - With the extracted blocks in place, one conversion run of 300 ns at
+       a step of a tenth of the LO period took 47.4 CPU minutes at typical.
+       This is about ten times a run on the schematic, against the 45 s
+       that the budget assumed. The 81 transient runs of the plan would take
+       about 60 CPU hours against 120 CPU minutes for the whole CI run.
      - critical
-     - The locked yield row names mismatch.irr_ok, and the study rows
-       spaq:study:mismatch_against_conversion, spaq:study:transient_cost
-       and spaq:study:ci_time stand in signoff/pending.
-     - `signoff lock` on the copied lock. The mismatch bench is not built.
+     - The levers of the CI budget are tried in their order, and each is
+       kept only where the accuracy runs show no loss. One conversion run
+       on the extracted top is measured with them once the top exists, and
+       the mismatch row waits for the plan to be revised with that figure.
+     - Not yet run on the top. Runs Q and S of the stand-in with all blocks
+       extracted took 809 to 1199 s of one core per corner. The measurement
+       with the levers stands open as spaq:study:transient_cost, and the CI
+       time on two cores with the transient benches as spaq:study:ci_time.
+   * - R23
+     - The held-out point of R19, sized with a looser RC tolerance, stopped
+       at the multiplier. The Vce of the RF pair fell to 0.470 V at typical
+       and 0.317 V at fast_cold, under 0.5 V, and a tail source kept
+       0.187 V of margin at slow_hot. A point at 5.5 GHz with the IF band of
+       the reference sized without a refusal.
+     - major
+     - No fix in this release. Before it refuses a point, the sizing is to
+       search the split between the load drop and the headroom of the RF
+       pair. The plan leaves this to the generality work after step 4.
+     - Not yet built. No tcltest covers it, and no open item of the pending
+       list holds it. The design point five_stage_last still stops at the
+       headroom in run P, with the RF pair at 0.439 V of Vce at fast_cold
+       with 15 tail units.
+   * - R24
+     - The locked yield row named the conversion bench with 30 samples.
+       Once that bench existed, CI would run 60 whole-top transients of
+       18 CPU minutes or more, against the 108 CPU minutes left after the
+       blocks. Running benches side by side gains nothing on a budget that
+       counts both cores.
+     - critical
+     - The yield row moves to a mismatch bench, with one short transient
+       of the extracted mixer core and AC runs of the extracted filters per
+       sample, checked against the whole-top conversion bench within 1 dB.
+       The limit is unchanged and the side-by-side lever is dropped. No
+       bench is added that takes CI past 60 minutes on its machine or past
+       110 minutes on two cores.
+     - The yield row of the locked specification names mismatch.irr_ok
+       with 30 samples. The mismatch bench is not yet built
+       (downconverter:spec:image_rejection_yield), and its check against
+       the conversion bench stands open as
+       spaq:study:mismatch_against_conversion.
+   * - R25
+     - Sized at the variant's band of 7.5 to 22.5 MHz, the first impedance
+       level that fits the MIM limit gives a filter of 353 um x 987 um and
+       a top of about 640,000 um2 with the other blocks, over the
+       600,000 um2 row. The next level gives a top of about 479,000 um2 at
+       the same floor of 51.9 dB. The level search held the filter to a
+       fixed area share instead of the top.
+     - major
+     - Each level is gated on the predicted outline of the top against the
+       core area row less 5 percent, and a level whose top does not fit is
+       passed over.
+     - Not yet run. The variant is not generated yet, and its row
+       downconverter_half:spec:core_area stands open in the pending list
+       beside downconverter:spec:core_area.
    * - R26
-     - The IF resistor and tail faults were scheduled after the parts that
-       they test.
+     - The IF resistor fault and the tail fault were scheduled after the
+       parts that they test. The filter and its row had been signed off
+       since step 1, and the tail fault needs only the sizing, the bias and
+       the supply bench of step 3.
      - major
      - Both faults are entered. The IF resistor fault is judged on the
-       filter's own row and the tail fault on the schematic item of the
-       current row.
-     - Run O: if_resistor_double_width is caught by
-       spec:if_image_rejection and tail_missized by
-       spec:supply_current/schematic, each at every corner.
+       filter's row and the tail fault on the schematic item of the current
+       row until the top exists.
+     - The faults if_resistor_double_width and tail_missized of the
+       sign-off configuration. In run O they are caught by
+       spec:if_image_rejection and spec:supply_current/schematic at each
+       corner, and again in run R3. tcltests polyphase-3.4 and
+       multiplier_sizing-3.4 predict both faults past their rows.
+   * - R27
+     - Lever 3 of the CI budget allowed longer rppd units in the IF filter
+       where the sizing still met its pole tolerance, which no longer gates
+       a level since R19.
+     - minor
+     - The lever is kept only where the predicted floor still clears the
+       row by its 2 dB margin.
+     - Not yet built. The IF filter is tiled from a single rppd unit
+       (unit_rppd, l 2.0 um), and the lever waits with the others under
+       spaq:study:transient_cost. The floor with its margin gates each
+       level today (tcltests if_sizing-7.3 and 7.7).
+   * - R28
+     - The plan swept rf_ac over 5.15 to 5.25 GHz, which leaves out most of
+       the image band (5.125 to 5.155 GHz).
+     - minor
+     - Only the text of the plan is changed. The built bench already swept
+       5.125 to 5.25 GHz.
+     - tcltests network_sizing-1.3 (the RF band of the reference is 5.125
+       to 5.25 GHz) and benches-1.8 (41 points over the band of the
+       sizing). The rf_ac deck that `make` writes for the reference sweeps
+       41 points from 5.125 to 5.25 GHz, and run J read the RF network over
+       that sweep.
+   * - R29
+     - With the extracted blocks in place, the gain of the chain fell under
+       the -3 dB row at slow_hot before any top wiring. Most of the loss lay
+       in the RF and LO networks.
+     - critical
+     - The networks come first in step 4, with a breakdown of the loss by
+       block, a redesign of their layout and drive that keeps the sequence
+       rejection, and a gain estimate within 2 dB of extraction.
+     - Section 7 below, with runs Q and S. The conversion bench on the
+       extracted top is not yet built (downconverter:spec:conversion_gain),
+       and the miss of the gain estimate (F20) stands open as
+       spaq:study:predicted_beside_measured.
 
 
 7. Findings of the networks' gain
