@@ -3,14 +3,14 @@
 # ==============================================================================
 #
 # Run by spaq/guard.tcl in Magic's batch mode, with the cell in GUARD_FILE,
-# the kit's primitive library in GUARD_KIT and a scratch folder in
-# GUARD_SCRATCH. Magic reads the cell and prints what it found on lines that
-# start with "guard:", in internal units. The judging is done in guard.tcl.
+# the kit's primitive library in GUARD_KIT, a scratch folder in GUARD_SCRATCH
+# and the pattern of the kit's device cells in GUARD_DEVICES. Magic reads the
+# cell and prints what it found on lines that start with "guard:", in
+# internal units. The judging is done in guard.tcl.
 
 set tap_types      {psubdiff ptapdiff hvpsubdiff hvptapdiff}
 set contact_types  {psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont}
 set npn_types      {pbase pbasec nemitterc gemitterc hvnemitterc}
-set device_pattern {^npn13G2[LV]?$}
 
 # Magic's orientations as the matrix a b d e of x' = a x + b y, y' = d x + e y
 set orientations {
@@ -124,8 +124,9 @@ proc selected_rects {scratch types selected} {
 }
 
 if {[catch {
-    set file    $env(GUARD_FILE)
-    set scratch $env(GUARD_SCRATCH)
+    set file           $env(GUARD_FILE)
+    set scratch        $env(GUARD_SCRATCH)
+    set device_pattern $env(GUARD_DEVICES)
 
     gds readonly true
     gds read $env(GUARD_KIT)

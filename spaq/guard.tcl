@@ -3,8 +3,12 @@
 # ==============================================================================
 
 namespace eval spaq::guard {
-    # HBT cells of the project, relative to its root
-    variable cells {cells/hbt_quad.mag cells/hbt_pair.mag cells/emitter_follower.mag}
+    # HBT cells and leaf-cell folder of the project, relative to its root
+    variable cells       {cells/hbt_quad.mag cells/hbt_pair.mag cells/emitter_follower.mag}
+    variable cell_folder cells
+
+    # Devices of the kit, placed from its GDS and not from a .mag
+    variable device_pattern {^npn13G2[LV]?$}
 
     # Space from a ring's Activ to a device's own substrate tie: pSD.b
     # (0.31 um) between the device's pSD, which encloses its tie by npnG2.c
@@ -53,6 +57,7 @@ proc spaq::guard::readable {file} {
     if {[lindex $lines end] ne "<< end >>"} {
         fail "cut short, its last line is not << end >>"
     }
+    return $text
 }
 
 # Run check_guard_magic.tcl on one file and return Magic's output. A missing
@@ -62,6 +67,7 @@ proc spaq::guard::run_magic {file} {
     variable magic_seconds
     variable kit_library
     variable magicrc
+    variable device_pattern
     set pdk [file normalize [spaq::pdk_root]]
     set kit [file join $pdk {*}$kit_library]
     set rc [file join $pdk {*}$magicrc]
@@ -80,6 +86,7 @@ proc spaq::guard::run_magic {file} {
     try {
         set status [catch {
             exec env GUARD_FILE=[file normalize $file] GUARD_KIT=$kit GUARD_SCRATCH=$scratch \
+                GUARD_DEVICES=$device_pattern \
                 timeout $magic_seconds {*}$magic -dnull -noconsole -rcfile $rc $script \
                 < /dev/null 2>@1
         } output options]
@@ -332,6 +339,82 @@ proc spaq::guard::grid_span {xs ys box} {
 }
 
 # ------------------------------------------------------------------------------
+# Hierarchy
+# ------------------------------------------------------------------------------
+
+# Cells of the hierarchy below a top, the top included, whose own .mag places
+# a device of the kit, as a dict of cell and file in the order of a
+# depth-first walk. Each cell is looked up in the top's folder and then in the
+# given folders. The folder that a use line names is not followed, so that a
+# copy in a given folder stands in for the cell that the layout places.
+proc spaq::guard::hbt_cells {top folders} {
+    set cell [file rootname [file tail $top]]
+    set folders [list [file dirname $top] {*}$folders]
+    set found [dict create]
+    set visited [dict create $cell 1]
+    walk $cell $top $folders visited found
+    if {[dict size $found] == 0} {
+        fail "no npn13G2 in $cell or the cells below it"
+    }
+    return $found
+}
+
+# One cell of the walk, then the cells that it places
+proc spaq::guard::walk {cell file folders visited_name found_name} {
+    variable device_pattern
+    upvar 1 $visited_name visited $found_name found
+    try {
+        set text [readable $file]
+    } trap {SPAQ GUARD} {message} {
+        fail "$file $message"
+    }
+
+    # Use lines
+    set children {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^use(\s|$)} $line]} {
+            continue
+        }
+        if {![regexp {^use\s+(\S+)} $line -> child]} {
+            fail "$file line $number, use line \"$line\" not understood"
+        }
+        if {[regexp $device_pattern $child]} {
+            dict set found $cell $file
+        } elseif {$child ni $children} {
+            lappend children $child
+        }
+    }
+
+    foreach child $children {
+        if {[dict exists $visited $child]} {
+            continue
+        }
+        dict set visited $child 1
+        set child_file ""
+        foreach folder $folders {
+            if {[file exists [file join $folder $child.mag]]} {
+                set child_file [file join $folder $child.mag]
+                break
+            }
+        }
+        if {$child_file eq ""} {
+            fail "cell $child of $cell not found in [either $folders]"
+        }
+        walk $child $child_file $folders visited found
+    }
+}
+
+# Items as "a", "a or b", "a, b or c"
+proc spaq::guard::either {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] or [lindex $items end]"
+}
+
+# ------------------------------------------------------------------------------
 # Check
 # ------------------------------------------------------------------------------
 
@@ -339,13 +422,34 @@ proc spaq::guard::grid_span {xs ys box} {
 # device or unjudged file and a last verdict line, and passed.
 proc spaq::guard::check {{files {}}} {
     variable cells
-    variable ring_space_um
     if {[llength $files] == 0} {
         set files [lmap cell $cells {file join $spaq::root $cell}]
         set shown $cells
     } else {
         set shown $files
     }
+    return [verdict check-guard $files $shown]
+}
+
+# Check every HBT cell below a top, its cells looked up in the top's folder
+# and then in the given folders or the project's cells
+proc spaq::guard::check_top {top {folders {}}} {
+    variable cell_folder
+    if {[llength $folders] == 0} {
+        set folders [list [file join $spaq::root $cell_folder]]
+    }
+    set title "check-guard of [file rootname [file tail $top]]"
+    try {
+        set found [hbt_cells $top $folders]
+    } trap {SPAQ} {message} {
+        return [dict create lines [list "$title: FAIL, $message"] passed 0]
+    }
+    return [verdict $title [dict values $found] [dict values $found]]
+}
+
+# Judge each file and end with a verdict line that begins with the title
+proc spaq::guard::verdict {title files shown} {
+    variable ring_space_um
 
     set lines {}
     set devices 0
@@ -380,7 +484,7 @@ proc spaq::guard::check {{files {}}} {
 
     set cell_word [expr {$judged == 1 ? "cell" : "cells"}]
     if {$bad_devices == 0 && $bad_files == 0} {
-        lappend lines "check-guard: PASS, $devices devices in $judged $cell_word"
+        lappend lines "$title: PASS, $devices devices in $judged $cell_word"
         return [dict create lines $lines passed 1]
     }
     set parts {}
@@ -391,6 +495,6 @@ proc spaq::guard::check {{files {}}} {
     if {$bad_files > 0} {
         lappend parts "$bad_files of [llength $files] files could not be judged"
     }
-    lappend lines "check-guard: FAIL, [join $parts {, }]"
+    lappend lines "$title: FAIL, [join $parts {, }]"
     return [dict create lines $lines passed 0]
 }

@@ -267,6 +267,8 @@ proc spaq::usage {} {
         "  report NAME \[RUN_FOLDER\]    predictions beside a sign-off run's figures"
         "  check-layout NAME           the tiled IF filter against its sizing"
         "  check-guard \[MAG_FILE ...\]  guard rings of the HBT cells"
+        "  check-guard --top MAG_FILE \[FOLDER ...\]"
+        "                              guard rings of the HBT cells below a top cell"
         "  check-sign \[RUN_FOLDER\]     the mixer's sign rule on a run's phases"
         "  standin FILE \[RUN_FOLDER\]   stand-in decks of the extracted chain"
         "  help                        this text"
@@ -335,7 +337,14 @@ proc spaq::main {arguments} {
                 puts [join [spaq::report::check_sign $folder] \n]
             }
             check-guard {
-                set result [spaq::guard::check [lrange $arguments 1 end]]
+                if {$value ne "--top"} {
+                    set result [spaq::guard::check [lrange $arguments 1 end]]
+                } elseif {[llength $arguments] > 2} {
+                    set result [spaq::guard::check_top [lindex $arguments 2] [lrange $arguments 3 end]]
+                } else {
+                    puts stderr [usage]
+                    return 1
+                }
                 puts [join [dict get $result lines] \n]
                 if {![dict get $result passed]} {
                     return 1

@@ -339,4 +339,106 @@ test guard-4.8 {no ptap at all fails} -body {
     lindex [spaq::guard::judge [facts $tie {} {}]] 0 2
 } -result {{no ptap ring in the cell}}
 
+# ------------------------------------------------------------------------------
+# Top cells
+# ------------------------------------------------------------------------------
+
+set cells_folder [file join $repo cells]
+
+# Copy of a cell without its ptap ring, the psubdiff and psubdiffcont paint
+proc ringless {file} {
+    set lines {}
+    set kept 1
+    foreach line [split [read_text $file] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            set kept [expr {$layer ni {psubdiff psubdiffcont}}]
+        }
+        if {$kept} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# Top that places each given cell once at the origin
+proc top_of {cells} {
+    set lines [list magic "tech ihp-sg13g2" "timestamp 1798015198"]
+    foreach cell $cells {
+        lappend lines "use $cell  x$cell" "timestamp 1798015198" "transform 1 0 0 0 1 0" "box 0 0 100 100"
+    }
+    lappend lines "<< end >>"
+    return "[join $lines \n]\n"
+}
+
+test guard-5.1 {the walk finds each HBT cell below a top once, in the order of its use lines} -body {
+    spaq::guard::hbt_cells [file join $cases guard_top_blocks.mag] [list $cells_folder]
+} -result [list hbt_quad [file join $cells_folder hbt_quad.mag] \
+    emitter_follower [file join $cells_folder emitter_follower.mag] \
+    hbt_pair [file join $cells_folder hbt_pair.mag]]
+
+test guard-5.2 {a cell is taken from the top's folder, then from the given folders in their order} -body {
+    set first [file join $guard_build walk_first]
+    set second [file join $guard_build walk_second]
+    write_text [file join $first top.mag] [top_of {hbt_quad hbt_pair unit_rppd}]
+    file copy -force $quad_mag [file join $first hbt_quad.mag]
+    file mkdir $second
+    file copy -force $pair_mag $quad_mag $second
+    spaq::guard::hbt_cells [file join $first top.mag] [list $second $cells_folder]
+} -result [list hbt_quad [file join $guard_build walk_first hbt_quad.mag] \
+    hbt_pair [file join $guard_build walk_second hbt_pair.mag]]
+
+test guard-5.3 {a top that places an npn13G2 itself is one of the HBT cells} -body {
+    spaq::guard::hbt_cells $quad_mag {}
+} -result [list hbt_quad $quad_mag]
+
+test guard-5.4 {a use line without a cell fails the walk} -body {
+    set file [file join $guard_build bare_use.mag]
+    write_text $file [string map {"use hbt_quad  xhbt_quad" "use"} [top_of hbt_quad]]
+    spaq::guard::hbt_cells $file [list $cells_folder]
+} -returnCodes error -match glob -result {*bare_use.mag line 4, use line "use" not understood}
+
+test guard-5.5 {a small top passes and judges exactly its two HBT cells} -body {
+    guard_main --top [file join $cases guard_top_small.mag]
+} -output "[passing hbt_quad $quad_devices]
+[passing emitter_follower $follower_devices]
+check-guard of guard_top_small: PASS, 10 devices in 2 cells
+" -result 0
+
+test guard-5.6 {a top that places a copy of hbt_quad without its ring fails} -body {
+    set folder [file join $guard_build ringless]
+    write_text [file join $folder hbt_quad.mag] [ringless $quad_mag]
+    guard_main --top [file join $cases guard_top_small.mag] $folder $cells_folder
+} -output "[join [lmap device $quad_devices {
+    format {hbt_quad %s (npn13G2): FAIL, no ptap ring in the cell} $device}] \n]
+[passing emitter_follower $follower_devices]
+check-guard of guard_top_small: FAIL, 6 of 10 devices in 2 cells lack a closed ptap ring with contacts at 0.54 um
+" -result 1
+
+test guard-5.7 {a top that names a missing cell fails} -body {
+    guard_main --top [file join $cases guard_top_lost.mag]
+} -output "check-guard of guard_top_lost: FAIL, cell lo_buffer of guard_top_lost not found in $cases or $cells_folder
+" -result 1
+
+test guard-5.8 {a top with no HBT cell below it fails} -body {
+    guard_main --top [file join $cases guard_top_plain.mag]
+} -output "check-guard of guard_top_plain: FAIL, no npn13G2 in guard_top_plain or the cells below it
+" -result 1
+
+test guard-5.9 {a missing top fails} -body {
+    guard_main --top [file join $guard_build no_such_top.mag]
+} -output "check-guard of no_such_top: FAIL, [file join $guard_build no_such_top.mag] not found
+" -result 1
+
+test guard-5.10 {a cell below the top that is no Magic layout fails} -body {
+    set file [file join $guard_build garbled_top.mag]
+    write_text $file [top_of {hbt_quad layout_garbled}]
+    guard_main --top $file $cases $cells_folder
+} -output "check-guard of garbled_top: FAIL, [file join $cases layout_garbled.mag] not a Magic layout,\
+    its first line is not magic
+" -result 1
+
+test guard-5.11 {--top without a file prints the usage and fails} -body {
+    guard_main --top
+} -match glob -errorOutput {usage: spaq COMMAND*} -result 1
+
 cleanupTests
