@@ -13,11 +13,16 @@ namespace eval spaq::report {
     variable unpredicted {
         image_rejection          conversion.irr_min_db          db     "Image rejection"
         image_rejection_yield    mismatch.irr_ok                share  "Image rejection yield"
-        core_area                downconverter.area_um2         um2    "Core area"
         image_rejection_stretch  conversion.irr_min_db          db     "Image rejection goal"
         lo_if_isolation          conversion.lo_if_isolation_db  db     "LO-to-IF isolation"
         rf_if_isolation          conversion.rf_if_isolation_db  db     "RF-to-IF isolation"
     }
+
+    # Area of the top cell, predicted by the sizing and measured by lvs
+    variable area_key       top_area_pred_um2
+    variable area_figure    downconverter.area_um2
+    variable area_row       core_area
+    variable area_tolerance 0.05
 }
 
 proc spaq::report::fail {message} {
@@ -67,8 +72,9 @@ proc spaq::report::run_design {run_dir} {
     return [lindex $designs 0]
 }
 
-# Figures of spec/values.csv as row, corner, netlist and value. Every line
-# must give a number at a corner, measured on the schematic or the layout.
+# Figures of spec/values.csv as row, place, netlist and value. Every line
+# must give a number at a corner, or at a cell's bounding box for an area,
+# measured on the schematic or the layout.
 proc spaq::report::figures {run_dir} {
     variable corners
     variable netlists
@@ -90,7 +96,7 @@ proc spaq::report::figures {run_dir} {
         if {![spaq::units::is_number $value]} {
             fail "signoff values $file gives $row at $where as \"$value\""
         }
-        if {$where ni $corners} {
+        if {$where ni $corners && ![regexp {^the bounding box of \S+$} $where]} {
             fail "signoff values $file line $number gives $row at $where, not at a corner"
         }
         if {$netlist ni $netlists} {
@@ -201,8 +207,22 @@ proc spaq::report::table {title figure row unit predicted how run_dir} {
         {*}[comparison $predicted [measured $run_dir $row] $unit]]
 }
 
-# Lines of the report of one design. A run of another design is refused.
+# Lines of the report of one design. A report that misses the area is
+# printed here before the error, because spaq::main prints only the lines
+# returned and exits non-zero only on an error.
 proc spaq::report::lines {name sizing_file run_dir} {
+    set report [compose $name $sizing_file $run_dir]
+    set misses [dict get $report misses]
+    if {[llength $misses] > 0} {
+        puts [join [dict get $report lines] \n]
+        fail [join $misses "; "]
+    }
+    return [dict get $report lines]
+}
+
+# Lines of the report of one design and the misses of its area check. A run
+# of another design is refused.
+proc spaq::report::compose {name sizing_file run_dir} {
     variable corners
     variable unpredicted
     set design [run_design $run_dir]
@@ -235,14 +255,16 @@ proc spaq::report::lines {name sizing_file run_dir} {
         }
     }
 
-    # Multiplier and the rows no sizing predicts
+    # Multiplier, top cell's area and the rows no sizing predicts
     lappend lines {*}[multiplier_lines $name $sizing $run_dir]
+    set area [area_lines $name $sizing $run_dir]
+    lappend lines "" {*}[dict get $area lines]
     foreach {row figure unit title} $unpredicted {
         lappend lines "" {*}[table "$title of $name" $figure $row $unit \
             [lrepeat [llength $corners] missing] "not predicted by the sizing" $run_dir]
     }
     lappend lines "run folder [dict get $measured run_dir] (verdict [dict get $measured verdict])"
-    return $lines
+    return [dict create lines $lines misses [dict get $area misses]]
 }
 
 # Supply current, tail current and the gain and linearity estimates of
@@ -268,6 +290,82 @@ proc spaq::report::multiplier_lines {name sizing run_dir} {
             [prediction $name $sizing $key] "estimated by the multiplier's sizing" $run_dir]
     }
     return $lines
+}
+
+# ------------------------------------------------------------------------------
+# Area of the top cell
+# ------------------------------------------------------------------------------
+
+# A positive number as state ok with its value, or state missing with the
+# reason, what being the words that name the figure
+proc spaq::report::area_value {value what} {
+    if {![spaq::units::is_number $value] || $value <= 0} {
+        return [dict create state missing reason "$what as \"$value\", not a positive number"]
+    }
+    return [dict create state ok value $value]
+}
+
+proc spaq::report::predicted_area {name sizing} {
+    variable area_key
+    if {![dict exists $sizing $area_key]} {
+        return [dict create state missing reason "the sizing of $name has no $area_key"]
+    }
+    return [area_value [dict get $sizing $area_key] "the sizing of $name gives $area_key"]
+}
+
+# The lvs figure among the figures of report.json. spec/values.csv gives
+# the same number only when the spec check measured its row.
+proc spaq::report::measured_area {run_dir} {
+    variable area_figure
+    set file [file join $run_dir report.json]
+    set report [record $run_dir]
+    if {![dict exists $report figures $area_figure]} {
+        return [dict create state missing reason "signoff report $file gives no $area_figure"]
+    }
+    return [area_value [dict get $report figures $area_figure] "signoff report $file gives $area_figure"]
+}
+
+# Predicted area of the top cell beside the measured one, their difference
+# relative to the measured area and the result. Returns the lines and the
+# misses, none when the two agree within the tolerance.
+proc spaq::report::area_lines {name sizing run_dir} {
+    variable area_figure
+    variable area_row
+    variable area_tolerance
+    set percent [expr {100.0 * $area_tolerance}]
+    set columns "%16s %15s %17s  %s"
+    set lines [list [format "Core area of %s (%s, row %s), predicted by the sizing within %g percent" \
+            $name $area_figure $area_row $percent] \
+        [format $columns predicted_um2 measured_um2 difference_pct result]]
+
+    set predicted [predicted_area $name $sizing]
+    set measured [measured_area $run_dir]
+    set cells {}
+    set misses {}
+    foreach figure [list $predicted $measured] {
+        if {[dict get $figure state] eq "missing"} {
+            lappend cells missing
+            lappend misses "core area: [dict get $figure reason]"
+        } else {
+            lappend cells [cell [dict get $figure value]]
+        }
+    }
+    if {[llength $misses] > 0} {
+        lappend lines [format $columns {*}$cells missing fail]
+        return [dict create lines $lines misses $misses]
+    }
+
+    set predicted [dict get $predicted value]
+    set measured [dict get $measured value]
+    set ratio [expr {($predicted - $measured) / double($measured)}]
+    set difference [format %+.2f [expr {100.0 * $ratio}]]
+    set result [expr {abs($ratio) <= $area_tolerance ? "pass" : "fail"}]
+    lappend lines [format $columns {*}$cells $difference $result]
+    if {$result eq "fail"} {
+        lappend misses [format "core area: predicted %.2f um2 and measured %.2f um2 differ by %s percent, more than %g percent" \
+            $predicted $measured $difference $percent]
+    }
+    return [dict create lines $lines misses $misses]
 }
 
 # ------------------------------------------------------------------------------

@@ -12,7 +12,7 @@ spaq::sizing_file::write [reference_sizing] reference $sizing_file
 # Report rows as lists of words
 proc report_rows {case} {
     global cases sizing_file
-    lmap line [spaq::report::lines reference $sizing_file [file join $cases $case]] {
+    lmap line [dict get [spaq::report::compose reference $sizing_file [file join $cases $case]] lines] {
         regexp -all -inline {\S+} $line
     }
 }
@@ -290,7 +290,7 @@ test report-5.2 {image_rejection_yield has its table, printed as missing} -body 
 
 test report-5.3 {core_area has its table, printed as missing} -body {
     row_table [report_rows report_ok] core_area
-} -result {{Core area of reference (downconverter.area_um2, row core_area), not predicted by the sizing} {corner predicted_um2 measured_um2 difference_um2 measured_on} {typical missing missing missing none} {slow_hot missing missing missing none} {fast_cold missing missing missing none}}
+} -result {{Core area of reference (downconverter.area_um2, row core_area), predicted by the sizing within 5 percent} {predicted_um2 measured_um2 difference_pct result} {missing missing missing fail}}
 
 test report-5.4 {every row of the specification has one table} -body {
     set rows [report_rows report_ok]
@@ -320,5 +320,104 @@ test report-5.8 {a row the sizing does not predict says so and prints no zero} -
     set table [row_table [report_rows report_ok] rf_sequence_rejection]
     list [lindex $table 0] [llength [lsearch -all -glob [lrange $table 2 end] {*missing missing missing none}]]
 } -result {{RF sequence rejection of reference (rf_ac.seq_rej_min_db, row rf_sequence_rejection), not predicted by the sizing} 3}
+
+# ------------------------------------------------------------------------------
+# Area of the top cell
+# ------------------------------------------------------------------------------
+
+# downconverter.area_um2 of report_area_ok
+set area_measured 402816.5
+
+# Sizing of the reference as generated, with the predicted area of the top
+# cell or without it when area is empty
+proc area_sizing {area} {
+    global repo test_build
+    set file [file join $test_build report_area reference sizing.tcl]
+    file delete -force [file dirname $file]
+    file mkdir [file dirname $file]
+    set design_file [file join $repo designs reference.tcl]
+    set sizing [dict replace [reference_sizing] design_file designs/reference.tcl \
+        design_crc [spaq::sizing_file::design_crc $design_file]]
+    spaq::sizing_file::write $sizing reference $file
+    set lines [lsearch -all -inline -not -regexp [split [read_text $file] \n] {^set\s+top_area_pred_um2\s}]
+    if {$area ne ""} {
+        lappend lines [format "set %-18s %s" top_area_pred_um2 $area]
+    }
+    write_text $file "[join $lines \n]\n"
+    return $file
+}
+
+# Area line of the report of a case with the predicted area, and the
+# misses with the cases folder as CASES
+proc area_report {area case} {
+    global cases
+    set report [spaq::report::compose reference [area_sizing $area] [file join $cases $case]]
+    set rows [lmap line [dict get $report lines] {regexp -all -inline {\S+} $line}]
+    list [lindex [row_table $rows core_area] 2] \
+        [string map [list $cases CASES] [dict get $report misses]]
+}
+
+test report-6.1 {a predicted area equal to the measured one passes at 0 percent} -body {
+    area_report $area_measured report_area_ok
+} -result {{402816.50 402816.50 +0.00 pass} {}}
+
+test report-6.2 {4.9 percent over and under the measured area pass} -body {
+    lmap factor {1.049 0.951} {
+        area_report [expr {$area_measured * $factor}] report_area_ok
+    }
+} -result {{{422554.51 402816.50 +4.90 pass} {}} {{383078.49 402816.50 -4.90 pass} {}}}
+
+test report-6.3 {5.1 percent over and under the measured area fail, naming both figures} -body {
+    lmap factor {1.051 0.949} {
+        area_report [expr {$area_measured * $factor}] report_area_ok
+    }
+} -result {{{423360.14 402816.50 +5.10 fail} {{core area: predicted 423360.14 um2 and measured 402816.50 um2 differ by +5.10 percent, more than 5 percent}}} {{382272.86 402816.50 -5.10 fail} {{core area: predicted 382272.86 um2 and measured 402816.50 um2 differ by -5.10 percent, more than 5 percent}}}}
+
+test report-6.4 {a run without the top cell's area fails, naming the figure} -body {
+    area_report $area_measured report_area_missing
+} -result {{402816.50 missing missing fail} {{core area: signoff report CASES/report_area_missing/report.json gives no downconverter.area_um2}}}
+
+test report-6.5 {a garbled area in the run fails, quoting it} -body {
+    area_report $area_measured report_area_garbled
+} -result {{402816.50 missing missing fail} {{core area: signoff report CASES/report_area_garbled/report.json gives downconverter.area_um2 as "402816.5 um2", not a positive number}}}
+
+test report-6.6 {a sizing without top_area_pred_um2 fails, naming the key} -body {
+    area_report "" report_area_ok
+} -result {{missing 402816.50 missing fail} {{core area: the sizing of reference has no top_area_pred_um2}}}
+
+test report-6.7 {a predicted area that is not a number fails} -body {
+    area_report 4.1e5um2 report_area_ok
+} -result {{missing 402816.50 missing fail} {{core area: the sizing of reference gives top_area_pred_um2 as "4.1e5um2", not a positive number}}}
+
+test report-6.8 {the area at the top cell's bounding box is read from the values} -body {
+    dict get [spaq::report::figures [file join $cases report_area_ok]] core_area
+} -result {{the bounding box of downconverter} {layout 402816.5}}
+
+test report-6.9 {a report that agrees on the area prints nothing itself and returns its lines} -body {
+    lindex [spaq::report::lines reference [area_sizing $area_measured] [file join $cases report_area_ok]] end
+} -match glob -output {} -result {run folder */report_area_ok (verdict OPEN)}
+
+test report-6.10 {a report that misses the area prints whole, then fails naming the miss} -body {
+    spaq::report::lines reference [area_sizing ""] [file join $cases report_area_ok]
+} -returnCodes error -match glob -output {IF image rejection of reference*Core area of reference*missing*402816.50*missing*fail
+*run folder */report_area_ok (verdict OPEN)
+} -result {core area: the sizing of reference has no top_area_pred_um2}
+
+test report-6.11 {spaq report exits non-zero on a missed area and zero on agreement, printing the report} -setup {
+    set saved $spaq::build
+    set spaq::build [file join $test_build report_area]
+} -body {
+    set statuses {}
+    foreach area [list [expr {$area_measured * 1.051}] $area_measured] {
+        area_sizing $area
+        lappend statuses [spaq::main [list report reference [file join $cases report_area_ok]]]
+    }
+    set statuses
+} -cleanup {
+    set spaq::build $saved
+} -match glob -output {IF image rejection of reference*+5.10  fail*run folder *
+IF image rejection of reference*+0.00  pass*run folder *
+} -errorOutput {spaq: core area: predicted 423360.14 um2 and measured 402816.50 um2 differ by +5.10 percent, more than 5 percent
+} -result {1 0}
 
 cleanupTests
