@@ -16,6 +16,7 @@ CONFIGS    := signoff/downconverter.toml
 SIGNOFF    ?= signoff
 SUITE      ?= $(TCLSH) spaq/tests/all.tcl
 CHECK_SIGN ?= $(TCLSH) spaq/spaq.tcl check-sign
+CHECK_GUARD ?= $(TCLSH) spaq/spaq.tcl check-guard --top $(BUILD)/layout/downconverter.mag
 SIGNOFF_LOGS ?= build/signoff
 LEAVES     := unit_rppd unit_cmim unit_cmim_rf hbt_quad hbt_pair emitter_follower hv_mirror
 NETWORKS   := rf_polyphase lo_polyphase
@@ -111,6 +112,7 @@ test: all
 		$(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
 	$(CHECK_SIGN) || status=1; \
+	$(CHECK_GUARD) || status=1; \
 	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
@@ -120,8 +122,9 @@ test: all
 unit: $(BUILD)/sizing.tcl
 	$(TCLSH) spaq/tests/all.tcl
 
-check-guard:
+check-guard: layout
 	$(TCLSH) spaq/spaq.tcl check-guard
+	$(CHECK_GUARD)
 
 sim: all
 	$(SIGNOFF) sim signoff/downconverter.toml -D design=$(DESIGN) $(BENCH)

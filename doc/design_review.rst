@@ -440,8 +440,12 @@ filter: results and run times".
        arrangement of the IF filter and the placement of the blocks
        together. The predicted area is to agree with the area figure of the
        sign-off within 5 percent.
-     - Not yet run. The top cell has no layout yet, and the row
-       downconverter:spec:core_area stands open in the pending list.
+     - Run U: the top measures 353.35 um x 1074.84 um, 379,795 um2 by
+       the sizing and 379,794.7 um2 by signoff, and core_area holds. The
+       report compares the two (report-6.1 to 6.11, 5 percent with a case
+       at 5.1 percent), and top_tiling-4.1 and 4.2 hold the prediction to
+       the tiled outline. The filter's channel arrangement is not searched
+       (F22).
    * - R22
      - With the extracted blocks in place, one conversion run of 300 ns at
        a step of a tenth of the LO period took 47.4 CPU minutes at typical.
@@ -500,9 +504,13 @@ filter: results and run times".
      - Each level is gated on the predicted outline of the top against the
        core area row less 5 percent, and a level whose top does not fit is
        passed over.
-     - Not yet run. The variant is not generated yet, and its row
-       downconverter_half:spec:core_area stands open in the pending list
-       beside downconverter:spec:core_area.
+     - tcltests top_tiling-5.1 to 5.4 at 7.5 to 22.5 MHz. With the fixed
+       share gone, level 0 fits the MIM share and gives a top of 519,439
+       um2 under 570,000 um2 (F23). A row 1 um2 past that top passes level
+       0 over for level 1 (449,334 um2), 1 um2 under keeps it, and a row
+       that no level fits stops the sizing with each block's area. The
+       variant itself is not generated, and
+       downconverter_half:spec:core_area stands open.
    * - R26
      - The IF resistor fault and the tail fault were scheduled after the
        parts that they test. The filter and its row had been signed off
@@ -710,3 +718,62 @@ clone. Each line gives the repair and the tests that cover it.
      - `make signoff DESIGN=low_band` was run by hand: SIGNOFF OPEN, the
        three faults caught on low_band's own build, and the report of
        low_band from its run folder.
+
+
+9. Findings of the top cell
+===========================
+
+The findings below came from the layout and sign-off of the top cell. The
+runs are those of doc/measurements.rst, section 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F22
+     - The IF filter's channel arrangement is fixed by its tiler (three
+       capacitor units and 300 um of rppd per row), so the floorplan
+       chooses the placement of the blocks only.
+     - minor
+     - None in this release. The reference's top takes 379,795 um2 and the
+       variant's 519,439 um2, both under the row less 5 percent.
+     - Not yet built.
+   * - F23
+     - The fixed area share of 360,000 um2 refused the variant's level 0
+       (418,754 um2 of filter) although its top fits.
+     - major
+     - The share is removed and each level is gated on the predicted top
+       (R25).
+     - top_tiling-5.1 and if_sizing-6.4, whose band three times lower now
+       sizes at level 1 with one level passed over for its MIM area.
+   * - F24
+     - The networks bring their four outputs out on four sides, while the
+       multipliers take each phase from one side. Equal lines need up to
+       229 um of meander on an RF phase and 240 um on an LO phase, so
+       every RF line is 365 um and every LO line 534 um long.
+     - major
+     - The lines are equal by construction and carry the same vias (three
+       via2 on an RF line, six on an LO line). Their capacitance reaches
+       the networks' gain, which the conversion bench measures next.
+     - top_tiling-3.1 and 3.2 on the tiled and the written lines. The gain
+       cost is not yet measured (downconverter:spec:conversion_gain).
+   * - F25
+     - The supply current of the extracted top is 5 percent under the
+       sizing's prediction at every corner (5.47 against 5.76 mA at
+       typical).
+     - minor
+     - None. The row holds with 6.0 mA of margin at the highest corner.
+     - Run U, supply bench at every corner.
+   * - F26
+     - The RF lines cross the four LO tracks under the multipliers without
+       a shield, on Metal2 under Metal3.
+     - minor
+     - None in this release. Each RF line crosses each LO track once, so
+       the coupling is the same on every phase.
+     - Not yet measured. The conversion bench's isolation figures will
+       show it.

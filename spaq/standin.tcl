@@ -3,8 +3,10 @@
 # ==============================================================================
 
 namespace eval spaq::standin {
-    # Blocks whose extracted netlist can take the schematic's place
+    # Blocks whose extracted netlist can take the schematic's place, and the
+    # top cell, whose extracted netlist holds every block and the wiring
     variable blocks {if_polyphase rf_polyphase lo_polyphase multiplier bias emitter_follower}
+    variable top    downconverter
 
     # One wanted and one image tone, each -26 dBm available
     variable wanted_offset_hz  30e6
@@ -71,6 +73,7 @@ proc spaq::standin::subcircuits {text what} {
 # A block whose extracted ports differ from the schematic's fails.
 proc spaq::standin::netlist {schematic_file extracted_dir replaced} {
     variable blocks
+    variable top
     set schematic [spaq::read_text $schematic_file "schematic netlist" {SPAQ STANDIN}]
     set cells [subcircuits $schematic $schematic_file]
     set lines {}
@@ -89,8 +92,8 @@ proc spaq::standin::netlist {schematic_file extracted_dir replaced} {
         lappend lines $line
     }
     foreach block $replaced {
-        if {$block ni $blocks} {
-            fail "$block is not one of [join $blocks {, }]"
+        if {$block ni $blocks && $block ne $top} {
+            fail "$block is not one of [join [list {*}$blocks $top] {, }]"
         }
         if {![dict exists $cells $block]} {
             fail "$schematic_file has no subcircuit $block"
@@ -223,6 +226,7 @@ proc spaq::standin::deck_lines {design corner_name corner variant} {
 # design point, its schematic netlist and a sign-off run's extracted blocks
 proc spaq::standin::write {design_file run_dir {variants ""}} {
     variable blocks
+    variable top
     set design [spaq::design::parse $design_file]
     set name [dict get $design name]
     set folder [file join [spaq::build_dir] $name]
@@ -230,13 +234,14 @@ proc spaq::standin::write {design_file run_dir {variants ""}} {
     set init [spaq::read_text [file join [spaq::pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit] \
         "the kit's .spiceinit" {SPAQ STANDIN}]
     if {$variants eq ""} {
-        set variants [list schematic {*}$blocks all]
+        set variants [list schematic {*}$blocks all top]
     }
     set written {}
     foreach variant $variants {
         switch -- $variant {
             schematic { set replaced {} }
             all       { set replaced $blocks }
+            top       { set replaced [list $top] }
             default   { set replaced [list $variant] }
         }
         set cells [netlist [file join $folder $name.spice] [file join $run_dir netlists] $replaced]

@@ -97,7 +97,8 @@ stage +pole_mhz +c_units +r_string +r_ohm +c_pf +wire_ohm +across_ff +rc_err_pct
 2 +20\.027 +8 +4x11 +1633\.0 +4\.826 +12\.7 +3\.2 +-0\.74
 3 +32\.610 +3 +2x9 +2672\.2 +1\.810 +23\.4 +0\.9 +-0\.45
 4 +50\.903 +2 +3x13 +2573\.3 +1\.206 +14\.3 +1\.9 +\+0\.15
-MIM 65600 um2 with dummies \(share 160000 um2 of the chip's 174800 um2\), area 279169 um2 \(share 360000 um2\)
+MIM 65600 um2 with dummies \(share 160000 um2 of the chip's 174800 um2\), area 279169 um2
+top 379795 um2 predicted \(-37\.75 -228\.56 315\.6 846\.28 um\)
 source 67\.6 ohm, load 107\.4 kohm and 100 fF per joined output
 corner +rc_scale +irr_pred_db +\(with the wiring estimate, row 45\.0 dB\)
 typical +1\.000 +51\.91
@@ -213,9 +214,10 @@ test spaq-5.1 {make test prints the project's checks first and ends with the sig
     file delete -force $logs
     set lines [split [string trim [exec make -s -C $repo -o all test \
         "SUITE=echo 1 passed, 0 failed" "CHECK_SIGN=echo check-sign: PASS" \
+        "CHECK_GUARD=echo check-guard: PASS" \
         SIGNOFF=tests/cases/signoff_stub.sh SIGNOFF_LOGS=$logs]] \n]
     list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines end]
-} -result {{1 passed, 0 failed} {check-sign: PASS} {signoff run signoff/downconverter.toml} {SIGNOFF OPEN downconverter (not signed off): stub}}
+} -result {{1 passed, 0 failed} {check-sign: PASS} {check-guard: PASS} {SIGNOFF OPEN downconverter (not signed off): stub}}
 
 test spaq-5.2 {make of a design point that no folder holds names both folders} -body {
     set status [catch {exec make -s -C $repo DESIGN=nosuch predict} output]

@@ -109,7 +109,7 @@ test standin-1.8 {a .subckt without .ends fails in either netlist} -body {
 test standin-1.9 {an unknown block or one the schematic lacks fails} -body {
     list [catch {standin_lines $both_dir {bias mixer}} message] $message \
         [catch {standin_lines $both_dir emitter_follower} message] [file tail $message]
-} -result {1 {mixer is not one of if_polyphase, rf_polyphase, lo_polyphase, multiplier, bias, emitter_follower} 1 {schematic.spice has no subcircuit emitter_follower}}
+} -result {1 {mixer is not one of if_polyphase, rf_polyphase, lo_polyphase, multiplier, bias, emitter_follower, downconverter} 1 {schematic.spice has no subcircuit emitter_follower}}
 
 # ------------------------------------------------------------------------------
 # Single-bin reading
@@ -207,6 +207,20 @@ test standin-4.1 {available peak voltage of -26 dBm and 0 dBm from 50 ohm} -body
         [within [spaq::standin::available_v -26] $hand_v 1e-12] \
         [within [spaq::standin::available_v 0] 0.316228 1e-6]
 } -result {1 1 1}
+
+test standin-1.10 {the extracted top takes the place of the schematic top, and its ports must match} -body {
+    set top {
+        {.subckt downconverter lo_p lo_n if_p if_n vdd vss}
+        {rmix_p lo_p if_p 1.02k}
+        {rmix_n lo_n if_n 1.02k}
+        {rbias vdd vss 20k}
+        {.ends downconverter}
+    }
+    set lines [standin_lines [extracted_folder top downconverter $top] downconverter]
+    list [lsearch -all -inline $lines .subckt*] [lrange $lines end-4 end] \
+        [catch {standin_lines [extracted_folder top_short downconverter \
+            [lreplace $top 0 0 {.subckt downconverter lo_p lo_n if_p if_n vdd}]] downconverter}]
+} -result {{{.subckt bias vdd bias vss} {.subckt multiplier lo_p lo_n out_p out_n bias vss} {.subckt downconverter lo_p lo_n if_p if_n vdd vss}} {{.subckt downconverter lo_p lo_n if_p if_n vdd vss} {rmix_p lo_p if_p 1.02k} {rmix_n lo_n if_n 1.02k} {rbias vdd vss 20k} {.ends downconverter}} 1}
 
 # ------------------------------------------------------------------------------
 # Deck

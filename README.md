@@ -15,8 +15,8 @@ Two commands are used on a fresh machine, from the project's root.
 
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | Generates designs/reference.tcl into build/reference/, tiles its IF filter, its RF and LO networks, one multiplier and the bias, writes their GDS there and prints Spaq's predictions |
-| `make test` | Runs the tcltest suite, then `signoff run` whole on each configuration in signoff/ and `bin/spaq check-sign` on that run, and prints the sign-off's output last, so that its verdict is the last line |
+| `make`      | Generates designs/reference.tcl into build/reference/, tiles its IF filter, its RF and LO networks, one multiplier, the bias, the first and output buffers and the downconverter top cell, writes their GDS there and prints Spaq's predictions |
+| `make test` | Runs the tcltest suite, then `signoff run` whole on each configuration in signoff/, `bin/spaq check-sign` on that run and `bin/spaq check-guard --top` on the top cell, and prints the sign-off's output last, so that its verdict is the last line |
 
 `make DESIGN=NAME` takes another design point from designs/ or
 tests/cases/, and names both folders when there is none. A refused
@@ -37,8 +37,10 @@ folder serves the reference's run of `make test` only.
 
 Two layout checks of the project stand beside `signoff`. `bin/spaq
 check-guard [MAG_FILE ...]` reads each HBT cell in Magic and fails unless a
-closed ptap ring with contacts encloses every npn13G2 at the kit's spacing
-(`make check-guard`). `bin/spaq check-sign [RUN_FOLDER]` multiplies the phases
+closed ptap ring with contacts encloses every npn13G2 at the kit's spacing.
+`bin/spaq check-guard --top MAG_FILE [FOLDER ...]` judges every cell that
+holds an npn13G2 in the hierarchy of a top cell (`make check-guard` runs
+both on the leaf cells and on build/NAME/layout/downconverter.mag). `bin/spaq check-sign [RUN_FOLDER]` multiplies the phases
 of Q against I that rf_ac and lo_ac printed in a sign-off run by the table of
 the complex mixer, and fails unless the wanted signal adds within 0.5 dB of
 twice one product and the image lies 40 dB below it at every corner. Sizing
@@ -48,11 +50,19 @@ unit (build/NAME/devices/), from which it sets the multiplier's tail, the
 bias network and every node level, and stops when an npn13G2 leaves 0.5 to
 1.5 V of Vce or a tail source keeps less than 0.2 V of margin at a corner.
 The schematic of the whole downconverter is build/NAME/NAME.spice, and the
-supply bench (build/NAME/benches/supply.sp) holds it to the supply current
-and Vce rows until the top cell is laid out.
+supply bench (build/NAME/benches/supply.sp) holds the extracted top cell to
+the supply current and Vce rows.
 
-Until the top cell exists, the conversion gain of the extracted blocks is
-studied on a stand-in: the schematic top with the extracted netlist of one
+The top cell is floorplanned and routed by Spaq from the outlines and ports
+that the block tilers record, before Magic runs, so the sizing holds its
+predicted outline and area (build/NAME/sizing.tcl, top_outline_um and
+top_area_pred_um2) and `bin/spaq report` prints the area beside signoff's
+figure, agreeing within 5 percent. The IF filter's impedance level is the
+lowest whose top fits the core area row less 5 percent. Each LO and RF phase
+line is padded with a meander to the length of the longest of its network,
+and build/NAME/layout/phase_lines.txt lists the length and vias of each.
+
+The conversion gain of the extracted blocks is studied on a stand-in: the schematic top with the extracted netlist of one
 block of the last sign-off run in place of its schematic, for each block
 and for all of them together, at each corner. `make standin JOBS=6` writes
 the decks to build/NAME/standin/ (`bin/spaq standin FILE [RUN_FOLDER]`),
@@ -141,12 +151,14 @@ files of the blocks.
 | RF and LO networks     | network_sizing.tcl     | network_tiling.tcl      | network_estimate.tcl  |
 | Multiplier             | multiplier_sizing.tcl  | multiplier_tiling.tcl   | multiplier_sizing.tcl |
 | Bias                   | bias_sizing.tcl        | bias_tiling.tcl         |                       |
+| Loads and buffers      | multiplier_sizing.tcl  | buffer_tiling.tcl       |                       |
+| Top cell               | spaq.tcl (fitted_top)  | top_tiling.tcl          | top_tiling.tcl        |
 
 The files without a prefix are shared. polyphase.tcl and quadrature.tcl
 solve the IF filter and the quadrature networks by nodal analysis,
 headroom.tcl sets the node levels of the whole chain, sizing_file.tcl
 writes and reads build/NAME/sizing.tcl, cell_tiling.tcl holds the
-leaf-cell geometry of the multiplier and bias tilers, and standin.tcl writes
+leaf-cell geometry of the multiplier, bias and buffer tilers, and standin.tcl writes
 the stand-in decks. Each file's
 namespace is its name (spaq::if_sizing), and its tests are
 spaq/tests/NAME.test with ids that begin with NAME.
