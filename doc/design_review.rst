@@ -768,12 +768,21 @@ runs are those of doc/measurements.rst, section 10.
        typical).
      - minor
      - None. The row holds with 6.0 mA of margin at the highest corner.
-     - Run U, supply bench at every corner.
+     - Runs U and V, supply bench at every corner.
    * - F26
-     - The RF lines cross the four LO tracks under the multipliers without
+     - The RF lines cross the four LO tracks below the multipliers without
        a shield, on Metal2 under Metal3.
      - minor
      - None in this release. Each RF line crosses each LO track once, so
        the coupling is the same on every phase.
      - Not yet measured. The conversion bench's isolation figures will
        show it.
+   * - F27
+     - On the extracted top the tail fault draws 11.89 mA at slow_hot,
+       under the 12 mA row, because the extracted current lies 5 percent
+       under the schematic's (F25). The fault fails the row at two of the
+       three corners, not at every corner.
+     - minor
+     - None in this release. The fault is caught, and tcltest
+       multiplier_sizing-3.1 stands as a listed miss for the same corner.
+     - Run V, fault tail_missized.

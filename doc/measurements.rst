@@ -1108,3 +1108,145 @@ The generation of tests/cases/five_stage_last.tcl (run P) now passes the
 networks and the multiplier's gain with 15 tail units, and stops at the
 headroom: the RF pair's Vce is 0.439 V at fast_cold with 15 units and
 falls further with more.
+
+
+10. Top cell
+============
+
+10.1 Floorplan
+--------------
+
+The top cell is placed and routed by spaq/top_tiling.tcl from the outlines
+and ports that the block tilers record, before Magic runs, so the sizing
+holds the tiled top's outline (`top_outline_um`, `top_area_pred_um2`). The
+IF filter takes the upper part of the cell with its inputs and outputs on
+its left edge. The core lies below it. From the left it holds the vss,
+bias and vdd spines, the first buffer of IF I, the left LO channel, the
+2 x 2 multipliers mirrored about both axes with the RF channel between
+the columns, the right LO channel and the first buffer of IF Q. The
+multiplier outputs meet on four IF tracks in the gap between the rows,
+and each track crosses the RF channel and one LO channel on Metal4 over a
+Metal3 vss shield. Below the multipliers lie the LO bus, the meander zone
+and the row of the bias block, the RF network and the LO network, whose
+inputs leave their centres on Metal5 to the bottom edge. The output buffer
+sits above the filter. The blocks of the reference are listed below with
+the outlines that the sizing records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Instances
+   * - if_polyphase
+     - 279,169
+     - 1
+   * - rf_polyphase, lo_polyphase
+     - 8,014
+     - 1 each
+   * - multiplier
+     - 928
+     - 4
+   * - bias
+     - 3,597
+     - 1
+   * - first_buffer (8 load and 8 collector units, one emitter_follower)
+     - 1,463
+     - 2
+   * - output_buffer (4 collector units, two emitter_follower)
+     - 1,866
+     - 1
+
+The top measures 353.35 um x 1074.84 um. The sizing predicts 379,795 um2
+and signoff's lvs check reads 379,794.7 um2 (runs U and V), 0.0001 percent
+apart, against the 600,000 um2 row. The blocks fill 0.31 mm2 of it. At the
+variant's band of 7.5 to 22.5 MHz the first level within the MIM share
+(level 0, a filter of 418,754 um2) makes a top of 519,439 um2 and is taken,
+and level 1 (348,679 um2) makes 449,334 um2 (tcltests top_tiling-5.1 and
+5.3). The filter's own arrangement is fixed by its tiler (design review
+F22).
+
+10.2 Phase lines
+----------------
+
+Each network brings its outputs out on four sides, and each phase line is
+routed on Metal2 from its output to a meander column above the network.
+Every line is then padded with a meander of legs of at most 10 um to the
+longest line of its network plus 2.6 um. The RF lines run on to the RF
+channel and the LO lines to the LO bus and both LO channels, and each
+multiplier pin is tapped by a Metal3 stub and one via2. The lengths that
+build/reference/layout/phase_lines.txt gives are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lines
+     - Length of each (um)
+     - Vias of each
+     - Meander added (um)
+   * - rf_i_p, rf_q_p, rf_i_n, rf_q_n
+     - 365.270
+     - three via2
+     - 228.8, 185.0, 92.2, 2.6
+   * - lo_i_p, lo_q_p, lo_i_n, lo_q_n
+     - 534.020
+     - six via2
+     - 239.9, 194.8, 103.9, 2.6
+
+The capacitance of these lines loads the networks' outputs equally on every
+phase. Its effect on the gain is not yet measured (design review F24).
+
+10.3 Sign-off
+-------------
+
+Run U was `signoff run signoff/downconverter.toml` on the first routed top,
+with the pending rows of the current, Vce and area still listed. Run V is
+the same run after those rows were dropped and the fault lo_iq_crossed_lvs
+entered, on 8 cores. It ended with SIGNOFF OPEN in 6 min 35 s of wall time
+and 14 min 17 s of CPU time. DRC, LVS and extraction pass on all 13 cells.
+The top matches its schematic with 973 devices and 8 ports, the extracted
+blocks and leaf cells as before.
+
+The top is extracted with `parasitics = "rc"` in 58 s of wall time (Magic's
+extraction and resistance extraction in run V, from its log times). Its
+netlist has 30,886 lines (2.0 MB) with 14,467 resistors, 15,160 capacitors
+and 1,256 devices (778 rppd, 180 cap_cmim, 228 sg13_hv_nmos and 70
+npn13G2, dummies included). `signoff extract` of the top alone, with its
+match, took 61.5 s of wall time and 78.3 s of CPU time. The supply bench
+(an operating point and an 11.6 ns transient with the LO applied) took
+115 s of CPU time on one core at typical on this netlist.
+
+The rows held on the extracted top in run V are below, beside the sizing's
+prediction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current (mA), extracted
+     - Predicted
+     - Largest Vce (V), extracted
+     - Predicted
+   * - typical
+     - 5.47
+     - 5.76
+     - 1.300
+     - 1.359
+   * - slow_hot
+     - 4.99
+     - 5.22
+     - 1.222
+     - 1.253
+   * - fast_cold
+     - 6.03
+     - 6.39
+     - 1.413
+     - 1.479
+
+The current reads 5 percent under the prediction at every corner (design
+review F25). All four faults are caught in run V. lo_iq_crossed_lvs fails
+lvs on the mix_i and mix_q nets. tail_missized now fails spec:supply_current
+on the extracted top at typical and fast_cold (up to 14.67 mA), while
+slow_hot reads 11.89 mA, under the 12 mA row (design review F27).
+`bin/spaq check-guard --top build/reference/layout/downconverter.mag`
+passes on the HBT cells that the top holds.

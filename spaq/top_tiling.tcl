@@ -552,6 +552,23 @@ proc spaq::top_tiling::simplify {points} {
     return $result
 }
 
+# vdd, bias and vss of a block placed at X Y, from its ports on the left
+# edge to the spines. Returns the y of each tap.
+proc spaq::top_tiling::spine_taps {ports X Y plan} {
+    dict with plan {}
+    lassign [port_centre $ports vdd 0 $X $Y] px vdd_y
+    path vdd metal3 0.3 [list $px $vdd_y $vdd_x $vdd_y]
+    stack vdd metal3 metal5 $vdd_x $vdd_y
+    lassign [port_centre $ports bias 0 $X $Y] px bias_y
+    path bias metal3 0.3 [list $px $bias_y $bias_x $bias_y]
+    via bias via3 $bias_x $bias_y
+    lassign [port_box $ports vss 0 $X $Y] vx1 vy1 vx2 vy2
+    set vss_y [expr {($vy1 + $vy2) / 2.0}]
+    path vss metal1 0.3 [list [expr {($vx1 + $vx2) / 2.0}] $vss_y $vss_x $vss_y]
+    via vss via1 $vss_x $vss_y 0.3 0.3
+    return [list $vdd_y $bias_y $vss_y]
+}
+
 # IF nets, shields, supplies, bias, feeds and ports of a tiled top
 proc spaq::top_tiling::finish {blocks plan} {
     variable line_um
@@ -731,18 +748,7 @@ proc spaq::top_tiling::finish {blocks plan} {
     via vss via1 $vss_x $floor_y 0.6 0.6
 
     # Bias block to the spines
-    lassign [port_centre $ports(bias) vdd 0 $bias_block_x $bias_block_y] px py
-    path vdd metal3 0.3 [list $px $py $vdd_x $py]
-    stack vdd metal3 metal5 $vdd_x $py
-    set vdd_bottom $py
-    lassign [port_centre $ports(bias) bias 0 $bias_block_x $bias_block_y] px py
-    path bias metal3 0.3 [list $px $py $bias_x $py]
-    via bias via3 $bias_x $py
-    set bias_low $py
-    lassign [port_box $ports(bias) vss 0 $bias_block_x $bias_block_y] vx1 vy1 vx2 vy2
-    set vy [expr {($vy1 + $vy2) / 2.0}]
-    path vss metal1 0.3 [list [expr {($vx1 + $vx2) / 2.0}] $vy $vss_x $vy]
-    via vss via1 $vss_x $vy 0.3 0.3
+    lassign [spine_taps $ports(bias) $bias_block_x $bias_block_y $plan] vdd_bottom bias_low
 
     # Output buffer above the filter: inputs from the filter's output
     # trunks, outputs to the top's IF ports
@@ -759,22 +765,10 @@ proc spaq::top_tiling::finish {blocks plan} {
         path $net metal3 0.3 [list $px $py $xe $py]
         label $net metal3 $xe [expr {$py - 0.15}] [expr {$xe + 0.6}] [expr {$py + 0.15}]
     }
-    lassign [port_centre $ports(output_buffer) vdd 0 $ob_x $ob_y] px py
-    path vdd metal3 0.3 [list $px $py $vdd_x $py]
-    stack vdd metal3 metal5 $vdd_x $py
-    set vdd_top $py
-    lassign [port_centre $ports(output_buffer) bias 0 $ob_x $ob_y] px py
-    path bias metal3 0.3 [list $px $py $bias_x $py]
-    via bias via3 $bias_x $py
-    set bias_high $py
-    lassign [port_box $ports(output_buffer) vss 0 $ob_x $ob_y] vx1 vy1 vx2 vy2
-    set vy [expr {($vy1 + $vy2) / 2.0}]
-    path vss metal1 0.3 [list [expr {($vx1 + $vx2) / 2.0}] $vy $vss_x $vy]
-    via vss via1 $vss_x $vy 0.3 0.3
+    lassign [spine_taps $ports(output_buffer) $ob_x $ob_y $plan] vdd_top bias_high vy
 
     # Spines along the left edge
     rect metal2 [expr {$xe + [lindex $spine_vss 0]}] $floor_y [expr {$xe + [lindex $spine_vss 1]}] [expr {$fy1 + 1.5}]
-    lassign [dict get $ports(if_polyphase) vss] layer - - - vss_top
     rect metal2 [expr {$xe + [lindex $spine_vss 0]}] [expr {$fy2 - 30.0}] [expr {$xe + [lindex $spine_vss 1]}] \
         [expr {$vy + 0.3}]
     rect metal4 [expr {$xe + [lindex $spine_bias 0]}] [expr {$bias_low - 0.3}] \

@@ -116,6 +116,18 @@ test top_tiling-2.6 {simplify joins collinear points and drops repeats} -body {
     spaq::top_tiling::simplify {0 0 0 1 0 1 0 2 3 2}
 } -result {0 0 0 2 3 2}
 
+test top_tiling-2.7 {fan-in routes of a network at the origin against a hand calculation} -body {
+    set ports [dict create i_p {-44.76 30.71} q_p {30.71 44.76} i_n {44.76 -30.71} q_n {-30.71 -44.76}]
+    lassign [spaq::top_tiling::fanin $ports 0.0 0.0 44.76] zone routes
+
+    # i_p 2 + 16.05 + 10.76 + 3.9, q_p 2 + 42.71 + 3.9, i_n 2 + 78.77 +
+    # 34.76 + 2.6, q_n 2 + 78.77 + 96.12 + 12.06 + 1.3
+    set hand {i_p 32.71 q_p 48.61 i_n 118.13 q_n 190.25}
+    list [format %.2f $zone] [lmap {phase length} $hand {
+        expr {abs([spaq::top_tiling::length [dict get $routes $phase]] - $length) < 1e-9}
+    }]
+} -result {50.66 {1 1 1 1}}
+
 # ------------------------------------------------------------------------------
 # Phase lines
 # ------------------------------------------------------------------------------
