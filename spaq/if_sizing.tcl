@@ -32,6 +32,10 @@ namespace eval spaq::if_sizing {
     variable mim_unit_um2     400.0
     variable margin_db        2.0
 
+    # Capacitor units of one phase per row, the filter's arrangements that
+    # the floorplan compares
+    variable arrangements     {2 3 4 5}
+
     # Buffers around the filter
     variable beta             200.0
     variable thermal_v        0.025865
@@ -480,8 +484,21 @@ proc spaq::if_sizing::figures_poles {sizing wiring unit_ohm unit_f} {
 # Size the IF filter of a design point with the unit values of each corner.
 # The impedance level is raised from r_first_ohm in steps of level_step,
 # from level first, until the filter fits its MIM share and the predicted
-# floor clears the row by margin_db at every corner.
-proc spaq::if_sizing::size {design units {from low} {first 0}} {
+# floor clears the row by margin_db at every corner. Each row of capacitors
+# holds per_row units of a phase, or the tiler's default.
+proc spaq::if_sizing::size {design units {from low} {first 0} {per_row ""}} {
+    set saved $spaq::if_tiling::caps_per_row
+    if {$per_row ne ""} {
+        set spaq::if_tiling::caps_per_row $per_row
+    }
+    try {
+        return [size_arranged $design $units $from $first]
+    } finally {
+        set spaq::if_tiling::caps_per_row $saved
+    }
+}
+
+proc spaq::if_sizing::size_arranged {design units from first} {
     variable r_first_ohm
     variable level_step
     variable level_count
@@ -516,7 +533,7 @@ proc spaq::if_sizing::size {design units {from low} {first 0}} {
     set ideal [refine_poles $start $band $spread $from]
     set base [dict create corners $corners if_stages $stages if_band_hz $band \
         if_src_ohm [source_ohm] if_load_ohm [load_ohm] if_load_f [load_f] if_row_db $row_db \
-        if_rppd_head_ohm $head_ohm]
+        if_rppd_head_ohm $head_ohm if_caps_per_row $spaq::if_tiling::caps_per_row]
 
     set shortfalls {}
     for {set level $first} {$level < $level_count} {incr level} {

@@ -504,6 +504,10 @@ proc spaq::if_tiling::if_script {sizing mag_path} {
 
     set stages [dict get $sizing if_stages]
     set trunk_right 0.0
+    set per_row $caps_per_row
+    if {[dict exists $sizing if_caps_per_row]} {
+        set per_row [dict get $sizing if_caps_per_row]
+    }
 
     # Rows of each stage and the widest of them
     set plan {}
@@ -514,7 +518,7 @@ proc spaq::if_tiling::if_script {sizing mag_path} {
         set cap_count [lindex [dict get $sizing if_c_units] $stage-1]
         set strings_per_row [expr {max(1, int($rppd_row_um / ($series * $rppd_pitch_um) / 4))}]
         set rppd_rows [centroid_rows $parallel $strings_per_row]
-        set cap_rows [centroid_rows $cap_count [row_length $cap_count $caps_per_row]]
+        set cap_rows [centroid_rows $cap_count [row_length $cap_count $per_row]]
         foreach order $rppd_rows {
             set width [expr {max($width, ([llength $order] * $series + 2) * $rppd_pitch_um)}]
         }

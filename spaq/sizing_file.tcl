@@ -93,6 +93,8 @@ proc spaq::sizing_file::write {sizing name file} {
         value  [list if_load_f          [dict get $sizing if_load_f]] \
         title  "Impedance level and area" \
         value  [list if_level           [dict get $sizing if_level]] \
+        note   "Capacitor units of one phase in a row of the tiled filter" \
+        value  [list if_caps_per_row    [dict get $sizing if_caps_per_row]] \
         note   "Head contacts of one extracted rppd unit, less the model's postsim share" \
         nested [list if_rppd_head_ohm   [dict get $sizing if_rppd_head_ohm]] \
         value  [list if_row_db          [dict get $sizing if_row_db]] \
@@ -122,6 +124,10 @@ proc spaq::sizing_file::write {sizing name file} {
             value  [list top_outline_um     [dict get $sizing top_outline_um]] \
             value  [list top_area_pred_um2  [dict get $sizing top_area_pred_um2]] \
             text   [list top_blocks_um2     [dict get $sizing top_blocks_um2]]
+        if {[dict exists $sizing top_compared]} {
+            lappend rows note "Units per row of the filter's capacitors, and the top of each:\
+                [join [dict get $sizing top_compared] {, }]"
+        }
         foreach passed [dict get $sizing top_passed] {
             lappend rows note "Not taken, $passed"
         }

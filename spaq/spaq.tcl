@@ -137,28 +137,61 @@ proc spaq::generate {file {build_dir ""} {limits_file ""}} {
 }
 
 # The IF filter's lowest impedance level whose top fits the core area row
-# less core_margin, with the blocks sized at that level. A level whose top
-# does not fit is passed over for the next.
+# less core_margin, with the blocks sized at that level. At each level the
+# filter is sized in every arrangement of its capacitor rows, and the one
+# whose top is smallest is kept. A level whose top does not fit is passed
+# over for the next.
 proc spaq::fitted_top {design units tables folder} {
     variable core_margin
     set limit [expr {(1.0 - $core_margin) * [dict get $units core_area_um2]}]
     set first 0
     set passed {}
     while {1} {
-        try {
-            set filter [spaq::if_sizing::size $design $units low $first]
-        } trap {SPAQ} {message options} {
+        # Filters of every arrangement at the lowest level that any reaches
+        set options {}
+        set refusal ""
+        foreach per_row $spaq::if_sizing::arrangements {
+            try {
+                lappend options [spaq::if_sizing::size $design $units low $first $per_row]
+            } trap {SPAQ} {message options_of_error} {
+                if {$refusal eq "" || $per_row == $spaq::if_tiling::caps_per_row} {
+                    set refusal [list $message $options_of_error]
+                }
+            }
+        }
+        if {[llength $options] == 0} {
+            lassign $refusal message options_of_error
             if {[llength $passed] > 0} {
                 set message "[join $passed {; }]; $message"
             }
-            return -options $options $message
+            return -options $options_of_error $message
         }
-        set sizing [operating_point $design $units $filter $tables $folder]
+        set level [tcl::mathfunc::min {*}[lmap option $options {dict get $option if_level}]]
+        set options [lmap option $options {
+            if {[dict get $option if_level] != $level} continue
+            set option
+        }]
+
+        # Blocks sized with the first filter, then the smallest top kept
+        set sizing [operating_point $design $units [lindex $options 0] $tables $folder]
+        set best ""
+        set compared {}
+        foreach option $options {
+            set area [dict get [spaq::top_tiling::predict [dict merge $sizing $option]] top_area_pred_um2]
+            lappend compared [format "%d a row %.0f um2" [dict get $option if_caps_per_row] $area]
+            if {$best eq "" || $area < $best_area} {
+                set best $option
+                set best_area $area
+            }
+        }
+        if {$best ne [lindex $options 0]} {
+            set sizing [operating_point $design $units $best $tables $folder]
+        }
         set top [spaq::top_tiling::predict $sizing]
         set area [dict get $top top_area_pred_um2]
-        set level [dict get $filter if_level]
         if {$area <= $limit} {
             dict set sizing top_passed $passed
+            dict set sizing top_compared $compared
             return [dict merge $sizing $top]
         }
         set blocks [join [lmap {name value} [dict get $top top_blocks_um2] {format "%s %.0f um2" $name $value}] ", "]

@@ -38,12 +38,14 @@ test spaq-1.1 {generate writes the sizing, the netlist and the bench} -body {
         [file exists [file join $cli_build reference benches if_ac.sp]]
 } -result {reference 1 1 1}
 
-test spaq-1.2 {generated sizing equals the in-process sizing} -body {
+test spaq-1.2 {generated sizing equals the in-process sizing in the arrangement it chose} -body {
     set values [spaq::sizing_file::load [file join $cli_build reference sizing.tcl]]
-    list [dict get $values if_c_units] [dict get $values if_r_series] [dict get $values if_r_parallel] \
-        [expr {[dict get $values if_irr_pred_db]
-               eq [lmap value [dict get [reference_sizing] if_irr_pred_db] {spaq::units::plain $value}]}]
-} -result {{20 8 3 2} {7 11 9 13} {4 4 2 3} 1}
+    set design [spaq::design::parse [file join $repo designs reference.tcl]]
+    set sizing [spaq::if_sizing::size $design [reference_units] low 0 [dict get $values if_caps_per_row]]
+    list [dict get $values if_caps_per_row] [dict get $values if_c_units] [dict get $values if_r_series] \
+        [dict get $values if_r_parallel] [expr {[dict get $values if_irr_pred_db]
+               eq [lmap value [dict get $sizing if_irr_pred_db] {spaq::units::plain $value}]}]
+} -result {4 {20 8 3 2} {7 11 9 13} {4 4 2 3} 1}
 
 test spaq-1.3 {a second generate replaces the folder} -body {
     write_text [file join $cli_build reference stale.txt] "left from an earlier run\n"
@@ -93,17 +95,17 @@ test spaq-2.1 {predict prints the sizing, the wiring and the predictions} -body 
     spaq_main {predict reference}
 } -match regexp -output {^IF filter of reference, 4 stages, 15 to 45 MHz, impedance level 0 \(1000 ohm\)
 stage +pole_mhz +c_units +r_string +r_ohm +c_pf +wire_ohm +across_ff +rc_err_pct
-1 +12\.546 +20 +4x7 +1039\.2 +12\.064 +12\.1 +2\.7 +\+1\.00
-2 +20\.027 +8 +4x11 +1633\.0 +4\.826 +12\.7 +3\.2 +-0\.74
-3 +32\.610 +3 +2x9 +2672\.2 +1\.810 +23\.4 +0\.9 +-0\.45
-4 +50\.903 +2 +3x13 +2573\.3 +1\.206 +14\.3 +1\.9 +\+0\.15
-MIM 65600 um2 with dummies \(share 160000 um2 of the chip's 174800 um2\), area 279169 um2
-top 379795 um2 predicted \(-37\.75 -228\.56 315\.6 846\.28 um\)
+1 +12\.534 +20 +4x7 +1039\.2 +12\.064 +13\.1 +2\.4 +\+1\.11
+2 +20\.022 +8 +4x11 +1633\.0 +4\.826 +13\.4 +2\.3 +-0\.91
+3 +32\.577 +3 +2x9 +2672\.2 +1\.810 +26\.2 +0\.9 +-0\.09
+4 +50\.860 +2 +3x13 +2573\.3 +1\.206 +16\.5 +1\.9 +\+0\.26
+MIM 60000 um2 with dummies \(share 160000 um2 of the chip's 174800 um2\), area 240706 um2
+top 366780 um2 predicted \(-37\.75 -228\.56 405\.2 599\.48 um\)
 source 67\.6 ohm, load 107\.4 kohm and 100 fF per joined output
 corner +rc_scale +irr_pred_db +\(with the wiring estimate, row 45\.0 dB\)
-typical +1\.000 +51\.91
-slow_hot +1\.206 +51\.97
-fast_cold +0\.821 +51\.91
+typical +1\.000 +51\.84
+slow_hot +1\.206 +52\.34
+fast_cold +0\.821 +51\.83
 
 RF network, 2 stages, carrier 5\.2 GHz, swept 5\.125 to 5\.25 GHz, area \d+ um2
 .*

@@ -168,7 +168,7 @@ test top_tiling-4.1 {the reference's predicted top fits the core area row less 5
     set sizing [built_sizing]
     list [expr {[dict get $sizing top_area_pred_um2] <= 0.95 * 600000}] \
         [dict get $sizing top_area_pred_um2]
-} -result {1 379795}
+} -result {1 366780}
 
 test top_tiling-4.2 {the prediction is the tiled top's outline} -body {
     lassign [dict get [built_top] outline] x1 y1 x2 y2
@@ -186,9 +186,12 @@ test top_tiling-4.3 {every port of the top is labelled on metal} -body {
 
 # fitted_top at the variant's band with the blocks other than the filter
 # taken from the built reference, under a core area row of limit um2
-proc fitted_half_band {limit} {
+proc fitted_half_band {limit {file ""}} {
     global cases
-    set design [spaq::design::parse [file join $cases half_band.tcl]]
+    if {$file eq ""} {
+        set file [file join $cases half_band.tcl]
+    }
+    set design [spaq::design::parse $file]
     set units [dict replace [reference_units] core_area_um2 $limit]
     rename spaq::operating_point saved_operating_point
     proc spaq::operating_point {design units filter tables folder} {
@@ -235,3 +238,14 @@ test top_tiling-5.4 {when no level fits, sizing stops and names each block's are
         [regexp {rf_polyphase \d+ um2, lo_polyphase \d+ um2, multiplier \d+ um2, bias \d+ um2} $message] \
         [string match "*no impedance level of the IF filter serves*" $message]
 } -result {1 1 1}
+
+test top_tiling-5.5 {the arrangement of the filter with the smallest top is kept, wherever it lies in the list} -body {
+    global repo
+    set result {}
+    foreach sizing [list [fitted_half_band 600000.0 [file join $repo designs reference.tcl]] [half_band_first]] {
+        set areas [lmap entry [dict get $sizing top_compared] {lindex $entry 3}]
+        lappend result [dict get $sizing if_caps_per_row] \
+            [expr {[dict get $sizing top_area_pred_um2] == [tcl::mathfunc::min {*}$areas]}] [llength $areas]
+    }
+    set result
+} -result {4 1 4 3 1 4}
