@@ -440,12 +440,12 @@ filter: results and run times".
        arrangement of the IF filter and the placement of the blocks
        together. The predicted area is to agree with the area figure of the
        sign-off within 5 percent.
-     - Run U: the top measures 353.35 um x 1074.84 um, 379,795 um2 by
-       the sizing and 379,794.7 um2 by signoff, and core_area holds. The
+     - Run W: the top measures 442.95 um x 828.04 um, 366,780 um2 by
+       the sizing and 366,780.3 um2 by signoff, and core_area holds. The
        report compares the two (report-6.1 to 6.11, 5 percent with a case
-       at 5.1 percent), and top_tiling-4.1 and 4.2 hold the prediction to
-       the tiled outline. The filter's channel arrangement is not searched
-       (F22).
+       at 5.1 percent), top_tiling-4.1 and 4.2 hold the prediction to the
+       tiled outline, and top_tiling-5.5 the choice of the filter's
+       arrangement (F22).
    * - R22
      - With the extracted blocks in place, one conversion run of 300 ns at
        a step of a tenth of the LO period took 47.4 CPU minutes at typical.
@@ -736,13 +736,15 @@ runs are those of doc/measurements.rst, section 10.
      - Fix
      - Cover
    * - F22
-     - The IF filter's channel arrangement is fixed by its tiler (three
-       capacitor units and 300 um of rppd per row), so the floorplan
-       chooses the placement of the blocks only.
+     - The IF filter's arrangement was fixed by its tiler (three capacitor
+       units of a phase a row), so the floorplan chose the placement of
+       the blocks only.
      - minor
-     - None in this release. The reference's top takes 379,795 um2 and the
-       variant's 519,439 um2, both under the row less 5 percent.
-     - Not yet built.
+     - Each level sizes the filter with two to five units a row and keeps
+       the smallest top. The reference now takes four (366,780 um2 against
+       379,795 um2 with three) and the variant three (519,439 um2).
+     - top_tiling-5.5 with the smallest top in the third and in the second
+       place of the list, spaq-1.2, and run W.
    * - F23
      - The fixed area share of 360,000 um2 refused the variant's level 0
        (418,754 um2 of filter) although its top fits.
@@ -758,10 +760,14 @@ runs are those of doc/measurements.rst, section 10.
        every RF line is 365 um and every LO line 534 um long.
      - major
      - The lines are equal by construction and carry the same vias (three
-       via2 on an RF line, six on an LO line). Their capacitance reaches
-       the networks' gain, which the conversion bench measures next.
-     - top_tiling-3.1 and 3.2 on the tiled and the written lines. The gain
-       cost is not yet measured (downconverter:spec:conversion_gain).
+       via2 on an RF line, six on an LO line). Equal length does not give
+       equal capacitance: the q_n lines read 8.6 fF (RF) and 10 fF (LO)
+       more to vss than the others, and neighbouring phases couple by up
+       to 12.3 fF (run V). Spacing the phase wires 4 um apart (run Y) cut
+       the couplings to 3 fF but left the q_n lines 5 to 8 fF over, and
+       was not kept.
+     - top_tiling-3.1 and 3.2 on the tiled and the written lines. Their
+       cost in gain and image rejection is F28.
    * - F25
      - The supply current of the extracted top is 5 percent under the
        sizing's prediction at every corner (5.47 against 5.76 mA at
@@ -786,3 +792,19 @@ runs are those of doc/measurements.rst, section 10.
      - None in this release. The fault is caught, and tcltest
        multiplier_sizing-3.1 stands as a listed miss for the same corner.
      - Run V, fault tail_missized.
+   * - F28
+     - The stand-in of the extracted top (run X) reads 0.71, -3.21 and
+       3.93 dB of gain and 36.4, 37.5 and 35.0 dB of image rejection at one
+       offset, against 4.07, 0.42 and 7.12 dB and 50 to 65 dB with every
+       block extracted and no top wiring (run S). The gain at slow_hot is
+       under the -3 dB row and the image rejection reaches the 35 dB row
+       at fast_cold.
+     - critical
+     - None yet. The RF drive at the pairs falls by 2.4 dB and the LO swing
+       at the quads from 0.237 V to 0.174 V under the load of the long
+       phase lines. The image rejection follows the lines' unequal
+       capacitance or the wires to the npn13G2, whose resistance Magic
+       does not extract. Wider spacing (run Y) did not help.
+     - Runs X and Y. The rows stand pending in
+       downconverter:spec:conversion_gain and
+       downconverter:spec:image_rejection until the conversion bench.

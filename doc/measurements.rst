@@ -1129,8 +1129,33 @@ and each track crosses the RF channel and one LO channel on Metal4 over a
 Metal3 vss shield. Below the multipliers lie the LO bus, the meander zone
 and the row of the bias block, the RF network and the LO network, whose
 inputs leave their centres on Metal5 to the bottom edge. The output buffer
-sits above the filter. The blocks of the reference are listed below with
-the outlines that the sizing records.
+sits above the filter.
+
+At each impedance level the IF filter is sized with two to five capacitor
+units of a phase in a row, and the arrangement whose top is smallest is
+kept. The table below gives the reference's four tops, from its sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units a row
+     - Top (um2)
+     - Predicted floor, typical / slow_hot / fast_cold (dB)
+   * - 2
+     - 406,225
+     - 52.11 / 51.80 / 52.11
+   * - 3
+     - 379,795
+     - 51.91 / 51.97 / 51.91
+   * - 4 (kept)
+     - 366,780
+     - 51.84 / 52.34 / 51.83
+   * - 5
+     - 414,345
+     - 51.82 / 52.40 / 51.82
+
+The blocks of the reference are listed below with the outlines that the
+sizing records.
 
 .. list-table::
    :header-rows: 1
@@ -1138,8 +1163,8 @@ the outlines that the sizing records.
    * - Block
      - Area (um2)
      - Instances
-   * - if_polyphase
-     - 279,169
+   * - if_polyphase (four units a row)
+     - 240,706
      - 1
    * - rf_polyphase, lo_polyphase
      - 8,014
@@ -1157,14 +1182,12 @@ the outlines that the sizing records.
      - 1,866
      - 1
 
-The top measures 353.35 um x 1074.84 um. The sizing predicts 379,795 um2
-and signoff's lvs check reads 379,794.7 um2 (runs U and V), 0.0001 percent
-apart, against the 600,000 um2 row. The blocks fill 0.31 mm2 of it. At the
-variant's band of 7.5 to 22.5 MHz the first level within the MIM share
-(level 0, a filter of 418,754 um2) makes a top of 519,439 um2 and is taken,
-and level 1 (348,679 um2) makes 449,334 um2 (tcltests top_tiling-5.1 and
-5.3). The filter's own arrangement is fixed by its tiler (design review
-F22).
+The top measures 442.95 um x 828.04 um. The sizing predicts 366,780 um2
+and signoff's lvs check reads 366,780.3 um2 (run W), against the
+600,000 um2 row. At the variant's band of 7.5 to 22.5 MHz the first level
+within the MIM share (level 0) keeps three units a row, a filter of
+418,754 um2 and a top of 519,439 um2, and level 1 (348,679 um2) would make
+449,334 um2 (tcltests top_tiling-5.1, 5.3 and 5.5).
 
 10.2 Phase lines
 ----------------
@@ -1193,30 +1216,37 @@ build/reference/layout/phase_lines.txt gives are below.
      - six via2
      - 239.9, 194.8, 103.9, 2.6
 
-The capacitance of these lines loads the networks' outputs equally on every
-phase. Its effect on the gain is not yet measured (design review F24).
+Equal lengths do not give equal capacitance. In the extraction of run V the
+lines read 23.2, 22.2, 23.9 and 31.8 fF to vss (rf_i_p, rf_q_p, rf_i_n,
+rf_q_n) and 29.0, 25.1, 28.3 and 39.2 fF (LO), and adjacent phases couple
+by up to 12.3 fF (lo_i_n to lo_q_p, neighbours in both LO channels and on
+the LO bus) and 10.6 fF (rf_i_n to rf_q_n), from `signoff extract` read by
+a sum over the netlist's capacitors (design review F24).
 
 10.3 Sign-off
 -------------
 
-Run U was `signoff run signoff/downconverter.toml` on the first routed top,
-with the pending rows of the current, Vce and area still listed. Run V is
-the same run after those rows were dropped and the fault lo_iq_crossed_lvs
-entered, on 8 cores. It ended with SIGNOFF OPEN in 6 min 35 s of wall time
-and 14 min 17 s of CPU time. DRC, LVS and extraction pass on all 13 cells.
-The top matches its schematic with 973 devices and 8 ports, the extracted
-blocks and leaf cells as before.
+Run U was `signoff run signoff/downconverter.toml` on the first routed top
+(three units a row), with the pending rows of the current, Vce and area
+still listed. Run V is the same run after those rows were dropped and the
+fault lo_iq_crossed_lvs entered, on 8 cores. It ended with SIGNOFF OPEN in
+6 min 35 s of wall time and 14 min 17 s of CPU time. Run W is the same run
+on the top with four units a row, in its own worktree beside other jobs:
+SIGNOFF OPEN in 8 min 51 s of wall time and 17 min 28 s of CPU time. In
+every run DRC, LVS and extraction pass on all 13 cells, and the top matches
+its schematic with 973 devices and 8 ports.
 
-The top is extracted with `parasitics = "rc"` in 58 s of wall time (Magic's
-extraction and resistance extraction in run V, from its log times). Its
-netlist has 30,886 lines (2.0 MB) with 14,467 resistors, 15,160 capacitors
-and 1,256 devices (778 rppd, 180 cap_cmim, 228 sg13_hv_nmos and 70
-npn13G2, dummies included). `signoff extract` of the top alone, with its
-match, took 61.5 s of wall time and 78.3 s of CPU time. The supply bench
-(an operating point and an 11.6 ns transient with the LO applied) took
-115 s of CPU time on one core at typical on this netlist.
+The top is extracted with `parasitics = "rc"` in 62 s of wall time in run W
+(58 s in run V, from the log times of Magic's extraction and resistance
+extraction). Its netlist in run W has 30,327 lines (2.0 MB) with 13,696
+resistors, 15,386 capacitors and 1,242 devices (778 rppd, 166 cap_cmim,
+228 sg13_hv_nmos and 70 npn13G2, dummies included). `signoff extract` of
+the first top alone, with its match, took 61.5 s of wall time and 78.3 s of
+CPU time. The supply bench (an operating point and an 11.6 ns transient
+with the LO applied) took 115 s of CPU time on one core at typical on run
+V's netlist.
 
-The rows held on the extracted top in run V are below, beside the sizing's
+The rows held on the extracted top in run W are below, beside the sizing's
 prediction.
 
 .. list-table::
@@ -1235,7 +1265,7 @@ prediction.
    * - slow_hot
      - 4.99
      - 5.22
-     - 1.222
+     - 1.221
      - 1.253
    * - fast_cold
      - 6.03
@@ -1244,9 +1274,57 @@ prediction.
      - 1.479
 
 The current reads 5 percent under the prediction at every corner (design
-review F25). All four faults are caught in run V. lo_iq_crossed_lvs fails
-lvs on the mix_i and mix_q nets. tail_missized now fails spec:supply_current
-on the extracted top at typical and fast_cold (up to 14.67 mA), while
-slow_hot reads 11.89 mA, under the 12 mA row (design review F27).
+review F25). The IF filter with four units a row reads 51.08, 51.58 and
+50.93 dB in run W against 51.84, 52.34 and 51.83 dB predicted. All four
+faults are caught in runs V and W. lo_iq_crossed_lvs fails lvs on the
+mix_i and mix_q nets. tail_missized fails spec:supply_current on the
+extracted top at typical and fast_cold (up to 14.67 mA), while slow_hot
+reads 11.90 mA, under the 12 mA row (design review F27).
 `bin/spaq check-guard --top build/reference/layout/downconverter.mag`
-passes on the HBT cells that the top holds.
+passes on the 16 devices of the three HBT cells that the top holds.
+
+10.4 Stand-in of the extracted top
+----------------------------------
+
+Run X is the stand-in deck of section 9.1 with run V's extracted top in
+place of the schematic top (`spaq standin`, variant top), run on one core
+at each corner. It previews the conversion bench, which is not built. Run
+Y is the same deck on a trial top whose phase wires kept 4 um apart, with
+4 um between the channels' lines and the multipliers, which lengthened the
+lines to 440 um (RF) and 674 um (LO) and cut the couplings between phases
+to 3 fF or less. The trial was not kept. Both are below, with run S (every
+block extracted, no top wiring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Gain, typical / slow_hot / fast_cold (dB)
+     - Image rejection at one offset (dB)
+     - RF drive, LO swing at typical
+     - CPU, typical (min)
+   * - S
+     - 4.07 / 0.42 / 7.12
+     - 64.7 / 58.5 / 50.4
+     - -2.67 dB, 0.237 V
+     - 14.7
+   * - X
+     - 0.71 / -3.21 / 3.93
+     - 36.4 / 37.5 / 35.0
+     - -5.08 dB, 0.174 V
+     - 17.6
+   * - Y
+     - 0.35 / -3.58 / 3.58
+     - 33.9 / 34.9 / 32.7
+     - -5.19 dB, 0.172 V
+     - 15.0
+
+The top's wiring costs 3.4 to 3.6 dB of gain, through the RF drive at the
+pairs (2.4 dB lower) and the LO swing at the quads, and it takes the image
+rejection at one offset from 50 to 65 dB down to 35 to 37 dB. The gain at
+slow_hot falls under the -3 dB row and the image rejection comes to the
+35 dB row at fast_cold (design review F28). Wider spacing between the
+phase wires did not recover either, so the couplings between phases are
+not the main cause. The lines' unequal capacitance to vss and the
+resistance of the wires to the npn13G2, which Magic does not extract, are
+not yet separated.

@@ -58,7 +58,9 @@ that the block tilers record, before Magic runs, so the sizing holds its
 predicted outline and area (build/NAME/sizing.tcl, top_outline_um and
 top_area_pred_um2) and `bin/spaq report` prints the area beside signoff's
 figure, agreeing within 5 percent. The IF filter's impedance level is the
-lowest whose top fits the core area row less 5 percent. Each LO and RF phase
+lowest whose top fits the core area row less 5 percent, and at each level
+the filter's arrangement of two to five capacitor units a row with the
+smallest top is kept. Each LO and RF phase
 line is padded with a meander to the length of the longest of its network,
 and build/NAME/layout/phase_lines.txt lists the length and vias of each.
 
