@@ -1283,6 +1283,13 @@ reads 11.90 mA, under the 12 mA row (design review F27).
 `bin/spaq check-guard --top build/reference/layout/downconverter.mag`
 passes on the 16 devices of the three HBT cells that the top holds.
 
+The whole `bash .ci/run` on a clean clone of main at commit 82318be (three
+units a row, the lo_iq_crossed_lvs fault entered), with a copy of the
+shared lock beside it and every process held to two cores by `taskset -c
+0,1`, ended with 570 passed, 0 failed and SIGNOFF OPEN in 18 min 0 s of
+wall time and 23 min 55 s of CPU time. Its sign-off spent 299 s in spec
+and 493 s in the four faults.
+
 10.4 Stand-in of the extracted top
 ----------------------------------
 
