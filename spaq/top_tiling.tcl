@@ -468,16 +468,7 @@ proc spaq::top_tiling::tile {blocks pads} {
     }
 
     # RF lines: fan-in from the network, meander, jog to the line and up
-    set rf_ports [dict create]
-    foreach phase $phases {
-        lassign [dict get $ports(rf_polyphase) rf_$phase] layer x1 y1 x2 y2
-        lassign [port_end [list $x1 $y1 $x2 $y2] $outlines(rf_polyphase)] px py dx dy
-        lassign [point h $rx $cy $px $py] px py
-        set dx [expr {-$dx}]
-        dict set rf_ports $phase [list [expr {$px + $dx}] [expr {$py + $dy}]]
-        path rf_$phase metal3 1.0 [list $px $py [expr {$px + $dx}] [expr {$py + $dy}]]
-        via rf_$phase via2 [expr {$px + $dx}] [expr {$py + $dy}]
-    }
+    set rf_ports [exits rf [dict get $blocks rf_polyphase] $rx $cy]
     lassign [fanin $rf_ports $rx $cy $half] zone routes
     set columns [lmap offset $column_um {expr {$rx + $offset}}]
     set destinations [lmap phase $phases {dict get $rf_lines rf_$phase}]
@@ -494,16 +485,7 @@ proc spaq::top_tiling::tile {blocks pads} {
     }
 
     # LO lines: fan-in, meander, up to the bus, along it and up both channels
-    set lo_ports [dict create]
-    foreach phase $phases {
-        lassign [dict get $ports(lo_polyphase) lo_$phase] layer x1 y1 x2 y2
-        lassign [port_end [list $x1 $y1 $x2 $y2] $outlines(lo_polyphase)] px py dx dy
-        lassign [point h $lx $cy $px $py] px py
-        set dx [expr {-$dx}]
-        dict set lo_ports $phase [list [expr {$px + $dx}] [expr {$py + $dy}]]
-        path lo_$phase metal3 1.0 [list $px $py [expr {$px + $dx}] [expr {$py + $dy}]]
-        via lo_$phase via2 [expr {$px + $dx}] [expr {$py + $dy}]
-    }
+    set lo_ports [exits lo [dict get $blocks lo_polyphase] $lx $cy]
     lassign [fanin $lo_ports $lx $cy $half] - routes
     foreach phase $phases k {0 1 2 3} {
         set net lo_$phase
@@ -530,6 +512,24 @@ proc spaq::top_tiling::tile {blocks pads} {
         if_tracks $if_tracks ob_x $ob_x ob_y $ob_y bias_block_x $bias_block_x \
         bias_block_y $bias_block_y xe $xe vss_x $vss_x bias_x $bias_x vdd_x $vdd_x half $half \
         zone_bottom $zone_bottom]
+}
+
+# Outputs of a network of kind turned by h and centred at X Y, each taken
+# 1 um out of the outline on Metal3 to a via2; returns the vias' points
+proc spaq::top_tiling::exits {kind block X Y} {
+    variable phases
+    lassign $block outline ports
+    set result [dict create]
+    foreach phase $phases {
+        lassign [dict get $ports ${kind}_$phase] layer x1 y1 x2 y2
+        lassign [port_end [list $x1 $y1 $x2 $y2] $outline] px py dx dy
+        lassign [point h $X $Y $px $py] px py
+        set dx [expr {-$dx}]
+        dict set result $phase [list [expr {$px + $dx}] [expr {$py + $dy}]]
+        path ${kind}_$phase metal3 1.0 [list $px $py [expr {$px + $dx}] [expr {$py + $dy}]]
+        via ${kind}_$phase via2 [expr {$px + $dx}] [expr {$py + $dy}]
+    }
+    return $result
 }
 
 # Drops repeated points and joins collinear segments
