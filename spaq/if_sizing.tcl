@@ -253,18 +253,21 @@ proc spaq::if_sizing::string_choices {} {
 # fewest units; else the least RC error. Ties go the same way whatever the
 # order of the choices.
 proc spaq::if_sizing::snap_stage {pole_hz nominal unit_ohm unit_f across_f string_ohm \
-        {parallel_only 0} {choices {}}} {
+        {parallel_only 0} {choices {}} {per_row ""}} {
     variable pi
     variable cap_steps
     variable snap_window
     if {[llength $choices] == 0} {
         set choices [string_choices]
     }
+    if {$per_row eq ""} {
+        set per_row $spaq::if_tiling::caps_per_row
+    }
     set best ""
     set steps [expr {max(2, round($cap_steps * $nominal))}]
     for {set units [expr {max(1, $nominal - $steps)}]} {$units <= $nominal + $steps} {incr units} {
         # A prime count of eight or more would tile one group a row
-        if {$units >= 8 && [spaq::if_tiling::row_length $units $spaq::if_tiling::caps_per_row] == 1} {
+        if {$units >= 8 && [spaq::if_tiling::row_length $units $per_row] == 1} {
             continue
         }
         set c [expr {$units * $unit_f + $across_f}]
@@ -392,7 +395,8 @@ proc spaq::if_sizing::stage_mean {wiring key stage} {
 # Units and strings of every stage at one impedance level. Each capacitor is
 # snapped to whole units, then each resistor string is chosen for the rest
 # of the pole's R once the wire resistance in series with it is taken off.
-proc spaq::if_sizing::snap {poles_hz r_first unit_ohm unit_f wiring {previous {}} {keep_parallel 0}} {
+proc spaq::if_sizing::snap {poles_hz r_first unit_ohm unit_f wiring {previous {}} {keep_parallel 0} \
+        {per_row ""}} {
     variable pi
     variable r_growth
     set stages {}
@@ -413,7 +417,8 @@ proc spaq::if_sizing::snap {poles_hz r_first unit_ohm unit_f wiring {previous {}
         if {$keep_parallel} {
             set parallel_only [lindex $previous $stage-1 2]
         }
-        set best [snap_stage $pole_hz $nominal $unit_ohm $unit_f $across $string_ohm $parallel_only]
+        set best [snap_stage $pole_hz $nominal $unit_ohm $unit_f $across $string_ohm $parallel_only {} \
+            $per_row]
         lappend stages $best
         set stage_ohm [expr {$stage_ohm * $r_growth}]
         incr stage
@@ -487,18 +492,6 @@ proc spaq::if_sizing::figures_poles {sizing wiring unit_ohm unit_f} {
 # floor clears the row by margin_db at every corner. Each row of capacitors
 # holds per_row units of a phase, or the tiler's default.
 proc spaq::if_sizing::size {design units {from low} {first 0} {per_row ""}} {
-    set saved $spaq::if_tiling::caps_per_row
-    if {$per_row ne ""} {
-        set spaq::if_tiling::caps_per_row $per_row
-    }
-    try {
-        return [size_arranged $design $units $from $first]
-    } finally {
-        set spaq::if_tiling::caps_per_row $saved
-    }
-}
-
-proc spaq::if_sizing::size_arranged {design units from first} {
     variable r_first_ohm
     variable level_step
     variable level_count
@@ -507,6 +500,9 @@ proc spaq::if_sizing::size_arranged {design units from first} {
     variable rc_tolerance
     variable margin_db
     variable stages_max
+    if {$per_row eq ""} {
+        set per_row $spaq::if_tiling::caps_per_row
+    }
     set band [dict get $design if_band_hz]
     set stages [dict get $design if_stages]
     set spread [dict get $design rc_spread]
@@ -533,7 +529,7 @@ proc spaq::if_sizing::size_arranged {design units from first} {
     set ideal [refine_poles $start $band $spread $from]
     set base [dict create corners $corners if_stages $stages if_band_hz $band \
         if_src_ohm [source_ohm] if_load_ohm [load_ohm] if_load_f [load_f] if_row_db $row_db \
-        if_rppd_head_ohm $head_ohm if_caps_per_row $spaq::if_tiling::caps_per_row]
+        if_rppd_head_ohm $head_ohm if_caps_per_row $per_row]
 
     set shortfalls {}
     for {set level $first} {$level < $level_count} {incr level} {
@@ -542,7 +538,7 @@ proc spaq::if_sizing::size_arranged {design units from first} {
         # Snap, tile and estimate until the strings no longer change. The
         # poles are searched again with the parts of R and C that the
         # wiring keeps fixed over the corners.
-        set stages_list [snap $ideal $r_first $unit_ohm $unit_f ""]
+        set stages_list [snap $ideal $r_first $unit_ohm $unit_f "" {} 0 $per_row]
         set sizing [assemble $base $stages_list $unit_ohm $unit_f]
         lassign [tile $sizing $units] wiring record
         set shares [wiring_shares $sizing $wiring $unit_ohm $unit_f]
@@ -554,7 +550,7 @@ proc spaq::if_sizing::size_arranged {design units from first} {
         set candidates {}
         set tried {}
         for {set pass 0} {$pass < $wiring_passes} {incr pass} {
-            set stages_list [snap $poles $r_first $unit_ohm $unit_f $wiring $stages_list]
+            set stages_list [snap $poles $r_first $unit_ohm $unit_f $wiring $stages_list 0 $per_row]
             if {$stages_list in $tried} {
                 break
             }
@@ -570,7 +566,7 @@ proc spaq::if_sizing::size_arranged {design units from first} {
         for {set pass 0} {$pass < $wiring_passes && $error > $rc_tolerance / 2.0} {incr pass} {
             set stages_list [lmap count [dict get $sizing if_c_units] series [dict get $sizing if_r_series] \
                 parallel [dict get $sizing if_r_parallel] {list $count $series $parallel}]
-            set next [snap $poles $r_first $unit_ohm $unit_f $wiring $stages_list 1]
+            set next [snap $poles $r_first $unit_ohm $unit_f $wiring $stages_list 1 $per_row]
             if {$next eq $stages_list} {
                 break
             }
