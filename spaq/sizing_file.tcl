@@ -123,7 +123,11 @@ proc spaq::sizing_file::write {sizing name file} {
             note   "Outline of the tiled top, its area and each block's" \
             value  [list top_outline_um     [dict get $sizing top_outline_um]] \
             value  [list top_area_pred_um2  [dict get $sizing top_area_pred_um2]] \
-            text   [list top_blocks_um2     [dict get $sizing top_blocks_um2]]
+            text   [list top_blocks_um2     [dict get $sizing top_blocks_um2]] \
+            note   "IF lines from the first buffers to the filter, i_p q_p i_n q_n, and the\
+                RF and LO inputs from the ports to the networks, rf_p rf_n lo_p lo_n" \
+            value  [list top_if_line_ohm    [dict get $sizing top_if_line_ohm]] \
+            value  [list top_input_ohm      [dict get $sizing top_input_ohm]]
         if {[dict exists $sizing top_compared]} {
             lappend rows note "Units per row of the filter's capacitors, and the top of each:\
                 [join [dict get $sizing top_compared] {, }]"

@@ -14,11 +14,33 @@ namespace eval spaq::top_tiling {
     variable track_pitch 1.2
     variable if_half_um  3.0
 
+    # IF lines from the first buffers to the filter's inputs
+    variable if_line_um  1.5
+    variable if_riser_um 3.0
+    variable if_stub_um  1.0
+    variable if_level_um 1.6
+    variable if_via_um   1.2
+
+    # RF and LO inputs from the ports to the networks' centres
+    variable input_um    2.0
+
     # Fan-in of a network: lanes beside it and the meander zone above it
     variable lane_um     2.0
     variable column_um   {-36.0 -12.0 12.0 36.0}
     variable amplitude   10.0
     variable base_pad_um 2.6
+
+    # Nets of the first buffers' pins. The Q buffer is the I buffer turned
+    # about the filter's input axis, and its pins carry the opposite phases,
+    # so that the IF line of i_p mirrors that of q_n and i_n that of q_p.
+    variable buffer_nets {
+        xfb_i {in_p mix_i_p in_n mix_i_n out_p if_i_p out_n if_i_n}
+        xfb_q {in_p mix_q_n in_n mix_q_p out_p if_q_n out_n if_q_p}
+    }
+
+    # Largest difference between the mean resistance of the I lines and
+    # that of the Q lines (ohm)
+    variable if_match_ohm 0.5
 
     # Supply and bias spines at the left edge, from the edge inwards
     variable spine_vss   {0.0 3.0}
@@ -32,6 +54,8 @@ namespace eval spaq::top_tiling {
     variable vias     {}
     variable labels   {}
     variable outline  {}
+    variable if_segments {}
+    variable input_segments {}
 }
 
 proc spaq::top_tiling::fail {message} {
@@ -112,6 +136,8 @@ proc spaq::top_tiling::clear {} {
     variable lengths [dict create]
     variable vias [dict create]
     variable labels {}
+    variable geometry [dict create]
+    variable line_ends [dict create]
 }
 
 proc spaq::top_tiling::rect {layer x1 y1 x2 y2} {
@@ -136,6 +162,8 @@ proc spaq::top_tiling::path {net layer width points} {
     }
     if {$net ne ""} {
         dict set lengths $net [expr {[dict_get $lengths $net 0.0] + $total}]
+        variable geometry
+        dict lappend geometry $net [list path $layer $width $points]
     }
     return $total
 }
@@ -162,6 +190,8 @@ proc spaq::top_tiling::via {net layer x y {w 0.3} {h 0.3}} {
     lappend drawn [list via $layer $x1 $y1 $x2 $y2]
     if {$net ne ""} {
         dict lappend vias $net $layer
+        variable geometry
+        dict lappend geometry $net [list via $layer $x $y $w $h]
     }
 }
 
@@ -379,11 +409,12 @@ proc spaq::top_tiling::tile {blocks pads} {
     set fbq_left [expr {$lor2 + 4.5}]
     set fbq_x [expr {$fbq_left - $bx1}]
 
+    # The filter is shifted so that the axis of its inputs is the core's,
+    # about which the first buffers are mirrored
+    set axis [expr {($rf1 + $rf2) / 2.0}]
+    set shift [expr {$axis - [input_axis $ports(if_polyphase)]}]
+
     # Rows of the core, down from the filter
-    set if_tracks [dict create]
-    foreach net {if_i_p if_i_n if_q_p if_q_n} k {0 1 2 3} {
-        dict set if_tracks $net [expr {$fy1 - 1.5 - $k * $track_pitch}]
-    }
     set bus_bottom [expr {$fy1 - 1.5 - 3 * $track_pitch - 0.25}]
     set yc [expr {min($bus_bottom - 1.0 - 3.7 - $fb_height, $bus_bottom - 3.5 - $tm - $if_half_um)}]
     set yt [expr {$yc + $if_half_um + $tm}]
@@ -412,19 +443,19 @@ proc spaq::top_tiling::tile {blocks pads} {
     set lx [expr {$rx + 2 * $half + 10.0}]
 
     # Blocks
-    place if_polyphase xif_polyphase 0 0.0 0.0
+    place if_polyphase xif_polyphase 0 $shift 0.0
     place multiplier xmix_ii v $col_l $yt
     place multiplier xmix_qq 180 $col_r $yt
     place multiplier xmix_iq 0 $col_l $yb
     place multiplier xmix_qi h $col_r $yb
     set fb_y [expr {$yc + $if_half_um + 0.7 - $by1}]
-    place first_buffer xfb_i h $fbi_x $fb_y
-    place first_buffer xfb_q 0 $fbq_x $fb_y
+    place first_buffer xfb_q h $fbi_x $fb_y
+    place first_buffer xfb_i 0 $fbq_x $fb_y
     place rf_polyphase xrf_polyphase h $rx $cy
     place lo_polyphase xlo_polyphase h $lx $cy
     place bias xbias 0 $bias_block_x $bias_block_y
     lassign $outlines(output_buffer) ox1 oy1 ox2 oy2
-    set ob_x [expr {-15.0 - $ox1}]
+    set ob_x [expr {$shift - 15.0 - $ox1}]
     set ob_y [expr {$fy2 + 2.0 - $oy1}]
     place output_buffer xob 0 $ob_x $ob_y
     set mixers [dict create xmix_ii {v col_l yt i i} xmix_qq {180 col_r yt q q} \
@@ -462,6 +493,7 @@ proc spaq::top_tiling::tile {blocks pads} {
             }
             path $net metal3 $stub_um [list $px $py $x $py]
             via $net via2 $x $py
+            line_end $net tap metal3 $px $py ${name}_*
             set side [expr {[string match lo* $net] ? ($xvar eq "col_l" ? "left" : "right") : "rf"}]
             dict set tops $net,$side [expr {max([dict_get $tops $net,$side -1e9], $py)}]
         }
@@ -509,7 +541,7 @@ proc spaq::top_tiling::tile {blocks pads} {
     return [dict create yc $yc yt $yt yb $yb cy $cy rx $rx lx $lx col_l $col_l col_r $col_r \
         rf1 $rf1 rf2 $rf2 lol1 $lol1 lol2 $lol2 lor1 $lor1 lor2 $lor2 fbi_right $fbi_right \
         fbq_left $fbq_left fb_y $fb_y bias_top $bias_top bias_bottom $bias_bottom \
-        if_tracks $if_tracks ob_x $ob_x ob_y $ob_y bias_block_x $bias_block_x \
+        axis $axis shift $shift ob_x $ob_x ob_y $ob_y bias_block_x $bias_block_x \
         bias_block_y $bias_block_y xe $xe vss_x $vss_x bias_x $bias_x vdd_x $vdd_x half $half \
         zone_bottom $zone_bottom]
 }
@@ -525,6 +557,7 @@ proc spaq::top_tiling::exits {kind block X Y} {
         lassign [port_end [list $x1 $y1 $x2 $y2] $outline] px py dx dy
         lassign [point h $X $Y $px $py] px py
         set dx [expr {-$dx}]
+        line_end ${kind}_$phase root metal3 $px $py
         dict set result $phase [list [expr {$px + $dx}] [expr {$py + $dy}]]
         path ${kind}_$phase metal3 1.0 [list $px $py [expr {$px + $dx}] [expr {$py + $dy}]]
         via ${kind}_$phase via2 [expr {$px + $dx}] [expr {$py + $dy}]
@@ -554,23 +587,132 @@ proc spaq::top_tiling::simplify {points} {
 
 # vdd, bias and vss of a block placed at X Y, from its ports on the left
 # edge to the spines. Returns the y of each tap.
-proc spaq::top_tiling::spine_taps {ports X Y plan} {
+proc spaq::top_tiling::spine_taps {ports X Y plan {width 0.3}} {
     dict with plan {}
+    lassign [port_box $ports vdd 0 $X $Y] edge
+    set wide [expr {$edge - 1.0}]
     lassign [port_centre $ports vdd 0 $X $Y] px vdd_y
-    path vdd metal3 0.3 [list $px $vdd_y $vdd_x $vdd_y]
-    stack vdd metal3 metal5 $vdd_x $vdd_y
+    path vdd metal3 0.3 [list $px $vdd_y $wide $vdd_y]
+    path vdd metal3 $width [list $wide $vdd_y $vdd_x $vdd_y]
+    stack vdd metal3 metal5 $vdd_x $vdd_y $width $width
     lassign [port_centre $ports bias 0 $X $Y] px bias_y
     path bias metal3 0.3 [list $px $bias_y $bias_x $bias_y]
     via bias via3 $bias_x $bias_y
     lassign [port_box $ports vss 0 $X $Y] vx1 vy1 vx2 vy2
     set vss_y [expr {($vy1 + $vy2) / 2.0}]
-    path vss metal1 0.3 [list [expr {($vx1 + $vx2) / 2.0}] $vss_y $vss_x $vss_y]
-    via vss via1 $vss_x $vss_y 0.3 0.3
+    path vss metal1 0.3 [list [expr {($vx1 + $vx2) / 2.0}] $vss_y $wide $vss_y]
+    path vss metal1 $width [list $wide $vss_y $vss_x $vss_y]
+    via vss via1 $vss_x $vss_y $width $width
     return [list $vdd_y $bias_y $vss_y]
+}
+
+# ------------------------------------------------------------------------------
+# Wire resistance
+# ------------------------------------------------------------------------------
+
+# Resistance of segments {layer width_um length_um}, a via given as
+# {layer width_um height_um} of its area, from the filter's estimate of
+# the kit's extraction rules
+proc spaq::top_tiling::line_ohm {segments} {
+    set total 0.0
+    foreach segment $segments {
+        lassign $segment layer width length
+        if {[string match via* $layer]} {
+            set total [expr {$total + [spaq::if_estimate::via_ohm $layer $width $length]}]
+        } else {
+            set total [expr {$total + [spaq::if_estimate::wire_ohm $layer $length $width]}]
+        }
+    }
+    return $total
+}
+
+# Cuts of a via area as Magic extracts it
+proc spaq::top_tiling::cuts {layer width height} {
+    lassign [dict get $spaq::if_estimate::cuts $layer] ohm size spacing border
+    return [expr {[spaq::if_estimate::cut_count $width $size $spacing $border] \
+        * [spaq::if_estimate::cut_count $height $size $spacing $border]}]
+}
+
+# Resistance of each IF line, the means of the I and the Q lines and their
+# difference; a difference over if_match_ohm fails
+proc spaq::top_tiling::if_match {segments} {
+    variable if_match_ohm
+    set ohms [dict create]
+    foreach net {if_i_p if_i_n if_q_p if_q_n} {
+        if {![dict exists $segments $net]} {
+            fail "no IF line $net"
+        }
+        dict set ohms $net [line_ohm [dict get $segments $net]]
+    }
+    set mean_i [expr {([dict get $ohms if_i_p] + [dict get $ohms if_i_n]) / 2.0}]
+    set mean_q [expr {([dict get $ohms if_q_p] + [dict get $ohms if_q_n]) / 2.0}]
+    set difference [expr {$mean_i - $mean_q}]
+    if {abs($difference) > $if_match_ohm} {
+        fail [format "the IF lines' means differ by %.3f ohm (I %.3f ohm, Q %.3f ohm), over %.1f ohm" \
+            $difference $mean_i $mean_q $if_match_ohm]
+    }
+    return [dict create ohms $ohms mean_i $mean_i mean_q $mean_q difference $difference]
+}
+
+# ------------------------------------------------------------------------------
+# IF lines
+# ------------------------------------------------------------------------------
+
+# Centre of the filter's four input trunks, in the filter's frame
+proc spaq::top_tiling::input_axis {ports} {
+    set sum 0.0
+    foreach net {if_i_p if_q_p if_i_n if_q_n} {
+        lassign [dict get $ports $net] layer x1
+        set sum [expr {$sum + $x1 + $spaq::if_tiling::trunk_width_um / 2.0}]
+    }
+    return [expr {$sum / 4.0}]
+}
+
+# Lines from the first buffers' outputs to the filter's input trunks. Each
+# leaves its pin on a stub, turns up (the higher pin) or down (the lower)
+# to its level, runs on Metal3 to its trunk and climbs into it on Metal2.
+# The lines of the two buffers mirror each other about the filter's axis.
+proc spaq::top_tiling::if_lines {filter buffer fb shift} {
+    variable if_line_um
+    variable if_riser_um
+    variable if_stub_um
+    variable if_level_um
+    variable if_via_um
+    variable buffer_nets
+    variable if_segments
+    set if_segments [dict create]
+    dict for {name spec} $fb {
+        lassign $spec orientation X Y
+        set pins [lsort -real -decreasing -index 2 [lmap pin {out_p out_n} {
+            list $pin {*}[port_centre $buffer $pin $orientation $X $Y]
+        }]]
+        foreach item $pins sense {1 -1} {
+            lassign $item pin px py
+            set net [dict get $buffer_nets $name $pin]
+            lassign [dict get $filter $net] layer x1 y1
+            set xt [expr {$shift + $x1 + $spaq::if_tiling::trunk_width_um / 2.0}]
+            set toward [expr {$xt < $px ? -1.0 : 1.0}]
+            set xj [expr {$px + $toward * ($if_stub_um + $if_line_um / 2.0)}]
+            set level [expr {$py + $sense * $if_level_um}]
+
+            # Stub, riser or drop to the level, run and climb
+            set stub [path $net metal3 0.3 [list $px $py $xj $py]]
+            set far [expr {$level + $sense * $if_line_um / 2.0}]
+            rect metal3 [expr {$xj - $if_line_um / 2.0}] [expr {min($py - $sense * 0.15, $far)}] \
+                [expr {$xj + $if_line_um / 2.0}] [expr {max($py - $sense * 0.15, $far)}]
+            set turn [expr {abs($level - $py)}]
+            set run [path $net metal3 $if_line_um [list $xj $level $xt $level]]
+            via $net via2 $xt $level $if_via_um $if_via_um
+            set climb [path $net metal2 $if_riser_um [list $xt $level $xt $y1]]
+            dict set if_segments $net [list [list metal3 0.3 $stub] [list metal3 $if_line_um $turn] \
+                [list metal3 $if_line_um $run] [list via2 $if_via_um $if_via_um] [list metal2 $if_riser_um $climb]]
+        }
+    }
 }
 
 # IF nets, shields, supplies, bias, feeds and ports of a tiled top
 proc spaq::top_tiling::finish {blocks plan} {
+    variable input_um
     variable line_um
     variable line_pitch
     variable if_half_um
@@ -584,9 +726,8 @@ proc spaq::top_tiling::finish {blocks plan} {
     dict with plan {}
     lassign $outlines(if_polyphase) fx1 fy1 fx2 fy2
     lassign $outlines(first_buffer) bx1 by1 bx2 by2
-    set fbi_x [expr {$fbi_right + $bx1}]
-    set fbq_x [expr {$fbq_left - $bx1}]
-    set fb [dict create xfb_i [list h $fbi_x $fb_y i] xfb_q [list 0 $fbq_x $fb_y q]]
+    set fb [dict create xfb_q [list h [expr {$fbi_right + $bx1}] $fb_y q $fbi_right 1.0 [expr {$lol1 - 0.35}]] \
+        xfb_i [list 0 [expr {$fbq_left - $bx1}] $fb_y i $fbq_left -1.0 [expr {$lor2 + 0.35}]]]
     set mixers [dict create xmix_ii [list v $col_l $yt {mix_i_p mix_i_n}] \
         xmix_qq [list 180 $col_r $yt {mix_i_p mix_i_n}] xmix_iq [list 0 $col_l $yb {mix_q_n mix_q_p}] \
         xmix_qi [list h $col_r $yb {mix_q_p mix_q_n}]]
@@ -602,6 +743,7 @@ proc spaq::top_tiling::finish {blocks plan} {
             set track [dict get $tracks $net]
             path $net metal4 $line_um [list $px $py $px $track]
             via $net via3 $px $track
+            line_end $net tap metal4 $px $py ${name}_*
             dict lappend xs $net $px
         }
     }
@@ -617,7 +759,7 @@ proc spaq::top_tiling::finish {blocks plan} {
         set y [dict get $tracks $net]
         set low [tcl::mathfunc::min {*}[dict get $xs $net]]
         set high [tcl::mathfunc::max {*}[dict get $xs $net]]
-        if {$side eq "i"} {
+        if {$side eq "q"} {
             path $net metal3 $line_um [list $high $y [expr {$rf2 + 0.35}] $y]
             path $net metal3 $line_um [list [expr {$rf1 - 0.35}] $y [expr {$lol2 + 0.35}] $y]
             set hops [list [expr {$rf2 + 0.35}] [expr {$rf1 - 0.35}] [expr {$lol2 + 0.35}] [expr {$lol1 - 0.35}]]
@@ -635,28 +777,22 @@ proc spaq::top_tiling::finish {blocks plan} {
 
     # Tracks up to the first buffers' inputs, the upper track nearer the
     # channel; supplies, bias and outputs of each first buffer
+    variable buffer_nets
     set vdd_y {}
     dict for {name spec} $fb {
-        lassign $spec orientation X Y kind
-        set edge [expr {$kind eq "i" ? $fbi_right : $fbq_left}]
-        set out [expr {$kind eq "i" ? 1.0 : -1.0}]
-        set channel [expr {$kind eq "i" ? $lol1 - 0.35 : $lor2 + 0.35}]
-        foreach pin {in_p in_n} net [list mix_${kind}_p mix_${kind}_n] \
-                column [list [expr {$edge + $out * 3.5}] [expr {$edge + $out * 2.5}]] {
-            set y [dict get $tracks $net]
+        lassign $spec orientation X Y kind edge out channel
+        set inputs [lsort -real -decreasing -index 1 [lmap pin {in_p in_n} {
+            set net [dict get $buffer_nets $name $pin]
+            list $pin [dict get $tracks $net] $net
+        }]]
+        foreach input $inputs column [list [expr {$edge + $out * 3.5}] [expr {$edge + $out * 2.5}]] {
+            lassign $input pin y net
             lassign [port_centre $ports(first_buffer) $pin $orientation $X $Y] px py
             path $net metal4 $line_um [list $channel $y $column $y $column $py]
             via $net via3 $column $py
             path $net metal3 0.3 [list $column $py $px $py]
-        }
-        foreach pin {out_p out_n} net [list if_${kind}_p if_${kind}_n] \
-                column [list [expr {$edge + $out * 0.8}] [expr {$edge + $out * 1.7}]] {
-            lassign [port_centre $ports(first_buffer) $pin $orientation $X $Y] px py
-            set track [dict get $if_tracks $net]
-            path $net metal3 0.3 [list $px $py $column $py]
-            via $net via2 $column $py
-            path $net metal2 $line_um [list $column $py $column $track]
-            via $net via2 $column $track
+            line_end $net root metal3 $px $py
+            line_end $net tap metal3 $px $py [dict get $buffer_nets $name [string map {in out} $pin]]
         }
         lassign [port_centre $ports(first_buffer) vdd $orientation $X $Y] px py
         set x [expr {$edge + $out * 1.0}]
@@ -696,24 +832,7 @@ proc spaq::top_tiling::finish {blocks plan} {
         via bias via4 $px $line
     }
 
-    # IF bus under the filter, to the filter's inputs
-    set low 1e9
-    set high -1e9
-    foreach net {if_i_p if_i_n if_q_p if_q_n} {
-        lassign [dict get $ports(if_polyphase) $net] layer x1 y1 x2 y2
-        set x [expr {$x1 + 0.3}]
-        set track [dict get $if_tracks $net]
-        path $net metal2 0.6 [list $x $y1 $x $track]
-        via $net via2 $x $track
-        set ends($net) $x
-    }
-    foreach net {if_i_p if_i_n if_q_p if_q_n} kind {i i q q} {
-        set track [dict get $if_tracks $net]
-        set column [expr {$kind eq "i" ? $fbi_right + ($net eq "if_i_p" ? 0.8 : 1.7) \
-            : $fbq_left - ($net eq "if_q_p" ? 0.8 : 1.7)}]
-        path $net metal3 $line_um [list [expr {min($ends($net), $column)}] $track \
-            [expr {max($ends($net), $column)}] $track]
-    }
+    if_lines $ports(if_polyphase) $ports(first_buffer) $fb $shift
 
     # Networks' inputs on Metal5 from their centres down to the bottom edge,
     # and the feeds of the bias block
@@ -730,9 +849,11 @@ proc spaq::top_tiling::finish {blocks plan} {
     }
     set bottom [expr {$floor_y - 3.0 - 4 * $line_pitch - 1.0}]
     lassign $outlines(bias) ix1 iy1 ix2 iy2
+    variable input_segments [dict create]
     foreach {net x y} $feeds k {0 1 2 3} {
-        via $net via4 $x $y 0.6 0.6
-        path $net metal5 1.0 [list $x $y $x $bottom]
+        via $net via4 $x $y $input_um 1.2
+        set run [path $net metal5 $input_um [list $x $y $x $bottom]]
+        dict set input_segments $net [list [list metal5 $input_um $run] [list via4 $input_um 1.2]]
         label $net metal5 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] [expr {$bottom + 1.0}]
         lassign [port_centre $ports(bias) $net 0 $bias_block_x $bias_block_y] px py
         set lane [expr {$xe + $spine_um + 0.65 + $k * $line_pitch}]
@@ -754,7 +875,7 @@ proc spaq::top_tiling::finish {blocks plan} {
     # trunks, outputs to the top's IF ports
     foreach pin {in_p in_n} net {if_out_p if_out_n} {
         lassign [dict get $ports(if_polyphase) $net] layer x1 y1 x2 y2
-        set x [expr {$x1 + 0.3}]
+        set x [expr {$shift + $x1 + 0.3}]
         lassign [port_centre $ports(output_buffer) $pin 0 $ob_x $ob_y] px py
         path $net metal2 0.6 [list $x $y1 $x $py]
         via $net via2 $x $py
@@ -762,15 +883,18 @@ proc spaq::top_tiling::finish {blocks plan} {
     }
     foreach pin {out_p out_n} net {if_p if_n} {
         lassign [port_centre $ports(output_buffer) $pin 0 $ob_x $ob_y] px py
-        path $net metal3 0.3 [list $px $py $xe $py]
-        label $net metal3 $xe [expr {$py - 0.15}] [expr {$xe + 0.6}] [expr {$py + 0.15}]
+        set end [expr {$px - 2.0}]
+        path $net metal3 0.3 [list $px $py $end $py]
+        label $net metal3 $end [expr {$py - 0.15}] [expr {$end + 0.6}] [expr {$py + 0.15}]
     }
-    lassign [spine_taps $ports(output_buffer) $ob_x $ob_y $plan] vdd_top bias_high vy
+    lassign [spine_taps $ports(output_buffer) $ob_x $ob_y $plan 1.2] vdd_top bias_high vy
 
-    # Spines along the left edge
-    rect metal2 [expr {$xe + [lindex $spine_vss 0]}] $floor_y [expr {$xe + [lindex $spine_vss 1]}] [expr {$fy1 + 1.5}]
-    rect metal2 [expr {$xe + [lindex $spine_vss 0]}] [expr {$fy2 - 30.0}] [expr {$xe + [lindex $spine_vss 1]}] \
+    # Spines along the left edge; the filter's vss trunk is joined to the
+    # vss spine at the filter's foot, beside its inputs
+    rect metal2 [expr {$xe + [lindex $spine_vss 0]}] $floor_y [expr {$xe + [lindex $spine_vss 1]}] \
         [expr {$vy + 0.3}]
+    lassign [dict get $ports(if_polyphase) vss] layer vx1 vy1 vx2 vy2
+    rect metal2 $xe $vy1 [expr {$shift + $vx2}] $vy2
     rect metal4 [expr {$xe + [lindex $spine_bias 0]}] [expr {$bias_low - 0.3}] \
         [expr {$xe + [lindex $spine_bias 1]}] [expr {$bias_high + 0.3}]
     rect metal5 [expr {$xe + [lindex $spine_vdd 0]}] [expr {$vdd_bottom - 0.3}] \
@@ -780,6 +904,247 @@ proc spaq::top_tiling::finish {blocks plan} {
     label vss metal2 [expr {$xe + [lindex $spine_vss 0]}] $floor_y \
         [expr {$xe + [lindex $spine_vss 1]}] [expr {$floor_y + 0.6}]
     return $bottom
+}
+
+# ------------------------------------------------------------------------------
+# Lines that end on an npn13G2
+# ------------------------------------------------------------------------------
+
+# Root (the end at the net's driver) or a tap (a pin whose npn13G2
+# terminals other nodes match pattern) of a recorded line
+proc spaq::top_tiling::line_end {net kind layer x y {pattern ""}} {
+    variable line_ends
+    dict lappend line_ends $net [list $kind $layer $x $y $pattern]
+}
+
+proc spaq::top_tiling::point_key {layer x y} {
+    return [format "%s:%.3f:%.3f" $layer $x $y]
+}
+
+# Edges of a net's drawn paths and vias, each path segment cut at every
+# vertex, via and end that lies on its centre line: {a b ohm length what}
+proc spaq::top_tiling::net_edges {items ends} {
+
+    # Points of each layer at which segments are cut
+    set points [dict create]
+    foreach item $items {
+        switch -- [lindex $item 0] {
+            path {
+                lassign $item - layer width coordinates
+                foreach {x y} $coordinates {
+                    dict set points $layer [point_key $layer $x $y] [list $x $y]
+                }
+            }
+            via {
+                lassign $item - layer x y
+                lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
+                    via4 {metal4 metal5}} $layer] lower upper
+                dict set points $lower [point_key $lower $x $y] [list $x $y]
+                dict set points $upper [point_key $upper $x $y] [list $x $y]
+            }
+        }
+    }
+    foreach end $ends {
+        lassign $end - layer x y
+        dict set points $layer [point_key $layer $x $y] [list $x $y]
+    }
+
+    set edges {}
+    foreach item $items {
+        switch -- [lindex $item 0] {
+            path {
+                lassign $item - layer width coordinates
+                set on [dict_get $points $layer {}]
+                foreach {x1 y1} [lrange $coordinates 0 end-2] {x2 y2} [lrange $coordinates 2 end] {
+                    set cuts {}
+                    dict for {key xy} $on {
+                        lassign $xy x y
+                        if {abs(($x - $x1) * ($y2 - $y1) - ($y - $y1) * ($x2 - $x1)) > 1e-6} {
+                            continue
+                        }
+                        if {$x < min($x1, $x2) - 1e-6 || $x > max($x1, $x2) + 1e-6
+                            || $y < min($y1, $y2) - 1e-6 || $y > max($y1, $y2) + 1e-6} {
+                            continue
+                        }
+                        lappend cuts [list [expr {abs($x - $x1) + abs($y - $y1)}] $key]
+                    }
+                    set cuts [lsort -real -index 0 -unique $cuts]
+                    foreach a [lrange $cuts 0 end-1] b [lrange $cuts 1 end] {
+                        set length [expr {[lindex $b 0] - [lindex $a 0]}]
+                        if {$length <= 1e-6} {
+                            continue
+                        }
+                        lappend edges [list [lindex $a 1] [lindex $b 1] \
+                            [line_ohm [list [list $layer $width $length]]] $length $layer/[format %.2f $width]]
+                    }
+                }
+            }
+            via {
+                lassign $item - layer x y w h
+                lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
+                    via4 {metal4 metal5}} $layer] lower upper
+                lappend edges [list [point_key $lower $x $y] [point_key $upper $x $y] \
+                    [line_ohm [list [list $layer $w $h]]] 0.0 ${layer}x[cuts $layer $w $h]]
+            }
+        }
+    }
+    return $edges
+}
+
+# Record of a net's line: a tree from root in sections of at most
+# section_um, as the lines of lines.txt
+proc spaq::top_tiling::line_record {net items ends section_um} {
+    set edges [net_edges $items $ends]
+    set roots [lsearch -all -inline -index 0 $ends root]
+    if {[llength $roots] != 1} {
+        fail "line $net has [llength $roots] roots"
+    }
+    lassign [lindex $roots 0] - layer x y
+    set root [point_key $layer $x $y]
+
+    # Tree from root; a loop or a part that root does not reach fails
+    set neighbours [dict create]
+    foreach edge $edges {
+        lassign $edge a b
+        dict lappend neighbours $a $edge
+        dict lappend neighbours $b $edge
+    }
+    if {![dict exists $neighbours $root]} {
+        fail "the root of line $net lies on none of its paths"
+    }
+    set parent [dict create $root {}]
+    set order [list $root]
+    set children [dict create]
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        set node [lindex $order $i]
+        foreach edge [dict get $neighbours $node] {
+            lassign $edge a b ohm length what
+            set other [expr {$a eq $node ? $b : $a}]
+            if {$other eq [lindex [dict get $parent $node] 0]} {
+                continue
+            }
+            if {[dict exists $parent $other]} {
+                fail "line $net closes a loop at $other"
+            }
+            dict set parent $other [list $node $ohm $length $what]
+            dict lappend children $node $other
+            lappend order $other
+        }
+    }
+    if {[dict size $parent] != [dict size $neighbours]} {
+        fail "line $net has parts that its root does not reach"
+    }
+
+    # Taps, and the nodes that a chain of sections must keep
+    set taps [dict create]
+    foreach end $ends {
+        lassign $end kind layer x y pattern
+        if {$kind ne "tap"} {
+            continue
+        }
+        set key [point_key $layer $x $y]
+        if {![dict exists $parent $key]} {
+            fail "a tap of line $net at $x $y lies on none of its paths"
+        }
+        dict lappend taps $key $pattern
+    }
+    # A via stays a section of its own, between kept nodes
+    set kept [dict create $root root]
+    foreach node $order {
+        set below [dict_get $children $node {}]
+        set via_below [expr {[llength $below] == 1
+            && [string match via* [lindex [dict get $parent [lindex $below 0]] 3]]}]
+        set via_above [expr {$node ne $root && [string match via* [lindex [dict get $parent $node] 3]]}]
+        if {[llength $below] != 1 || [dict exists $taps $node] || $via_below || $via_above} {
+            dict set kept $node n[dict size $kept]
+        }
+    }
+    dict set kept $root root
+
+    # Chains between kept nodes, cut into sections of equal length
+    set lines {}
+    set index 0
+    foreach node $order {
+        if {$node eq $root || ![dict exists $kept $node]} {
+            continue
+        }
+        set ohm 0.0
+        set length 0.0
+        set whats {}
+        set walk $node
+        while {1} {
+            lassign [dict get $parent $walk] up r l what
+            set ohm [expr {$ohm + $r}]
+            set length [expr {$length + $l}]
+            if {$what ni $whats} {
+                lappend whats $what
+            }
+            set walk $up
+            if {[dict exists $kept $walk]} {
+                break
+            }
+        }
+        set count [expr {max(1, int(ceil($length / $section_um - 1e-9)))}]
+        set from [dict get $kept $walk]
+        for {set k 1} {$k <= $count} {incr k} {
+            set to [expr {$k == $count ? [dict get $kept $node] : "s[incr index]"}]
+            lappend lines [format "edge  %-8s %-6s %-6s %10.5f %9.3f %s" $net $from $to \
+                [expr {$ohm / $count}] [expr {$length / $count}] [join $whats +]]
+            set from $to
+        }
+    }
+    foreach {key patterns} $taps {
+        foreach pattern $patterns {
+            lappend lines [format "tap   %-8s %-6s %s" $net [dict get $kept $key] $pattern]
+        }
+    }
+    set placed {}
+    foreach end $ends {
+        lassign $end kind layer x y
+        set key [point_key $layer $x $y]
+        if {$key in $placed} {
+            continue
+        }
+        lappend placed $key
+        lappend lines [format "point %-8s %-6s %s %.3f %.3f" $net [dict get $kept $key] $layer $x $y]
+    }
+    foreach item $items {
+        if {[lindex $item 0] eq "path"} {
+            lassign $item - layer width coordinates
+            set half [expr {$width / 2.0}]
+            foreach {x1 y1} [lrange $coordinates 0 end-2] {x2 y2} [lrange $coordinates 2 end] {
+                lappend lines [format "rect  %-8s %s %.3f %.3f %.3f %.3f" $net $layer \
+                    [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                    [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
+            }
+        } else {
+            lassign $item - layer x y w h
+            lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
+                via4 {metal4 metal5}} $layer] lower upper
+            foreach metal [list $lower $upper] grow {0.05 0.05} {
+                lappend lines [format "rect  %-8s %s %.3f %.3f %.3f %.3f" $net $metal \
+                    [expr {$x - $w / 2.0 - $grow}] [expr {$y - $h / 2.0 - $grow}] \
+                    [expr {$x + $w / 2.0 + $grow}] [expr {$y + $h / 2.0 + $grow}]]
+            }
+            lappend lines [format "rect  %-8s %s %.3f %.3f %.3f %.3f" $net $layer \
+                [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]]
+        }
+    }
+    return $lines
+}
+
+# Lines of the last tiling whose far ends are npn13G2 terminals: the
+# phase lines and the load nodes
+proc spaq::top_tiling::lines_file {{section_um 20.0}} {
+    variable geometry
+    variable line_ends
+    set lines [list "# Lines that end on an npn13G2, written by spaq/top_tiling.tcl" \
+        "# edge NET FROM TO OHM LENGTH_UM WHAT" "# tap NET NODE PATTERN" \
+        "# point NET NODE LAYER X_UM Y_UM" "# rect NET LAYER X1_UM Y1_UM X2_UM Y2_UM"]
+    foreach net [list {*}[phase_nets] mix_i_p mix_i_n mix_q_p mix_q_n] {
+        lappend lines "" {*}[line_record $net [dict get $geometry $net] [dict get $line_ends $net] $section_um]
+    }
+    return $lines
 }
 
 # ------------------------------------------------------------------------------
@@ -819,6 +1184,13 @@ proc spaq::top_tiling::layout {blocks} {
     }
     set plan [tile $blocks $pads]
     set bottom [finish $blocks $plan]
+    variable if_segments
+    variable input_segments
+    set match [if_match $if_segments]
+    set inputs [dict create]
+    foreach net {rf_p rf_n lo_p lo_n} {
+        dict set inputs $net [line_ohm [dict get $input_segments $net]]
+    }
 
     # Outline of the blocks and the wiring
     set boxes {}
@@ -837,7 +1209,7 @@ proc spaq::top_tiling::layout {blocks} {
         [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] \
         [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] \
         [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
-    return [dict create outline $outline pads $pads plan $plan]
+    return [dict create outline $outline pads $pads plan $plan if_match $match inputs $inputs]
 }
 
 # Predicted outline and area of the top from a sizing
@@ -850,8 +1222,12 @@ proc spaq::top_tiling::predict {sizing} {
         lassign [lindex $block 0] bx1 by1 bx2 by2
         dict set areas $name [format %.0f [expr {($bx2 - $bx1) * ($by2 - $by1)}]]
     }
+    set match [dict get $result if_match]
+    set inputs [dict get $result inputs]
     return [dict create top_outline_um [lmap v [dict get $result outline] {format %.2f $v}] \
-        top_area_pred_um2 [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]] top_blocks_um2 $areas]
+        top_area_pred_um2 [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]] top_blocks_um2 $areas \
+        top_if_line_ohm [lmap net {if_i_p if_q_p if_i_n if_q_n} {format %.4f [dict get $match ohms $net]}] \
+        top_input_ohm [lmap net {rf_p rf_n lo_p lo_n} {format %.4f [dict get $inputs $net]}]]
 }
 
 # Length and vias of each phase line of the last tiling
@@ -921,5 +1297,6 @@ proc spaq::top_tiling::write {sizing folder} {
     spaq::netlist::write_file [file join $folder downconverter.tcl] \
         [list [string trimright [script [spaq::cell_tiling::cells_path $folder]] \n]]
     spaq::netlist::write_file [file join $folder phase_lines.txt] [phase_lines]
+    spaq::netlist::write_file [file join $folder lines.txt] [lines_file]
     return $result
 }
