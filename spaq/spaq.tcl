@@ -16,7 +16,7 @@ namespace eval spaq {
 foreach module {design units polyphase quadrature bases devices headroom multiplier_sizing bias_sizing
                 if_estimate if_sizing sizing_file netlist benches if_tiling network_tiling network_estimate
                 network_sizing cell_tiling multiplier_tiling bias_tiling buffer_tiling top_tiling if_layout_check guard
-                report standin} {
+                report standin line_extract} {
     source [file join $spaq::here $module.tcl]
 }
 
