@@ -16,7 +16,7 @@ namespace eval spaq {
 foreach module {design units polyphase quadrature bases devices headroom multiplier_sizing bias_sizing
                 if_estimate if_sizing sizing_file netlist benches if_tiling network_tiling network_estimate
                 network_sizing cell_tiling multiplier_tiling bias_tiling buffer_tiling top_tiling if_layout_check guard
-                report standin} {
+                report standin line_ladder} {
     source [file join $spaq::here $module.tcl]
 }
 
@@ -327,6 +327,25 @@ proc spaq::write_buses {sizing name file} {
     spaq::netlist::write_file $file $lines
 }
 
+# Extracted top with the ladders of a line record written to OUTPUT_FILE,
+# and lines of what changed
+proc spaq::ladder {netlist_file record_file output_file} {
+    set text [read_text $netlist_file "extracted netlist" {SPAQ LADDER}]
+    set record [spaq::line_ladder::parse [read_text $record_file "line record" {SPAQ LADDER}] $record_file]
+    set netlist [spaq::line_ladder::insert $text $record counts]
+    set channel [open $output_file w]
+    puts -nonewline $channel $netlist
+    close $channel
+    set lines [list "spaq: wrote $output_file"]
+    dict for {net values} [dict remove $counts changed] {
+        dict with values {
+            lappend lines "$net: $moved npn13G2 moved, $capacitors capacitors split into $pieces, $resistors resistors"
+        }
+    }
+    lappend lines "[dict get $counts changed] elements changed or added"
+    return $lines
+}
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -344,6 +363,8 @@ proc spaq::usage {} {
         "                              guard rings of the HBT cells below a top cell"
         "  check-sign \[RUN_FOLDER\]     the mixer's sign rule on a run's phases"
         "  standin FILE \[RUN_FOLDER\]   stand-in decks of the extracted chain"
+        "  ladder NETLIST RECORD OUTPUT"
+        "                              extracted top with the ladders of a line record"
         "  help                        this text"
         ""
         "A design point, designs/NAME.tcl, sets:"
@@ -362,7 +383,7 @@ proc spaq::usage {} {
 
 proc spaq::main {arguments} {
     lassign $arguments command value run_dir
-    set commands {generate predict report check-layout check-guard check-sign standin help}
+    set commands {generate predict report check-layout check-guard check-sign standin ladder help}
     if {$command eq "help" && [llength $arguments] == 1} {
         puts [usage]
         return 0
@@ -373,7 +394,9 @@ proc spaq::main {arguments} {
         return 1
     }
     if {[llength $arguments] != 2 && !($command in {report standin} && [llength $arguments] == 3)
-            && $command ne "check-guard" && !($command eq "check-sign" && [llength $arguments] == 1)} {
+            && $command ne "check-guard" && !($command eq "check-sign" && [llength $arguments] == 1)
+            && !($command eq "ladder" && [llength $arguments] == 4)
+            || ($command eq "ladder" && [llength $arguments] != 4)} {
         puts stderr [usage]
         return 1
     }
@@ -404,6 +427,10 @@ proc spaq::main {arguments} {
                 foreach folder [spaq::standin::write $value $run_dir] {
                     puts "spaq: wrote [file join $folder standin.sp]"
                 }
+            }
+            ladder {
+                lassign $arguments - netlist_file record_file output_file
+                puts [join [ladder $netlist_file $record_file $output_file] \n]
             }
             check-sign {
                 set folder [expr {$value eq "" ? [report_dir] : $value}]

@@ -74,6 +74,17 @@ tone at LO + 30 MHz and an image tone at LO - 20 MHz of -26 dBm each are
 read by one DFT bin over 100 to 300 ns. The stand-in is a study and not a
 bench of the sign-off.
 
+The extraction joins every npn13G2 terminal to the node of its net's
+label, so the phase lines and the load nodes come out with their
+capacitance but no resistance. The top tiler records each such line in
+build/NAME/layout/lines.txt as a tree of edges from the label node, with
+the taps of its bases. `bin/spaq ladder NETLIST RECORD OUTPUT` writes the
+extracted top with each recorded line as a ladder: each npn13G2 is moved
+to its tap, each edge is a resistor, and each capacitor on the line is
+split over the ladder's nodes in proportion to length, half of each
+edge's share at either end. A capacitor between two recorded lines is
+split by both.
+
 ## 2. Design points
 
 A design point is a Tcl file of set commands in designs/, read in a safe
@@ -160,8 +171,9 @@ The files without a prefix are shared. polyphase.tcl and quadrature.tcl
 solve the IF filter and the quadrature networks by nodal analysis,
 headroom.tcl sets the node levels of the whole chain, sizing_file.tcl
 writes and reads build/NAME/sizing.tcl, cell_tiling.tcl holds the
-leaf-cell geometry of the multiplier, bias and buffer tilers, and standin.tcl writes
-the stand-in decks. Each file's
+leaf-cell geometry of the multiplier, bias and buffer tilers, standin.tcl writes
+the stand-in decks, and line_ladder.tcl places the ladders of the line
+record and writes the deck that compares a ladder with its fine line. Each file's
 namespace is its name (spaq::if_sizing), and its tests are
 spaq/tests/NAME.test with ids that begin with NAME.
 
