@@ -147,11 +147,11 @@ test spaq-2.4 {an unknown subcommand is named before the usage} -body {
 
 test spaq-2.9 {help prints the usage with every command and design variable, and passes} -body {
     set text [spaq::usage]
-    list [lmap command {generate predict report check-layout check-guard check-sign standin help} {
+    list [lmap command {generate predict report check-layout check-guard check-sign standin ladder help} {
             regexp "\n  $command " $text}] \
         [lmap name [dict keys $spaq::design::inputs] {regexp "\n  $name +\\S" $text}] \
         [regexp {gain_db +conversion gain target, dB} $text] [regexp {vdd +supply, V} $text]
-} -result {{1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1 1 1} 1 1}
+} -result {{1 1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1 1 1} 1 1}
 
 test spaq-2.10 {help goes to the output with exit 0, no command to the error output with exit 1} -body {
     list [spaq_main {help}] [spaq_main {}]
