@@ -4,7 +4,7 @@
 
 namespace eval spaq::line_ladder {
     # Fields of each item of a line record
-    variable fields {edge 7 tap 4 point 6 rect 7}
+    variable fields {edge 7 tap 4 point 6 rect 7 cap 3}
 
     variable metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
     variable vias   {via1 via2 via3 via4 via5 via6}
@@ -34,7 +34,7 @@ proc spaq::line_ladder::number {value} {
 # ------------------------------------------------------------------------------
 
 proc spaq::line_ladder::empty_net {} {
-    return [dict create edges {} taps {} points {} rects {}]
+    return [dict create edges {} taps {} points {} rects {} cap {}]
 }
 
 proc spaq::line_ladder::check_name {where kind name} {
@@ -69,7 +69,7 @@ proc spaq::line_ladder::parse {text what} {
         set items [regexp -all -inline {\S+} $line]
         set kind [lindex $items 0]
         if {![dict exists $fields $kind]} {
-            fail "$where: \"$kind\" is not one of edge, tap, point, rect"
+            fail "$where: \"$kind\" is not one of edge, tap, point, rect, cap"
         }
         if {[llength $items] != [dict get $fields $kind]} {
             fail "$where: $kind takes [expr {[dict get $fields $kind] - 1}] fields, not [expr {[llength $items] - 1}]"
@@ -126,6 +126,17 @@ proc spaq::line_ladder::parse {text what} {
                 dict with record $net {
                     lappend points [dict create node $node layer $layer x_um $x_um y_um $y_um line $index]
                 }
+            }
+            cap {
+                set farad [lindex $items 2]
+                check_numbers $where FARAD [list $farad]
+                if {$farad <= 0} {
+                    fail "$where: FARAD $farad is not positive"
+                }
+                if {[dict get $record $net cap] ne ""} {
+                    fail "$where: a second cap of $net"
+                }
+                dict set record $net cap [expr {double($farad)}]
             }
             rect {
                 lassign $items - - layer x1 y1 x2 y2
@@ -289,6 +300,43 @@ proc spaq::line_ladder::tap_of {where net taps terminals name} {
 
 # Pieces {name plus minus farad} of one capacitor split over the ladder
 # of NET at position POSITION (1 or 2)
+# Recorded net that a netlist node belongs to, or "". A net with a cap
+# item owns Magic's subnodes NET__*, where the extraction leaves the
+# line's capacitance, but not the ladder's own nodes.
+proc spaq::line_ladder::owner {record node} {
+    if {[dict exists $record $node]} {
+        return $node
+    }
+    set at [string first __ $node]
+    if {$at > 0} {
+        set net [string range $node 0 [expr {$at - 1}]]
+        if {[dict exists $record $net] && [dict get $record $net cap] ne ""
+            && ![string match ${net}__line_* $node]} {
+            return $net
+        }
+    }
+    return ""
+}
+
+# Pieces of a capacitor of which fraction goes along the ladder of net at
+# position and the rest stays where the extraction put it
+proc spaq::line_ladder::moved_pieces {pieces position net shares fraction} {
+    set result {}
+    foreach piece $pieces {
+        set farad [lindex $piece 3]
+        if {$fraction < 1.0} {
+            set kept $piece
+            lset kept 0 "[lindex $piece 0]__line_${net}_kept"
+            lset kept 3 [expr {$farad * (1.0 - $fraction)}]
+            lappend result $kept
+        }
+        set moved $piece
+        lset moved 3 [expr {$farad * $fraction}]
+        lappend result {*}[split_pieces [list $moved] $position $net $shares]
+    }
+    return $result
+}
+
 proc spaq::line_ladder::split_pieces {pieces position net shares} {
     set result {}
     foreach piece $pieces {
@@ -399,6 +447,45 @@ proc spaq::line_ladder::insert {text record {counts_name ""}} {
     if {$state ne "after"} {
         fail "the netlist holds no whole subcircuit"
     }
+
+    # Capacitance on the nodes that each net with a cap item owns, and the
+    # fraction of it that its ladder takes
+    set fractions [dict create]
+    set net_farad [dict create]
+    set index 0
+    foreach line $lines {
+        incr index
+        set fields [regexp -all -inline {\S+} $line]
+        if {[line_kind "netlist line $index" $fields] ne "element"
+            || [string tolower [string index [lindex $fields 0] 0]] ne "c" || [llength $fields] != 4} {
+            continue
+        }
+        if {[catch {spaq::units::spice_number [lindex $fields 3]} farad]} {
+            fail "netlist line $index: capacitor value \"[lindex $fields 3]\" is not a SPICE number"
+        }
+        set owned [lsort -unique [lsearch -all -inline -not [lmap node [lrange $fields 1 2] {owner $record $node}] {}]]
+        if {[llength $owned] == 2} {
+            set farad [expr {$farad / 2.0}]
+        }
+        foreach net $owned {
+            if {[dict get $record $net cap] ne ""} {
+                if {![dict exists $net_farad $net]} {
+                    dict set net_farad $net 0.0
+                }
+                dict set net_farad $net [expr {[dict get $net_farad $net] + $farad}]
+            }
+        }
+    }
+    foreach net $nets {
+        set line_farad [dict get $record $net cap]
+        if {$line_farad eq ""} {
+            dict set fractions $net 1.0
+        } elseif {![dict exists $net_farad $net]} {
+            fail "the netlist holds no capacitance on $net, where its line has [number $line_farad] F"
+        } else {
+            dict set fractions $net [expr {min(1.0, $line_farad / [dict get $net_farad $net])}]
+        }
+    }
     foreach net $nets {
         if {![dict exists $nodes $net]} {
             fail "the netlist has no node $net"
@@ -425,9 +512,12 @@ proc spaq::line_ladder::insert {text record {counts_name ""}} {
         }
         set terminals [terminals $where $fields]
         set touched {}
+        set owners {}
         foreach terminal $terminals {
-            if {$terminal in $nets && $terminal ni $touched} {
-                lappend touched $terminal
+            set net [owner $record $terminal]
+            lappend owners $net
+            if {$net ne "" && $net ni $touched} {
+                lappend touched $net
             }
         }
         if {[llength $touched] == 0} {
@@ -442,16 +532,26 @@ proc spaq::line_ladder::insert {text record {counts_name ""}} {
                 if {[catch {spaq::units::spice_number [lindex $fields 3]} farad]} {
                     fail "$where: capacitor value \"[lindex $fields 3]\" is not a SPICE number"
                 }
-                set pieces [list [list {*}[lrange $fields 0 2] $farad]]
+                # A capacitor between two lines is halved, and each half is
+                # spread along one line, so that it makes a + b pieces, not a x b
+                set spread {}
                 foreach position {1 2} {
-                    set net [lindex $fields $position]
-                    if {$net ni $nets} {
-                        continue
+                    set net [lindex $owners $position-1]
+                    if {$net ne "" && !($position == 2 && $net eq [lindex $owners 0])} {
+                        if {[dict size [dict get $shares $net]] == 0} {
+                            fail "$where: capacitor [lindex $fields 0] on $net, whose line has no length to carry it"
+                        }
+                        lappend spread $position $net
                     }
-                    if {[dict size [dict get $shares $net]] == 0} {
-                        fail "$where: capacitor [lindex $fields 0] on $net, whose line has no length to carry it"
+                }
+                set pieces {}
+                foreach {position net} $spread {
+                    set half [list [lindex $fields 0] {*}[lrange $fields 1 2] [expr {$farad / ([llength $spread] / 2)}]]
+                    if {[llength $spread] == 4} {
+                        lset half 0 "[lindex $fields 0]__half$position"
                     }
-                    set pieces [split_pieces $pieces $position $net [dict get $shares $net]]
+                    lappend pieces {*}[moved_pieces [list $half] $position $net [dict get $shares $net] \
+                        [dict get $fractions $net]]
                 }
                 foreach piece $pieces {
                     lassign $piece name plus minus farad
@@ -473,6 +573,9 @@ proc spaq::line_ladder::insert {text record {counts_name ""}} {
                     continue
                 }
                 foreach net $touched {
+                    if {$net ni $terminals} {
+                        continue
+                    }
                     set tap [tap_of $where $net [dict get $record $net taps] $terminals [lindex $fields 0]]
                     set used($net,[dict get $tap line]) 1
                     set node [netlist_node $net [dict get $tap node]]

@@ -1098,6 +1098,19 @@ proc spaq::top_tiling::line_record {net items ends section_um} {
             lappend lines [format "tap   %-8s %-6s %s" $net [dict get $kept $key] $pattern]
         }
     }
+    # Capacitance of the drawn line to ground, area and fringe
+    set farad 0.0
+    foreach item $items {
+        if {[lindex $item 0] eq "path"} {
+            lassign $item - layer width coordinates
+            foreach {x1 y1} [lrange $coordinates 0 end-2] {x2 y2} [lrange $coordinates 2 end] {
+                set farad [expr {$farad + [spaq::if_estimate::ground_f $layer \
+                    [expr {abs($x2 - $x1) + abs($y2 - $y1)}] $width]}]
+            }
+        }
+    }
+    lappend lines [format "cap   %-8s %.4e" $net $farad]
+
     set placed {}
     foreach end $ends {
         lassign $end kind layer x y
@@ -1135,12 +1148,13 @@ proc spaq::top_tiling::line_record {net items ends section_um} {
 
 # Lines of the last tiling whose far ends are npn13G2 terminals: the
 # phase lines and the load nodes
-proc spaq::top_tiling::lines_file {{section_um 20.0}} {
+proc spaq::top_tiling::lines_file {{section_um 60.0}} {
     variable geometry
     variable line_ends
     set lines [list "# Lines that end on an npn13G2, written by spaq/top_tiling.tcl" \
         "# edge NET FROM TO OHM LENGTH_UM WHAT" "# tap NET NODE PATTERN" \
-        "# point NET NODE LAYER X_UM Y_UM" "# rect NET LAYER X1_UM Y1_UM X2_UM Y2_UM"]
+        "# point NET NODE LAYER X_UM Y_UM" "# rect NET LAYER X1_UM Y1_UM X2_UM Y2_UM" \
+        "# cap NET FARAD, the line's own capacitance to ground"]
     foreach net [list {*}[phase_nets] mix_i_p mix_i_n mix_q_p mix_q_n] {
         lappend lines "" {*}[line_record $net [dict get $geometry $net] [dict get $line_ends $net] $section_um]
     }

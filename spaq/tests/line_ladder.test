@@ -90,7 +90,7 @@ test line_ladder-1.2 {an empty record fails} -body {
 
 test line_ladder-1.3 {an unknown item fails, naming the line} -body {
     parse_text [edited_record "tap   rf_i_p n3 xmix_iq_*" {{tab   rf_i_p n3 xmix_iq_*}}]
-} -returnCodes error -errorCode {SPAQ LADDER} -result {record line 8: "tab" is not one of edge, tap, point, rect}
+} -returnCodes error -errorCode {SPAQ LADDER} -result {record line 8: "tab" is not one of edge, tap, point, rect, cap}
 
 test line_ladder-1.4 {an edge one field short fails} -body {
     parse_text [edited_record "edge  rf_i_p n1   n2 29.04 165 metal2/0.50" {{edge  rf_i_p n1   n2 29.04 165}}]
@@ -153,7 +153,7 @@ test line_ladder-1.17 {a point on a node outside the tree fails} -body {
 test line_ladder-1.18 {a tap at root and a net of no edge are read} -body {
     set text "tap mix_i_p root xfb_i_*\npoint mix_i_p root metal2 1 2"
     dict get [parse_text $text] mix_i_p
-} -result {edges {} taps {{node root pattern xfb_i_* line 1}} points {{node root layer metal2 x_um 1 y_um 2 line 2}} rects {}}
+} -result {edges {} taps {{node root pattern xfb_i_* line 1}} points {{node root layer metal2 x_um 1 y_um 2 line 2}} rects {} cap {}}
 
 test line_ladder-1.19 {a layer that Magic does not name fails} -body {
     parse_text [edited_record "rect  rf_i_p via1   312.15 60.00 312.65 60.50" {{rect  rf_i_p topvia1 312.15 60.00 312.65 60.50}}]
@@ -205,7 +205,7 @@ test line_ladder-4.1 {each npn13G2 moves to its tap node} -body {
 
 test line_ladder-4.2 {counts of each net and of the elements changed} -body {
     set counts
-} -result {changed 17 rf_i_p {moved 4 capacitors 3 pieces 21 resistors 4} lo_i_p {moved 2 capacitors 3 pieces 21 resistors 3}}
+} -result {changed 17 rf_i_p {moved 4 capacitors 3 pieces 15 resistors 4} lo_i_p {moved 2 capacitors 3 pieces 15 resistors 3}}
 
 test line_ladder-4.3 {each edge is a resistor before .ends} -body {
     lrange $out_lines end-10 end-1
@@ -215,10 +215,10 @@ test line_ladder-4.4 {a ground capacitor is split over the shares} -body {
     lsearch -all -inline $out_lines {Cw1_*}
 } -result {{Cw1__line_rf_i_p_root rf_i_p vss 8.21917808e-15} {Cw1__line_rf_i_p_n1 rf_i_p__line_n1 vss 1.5e-14} {Cw1__line_rf_i_p_n2 rf_i_p__line_n2 vss 6.78082192e-15}}
 
-test line_ladder-4.5 {a capacitor between two lines becomes three by three pieces} -body {
+test line_ladder-4.5 {a capacitor between two lines is halved, each half spread along one line} -body {
     set pieces [lsearch -all -inline $out_lines {Cw2_*}]
     list [llength $pieces] [lmap {net farad} [net_farads $pieces] {list $net [format %.6g $farad]}]
-} -result {9 {{rf_i_p 1.2e-15} {lo_i_p 1.2e-15}}}
+} -result {6 {{rf_i_p 1.2e-15} {lo_i_p 1.2e-15}}}
 
 test line_ladder-4.6 {the total capacitance of every net is unchanged} -body {
     same_farads [net_farads [split $netlist_text \n]] [net_farads $out_lines]
@@ -288,6 +288,59 @@ test line_ladder-4.21 {an npn13G2 with both terminals on the line moves both} -b
     set lines [inserted [edited_netlist "Cw5 mix_i_p vss 1e-15" {{Cw5 mix_i_p vss 1e-15} {X10 fbc_i_p mix_i_p mix_i_p vss npn13g2 nx=1}}] $text]
     lsearch -all -inline $lines X10*
 } -result {{X10 fbc_i_p mix_i_p__line_n1 mix_i_p__line_n1 vss npn13g2 nx=1}}
+
+# Capacitance that the ladder of net took, its pieces that were not kept
+proc moved_farad {lines net} {
+    set total 0.0
+    foreach line $lines {
+        lassign $line name plus minus value
+        set at [string first __line_${net}_ $name]
+        if {![string match -nocase c* $name] || $at < 0} {
+            continue
+        }
+        set node [lindex [split [string range $name [expr {$at + [string length __line_${net}_]}] end] _] 0]
+        if {$node ne "kept"} {
+            set total [expr {$total + $value}]
+        }
+    }
+    return $total
+}
+
+# Capacitance of each net with Magic's subnodes counted to it
+proc family_farads {lines} {
+    set result [dict create]
+    dict for {node farad} [net_farads $lines] {
+        regsub {__.*$} $node {} net
+        if {![dict exists $result $net]} {
+            dict set result $net 0.0
+        }
+        dict set result $net [expr {[dict get $result $net] + $farad}]
+    }
+    return $result
+}
+
+test line_ladder-4.22 {a cap item moves its share of the net's capacitance, subnodes included, to the ladder} -body {
+    set lines [inserted $netlist_text [string cat $record_text "\ncap rf_i_p 2e-14"]]
+    list [format %.4g [moved_farad $lines rf_i_p]] [same_farads [family_farads [split $netlist_text \n]] [family_farads $lines]] \
+        [llength [lsearch -all -inline $lines {Cw4__line_rf_i_p_kept rf_i_p__w_1_2t0 vss *}]]
+} -result {2e-14 same 1}
+
+test line_ladder-4.23 {a cap item over the net's capacitance moves all of it, just under moves nearly all} -body {
+    set over [inserted $netlist_text [string cat $record_text "\ncap rf_i_p 3.60e-14"]]
+    set under [inserted $netlist_text [string cat $record_text "\ncap rf_i_p 3.58e-14"]]
+    list [format %.4g [moved_farad $over rf_i_p]] [llength [lsearch -all -inline $over {C*_kept*}]] \
+        [format %.4g [moved_farad $under rf_i_p]] [expr {[llength [lsearch -all -inline $under {C*_kept*}]] > 0}]
+} -result {3.59e-14 0 3.58e-14 1}
+
+test line_ladder-4.24 {a cap item that is no positive number, or a second one, fails} -body {
+    list [catch {parse_text "cap rf_i_p ten"} a] $a [catch {parse_text "cap rf_i_p 0"} b] $b \
+        [catch {parse_text "cap rf_i_p 1e-15\ncap rf_i_p 2e-15"} c] $c
+} -result {1 {record line 1: FARAD "ten" is not a number} 1 {record line 1: FARAD 0 is not positive} 1 {record line 2: a second cap of rf_i_p}}
+
+test line_ladder-4.25 {a cap item on a net that holds no capacitance fails} -body {
+    set text "tap mix_q_p root xmix_qi_*\nedge mix_q_p root n1 8.8 50 metal2/0.50\ncap mix_q_p 1e-15"
+    list [catch {inserted $netlist_text $text} message] $message
+} -result {1 {the netlist holds no capacitance on mix_q_p, where its line has 1e-15 F}}
 
 # ------------------------------------------------------------------------------
 # Phase at the far base
@@ -388,8 +441,8 @@ test line_ladder-7.1 {spaq ladder writes the netlist and names what changed} -bo
         [file join $cases ladder_two_lines.txt] $output]]
     list $status [expr {[read_text $output] eq [join $out_lines \n]}]
 } -result {0 1} -output "spaq: wrote [file join $ladder_build small.spice]
-rf_i_p: 4 npn13G2 moved, 3 capacitors split into 21, 4 resistors
-lo_i_p: 2 npn13G2 moved, 3 capacitors split into 21, 3 resistors
+rf_i_p: 4 npn13G2 moved, 3 capacitors split into 15, 4 resistors
+lo_i_p: 2 npn13G2 moved, 3 capacitors split into 15, 3 resistors
 17 elements changed or added
 "
 
