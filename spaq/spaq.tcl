@@ -343,7 +343,15 @@ proc spaq::usage {} {
         "  check-guard --top MAG_FILE \[FOLDER ...\]"
         "                              guard rings of the HBT cells below a top cell"
         "  check-sign \[RUN_FOLDER\]     the mixer's sign rule on a run's phases"
-        "  standin FILE \[RUN_FOLDER\]   stand-in decks of the extracted chain"
+        "  standin \[OPTION ...\] FILE \[RUN_FOLDER\]"
+        "                              stand-in decks of the extracted chain, options:"
+        "    --variants LIST           schematic, a block, all or top (default every one)"
+        "    --corners LIST            corners of the limits file (default every one)"
+        "    --short NETS              wire resistors of the nets at 1 mohm, or all"
+        "    --short-others NETS       wire resistors of no named net at 1 mohm"
+        "    --uncap NETS              capacitors on the nets removed, or all"
+        "    --tones SET               pair, floor, edge_wanted or edge_image"
+        "    --name SUFFIX             deck folder VARIANT_SUFFIX\[_SET\]_CORNER"
         "  help                        this text"
         ""
         "A design point, designs/NAME.tcl, sets:"
@@ -372,8 +380,8 @@ proc spaq::main {arguments} {
         puts stderr [usage]
         return 1
     }
-    if {[llength $arguments] != 2 && !($command in {report standin} && [llength $arguments] == 3)
-            && $command ne "check-guard" && !($command eq "check-sign" && [llength $arguments] == 1)} {
+    if {[llength $arguments] != 2 && !($command eq "report" && [llength $arguments] == 3)
+            && $command ni {check-guard standin} && !($command eq "check-sign" && [llength $arguments] == 1)} {
         puts stderr [usage]
         return 1
     }
@@ -401,8 +409,24 @@ proc spaq::main {arguments} {
                     [file join $folder layout if_polyphase.mag]] \n]
             }
             standin {
-                foreach folder [spaq::standin::write $value $run_dir] {
-                    puts "spaq: wrote [file join $folder standin.sp]"
+                if {[llength $arguments] == 1} {
+                    puts stderr [usage]
+                    return 1
+                }
+                set parsed [spaq::standin::arguments [lrange $arguments 1 end]]
+                set options [dict get $parsed options]
+                set folder [dict get $parsed run_dir]
+                if {$folder eq ""} {
+                    set folder [report_dir]
+                }
+                dict for {deck_dir tally} [spaq::standin::write [dict get $parsed file] $folder \
+                        [dict get $parsed variants] $options] {
+                    set changed ""
+                    if {[dict exists $options edits]} {
+                        set changed " ([dict get $tally shorted] wire resistors at 1 mohm,\
+                            [dict get $tally removed] capacitors removed)"
+                    }
+                    puts "spaq: wrote [file join $deck_dir standin.sp]$changed"
                 }
             }
             check-sign {
