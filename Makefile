@@ -137,14 +137,19 @@ signoff: all
 
 # Stand-in of the extracted downconverter: the schematic top with the blocks
 # of the last sign-off run's extraction, one at a time and all together.
-# A study, not a bench of the sign-off. Each deck runs on one core.
-STANDIN_RUN ?= build/signoff/downconverter
-JOBS        ?= 1
+# A study, not a bench of the sign-off. Each deck runs on one core, and only
+# the decks just written are run (STANDIN_OPTIONS as in spaq help).
+STANDIN_RUN     ?= build/signoff/downconverter
+STANDIN_OPTIONS ?=
+JOBS            ?= 1
 standin: $(BUILD)/sizing.tcl
-	$(TCLSH) spaq/spaq.tcl standin $(DESIGN_FILE) $(STANDIN_RUN)
-	ls -d $(BUILD)/standin/*/ | xargs -P $(JOBS) -I{} sh -c \
-		'cd {} && PDK=ihp-sg13g2 ngspice -b standin.sp > standin.log 2>&1'
-	@grep -H -E '^(gain_db|irr_db|rf_i_db|lo_i_v) =' $(BUILD)/standin/*/standin.log
+	$(TCLSH) spaq/spaq.tcl standin $(STANDIN_OPTIONS) $(DESIGN_FILE) $(STANDIN_RUN) > $(BUILD)/standin.txt \
+		|| { cat $(BUILD)/standin.txt; exit 1; }
+	cat $(BUILD)/standin.txt
+	sed -n 's|^spaq: wrote \(.*\)/standin.sp.*|\1|p' $(BUILD)/standin.txt | xargs -P $(JOBS) -I{} sh -c \
+		'cd {} && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b standin.sp > standin.log 2>&1'
+	@sed -n 's|^spaq: wrote \(.*\)/standin.sp.*|\1/standin.log|p' $(BUILD)/standin.txt \
+		| xargs grep -H -E '^(gain_db|image_gain_db|irr_db|rf_i_db|lo_i_v) ='
 
 clean:
 	rm -rf build

@@ -127,8 +127,9 @@ proc spaq::standin::edit {lines edits what} {
     set shorted 0
     set removed 0
     set result {}
-    set previous ""
-    foreach line $lines {
+    set count [llength $lines]
+    for {set i 0} {$i < $count} {incr i} {
+        set line [lindex $lines $i]
         set fields [regexp -all -inline {\S+} $line]
         set first [string tolower [string index [lindex $fields 0] 0]]
 
@@ -146,15 +147,12 @@ proc spaq::standin::edit {lines edits what} {
             }
         }
 
-        if {$first eq "+" && $previous in {r c}} {
-            fail "$what: cannot edit a continued element \"$line\""
-        }
-        if {$first ne "+"} {
-            set previous $first
-        }
         if {$first ni {r c}} {
             lappend result $line
             continue
+        }
+        if {[string match +* [string trimleft [lindex $lines $i+1]]]} {
+            fail "$what: cannot edit the continued element \"$line\""
         }
         lassign $fields name plus minus value
         if {[llength $fields] != 4 || [catch {spaq::units::spice_number $value}]} {

@@ -67,12 +67,26 @@ and build/NAME/layout/phase_lines.txt lists the length and vias of each.
 The conversion gain of the extracted blocks is studied on a stand-in: the schematic top with the extracted netlist of one
 block of the last sign-off run in place of its schematic, for each block
 and for all of them together, at each corner. `make standin JOBS=6` writes
-the decks to build/NAME/standin/ (`bin/spaq standin FILE [RUN_FOLDER]`),
+the decks to build/NAME/standin/ (`bin/spaq standin [OPTION ...] FILE [RUN_FOLDER]`),
 runs each on one core and prints the gain, the image rejection at one
 offset, the RF drive at the pairs and the LO swing at the quads. A wanted
 tone at LO + 30 MHz and an image tone at LO - 20 MHz of -26 dBm each are
 read by one DFT bin over 100 to 300 ns. The stand-in is a study and not a
 bench of the sign-off.
+
+The options of `spaq standin` (listed by `spaq help`, and passed by make as
+STANDIN_OPTIONS) choose the variants and corners and take the extracted
+netlist apart. A wire resistor (an R element with no terminal on ground)
+belongs to a net when one of its nodes is the net or one of Magic's subnodes
+of it (if_i_p__emitter56xn6 belongs to if_i_p). `--short` sets the wire
+resistors of the named nets to 1 mohm, `--short-others` those of no named
+net, and `--uncap` removes the capacitors on the named nets. The tone set
+`floor` zeroes the image tone, so that the image bin reads the floor, and
+`edge_wanted` and `edge_image` apply one tone at LO plus or minus the upper
+IF edge. The image rejection at the edge is the gain of the first less that
+of the second (spaq::standin::edge_irr). Each deck goes to
+build/NAME/standin/VARIANT_SUFFIX_SET_CORNER, where the suffix is given by
+`--name` and the tone set is named unless it is the pair.
 
 ## 2. Design points
 
