@@ -357,6 +357,9 @@ proc spaq::if_sizing::network {sizing corner {errors {}}} {
     }
     set network [spaq::polyphase::network $r_ohm $c_f [dict get $sizing if_src_ohm] \
         [dict get $sizing if_load_ohm] [dict get $sizing if_load_f] $errors]
+    if {[dict exists $sizing top_if_line_ohm]} {
+        dict set network src_extra_ohm [dict get $sizing top_if_line_ohm]
+    }
     if {[dict exists $sizing if_wiring] && [dict size [dict get $sizing if_wiring]] > 0} {
         set wiring [dict get $sizing if_wiring]
         set branches [dict get $network branches]

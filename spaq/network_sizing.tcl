@@ -168,7 +168,7 @@ proc spaq::network_sizing::network {sizing kind corner {wire_scale 1.0}} {
         lappend load [list $f [expr {$g * [dict get $sizing ${kind}_bases]}] \
             [expr {$cap * [dict get $sizing ${kind}_bases]}]]
     }
-    set network [spaq::quadrature::network $r $c $src_ohm $load]
+    set network [spaq::quadrature::network $r $c [expr {$src_ohm + [input_ohm $sizing $kind]}] $load]
     set branches [dict get $network branches]
     dict for {s row} [dict get $wiring series_ohm] {
         dict for {k ohm} $row {
@@ -301,8 +301,15 @@ proc spaq::network_sizing::size_kind {kind design units loads frequencies_hz bas
     dict set sizing ${kind}_area_um2 [expr {([lindex $outline 2] - [lindex $outline 0]) \
         * ([lindex $outline 3] - [lindex $outline 1])}]
 
-    # Prediction at every corner
-    set sweep [spaq::polyphase::linear_points $points {*}$band_hz]
+    return [predict $sizing $kind $units]
+}
+
+# Prediction of a sized network at every corner, with the top's input line
+# in series with the source where the sizing has it
+proc spaq::network_sizing::predict {sizing kind units} {
+    variable margin_db
+    variable points
+    set sweep [spaq::polyphase::linear_points $points {*}[dict get $sizing ${kind}_band_hz]]
     set predicted {}
     set misses {}
     foreach corner {typical slow_hot fast_cold} {
@@ -321,6 +328,15 @@ proc spaq::network_sizing::size_kind {kind design units loads frequencies_hz bas
             [dict get $units ${kind}_row_db] $margin_db [join $misses ", "]]
     }
     return $sizing
+}
+
+# Mean resistance of a network's two input lines in the top
+proc spaq::network_sizing::input_ohm {sizing kind} {
+    if {![dict exists $sizing top_input_ohm]} {
+        return 0.0
+    }
+    lassign [dict get $sizing top_input_ohm] rf_p rf_n lo_p lo_n
+    return [expr {$kind eq "rf" ? ($rf_p + $rf_n) / 2.0 : ($lo_p + $lo_n) / 2.0}]
 }
 
 # Both networks. The base load is simulated once per corner at the sweep

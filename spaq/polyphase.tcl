@@ -359,11 +359,16 @@ proc spaq::polyphase::response {network frequency_hz} {
     }
 
     # Elements
+    # Source of each phase, with the line that joins it to the filter
     set elements {}
     if {$src_ohm != 0} {
+        set extra {0.0 0.0 0.0 0.0}
+        if {[dict exists $network src_extra_ohm]} {
+            set extra [dict get $network src_extra_ohm]
+        }
         for {set k 0} {$k < 4} {incr k} {
             lappend elements [list [list fixed $k] [dict get $nodes 0 $k] \
-                [expr {1.0 / $src_ohm}] 0.0]
+                [expr {1.0 / ($src_ohm + [lindex $extra $k])}] 0.0]
         }
     }
     for {set s 1} {$s <= $stages} {incr s} {

@@ -127,7 +127,9 @@ proc spaq::sizing_file::write {sizing name file} {
             note   "IF lines from the first buffers to the filter, i_p q_p i_n q_n, and the\
                 RF and LO inputs from the ports to the networks, rf_p rf_n lo_p lo_n" \
             value  [list top_if_line_ohm    [dict get $sizing top_if_line_ohm]] \
-            value  [list top_input_ohm      [dict get $sizing top_input_ohm]]
+            value  [list top_input_ohm      [dict get $sizing top_input_ohm]] \
+            note   "Image term of the IF lines' difference: corner, frequency and dB" \
+            text   [list top_if_term        [dict get $sizing top_if_term]]
         if {[dict exists $sizing top_compared]} {
             lappend rows note "Units per row of the filter's capacitors, and the top of each:\
                 [join [dict get $sizing top_compared] {, }]"

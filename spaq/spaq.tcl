@@ -192,13 +192,29 @@ proc spaq::fitted_top {design units tables folder} {
         if {$area <= $limit} {
             dict set sizing top_passed $passed
             dict set sizing top_compared $compared
-            return [dict merge $sizing $top]
+            return [top_terms [dict merge $sizing $top] $units]
         }
         set blocks [join [lmap {name value} [dict get $top top_blocks_um2] {format "%s %.0f um2" $name $value}] ", "]
         lappend passed [format "level %d: top %.0f um2 over %.0f um2, the core_area row less %.0f percent (%s)" \
             $level $area $limit [expr {100.0 * $core_margin}] $blocks]
         set first [expr {$level + 1}]
     }
+}
+
+# The top's input lines enter the networks' prediction and its IF lines
+# the filter's, each as source resistance, and the IF lines' image term is
+# taken at the upper band edge
+proc spaq::top_terms {sizing units} {
+    foreach kind {rf lo} {
+        set sizing [spaq::network_sizing::predict $sizing $kind $units]
+    }
+    set band [spaq::polyphase::linear_points 61 {*}[dict get $sizing if_band_hz]]
+    dict set sizing if_irr_pred_db [lmap corner {typical slow_hot fast_cold} {
+        lindex [spaq::polyphase::irr_min [spaq::if_sizing::network $sizing $corner] $band] 0
+    }]
+    lassign [spaq::top_tiling::if_line_term $sizing [dict get $sizing top_if_line_ohm]] corner frequency_hz term_db
+    dict set sizing top_if_term [list $corner $frequency_hz [format %.2f $term_db]]
+    return $sizing
 }
 
 # The networks are sized with the multiplier bases at an operating point,
@@ -256,6 +272,16 @@ proc spaq::prediction_lines {name sizing_file} {
     if {[dict exists $sizing top_area_pred_um2]} {
         lappend lines [format "top %.0f um2 predicted (%s um)" [dict get $sizing top_area_pred_um2] \
             [join [dict get $sizing top_outline_um] " "]]
+    }
+    if {[dict exists $sizing top_if_line_ohm]} {
+        lassign [dict get $sizing top_if_line_ohm] i_p q_p i_n q_n
+        lassign [dict get $sizing top_if_term] corner frequency_hz term_db
+        lappend lines [format "IF lines i_p %.3f, i_n %.3f, q_p %.3f, q_n %.3f ohm, means I %.3f and Q %.3f ohm,\
+            image term %.1f dB at %.4g MHz and %s" $i_p $i_n $q_p $q_n [expr {($i_p + $i_n) / 2.0}] \
+            [expr {($q_p + $q_n) / 2.0}] $term_db [expr {$frequency_hz / 1e6}] $corner]
+        lassign [dict get $sizing top_input_ohm] rf_p rf_n lo_p lo_n
+        lappend lines [format "inputs rf_p %.3f, rf_n %.3f, lo_p %.3f, lo_n %.3f ohm, in series with the 25 ohm sources" \
+            $rf_p $rf_n $lo_p $lo_n]
     }
     lappend lines [format "source %.1f ohm, load %.1f kohm and %.0f fF per joined output" \
         [dict get $sizing if_src_ohm] [expr {[dict get $sizing if_load_ohm] / 1e3}] \

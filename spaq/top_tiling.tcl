@@ -654,6 +654,34 @@ proc spaq::top_tiling::if_match {segments} {
     return [dict create ohms $ohms mean_i $mean_i mean_q $mean_q difference $difference]
 }
 
+# Image term of the IF lines' difference: the filter's image at the
+# upper band edge and the corner of least resistance with the lines as
+# drawn, less the image with every line at their mean, against the wanted
+# signal. Returns {corner frequency_hz term_db}.
+proc spaq::top_tiling::if_line_term {sizing line_ohms} {
+    if {[llength $line_ohms] != 4} {
+        fail "IF line resistances \"$line_ohms\" are not four, i_p q_p i_n q_n"
+    }
+    set corner ""
+    dict for {name values} [dict get $sizing corners] {
+        if {$corner eq "" || [dict get $values rppd_ohm] < $least} {
+            set corner $name
+            set least [dict get $values rppd_ohm]
+        }
+    }
+    set frequency_hz [lindex [dict get $sizing if_band_hz] 1]
+    set mean [expr {[tcl::mathop::+ {*}$line_ohms] / 4.0}]
+    set network [spaq::if_sizing::network $sizing $corner]
+    dict set network src_extra_ohm $line_ohms
+    lassign [spaq::polyphase::response $network $frequency_hz] wanted image
+    dict set network src_extra_ohm [lrepeat 4 $mean]
+    lassign [spaq::polyphase::response $network $frequency_hz] - balanced
+    set size [expr {hypot([lindex $image 0] - [lindex $balanced 0], [lindex $image 1] - [lindex $balanced 1])}]
+    set term_db [expr {$size == 0.0 ? -Inf : 20.0 * log10($size / hypot(
+        [lindex $wanted 0], [lindex $wanted 1]))}]
+    return [list $corner $frequency_hz $term_db]
+}
+
 # ------------------------------------------------------------------------------
 # IF lines
 # ------------------------------------------------------------------------------

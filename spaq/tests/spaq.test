@@ -42,9 +42,13 @@ test spaq-1.2 {generated sizing equals the in-process sizing in the arrangement 
     set values [spaq::sizing_file::load [file join $cli_build reference sizing.tcl]]
     set design [spaq::design::parse [file join $repo designs reference.tcl]]
     set sizing [spaq::if_sizing::size $design [reference_units] low 0 [dict get $values if_caps_per_row]]
+    dict set sizing top_if_line_ohm [dict get $values top_if_line_ohm]
+    set band [spaq::polyphase::linear_points 61 {*}[dict get $sizing if_band_hz]]
+    set predicted [lmap corner {typical slow_hot fast_cold} {
+        spaq::units::plain [lindex [spaq::polyphase::irr_min [spaq::if_sizing::network $sizing $corner] $band] 0]
+    }]
     list [dict get $values if_caps_per_row] [dict get $values if_c_units] [dict get $values if_r_series] \
-        [dict get $values if_r_parallel] [expr {[dict get $values if_irr_pred_db]
-               eq [lmap value [dict get $sizing if_irr_pred_db] {spaq::units::plain $value}]}]
+        [dict get $values if_r_parallel] [expr {[dict get $values if_irr_pred_db] eq $predicted}]
 } -result {4 {20 8 3 2} {7 11 9 13} {4 4 2 3} 1}
 
 test spaq-1.3 {a second generate replaces the folder} -body {
@@ -100,12 +104,14 @@ stage +pole_mhz +c_units +r_string +r_ohm +c_pf +wire_ohm +across_ff +rc_err_pct
 3 +32\.577 +3 +2x9 +2672\.2 +1\.810 +26\.2 +0\.9 +-0\.09
 4 +50\.860 +2 +3x13 +2573\.3 +1\.206 +16\.5 +1\.9 +\+0\.26
 MIM 60000 um2 with dummies \(share 160000 um2 of the chip's 174800 um2\), area 240706 um2
-top 366780 um2 predicted \(-37\.75 -228\.56 405\.2 599\.48 um\)
+top 442888 um2 predicted \(-37\.6 -229\.06 496\.94 599\.48 um\)
+IF lines i_p 5\.372, i_n 5\.079, q_p 5\.158, q_n 5\.135 ohm, means I 5\.226 and Q 5\.147 ohm, image term -81\.5 dB at 45 MHz and fast_cold
+inputs rf_p 3\.441, rf_n 2\.904, lo_p 3\.441, lo_n 2\.904 ohm, in series with the 25 ohm sources
 source 67\.6 ohm, load 107\.4 kohm and 100 fF per joined output
 corner +rc_scale +irr_pred_db +\(with the wiring estimate, row 45\.0 dB\)
-typical +1\.000 +51\.84
-slow_hot +1\.206 +52\.34
-fast_cold +0\.821 +51\.83
+typical +1\.000 +51\.95
+slow_hot +1\.206 +52\.14
+fast_cold +0\.821 +51\.95
 
 RF network, 2 stages, carrier 5\.2 GHz, swept 5\.125 to 5\.25 GHz, area \d+ um2
 .*

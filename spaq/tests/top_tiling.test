@@ -168,7 +168,7 @@ test top_tiling-4.1 {the reference's predicted top fits the core area row less 5
     set sizing [built_sizing]
     list [expr {[dict get $sizing top_area_pred_um2] <= 0.95 * 600000}] \
         [dict get $sizing top_area_pred_um2]
-} -result {1 366780}
+} -result {1 442888}
 
 test top_tiling-4.2 {the prediction is the tiled top's outline} -body {
     lassign [dict get [built_top] outline] x1 y1 x2 y2
@@ -194,14 +194,20 @@ proc fitted_half_band {limit {file ""}} {
     set design [spaq::design::parse $file]
     set units [dict replace [reference_units] core_area_um2 $limit]
     rename spaq::operating_point saved_operating_point
+    rename spaq::top_terms saved_top_terms
     proc spaq::operating_point {design units filter tables folder} {
         return [dict merge [built_sizing] $filter]
+    }
+    proc spaq::top_terms {sizing units} {
+        return $sizing
     }
     try {
         return [spaq::fitted_top $design $units {} {}]
     } finally {
         rename spaq::operating_point {}
         rename saved_operating_point spaq::operating_point
+        rename spaq::top_terms {}
+        rename saved_top_terms spaq::top_terms
     }
 }
 
@@ -212,25 +218,26 @@ proc half_band_first {} {
     return $::half_band_first
 }
 
-test top_tiling-5.1 {at 7.5 to 22.5 MHz the first level that fits the MIM share also fits the top} -body {
+test top_tiling-5.1 {at 7.5 to 22.5 MHz level 0 is passed over on the top's area and level 1 fits} -body {
     set sizing [half_band_first]
     list [dict get $sizing if_level] [expr {[dict get $sizing top_area_pred_um2] <= 570000}] \
-        [dict get $sizing top_passed]
-} -result {0 1 {}}
+        [llength [dict get $sizing top_passed]] [string match "level 0: top * um2 over 570000 um2*" \
+        [lindex [dict get $sizing top_passed] 0]]
+} -result {1 1 1 1}
 
 test top_tiling-5.2 {a top just under the row less 5 percent is taken} -body {
     set area [dict get [half_band_first] top_area_pred_um2]
     set sizing [fitted_half_band [expr {($area + 1.0) / 0.95}]]
-    list [dict get $sizing if_level] [dict get $sizing top_passed]
-} -result {0 {}}
+    list [dict get $sizing if_level] [llength [dict get $sizing top_passed]]
+} -result {1 1}
 
 test top_tiling-5.3 {a top just past the row less 5 percent is passed over for the next level} -body {
     set area [dict get [half_band_first] top_area_pred_um2]
     set sizing [fitted_half_band [expr {($area - 1.0) / 0.95}]]
     list [dict get $sizing if_level] [llength [dict get $sizing top_passed]] \
-        [string match "level 0: top $area um2 over *" [lindex [dict get $sizing top_passed] 0]] \
+        [string match "level 1: top $area um2 over *" [lindex [dict get $sizing top_passed] 1]] \
         [expr {[dict get $sizing top_area_pred_um2] < $area}]
-} -result {1 1 1 1}
+} -result {2 2 1 1}
 
 test top_tiling-5.4 {when no level fits, sizing stops and names each block's area} -body {
     catch {fitted_half_band 1000.0} message
@@ -248,4 +255,92 @@ test top_tiling-5.5 {the arrangement of the filter with the smallest top is kept
             [expr {[dict get $sizing top_area_pred_um2] == [tcl::mathfunc::min {*}$areas]}] [llength $areas]
     }
     set result
-} -result {4 1 4 3 1 4}
+} -result {4 1 4 4 1 4}
+
+# ------------------------------------------------------------------------------
+# IF lines, inputs and the line record
+# ------------------------------------------------------------------------------
+
+# IF lines of the given resistances as one Metal3 segment each
+proc if_lines_of {i_p i_n q_p q_n} {
+    set segments [dict create]
+    foreach net {if_i_p if_i_n if_q_p if_q_n} ohm [list $i_p $i_n $q_p $q_n] {
+        dict set segments $net [list [list metal3 1.0 [expr {$ohm / 0.088}]]]
+    }
+    return $segments
+}
+
+test top_tiling-6.1 {an IF line of the built top against a hand calculation from the kit's sheet and via values} -body {
+    built_top
+    # 1.75 um of Metal3 0.3 um wide, 1.6 um turn and 49.23 um run of Metal3
+    # 1.5 um wide, one via2 area of 1.2 um (3 x 3 cuts of 9 ohm), and a climb
+    # of 29.9 um of Metal2 3.0 um wide, all at 88 mohm per square
+    set hand [expr {0.088 * 1.75 / 0.3 + 0.088 * (1.6 + 49.23) / 1.5 + 9.0 / 9 + 0.088 * 29.9 / 3.0}]
+    set line [spaq::top_tiling::line_ohm [dict get $spaq::top_tiling::if_segments if_i_p]]
+    list [format %.3f $hand] [expr {abs($line - $hand) < 0.001}]
+} -result {5.372 1}
+
+test top_tiling-6.2 {the four IF lines use the same layers, widths and via areas, and their means agree within 0.5 ohm} -body {
+    built_top
+    set shapes [lsort -unique [lmap net {if_i_p if_i_n if_q_p if_q_n} {
+        lmap segment [dict get $spaq::top_tiling::if_segments $net] {lrange $segment 0 1}
+    }]]
+    set match [spaq::top_tiling::if_match $spaq::top_tiling::if_segments]
+    list [llength $shapes] [expr {abs([dict get $match difference]) <= 0.5}]
+} -result {1 1}
+
+test top_tiling-6.3 {IF lines whose means differ by just over 0.5 ohm fail, the I or the Q lines the larger} -body {
+    set i_high [catch {spaq::top_tiling::if_match [if_lines_of 6.0 5.01 5.0 5.0]} a]
+    set q_high [catch {spaq::top_tiling::if_match [if_lines_of 5.0 5.0 5.01 6.0]} b]
+    list $i_high $a $q_high $b
+} -result {1 {the IF lines' means differ by 0.505 ohm (I 5.505 ohm, Q 5.000 ohm), over 0.5 ohm} 1 {the IF lines' means differ by -0.505 ohm (I 5.000 ohm, Q 5.505 ohm), over 0.5 ohm}}
+
+test top_tiling-6.4 {IF lines whose means differ by just under 0.5 ohm pass, in either order} -body {
+    list [format %.3f [dict get [spaq::top_tiling::if_match [if_lines_of 5.99 5.0 5.0 5.0]] difference]] \
+        [format %.3f [dict get [spaq::top_tiling::if_match [if_lines_of 5.0 5.0 5.0 5.99]] difference]]
+} -result {0.495 -0.495}
+
+test top_tiling-6.5 {a missing IF line or a layer of no sheet resistance fails} -body {
+    set segments [if_lines_of 5.0 5.0 5.0 5.0]
+    list [catch {spaq::top_tiling::if_match [dict remove $segments if_q_n]} a] $a \
+        [catch {spaq::top_tiling::if_match [dict set segments if_i_p {{metal9 1.0 10.0}}]} b] $b
+} -result {1 {no IF line if_q_n} 1 {no sheet resistance for metal9}}
+
+test top_tiling-6.6 {the inputs against a hand calculation: 2.0 um of Metal5 and a via4 area of 2.0 by 1.2 um} -body {
+    built_top
+    # 15 cuts (5 by 3) of 9 ohm
+    set hand [expr {0.088 * 64.56 / 2.0 + 9.0 / 15}]
+    list [format %.4f $hand] [format %.4f [spaq::top_tiling::line_ohm [dict get $spaq::top_tiling::input_segments rf_p]]]
+} -result {3.4406 3.4406}
+
+test top_tiling-6.7 {the image term of the IF lines: 17 ohm between the means reads near -36 dB, 0.5 ohm near -66 dB} -body {
+    set sizing [dict merge [built_sizing] [dict create corners [dict get [reference_units] corners]]]
+    set wide [lindex [spaq::top_tiling::if_line_term $sizing {71 88 71 88}] 2]
+    set matched [lindex [spaq::top_tiling::if_line_term $sizing {5.5 5.0 5.5 5.0}] 2]
+    lassign [spaq::top_tiling::if_line_term $sizing {5 5 5 5}] corner frequency_hz equal
+    list [expr {$wide > -37.0 && $wide < -35.0}] [expr {$matched > -67.0 && $matched < -64.0}] $equal $corner $frequency_hz
+} -result {1 1 -Inf fast_cold 4.5e7}
+
+test top_tiling-6.8 {the line record of rf_i_p reads, and its far base against a hand calculation} -body {
+    built_top
+    set record [spaq::line_ladder::parse [join [spaq::top_tiling::lines_file] \n] lines.txt]
+    set far [dict get [lsearch -inline -index 3 [dict get $record rf_i_p taps] xmix_ii_*] node]
+    # 1 um of Metal3 1.0 um wide, one via2 cut, 360.77 um of Metal2 0.5 um
+    # wide (the phase line's 365.27 um less its Metal3), one via2 cut and
+    # the 1.75 um stub of Metal3 0.3 um wide
+    set hand [expr {0.088 * 1.0 + 9.0 + 0.088 * 360.77 / 0.5 + 9.0 + 0.088 * 1.75 / 0.3}]
+    list [lsort [dict keys $record]] [format %.2f $hand] \
+        [expr {abs([spaq::line_ladder::path_ohm $record rf_i_p $far] - $hand) < 0.01}]
+} -result {{lo_i_n lo_i_p lo_q_n lo_q_p mix_i_n mix_i_p mix_q_n mix_q_p rf_i_n rf_i_p rf_q_n rf_q_p} 82.10 1}
+
+test top_tiling-6.9 {the four RF lines reach their far bases within 0.5 ohm of each other} -body {
+    built_top
+    set record [spaq::line_ladder::parse [join [spaq::top_tiling::lines_file] \n] lines.txt]
+    set ohms {}
+    foreach net {rf_i_p rf_q_p rf_i_n rf_q_n} {
+        lappend ohms [tcl::mathfunc::max {*}[lmap tap [dict get $record $net taps] {
+            spaq::line_ladder::path_ohm $record $net [dict get $tap node]
+        }]]
+    }
+    expr {[tcl::mathfunc::max {*}$ohms] - [tcl::mathfunc::min {*}$ohms] < 0.5}
+} -result 1
