@@ -9,6 +9,8 @@ set lo_stages   2
 set if_stages   4
 set vdd         3.3
 set current_ma  12
-set gain_db     -3
+# The gain target lies 5 dB over the conversion_gain row, because the
+# sizing's estimate reads 3.2 to 4.7 dB over the extracted top
+set gain_db     2
 set iip3_dbm    -12
 set rc_spread   0.21

@@ -15,8 +15,10 @@ namespace eval spaq::standin {
     variable source_ohm        50.0
 
     # Run and window, over which every tone fills whole periods
-    variable stop_s            300e-9
-    variable window_s          {100e-9 300e-9}
+    # The image bin of a run without the image tone reads -46 dB against
+    # the available voltage over 100 to 300 ns and -79 dB over 300 to 500 ns
+    variable stop_s            500e-9
+    variable window_s          {300e-9 500e-9}
     variable steps_per_lo      10
 
     # Tone sets of a deck, and the value of a shorted wire resistor

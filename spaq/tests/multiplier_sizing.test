@@ -125,7 +125,7 @@ test multiplier_sizing-2.5 {the reference design's tail and degeneration} -body 
     set sizing [reference_generated]
     list [dict get $sizing mult_tail_units] [dict get $sizing mult_deg_parallel] \
         [expr {[lindex [dict get $sizing gain_pred_db] 1] >= 0.0}]
-} -result {5 0 1}
+} -result {7 0 1}
 
 # ------------------------------------------------------------------------------
 # Review case R7: tail reference at one third of its width
@@ -269,8 +269,8 @@ test multiplier_sizing-6.3 {a current budget under the design's current stops} -
 } -returnCodes error -match glob -result {*5 mA*}
 
 test multiplier_sizing-6.4 {a budget that step 4 meets at typical but fast_cold exceeds stops with the corner} -body {
-    spaq::multiplier_sizing::size [reference_design current_ma 6.0] [reference_units] [network_sizing] [reference_tables]
-} -returnCodes error -match glob -result {headroom: * tail units: LO quad Vce *. 5 tail units: supply current 6.3* mA at fast_cold, over 6 mA}
+    spaq::multiplier_sizing::size [reference_design current_ma 7.1] [reference_units] [network_sizing] [reference_tables]
+} -returnCodes error -match glob -result {headroom: 7 tail units: supply current 7.2* mA at fast_cold, over 7.1 mA}
 
 proc case_design {case} {
     global cases
@@ -293,7 +293,7 @@ test multiplier_sizing-6.7 {an IIP3 of 10 dBm that step 4 meets is refused by th
 } -result {1 0}
 
 test multiplier_sizing-6.5 {a tail whose levels leave the window is passed over for the next that holds} -body {
-    set design [reference_design]
+    set design [reference_design gain_db -3]
     set units [reference_units]
     set tables [reference_tables]
     set result [spaq::multiplier_sizing::size $design $units [network_sizing] $tables]

@@ -290,7 +290,7 @@ test report-5.2 {image_rejection_yield has its table, printed as missing} -body 
 
 test report-5.3 {core_area has its table, printed as missing} -body {
     row_table [report_rows report_ok] core_area
-} -result {{Core area of reference (downconverter.area_um2, row core_area), predicted by the sizing within 5 percent} {predicted_um2 measured_um2 difference_pct result} {missing 442890.00 missing fail}}
+} -result {{Core area of reference (downconverter.area_um2, row core_area), predicted by the sizing within 5 percent} {predicted_um2 measured_um2 difference_pct result} {missing 459120.00 missing fail}}
 
 test report-5.4 {every row of the specification has one table} -body {
     set rows [report_rows report_ok]
