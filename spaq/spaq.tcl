@@ -397,6 +397,8 @@ proc spaq::usage {} {
         "    --uncap NETS              capacitors on the nets removed, or all"
         "    --tones SET               pair, floor, edge_wanted or edge_image"
         "    --name SUFFIX             deck folder VARIANT_SUFFIX\[_SET\]_CORNER"
+        "    --ladder FILE             line record of the top's ladders, or none"
+        "                              (default build/NAME/layout/lines.txt)"
         "  ladder NETLIST RECORD OUTPUT"
         "                              extracted top with the ladders of a line record"
         "  help                        this text"

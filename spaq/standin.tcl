@@ -194,7 +194,7 @@ proc spaq::standin::edit_words {edits} {
 
 # Schematic netlist with the named blocks taken from the extracted netlists.
 # A block whose extracted ports differ from the schematic's fails.
-proc spaq::standin::netlist {schematic_file extracted_dir replaced {edits {}} {tally_var ""}} {
+proc spaq::standin::netlist {schematic_file extracted_dir replaced {edits {}} {tally_var ""} {ladder {}}} {
     variable blocks
     variable top
     if {$tally_var ne ""} {
@@ -250,6 +250,13 @@ proc spaq::standin::netlist {schematic_file extracted_dir replaced {edits {}} {t
             lappend lines "" "* $block as extracted, [join [edit_words $edits] {, }]" {*}$body
         } else {
             lappend lines "" "* $block as extracted" {*}$body
+        }
+        if {$block eq $top && [dict size $ladder] > 0} {
+            set at [expr {[llength $lines] - [llength $body]}]
+            set body [split [spaq::line_ladder::insert [join $body \n] $ladder counts] \n]
+            set lines [lreplace $lines $at end {*}$body]
+            lset lines $at-1 "[lindex $lines $at-1], with the line ladders of [join [dict keys $ladder] { }]"
+            dict set tally ladder [dict get $counts changed]
         }
     }
     foreach net [edit_nets $edits] {
@@ -479,6 +486,7 @@ proc spaq::standin::write {design_file run_dir {variants ""} {options {}}} {
     set edits   [expr {[dict exists $options edits] ? [dict get $options edits] : {}}]
     set tone_set [expr {[dict exists $options tones] ? [dict get $options tones] : "pair"}]
     set suffix  [expr {[dict exists $options name] ? [dict get $options name] : ""}]
+    set record_file [expr {[dict exists $options ladder] ? [dict get $options ladder] : ""}]
     if {$suffix ne "" && ![regexp {^[A-Za-z0-9][A-Za-z0-9_-]*$} $suffix]} {
         fail "name \"$suffix\" is not letters, digits, _ and -"
     }
@@ -512,8 +520,14 @@ proc spaq::standin::write {design_file run_dir {variants ""} {options {}}} {
             top       { set replaced [list $top] }
             default   { set replaced [list $variant] }
         }
+        # The extracted top takes the ladders of the tiler's line record
+        set ladder {}
+        if {$variant eq "top" && $record_file ne "none"} {
+            set file [expr {$record_file eq "" ? [file join $folder layout lines.txt] : $record_file}]
+            set ladder [spaq::line_ladder::parse [spaq::read_text $file "line record" {SPAQ STANDIN}] $file]
+        }
         set cells [netlist [file join $folder $name.spice] [file join $run_dir netlists] $replaced \
-            $edits tally]
+            $edits tally $ladder]
         foreach corner_name $corners {
             set corner [dict get $units corners $corner_name]
             set deck_dir [file join $folder standin [join [list $variant {*}$parts $corner_name] _]]
@@ -542,7 +556,7 @@ proc spaq::standin::arguments {words} {
             lappend operands $word
             continue
         }
-        if {$word ni {--variants --corners --short --short-others --uncap --tones --name}} {
+        if {$word ni {--variants --corners --short --short-others --uncap --tones --name --ladder}} {
             fail "unknown option $word"
         }
         if {$i + 1 >= [llength $words]} {
@@ -560,6 +574,7 @@ proc spaq::standin::arguments {words} {
             --uncap        { dict set edits uncap $value }
             --tones        { dict set result options tones $value }
             --name         { dict set result options name $value }
+            --ladder       { dict set result options ladder $value }
         }
     }
     if {[llength $operands] < 1 || [llength $operands] > 2} {

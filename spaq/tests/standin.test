@@ -483,7 +483,11 @@ proc write_decks {args} {
     set saved_build $spaq::build
     set spaq::build $folder
     try {
-        set written [spaq::standin::write [file join $::repo designs reference.tcl] $::run_case {*}$args]
+        lassign $args variants options
+        if {![dict exists $options ladder]} {
+            dict set options ladder none
+        }
+        set written [spaq::standin::write [file join $::repo designs reference.tcl] $::run_case $variants $options]
     } finally {
         set spaq::build $saved_build
     }
@@ -512,7 +516,7 @@ test standin-9.5 {the command line prints the count of elements changed} -body {
     set saved_build $spaq::build
     set spaq::build [file join $standin_dir build]
     try {
-        spaq::main [list standin --variants top --corners typical --uncap {lo_n} --name uncap \
+        spaq::main [list standin --variants top --corners typical --uncap {lo_n} --name uncap --ladder none \
             [file join $repo designs reference.tcl] $run_case]
     } finally {
         set spaq::build $saved_build
@@ -520,4 +524,9 @@ test standin-9.5 {the command line prints the count of elements changed} -body {
 } -match glob -output {spaq: wrote */top_uncap_typical/standin.sp (0 wire resistors at 1 mohm, 1 capacitors removed)
 } -result 0
 
+
+test standin-9.6 {the extracted top without its line record fails, naming the record} -body {
+    catch {write_decks top {corners typical ladder {}}} message
+    string match "line record */build/reference/layout/lines.txt not found*" $message
+} -result 1
 cleanupTests

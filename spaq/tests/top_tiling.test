@@ -348,3 +348,4 @@ test top_tiling-6.9 {the four RF lines reach their far bases within 0.5 ohm of e
     }
     expr {[tcl::mathfunc::max {*}$ohms] - [tcl::mathfunc::min {*}$ohms] < 0.5}
 } -result 1
+cleanupTests
