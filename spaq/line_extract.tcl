@@ -6,7 +6,7 @@ namespace eval spaq::line_extract {
     variable point_layers {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
     variable via_metals   {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
                            via4 {metal4 metal5}}
-    variable fields       {edge 7 tap 4 point 6 rect 7}
+    variable fields       {edge 7 tap 4 point 6 rect 7 cap 3}
 
     # Largest share by which the record's path resistance may differ from
     # Magic's
@@ -47,7 +47,7 @@ proc spaq::line_extract::read_record {file} {
         set where "$file line $number"
         set kind [lindex $words 0]
         if {![dict exists $fields $kind]} {
-            fail "$where: \"$kind\" is not an edge, tap, point or rect"
+            fail "$where: \"$kind\" is not an edge, tap, point, rect or cap"
         }
         if {[llength $words] != [dict get $fields $kind]} {
             fail "$where: $kind takes [dict get $fields $kind] fields, not [llength $words]"
@@ -57,6 +57,12 @@ proc spaq::line_extract::read_record {file} {
             dict set nets $net [dict create edges {} parents {} taps {} points {} rects {}]
         }
         switch -- $kind {
+            cap {
+                # The line's capacitance is the ladder's, not the extraction's
+                if {![string is double -strict [lindex $words 2]]} {
+                    fail "$where: \"[lindex $words 2]\" is not a number"
+                }
+            }
             edge {
                 lassign $words - - from to ohm length what
                 numbers $where [list $ohm $length]

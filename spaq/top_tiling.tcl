@@ -363,6 +363,8 @@ proc spaq::top_tiling::port_box {block net orientation X Y} {
 # added to each LO and RF phase line. Returns the floorplan's figures.
 proc spaq::top_tiling::tile {blocks pads} {
     variable phases
+    variable if_line_um
+    variable if_level_um
     variable line_um
     variable line_pitch
     variable stub_um
@@ -448,7 +450,17 @@ proc spaq::top_tiling::tile {blocks pads} {
     place multiplier xmix_qq 180 $col_r $yt
     place multiplier xmix_iq 0 $col_l $yb
     place multiplier xmix_qi h $col_r $yb
-    set fb_y [expr {$yc + $if_half_um + 0.7 - $by1}]
+    # The first buffers sit high enough that the IF lines leaving their
+    # outputs on both levels clear the upper multipliers, and low enough
+    # that the upper level clears the filter
+    set outputs [lmap pin {out_p out_n} {lindex [port_centre $ports(first_buffer) $pin 0 0.0 0.0] 1}]
+    set lowest [tcl::mathfunc::min {*}$outputs]
+    set highest [tcl::mathfunc::max {*}$outputs]
+    set fb_y [expr {max($yc + $if_half_um + 0.7 - $by1, \
+        $yt + 0.5 + $if_line_um / 2.0 + $if_level_um - $lowest)}]
+    if {$fb_y + $highest + $if_level_um + $if_line_um / 2.0 > $fy1 - 0.5} {
+        fail "the IF lines of the first buffers do not fit between the multipliers and the filter"
+    }
     place first_buffer xfb_q h $fbi_x $fb_y
     place first_buffer xfb_i 0 $fbq_x $fb_y
     place rf_polyphase xrf_polyphase h $rx $cy

@@ -72,7 +72,7 @@ foreach {id name message} {
     1.9  lines_apart.txt        {line 3: edge n7 n8 of line does not reach root}
     1.10 lines_stray_tap.txt    {line 3: tap n2 is no node of the tree of line}
     1.11 lines_stray_point.txt  {line 3: point n2 is no node of the tree of line}
-    1.12 lines_kind.txt         {line 3: "label" is not an edge, tap, point or rect}
+    1.12 lines_kind.txt         {line 3: "label" is not an edge, tap, point, rect or cap}
     1.13 lines_layer.txt        {line 3: rect layer Metal2 is no metal or via of Magic's}
     1.14 lines_flat_rect.txt    {line 3: rect 0.0 0.5 2.0 0.5 is no box}
     1.15 lines_two_points.txt   {line 4: line node n1 has a point already, on line 3}
@@ -227,5 +227,33 @@ test line_extract-6.5 {Magic counts 1, 4 and 9 cuts in via2 areas of 0.3, 1.0 an
 listed_miss line_extract-6.6 {Magic counts 16 cuts in a 1.5 um via2 area, the GDS holds 9} {
     string range [line_check lines_vias.txt via15 n3] end-3 end
 } PASS
+
+# ------------------------------------------------------------------------------
+# Lines of the built reference
+# ------------------------------------------------------------------------------
+
+test line_extract-8.1 {the far base of the reference's rf_i_p line within 10 percent of Magic's extraction of it} -body {
+    set file [file join $repo build reference layout lines.txt]
+    set record [spaq::line_extract::read_record $file]
+    set far ""
+    foreach node [dict keys [spaq::line_extract::net_part $record rf_i_p taps]] {
+        if {$far eq "" || [spaq::line_extract::path_ohm $record rf_i_p $node] > $farthest} {
+            set far $node
+            set farthest [spaq::line_extract::path_ohm $record rf_i_p $node]
+        }
+    }
+    set folder [file join $test_build line_extract reference_rf_i_p]
+    file delete -force $folder
+    file mkdir $folder
+    spaq::line_extract::check $file rf_i_p $far $folder
+} -match glob -result {rf_i_p root to * PASS}
+
+test line_extract-8.2 {a cap item is read, and one that is no number fails} -body {
+    set file [file join $test_build line_extract cap.txt]
+    write_text $file "edge a root n1 1.0 1.0 metal2/0.50\ncap a 1e-15\n"
+    set read [catch {spaq::line_extract::read_record $file}]
+    write_text $file "edge a root n1 1.0 1.0 metal2/0.50\ncap a one\n"
+    list $read [catch {spaq::line_extract::read_record $file} message] [string match {*line 2: "one" is not a number} $message]
+} -result {0 1 1}
 
 cleanupTests
