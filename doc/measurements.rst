@@ -1335,3 +1335,169 @@ phase wires did not recover either, so the couplings between phases are
 not the main cause. The lines' unequal capacitance to vss and the
 resistance of the wires to the npn13G2, which Magic does not extract, are
 not yet separated.
+
+
+11. Wire resistance of the top
+==============================
+
+11.1 Breakdown of the first top
+-------------------------------
+
+Run Z is `spaq standin --variants top --corners typical` on the sign-off
+run of commit b7ca89d (the first routed top, before this section's
+changes), with the net edits of the stand-in (`--short NETS` sets every
+wire resistor of the named nets to 1 mohm, `--short-others NETS` those of
+no named net) and a floor run beside each reading (`--tones floor`, the
+same deck with the image tone at zero). Each deck ran 300 ns on one core
+and was read over 100 to 300 ns. The table below gives the readings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck (resistors at 1 mohm)
+     - Gain (dB)
+     - Image rejection (dB)
+     - Floor, image bin (dB)
+     - RF drive (dB), LO swing (V)
+     - CPU (s), pair and floor
+   * - as extracted
+     - 0.54
+     - 36.59
+     - -47.01
+     - -5.08, 0.174
+     - 1189, 1210
+   * - IF lines (if_i_p if_q_p if_i_n if_q_n, 364 resistors)
+     - 1.38
+     - 61.73
+     - -47.30
+     - -5.08, 0.174
+     - 1171, 1212
+   * - inputs (rf_p rf_n lo_p lo_n, 212 resistors)
+     - 2.90
+     - 36.38
+     - -45.38
+     - -2.88, 0.223
+     - 1247, 1297
+   * - supplies (vdd vss, 8810 resistors)
+     - 0.63
+     - 36.60
+     - -46.91
+     - -5.08, 0.174
+     - 1233, 1070
+   * - the rest (3533 resistors)
+     - 1.11
+     - 35.96
+     - -47.04
+     - -4.89, 0.178
+     - 1332, 1216
+   * - every wire resistor (12,919)
+     - 4.42
+     - 55.49
+     - -45.62
+     - -2.65, 0.230
+     - 1453, 1369
+
+The shares of the gain at typical are 0.84 dB for the IF lines, 2.35 dB
+for the inputs, 0.08 dB for the supplies and 0.57 dB for the rest, 3.84 dB
+together against 3.87 dB with every resistor shorted. The image rejection
+is lost to the IF lines alone. The floor lies near -47 dB in every deck, so
+the readings over about 47 dB (the IF lines and every resistor shorted)
+are floor-bound and not figures of the chain. A pair of runs at the band
+edge (`--tones edge_wanted` and `edge_image`, one tone at LO + 45 MHz and
+one at LO - 45 MHz) read -0.27 and -35.16 dB of gain, 34.89 dB of image
+rejection, under the 35 dB row (design review R37).
+
+11.2 IF lines and inputs
+------------------------
+
+The IF filter is placed so that the axis of its four input trunks is the
+axis of the core, and the two first buffers sit mirrored about it, the I
+buffer on the right and the Q buffer on the left. The Q buffer's pins carry
+the opposite phases (in_p takes mix_q_n and out_p drives if_q_n), so the
+line of if_i_p is the mirror image of that of if_q_n, and if_i_n that of
+if_q_p. Each line leaves its output pin on a stub of Metal3 0.3 um wide,
+turns up (the higher pin) or down (the lower) to its level, runs on Metal3
+1.5 um wide to its trunk, and climbs into the trunk through a via2 area of
+1.2 um (nine cuts) on Metal2 3.0 um wide. The four lines use the same
+layers, widths and via areas. Their lengths differ only in the climb,
+because the filter's input buses lie at four heights (8.1 um between
+if_i_p and if_q_n, 2.7 um between if_q_p and if_i_n), and the mirror
+pairing puts the difference of the means at 2.7 um of the 3.0 um climb.
+The RF and LO inputs run from their port labels to the networks' centres
+on Metal5 2.0 um wide, with a via4 area of 2.0 um by 1.2 um (15 cuts) on
+each network's input bar. The figures that `spaq predict reference`
+prints are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Resistance (ohm)
+   * - if_i_p, if_i_n
+     - 5.372, 5.079 (mean 5.226)
+   * - if_q_p, if_q_n
+     - 5.158, 5.135 (mean 5.147)
+   * - rf_p, rf_n and lo_p, lo_n
+     - 3.441, 2.904
+
+The floorplan fails when the I and Q means differ by more than 0.5 ohm.
+The nodal solver of the filter takes each line as source resistance of its
+phase, and prints the image term of the lines' difference at the upper
+band edge and the corner of least resistance, -81.5 dB at 45 MHz and
+fast_cold. The same term for the first top's lines (71 and 88 ohm) is
+-35.9 dB, against the 34.89 dB that run Z reads at the band edge. The
+networks' prediction takes the inputs as source resistance (25 ohm and the
+line's mean), which lowers their predicted gain from -1.77 to -2.18 dB.
+The load nodes read 36.48, 38.20, 40.18 and 35.68 fF (mix_i_p, mix_i_n,
+mix_q_p, mix_q_n, every capacitor on the net and its subnodes in run AB's
+extraction), 3.7 fF apart at most.
+
+Moving the filter costs area. The top grows from 366,780 um2 to 442,888
+um2 at the reference's first tail, and at the half-band variant's IF band
+the first impedance level that fits the MIM share now gives a top of
+654,302 um2 and is passed over for level 1 (tcltests top_tiling-5.1 to
+5.3).
+
+11.3 Line ladders
+-----------------
+
+Magic gives a line that ends on an npn13G2 no resistance, so the top tiler
+writes build/NAME/layout/lines.txt, the tree of each phase line and load
+node from its driver (root) to the multiplier pins in sections of at most
+60 um, with its own capacitance to ground (area and fringe, `cap`). The
+stand-in of the extracted top inserts each tree as a ladder: every
+npn13G2 moves to its tap, every section is a resistor, and each section's
+share of the line's capacitance is placed half at either end. The share
+of the net's extracted capacitance that the ladder takes is the line's own
+over the net's, because Magic leaves the whole net's capacitance on the
+network's subnodes (rf_i_p holds 41.9 fF there and none on the label
+node). A capacitor between two recorded lines is halved and each half is
+spread along one line. The checks of the estimate are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - rf_i_p to its far base by hand (Metal2 0.5 um at 88 mohm per square,
+       two via2 cuts of 9 ohm, the stubs)
+     - equal to the record's path within 0.01 ohm (tcltest top_tiling-6.8)
+   * - Magic's extraction of the same geometry between two plain pins
+       (`spaq::line_extract::check`, one port and one label, `extract no
+       aliases`)
+     - rf_i_p 83.27 against 80.93 ohm (+2.9 percent) and 76.79 against
+       74.45 ohm (+3.2 percent), lo_i_p 126.3 against 124.0 ohm (+1.8
+       percent) and 108.5 against 106.2 ohm (+2.1 percent)
+   * - phase at the far base at 5.17 GHz, the line's 30.7 fF (RF) and
+       42.5 fF (LO) with 7 fF and 11 uS at each base
+     - ladder and a line of 20 sections an edge agree within 0.0001 degree
+       (rf_i_p -4.368 degrees, lo_i_p -7.568 degrees); a star with the
+       whole resistance in front of each base reads -1.08 and -1.64
+       degrees
+
+Magic counts the cuts of a via area at the 0.22 um spacing of small
+arrays, while its GDS holds areas over 1.42 um at 0.29 um spacing (16
+cuts against 9 for a 1.5 um via2), so the IF lines use 1.2 um via areas,
+where both count nine. The record's cap item and a ladder that keeps the
+extracted capacitance on the label node are tested in
+spaq/tests/line_ladder.test, 4.22 to 4.25.

@@ -63,6 +63,15 @@ the filter's arrangement of two to five capacitor units a row with the
 smallest top is kept. Each LO and RF phase
 line is padded with a meander to the length of the longest of its network,
 and build/NAME/layout/phase_lines.txt lists the length and vias of each.
+The IF filter is placed with the axis of its input trunks on the core's
+axis, and the two first buffers sit mirrored about it, so that the four
+IF lines use the same layers, widths and via areas; the floorplan fails
+when the mean resistance of the I lines and that of the Q lines differ by
+more than 0.5 ohm. `bin/spaq predict` prints each IF line's and each RF
+and LO input's resistance, which the filter's and the networks'
+predictions take as source resistance, and the image term of the IF
+lines' difference at the upper band edge and the corner of least
+resistance.
 
 The conversion gain of the extracted blocks is studied on a stand-in: the schematic top with the extracted netlist of one
 block of the last sign-off run in place of its schematic, for each block
@@ -71,8 +80,9 @@ the decks to build/NAME/standin/ (`bin/spaq standin [OPTION ...] FILE [RUN_FOLDE
 runs each on one core and prints the gain, the image rejection at one
 offset, the RF drive at the pairs and the LO swing at the quads. A wanted
 tone at LO + 30 MHz and an image tone at LO - 20 MHz of -26 dBm each are
-read by one DFT bin over 100 to 300 ns. The stand-in is a study and not a
-bench of the sign-off.
+read by one DFT bin over 300 to 500 ns of a 500 ns run, where a run without
+the image tone reads its bin 79 dB under the available voltage (46 dB over
+100 to 300 ns). The stand-in is a study and not a bench of the sign-off.
 
 The extraction joins every npn13G2 terminal to the node of its net's
 label, so the phase lines and the load nodes come out with their
@@ -82,8 +92,15 @@ the taps of its bases. `bin/spaq ladder NETLIST RECORD OUTPUT` writes the
 extracted top with each recorded line as a ladder: each npn13G2 is moved
 to its tap, each edge is a resistor, and each capacitor on the line is
 split over the ladder's nodes in proportion to length, half of each
-edge's share at either end. A capacitor between two recorded lines is
-split by both.
+edge's share at either end. Where the record gives the line's own
+capacitance (`cap`), the ladder takes that share of every capacitor on
+the net and its subnodes, and the rest stays where the extraction put it.
+A capacitor between two recorded lines is halved, and each half is spread
+along one line. The stand-in of the extracted top inserts these ladders
+(`--ladder FILE`, build/NAME/layout/lines.txt unless given, `none` for
+none). `spaq::line_extract::check` draws one recorded line alone in Magic
+between a port and a label, extracts it with resistance and compares the
+path with the record's within 10 percent.
 
 The options of `spaq standin` (listed by `spaq help`, and passed by make as
 STANDIN_OPTIONS) choose the variants and corners and take the extracted
@@ -187,7 +204,9 @@ headroom.tcl sets the node levels of the whole chain, sizing_file.tcl
 writes and reads build/NAME/sizing.tcl, cell_tiling.tcl holds the
 leaf-cell geometry of the multiplier, bias and buffer tilers, standin.tcl writes
 the stand-in decks, and line_ladder.tcl places the ladders of the line
-record and writes the deck that compares a ladder with its fine line. Each file's
+record and writes the deck that compares a ladder with its fine line, and
+line_extract.tcl checks a recorded line against Magic's extraction of it
+drawn alone. Each file's
 namespace is its name (spaq::if_sizing), and its tests are
 spaq/tests/NAME.test with ids that begin with NAME.
 
