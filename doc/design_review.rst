@@ -808,3 +808,132 @@ runs are those of doc/measurements.rst, section 10.
      - Runs X and Y. The rows stand pending in
        downconverter:spec:conversion_gain and
        downconverter:spec:image_rejection until the conversion bench.
+
+10. Findings of the top's wire resistance
+=========================================
+
+The findings R30 to R32, R37, R39 and R40 came from the fourth review, and
+F29 to F36 from the work on them. The runs are those of
+doc/measurements.rst, section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R30
+     - Unequal IF lines from the first buffers (66 to 72 ohm for I, 85 to
+       90 ohm for Q) took the image rejection at one offset to 36.6 dB.
+     - critical
+     - The filter's input axis is the core's, the first buffers are
+       mirrored about it, and the four lines use the same layers, widths
+       and via areas. The I and Q means are 5.226 and 5.147 ohm.
+     - tcltests top_tiling-6.1 to 6.5 and run AB at three corners
+       (section 11.4).
+   * - R31
+     - The RF and LO inputs carried 16 to 31 ohm per side and cost 2.35 dB
+       of gain (run Z).
+     - major
+     - Metal5 2.0 um wide with a via4 area of 15 cuts, 2.9 and 3.4 ohm per
+       side, entered in the networks' prediction as source resistance.
+     - tcltest top_tiling-6.6, `spaq predict` and run AB.
+   * - R32
+     - Magic extracts no resistance in a line that ends on an npn13G2.
+     - major
+     - The row spaq:tool:npn_line_resistance, and the tiler's line record
+       with the stand-in's ladders in its place.
+     - tcltests top_tiling-6.8, line_extract-8.1 and the line ladder's
+       tests, section 11.3.
+   * - R37
+     - The first-order rule was 5 to 6 dB optimistic, and the row already
+       failed at 45 MHz (34.89 dB in run Z).
+     - major
+     - The nodal solver takes each IF line as its phase's source
+       resistance and prints the image term at the upper edge and the
+       corner of least resistance (-81.5 dB), and the floorplan fails
+       over 0.5 ohm between the means.
+     - tcltests top_tiling-6.3, 6.4 and 6.7 (the first top's 71 and 88 ohm
+       give -35.9 dB, run Z reads 34.89 dB), and the band-edge pair of
+       run AB.
+   * - R39
+     - The load nodes' capacitance difference limited the multiplier term.
+     - minor
+     - The mix tracks of I and Q are mirror images. The load nodes read
+       35.68 to 40.18 fF in run AB's extraction, 3.7 fF apart at most.
+     - Section 11.2.
+   * - R40
+     - A star model of the line resistance misses its phase.
+     - minor
+     - The ladder cuts each line into sections of at most 60 um with half
+       of each section's capacitance at either end.
+     - The phase deck of section 11.3 (ladder and fine line within 0.0001
+       degree, star 3.3 and 5.9 degrees short).
+   * - F29
+     - The stand-in's image bin reads -46 dB with no image tone over 100
+       to 300 ns, so every reading over about 47 dB was floor-bound.
+     - major
+     - The window is 300 to 500 ns of a 500 ns run, where the floor reads
+       -78.6 dB. A run costs 5/3 of the CPU time.
+     - Floor runs of run AA and run AB at every corner.
+   * - F30
+     - Magic leaves the whole capacitance of a phase net on the network's
+       subnodes and none on its label node, so a ladder of the label node
+       takes no capacitance.
+     - major
+     - The record gives each line's own capacitance (`cap`), and the
+       ladder takes that share of every capacitor of the net.
+     - tcltests line_ladder-4.22 to 4.25.
+   * - F31
+     - Magic counts the cuts of a via area at 0.22 um spacing, while its
+       GDS writes areas over 1.42 um at 0.29 um (16 cuts against 9 at
+       1.5 um).
+     - minor
+     - The IF lines use via areas of 1.2 um, where both count nine.
+     - Listed miss line_extract-6.6 on a 1.5 um area.
+   * - F32
+     - The sizing's gain estimate reads 3.2 to 4.7 dB over the stand-in of
+       the extracted top (run AA), so a tail sized for the row with 3 dB of
+       margin left slow_hot at -1.28 dB.
+     - major
+     - The reference's gain target is 2 dB, 5 dB over the row, which takes
+       the tail from 5 to 7 units (6.49 mA at typical and 7.20 mA at
+       fast_cold predicted). The estimate's multiplier term now lies
+       0.997 dB over one Gilbert cell, just inside the 1 dB of
+       multiplier_sizing-5.2.
+     - Run AB; the estimate's error stands in
+       spaq:study:predicted_beside_measured.
+   * - F33
+     - Placing the filter on the core's axis adds about 92 um to the top's
+       width (366,780 to 442,888 um2 at five tail units).
+     - minor
+     - None. At the half-band variant's band level 0 (654,302 um2) is
+       passed over for level 1.
+     - tcltests top_tiling-4.1 and 5.1 to 5.3.
+   * - F34
+     - With a taller multiplier (seven tail units) the first buffers' IF
+       lines ran through the upper multipliers' tails, and LVS joined the
+       bias net to if_i_p and if_i_n.
+     - major
+     - The first buffers are placed from the upper multipliers' top so that
+       both levels of the IF lines clear it, and the floorplan fails when
+       they do not fit under the filter.
+     - The sign-off of run AB (LVS passes on all 13 cells).
+   * - F35
+     - The p input runs 12.2 um longer than the n input (3.44 against
+       2.90 ohm).
+     - minor
+     - None in this release.
+     - `spaq predict`.
+   * - F36
+     - The phase lines reach their far bases through 77 to 83 ohm (RF) and
+       106 to 126 ohm (LO), most of it in single via2 cuts of 9 ohm (three
+       on an RF line, six on an LO line).
+     - major
+     - None in this release beyond the larger tail of F32. The pins of the
+       multipliers lie 0.6 um apart, which leaves no room for via arrays
+       at the taps.
+     - Section 11.3 and run AB.
