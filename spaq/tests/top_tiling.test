@@ -348,4 +348,13 @@ test top_tiling-6.9 {the four RF lines reach their far bases within 0.5 ohm of e
     }
     expr {[tcl::mathfunc::max {*}$ohms] - [tcl::mathfunc::min {*}$ohms] < 0.5}
 } -result 1
+test top_tiling-6.10 {first buffer outputs too far apart for both IF levels under the filter fail} -body {
+    set blocks [spaq::top_tiling::blocks [built_sizing]]
+    lassign [dict get $blocks first_buffer] outline ports
+    lassign [dict get $ports out_p] layer x1 y1 x2 y2
+    dict set ports out_p [list $layer $x1 [expr {$y1 + 8.0}] $x2 [expr {$y2 + 8.0}]]
+    dict set blocks first_buffer [list $outline $ports]
+    list [catch {spaq::top_tiling::layout $blocks} message] $message
+} -result {1 {the IF lines of the first buffers do not fit between the multipliers and the filter}}
+
 cleanupTests
