@@ -831,7 +831,7 @@ doc/measurements.rst, section 11.
      - critical
      - The filter's input axis is the core's, the first buffers are
        mirrored about it, and the four lines use the same layers, widths
-       and via areas. The I and Q means are 5.226 and 5.147 ohm.
+       and via areas. The I and Q means are 5.201 and 5.122 ohm.
      - tcltests top_tiling-6.1 to 6.5 and run AB at three corners
        (section 11.4).
    * - R31

@@ -1434,9 +1434,9 @@ prints are below.
    * - Line
      - Resistance (ohm)
    * - if_i_p, if_i_n
-     - 5.372, 5.079 (mean 5.226)
+     - 5.348, 5.055 (mean 5.201)
    * - if_q_p, if_q_n
-     - 5.158, 5.135 (mean 5.147)
+     - 5.134, 5.111 (mean 5.122)
    * - rf_p, rf_n and lo_p, lo_n
      - 3.441, 2.904
 
@@ -1447,13 +1447,15 @@ band edge and the corner of least resistance, -81.5 dB at 45 MHz and
 fast_cold. The same term for the first top's lines (71 and 88 ohm) is
 -35.9 dB, against the 34.89 dB that run Z reads at the band edge. The
 networks' prediction takes the inputs as source resistance (25 ohm and the
-line's mean), which lowers their predicted gain from -1.77 to -2.18 dB.
+line's mean), which lowers their predicted gain at typical from -1.77 to
+-2.20 dB.
 The load nodes read 36.48, 38.20, 40.18 and 35.68 fF (mix_i_p, mix_i_n,
 mix_q_p, mix_q_n, every capacitor on the net and its subnodes in run AB's
 extraction), 3.7 fF apart at most.
 
 Moving the filter costs area. The top grows from 366,780 um2 to 442,888
-um2 at the reference's first tail, and at the half-band variant's IF band
+um2 at the reference's first tail of five units (459,118 um2 with the
+seven units of section 11.4), and at the half-band variant's IF band
 the first impedance level that fits the MIM share now gives a top of
 654,302 um2 and is passed over for level 1 (tcltests top_tiling-5.1 to
 5.3).
@@ -1471,7 +1473,7 @@ share of the line's capacitance is placed half at either end. The share
 of the net's extracted capacitance that the ladder takes is the line's own
 over the net's, because Magic leaves the whole net's capacitance on the
 network's subnodes (rf_i_p holds 41.9 fF there and none on the label
-node). A capacitor between two recorded lines is halved and each half is
+node in the extraction of run AA). A capacitor between two recorded lines is halved and each half is
 spread along one line. The checks of the estimate are below.
 
 .. list-table::

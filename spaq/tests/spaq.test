@@ -105,7 +105,7 @@ stage +pole_mhz +c_units +r_string +r_ohm +c_pf +wire_ohm +across_ff +rc_err_pct
 4 +50\.860 +2 +3x13 +2573\.3 +1\.206 +16\.5 +1\.9 +\+0\.26
 MIM 60000 um2 with dummies \(share 160000 um2 of the chip's 174800 um2\), area 240706 um2
 top 459118 um2 predicted \(-37\.6 -243\.82 498\.34 612\.84 um\)
-IF lines i_p 5\.372, i_n 5\.079, q_p 5\.158, q_n 5\.135 ohm, means I 5\.226 and Q 5\.147 ohm, image term -81\.5 dB at 45 MHz and fast_cold
+IF lines i_p 5\.348, i_n 5\.055, q_p 5\.134, q_n 5\.111 ohm, means I 5\.201 and Q 5\.122 ohm, image term -81\.5 dB at 45 MHz and fast_cold
 inputs rf_p 3\.441, rf_n 2\.904, lo_p 3\.441, lo_n 2\.904 ohm, in series with the 25 ohm sources
 source 67\.6 ohm, load 107\.4 kohm and 100 fF per joined output
 corner +rc_scale +irr_pred_db +\(with the wiring estimate, row 45\.0 dB\)
