@@ -1503,3 +1503,41 @@ cuts against 9 for a 1.5 um via2), so the IF lines use 1.2 um via areas,
 where both count nine. The record's cap item and a ladder that keeps the
 extracted capacitance on the label node are tested in
 spaq/tests/line_ladder.test, 4.22 to 4.25.
+
+11.5 Sign-off
+-------------
+
+Run AB is `signoff run signoff/downconverter.toml` on the top of this
+section with the reference's tail of seven units, on six cores beside
+other jobs. It ended with SIGNOFF OPEN. DRC, LVS and extraction pass on
+all 13 cells, the four faults are caught, and the rows on the extracted top
+read as below, beside the sizing's prediction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current (mA), extracted
+     - Predicted
+     - Largest Vce (V), extracted
+     - Predicted
+   * - typical
+     - 6.06
+     - 6.49
+     - 1.19
+     - 1.26
+   * - slow_hot
+     - 5.55
+     - 5.88
+     - 1.23
+     - 1.27
+   * - fast_cold
+     - 6.66
+     - 7.20
+     - 1.30
+     - 1.38
+
+The top measures 459,118.4 um2 against 459,118 um2 predicted. The IF
+filter reads 51.20, 51.16 and 51.07 dB in if_ac, and the networks' rf_ac
+and lo_ac 51.06, 38.73 and 39.84 dB and 51.33, 39.16 and 39.75 dB, each
+over its row.
