@@ -1541,3 +1541,55 @@ The top measures 459,118.4 um2 against 459,118 um2 predicted. The IF
 filter reads 51.20, 51.16 and 51.07 dB in if_ac, and the networks' rf_ac
 and lo_ac 51.06, 38.73 and 39.84 dB and 51.33, 39.16 and 39.75 dB, each
 over its row.
+
+11.4 Stand-in of the extracted top
+----------------------------------
+
+Run AA is the stand-in of the top with matched IF lines at the first tail
+of five units, without ladders, over 100 to 300 ns: 2.50, -1.28 and 5.64
+dB of gain and 56.6, 54.1 and 51.2 dB of image rejection at typical,
+slow_hot and fast_cold, with the floor at -46.1 dB at typical, so that
+its image readings were floor-bound (F29). Its floor over 300 to 500 ns
+read -78.6 dB. Run AB is `spaq standin --variants top` on the sign-off
+run of section 11.5 (tail of seven units), with the line ladders of
+build/reference/layout/lines.txt, over 300 to 500 ns of a 500 ns run,
+each deck on one core with nine decks on eight cores beside a CI run. The
+table below gives it, with the floor run of each corner beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Gain (dB)
+     - Image rejection (dB)
+     - Image bin (dB), pair and floor
+     - Wall time on its core (min)
+   * - typical
+     - 4.69
+     - 51.49
+     - -46.80, -76.16
+     - 85, 52
+   * - slow_hot
+     - 0.92
+     - 52.89
+     - -51.97, -73.13
+     - 45, 50
+   * - fast_cold
+     - 7.83
+     - 47.47
+     - -39.64, -88.51
+     - 65, 65
+   * - typical, no ladder (`--ladder none`)
+     - 4.88
+     - 54.54
+     - -49.66
+     - 45
+
+Every image reading lies 21 dB or more over its floor. The band-edge pair
+at typical (`--tones edge_wanted` and `edge_image`, 55 and 85 min) reads
+3.98 and -42.30 dB of gain, 46.28 dB of image rejection at 45 MHz. The
+ladders cost 0.19 dB of gain and 3.1 dB of image rejection at typical.
+Against run Z the top's wiring now costs the chain 4.69 against 0.54 dB
+of gain and 51.5 against 36.6 dB of image rejection at typical. The
+fast_cold reading of 47.5 dB is the corner that the filter itself bounds
+(50.4 dB with every block extracted and no top wiring, run S).
