@@ -379,6 +379,14 @@ proc spaq::if_sizing::network {sizing corner {errors {}}} {
     return $network
 }
 
+# Lowest predicted image rejection over the band at each corner
+proc spaq::if_sizing::predicted_floors {sizing} {
+    set band [spaq::polyphase::linear_points 61 {*}[dict get $sizing if_band_hz]]
+    return [lmap corner {typical slow_hot fast_cold} {
+        lindex [spaq::polyphase::irr_min [network $sizing $corner] $band] 0
+    }]
+}
+
 proc spaq::if_sizing::fail {message} {
     return -code error -errorcode {SPAQ SIZING} $message
 }
@@ -522,7 +530,6 @@ proc spaq::if_sizing::size {design units {from low} {first 0} {per_row ""}} {
     set head_ohm [spaq::if_estimate::rppd_head_excess_ohm [dict get $units parameters rppd_rqrc]]
     set unit_ohm [expr {[dict get $corners typical rppd_ohm] + $head_ohm}]
     set unit_f [dict get $corners typical cmim_f]
-    set points [spaq::polyphase::linear_points 61 {*}$band]
 
     # Ideal poles
     set start [place_poles $band $stages $spread]
@@ -598,10 +605,7 @@ proc spaq::if_sizing::size {design units {from low} {first 0} {per_row ""}} {
         if {$mim > $mim_share_um2} {
             lappend misses [format "MIM area %.0f um2 over its share of %.0f um2" $mim $mim_share_um2]
         }
-        set predicted {}
-        foreach corner {typical slow_hot fast_cold} {
-            lappend predicted [lindex [spaq::polyphase::irr_min [network $sizing $corner] $points] 0]
-        }
+        set predicted [predicted_floors $sizing]
         dict set sizing if_irr_pred_db $predicted
         set floor [tcl::mathfunc::min {*}$predicted]
         if {$floor < $row_db + $margin_db} {

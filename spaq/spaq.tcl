@@ -208,10 +208,7 @@ proc spaq::top_terms {sizing units} {
     foreach kind {rf lo} {
         set sizing [spaq::network_sizing::predict $sizing $kind $units]
     }
-    set band [spaq::polyphase::linear_points 61 {*}[dict get $sizing if_band_hz]]
-    dict set sizing if_irr_pred_db [lmap corner {typical slow_hot fast_cold} {
-        lindex [spaq::polyphase::irr_min [spaq::if_sizing::network $sizing $corner] $band] 0
-    }]
+    dict set sizing if_irr_pred_db [spaq::if_sizing::predicted_floors $sizing]
     lassign [spaq::top_tiling::if_line_term $sizing [dict get $sizing top_if_line_ohm]] corner frequency_hz term_db
     dict set sizing top_if_term [list $corner $frequency_hz [format %.2f $term_db]]
     return $sizing

@@ -38,6 +38,9 @@ namespace eval spaq::top_tiling {
         xfb_q {in_p mix_q_n in_n mix_q_p out_p if_q_n out_n if_q_p}
     }
 
+    # Metals below and above each via
+    variable via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+
     # Largest difference between the mean resistance of the I lines and
     # that of the Q lines (ohm)
     variable if_match_ohm 0.5
@@ -183,8 +186,7 @@ proc spaq::top_tiling::via {net layer x y {w 0.3} {h 0.3}} {
     set y1 [expr {$y - $h / 2.0}]
     set x2 [expr {$x + $w / 2.0}]
     set y2 [expr {$y + $h / 2.0}]
-    lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
-        via4 {metal4 metal5}} $layer] lower upper
+    lassign [dict get $spaq::top_tiling::via_metals $layer] lower upper
     rect $lower [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
     rect $upper [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
     lappend drawn [list via $layer $x1 $y1 $x2 $y2]
@@ -977,8 +979,7 @@ proc spaq::top_tiling::net_edges {items ends} {
             }
             via {
                 lassign $item - layer x y
-                lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
-                    via4 {metal4 metal5}} $layer] lower upper
+                lassign [dict get $spaq::top_tiling::via_metals $layer] lower upper
                 dict set points $lower [point_key $lower $x $y] [list $x $y]
                 dict set points $upper [point_key $upper $x $y] [list $x $y]
             }
@@ -1021,8 +1022,7 @@ proc spaq::top_tiling::net_edges {items ends} {
             }
             via {
                 lassign $item - layer x y w h
-                lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
-                    via4 {metal4 metal5}} $layer] lower upper
+                lassign [dict get $spaq::top_tiling::via_metals $layer] lower upper
                 lappend edges [list [point_key $lower $x $y] [point_key $upper $x $y] \
                     [line_ohm [list [list $layer $w $h]]] 0.0 ${layer}x[cuts $layer $w $h]]
             }
@@ -1172,8 +1172,7 @@ proc spaq::top_tiling::line_record {net items ends section_um} {
             }
         } else {
             lassign $item - layer x y w h
-            lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
-                via4 {metal4 metal5}} $layer] lower upper
+            lassign [dict get $spaq::top_tiling::via_metals $layer] lower upper
             foreach metal [list $lower $upper] grow {0.05 0.05} {
                 lappend lines [format "rect  %-8s %s %.3f %.3f %.3f %.3f" $net $metal \
                     [expr {$x - $w / 2.0 - $grow}] [expr {$y - $h / 2.0 - $grow}] \

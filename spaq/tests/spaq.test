@@ -43,10 +43,7 @@ test spaq-1.2 {generated sizing equals the in-process sizing in the arrangement 
     set design [spaq::design::parse [file join $repo designs reference.tcl]]
     set sizing [spaq::if_sizing::size $design [reference_units] low 0 [dict get $values if_caps_per_row]]
     dict set sizing top_if_line_ohm [dict get $values top_if_line_ohm]
-    set band [spaq::polyphase::linear_points 61 {*}[dict get $sizing if_band_hz]]
-    set predicted [lmap corner {typical slow_hot fast_cold} {
-        spaq::units::plain [lindex [spaq::polyphase::irr_min [spaq::if_sizing::network $sizing $corner] $band] 0]
-    }]
+    set predicted [lmap value [spaq::if_sizing::predicted_floors $sizing] {spaq::units::plain $value}]
     list [dict get $values if_caps_per_row] [dict get $values if_c_units] [dict get $values if_r_series] \
         [dict get $values if_r_parallel] [expr {[dict get $values if_irr_pred_db] eq $predicted}]
 } -result {4 {20 8 3 2} {7 11 9 13} {4 4 2 3} 1}
