@@ -812,9 +812,9 @@ runs are those of doc/measurements.rst, section 10.
 10. Findings of the top's wire resistance
 =========================================
 
-The findings R30 to R32, R37, R39 and R40 came from the fourth review, and
-F29 to F36 from the work on them. The runs are those of
-doc/measurements.rst, section 11.
+The findings R30 to R32, R37, R39 and R40 came from the fourth review,
+F29 to F36 from the work on them, and F37 from a reading of the documents.
+The runs are those of doc/measurements.rst, section 11.
 
 .. list-table::
    :header-rows: 1
@@ -937,3 +937,9 @@ doc/measurements.rst, section 11.
        multipliers lie 0.6 um apart, which leaves no room for via arrays
        at the taps.
      - Section 11.3 and run AB.
+   * - F37
+     - No document defined the conversion gain. Read as a transducer gain,
+       every figure lies 13.0 dB lower.
+     - minor
+     - README section 2 and section 9.1 define the voltage gain.
+     - None (documents only).

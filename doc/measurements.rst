@@ -839,9 +839,13 @@ ngspice on one core. One 300 ns transient carries a wanted tone at LO + 30
 MHz and an image tone at LO - 20 MHz of -26 dBm available each, and the LO
 at 0 dBm, at a maximum step of a tenth of the LO period. Each tone is read
 by one DFT bin over 100 to 300 ns, where every tone fills whole periods.
-The gain is that of architecture section 2.3 at 30 MHz. The IF port and
-the eight phase nets are saved, and the RF drive at the pairs and the LO
-swing at the quads are read at their carriers. CPU times are of one core.
+The gain is the voltage gain at 30 MHz, from the RF source's available
+voltage (half its open-circuit differential voltage) to the differential IF
+voltage across the 1 kohm load. The transducer (power) gain into the 1 kohm
+load is 13.0 dB lower than this voltage gain (10 log10(1000/50)). The IF
+port and the eight phase nets are saved, and the RF drive at the pairs and
+the LO swing at the quads are read at their carriers. CPU times are of one
+core.
 
 9.2 Where the gain went
 -----------------------

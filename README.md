@@ -73,12 +73,13 @@ predictions take as source resistance, and the image term of the IF
 lines' difference at the upper band edge and the corner of least
 resistance.
 
-The conversion gain of the extracted blocks is studied on a stand-in: the schematic top with the extracted netlist of one
-block of the last sign-off run in place of its schematic, for each block
-and for all of them together, at each corner. `make standin JOBS=6` writes
-the decks to build/NAME/standin/ (`bin/spaq standin [OPTION ...] FILE [RUN_FOLDER]`),
-runs each on one core and prints the gain, the image rejection at one
-offset, the RF drive at the pairs and the LO swing at the quads. A wanted
+The voltage gain of the extracted blocks is studied on a stand-in: the
+schematic top with the extracted netlist of one block of the last sign-off
+run in place of its schematic, for each block and for all of them
+together, at each corner. `make standin JOBS=6` writes the decks to
+build/NAME/standin/ (`bin/spaq standin [OPTION ...] FILE [RUN_FOLDER]`),
+runs each on one core and prints the voltage gain, the image rejection at
+one offset, the RF drive at the pairs and the LO swing at the quads. A wanted
 tone at LO + 30 MHz and an image tone at LO - 20 MHz of -26 dBm each are
 read by one DFT bin over 300 to 500 ns of a 500 ns run, where a run without
 the image tone reads its bin 79 dB under the available voltage (46 dB over
@@ -111,8 +112,8 @@ resistors of the named nets to 1 mohm, `--short-others` those of no named
 net, and `--uncap` removes the capacitors on the named nets. The tone set
 `floor` zeroes the image tone, so that the image bin reads the floor, and
 `edge_wanted` and `edge_image` apply one tone at LO plus or minus the upper
-IF edge. The image rejection at the edge is the gain of the first less that
-of the second (spaq::standin::edge_irr). Each deck goes to
+IF edge. The image rejection at the edge is the voltage gain of the first
+less that of the second (spaq::standin::edge_irr). Each deck goes to
 build/NAME/standin/VARIANT_SUFFIX_SET_CORNER, where the suffix is given by
 `--name` and the tone set is named unless it is the pair.
 
@@ -130,7 +131,7 @@ interpreter. Its variables are given below.
 | if_stages    |       | stages of the IF polyphase filter                              |
 | vdd          | V     | supply                                                         |
 | current_ma   | mA    | supply current budget at every corner                          |
-| gain_db      | dB    | conversion gain target, as the specification defines the gain  |
+| gain_db      | dB    | conversion gain target, the voltage gain from the RF source's available voltage (half its open-circuit differential voltage) to the differential IF voltage across the 1 kohm load |
 | iip3_dbm     | dBm   | input third-order intercept target                             |
 | rc_spread    |       | relative spread of the RC products that the poles must cover, 0.21 for plus and minus 21 percent |
 
@@ -143,7 +144,7 @@ point that misses one is refused with the figure that misses.
 | IF filter's area                        | 360,000 um2, its share of the 600,000 um2 core area row |
 | IF filter's predicted image rejection   | the 45 dB row plus 2 dB at every corner, wiring included |
 | RF and LO sequence rejection            | the 33 dB rows plus 2 dB at every corner             |
-| Conversion gain and IIP3                | gain_db and iip3_dbm plus 3 dB each, at the worst corner |
+| Voltage gain and IIP3                   | gain_db and iip3_dbm plus 3 dB each, at the worst corner |
 | Supply current                          | current_ma at every corner                          |
 | Vce of every npn13G2                    | 0.5 to 1.5 V at every corner (the row allows 1.6 V) |
 | Saturation margin of each tail source   | 0.2 V at every corner                               |
